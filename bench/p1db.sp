@@ -1,0 +1,35 @@
+Reeline output 1 dB compression at 1 GHz
+.include $ROOT/netlist/reeline.spice
+.include $ROOT/bench/fixture.spice
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vtee tee 0 {vdd}
+
+* 50 ohm source, amplitude set for each step
+Vsrc src 0 sin(0 0 1g 0)
+Xports src p1 in out p2 tee test_ports
+Xdut in out vdd 0 reeline
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src) v(p2) i(vtee)
+shell rm -f p1db_steps.txt
+
+* Check the bias of the starting point
+op
+let cells_ma = -i(vtee)*1e3
+echo "cells_ma = $&cells_ma"
+
+* Step the available input power in 2 dB steps
+foreach pin -24 -20 -16 -12 -10 -8 -6 -4 -2 0 2 4 6
+  let amplitude = 2*sqrt(0.1*10^($pin/10))
+  alter @vsrc[sin] = [ 0 $&amplitude 1g 0 ]
+  tran 5p 20n 0 5p
+  set file = p1db_{$pin}dbm.dat
+  wrdata $file v(src) v(p2)
+  echo $file >> p1db_steps.txt
+end
+.endc
+.end

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan of Reeline was worked through by hand against the specification before any circuit was drawn. Each case
+below was shown to fail in the plan as first written, and the plan was changed before design work began. No limit of
+the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-1
+     - S11 and S22 at 0.1 GHz at the slow corner. A 40 ohm gate termination reads 48.5 ohm with resistors high at
+       85 C, the hot coils add about 30 ohm, the 100 pF termination bypass is -j14 ohm and a 100 pF DC block on the
+       bench adds -j16 ohm, which puts the match between -9.3 and -9.9 dB. The fast corner lands on -10.0 dB.
+     - serious
+     - The bench DC block and the bias-tee capacitor are 1 nF (under 2 ohm at 0.1 GHz). Both terminations are drawn
+       at 35 to 40 ohm and budgeted 21% high at slow. VGB reaches the gate termination through about 1 kilohm, so
+       the 1 nF block settles in microseconds.
+     - ``sparam`` at every corner, which prints ``match_db``, the frequency of the worst match and both port
+       impedances at 0.1 GHz.
+   * - DR-2
+     - An undamped interstage coil turns the input conductance of M1 negative through Cgd1 near the line cut-off.
+       At the fast corner Re(Yin) is -3.9 mS a cell at 4 GHz and -7.4 mS at 5.5 GHz, the gate line has gain,
+       Rollett k falls to 0.87 at 5 GHz and S11 reaches +9.8 dB at 5.6 GHz.
+     - serious
+     - A res_generic_po of 25 to 50 ohm is placed across every Lp. Re(Yin) of the peaked cell must stay above minus
+       the coil-loss conductance of a gate-line section from 0.1 to 20 GHz at every corner.
+     - ``gm`` prints the least Re(Yin) from 0.1 to 20 GHz at every corner, and the ``stability`` row holds k_min
+       above 1 at the fast corner.
+   * - DR-3
+     - Without the damping resistor in series with Lg, the cascode source shows -37 ohm at 10 GHz at the fast corner
+       and the xa-Lp-xb loop oscillates near 12 GHz. Above the line cut-off each section takes off about 21 dB, so
+       a 1 Vpp oscillation reaches OUT at 0.2 mVpp. An idle check at OUT and Rollett k from an AC solve both miss it.
+     - serious
+     - The damping rule also covers the cascode source and the drain, whose real parts must stay positive to 20 GHz.
+       The ring row kicks each cascode source with 2 fC after power-up and watches OUT and every d_k, xb_k and
+       cg_k from 5 to 10 ns after the kick.
+     - ``stability`` at every corner (``ring_mvpp``). A planted fault that shorts the Lg damping resistor is still
+       to be added and is listed as pending.
+   * - DR-4
+     - A model that sums Gm along matched lines misses the 33 ohm terminations of the fast corner. At 1 GHz the
+       backward waves add with 0.77 of their full sum and the model's S21 reads 1.35 dB above the ladder's, against
+       0.5 dB allowed.
+     - serious
+     - The model solves each line as a ladder between its real ends (the 50 ohm ports, Rtg with its bypass and Rtd
+       with its 100 pF), with the kit's resistor and MIM values of the same corner taken from a bench.
+     - The model and its tests are not built yet and are listed as pending. The model bench is to run at every
+       corner, with a ladder test that has 33 ohm ends.
+   * - DR-5
+     - Compression at slow_cold with 5.5 mA a cell at typical. The constant-gm current scales as
+       1/(mobility x Rb^2), so slow_cold gives 3.2 mA, a class A limit of +0.1 dBm and an output 1 dB point near
+       -2.7 dBm against -3 dBm.
+     - moderate
+     - Each cell carries 7 mA at typical, which gives about 4.1 mA at slow_cold and an output 1 dB point near
+       -0.7 dBm. Supply power at typical rises to 51.5 mW against 63 mW.
+     - ``p1db`` at every corner at 1.62 V, and ``power``, which prints each cell's current at every corner.
+   * - DR-6
+     - The replica loop broken at the OTA output. The return node there carries about 50 fF instead of the 25 pF on
+       VCAS, so the crossover moves from about 1.6 MHz to about 800 MHz, past the mirror pole of the OTA, and a sound
+       loop can read under 45 degrees.
+     - moderate
+     - The loop is broken at the OTA's sense input, with a dummy gate loading the return. The bench also prints the
+       overshoot of a 10 mV step of the target.
+     - ``replica`` at every corner, with the step printed at every corner.
+   * - DR-7
+     - The OTA's output range at slow_cold. VCAS must reach VDD/5 plus the Vgs of M2, about 1.02 V, and a
+       five-transistor stage with pfet inputs at 0.32 V tops out near 1.0 V.
+     - moderate
+     - The replica amplifier is a folded cascode with pfet inputs.
+     - ``replica`` and ``power`` at slow_cold, with VCAS printed.
+
+The same hand analysis found no fault in these cases: S21 at 1 GHz at the slow corner (a ladder solve gave about
+11.5 dB), the -3 dB edge (about 5.9 GHz from the lines), the noise figure at slow (4.5 to 5.1 dB), the DC drop on the
+drain line with the headroom of M2, power and bias current, the headroom of the constant-gm core, and the start-up
+time constants.

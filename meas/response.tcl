@@ -1,0 +1,105 @@
+# Frequency-response figures
+
+namespace eval response {
+    variable boltzmann 1.380649e-23
+    variable t0 290.0
+}
+
+# Find the first frequency above the reference where a magnitude falls to 1/sqrt(2) of its value there
+proc response::bandwidth {f magnitudes reference what} {
+    set base [numeric::interpolate $f $magnitudes $reference "$what reference frequency"]
+    if {$base == 0.0} {
+        error [format "%s is zero at %g GHz" $what [expr {$reference / 1e9}]]
+    }
+    set edge [numeric::falls $f $magnitudes $reference [expr {$base / sqrt(2.0)}] $what]
+    if {$edge eq ""} {
+        error [format "%s never falls to 1/sqrt(2) of its %g GHz value up to %g GHz" \
+            $what [expr {$reference / 1e9}] [expr {[lindex $f end] / 1e9}]]
+    }
+    return $edge
+}
+
+# Gather every figure of the Gm bench
+proc response::gm_figures {table} {
+    set f [wrdata::scale $table frequency]
+    set peaked [wrdata::magnitude $table gm_peaked]
+    set plain [wrdata::magnitude $table gm_plain]
+
+    # Compare the peaked cell with itself at 0.1 GHz
+    set low [numeric::interpolate $f $peaked 0.1e9 "gm_peaked frequency"]
+    set high [numeric::interpolate $f $peaked 4e9 "gm_peaked frequency"]
+    if {$low == 0.0} {
+        error "|gm_peaked| is zero at 0.1 GHz"
+    }
+
+    # Find the least input conductance of the peaked cell
+    set conductance [lmap y [wrdata::complex $table yin_peaked] {lindex $y 0}]
+    lassign [numeric::segment $f $conductance 0.1e9 20e9 yin_peaked] band conductance
+    set i [numeric::least $conductance]
+    set figures [list \
+        ratio_4g [expr {$high / $low}] \
+        yin_re_min_ms [expr {[lindex $conductance $i] * 1e3}] \
+        yin_re_min_ghz [expr {[lindex $band $i] / 1e9}]]
+
+    # Leave out a bandwidth beyond the sweep, and say so
+    # A cell whose Gm stays up to the top of the sweep has no edge to compare, and the ratio is
+    # then left unmeasured rather than bounded.
+    set edges {}
+    foreach {name magnitudes} [list peaked $peaked plain $plain] {
+        if {[catch {bandwidth $f $magnitudes 0.1e9 |gm_$name|} edge]} {
+            report::note "not measured: $edge"
+            continue
+        }
+        dict set edges $name $edge
+        lappend figures f3db_${name}_ghz [expr {$edge / 1e9}]
+    }
+    if {[dict size $edges] == 2} {
+        lappend figures bw_ratio [expr {[dict get $edges peaked] / [dict get $edges plain]}]
+    } else {
+        report::note "bw_ratio not measured, because a Gm edge lies beyond the sweep"
+    }
+    return $figures
+}
+
+# Compute the noise figure from the source-referred density of a source resistor at 290 K
+proc response::noise_figure {f inoise resistance frequency} {
+    variable boltzmann
+    variable t0
+    set density [numeric::interpolate $f $inoise $frequency "noise frequency"]
+    numeric::db10 [expr {$density ** 2 / (4.0 * $boltzmann * $t0 * $resistance)}] "inoise_spectrum"
+}
+
+# Measure the phase margin, unity-gain frequency and low-frequency gain of a return ratio
+proc response::margin {f loop} {
+    set pi [expr {acos(-1.0)}]
+    set size [lmap z $loop {cx::abs $z}]
+    set start [lindex $size 0]
+    if {$start < 1.0} {
+        error [format "|loop| starts below 1 (%.2f dB at %g Hz)" [numeric::db20 $start |loop|] [lindex $f 0]]
+    }
+
+    # Insist on a positive real start, because an inverted return ratio would put the margin 180 degrees out
+    if {[lindex $loop 0 0] <= 0.0} {
+        error [format "loop starts at a phase of %.1f degrees, where a negative-feedback return ratio is positive real" \
+            [expr {[cx::arg [lindex $loop 0]] * 180.0 / $pi}]]
+    }
+    set phase [numeric::unwrap [lmap z $loop {cx::arg $z}]]
+
+    # Interpolate the first crossing in log magnitude against log frequency
+    for {set i 0} {$i < [llength $size] - 1} {incr i} {
+        set a [lindex $size $i]
+        set b [lindex $size $i+1]
+        if {$b < 1.0} {
+            if {$b == 0.0} {
+                error [format "loop is zero at %g Hz" [lindex $f $i+1]]
+            }
+            set u [expr {log($a) / (log($a) - log($b))}]
+            set fa [lindex $f $i]
+            set fb [lindex $f $i+1]
+            set crossing [expr {$fa > 0.0 ? $fa * ($fb / $fa) ** $u : $fa + $u * ($fb - $fa)}]
+            set angle [expr {[lindex $phase $i] + $u * ([lindex $phase $i+1] - [lindex $phase $i])}]
+            return [list [expr {180.0 + $angle * 180.0 / $pi}] $crossing [numeric::db20 $start |loop|]]
+        }
+    }
+    error [format "|loop| never falls to 1 up to %g Hz" [lindex $f end]]
+}

@@ -1,0 +1,99 @@
+# Tone amplitude and compression
+
+namespace eval tone {
+    variable z0 50.0
+}
+
+# Take one DFT bin over the whole periods that fit in [t0, t1]
+#
+# The trapezoid rule runs on the products of the samples with the bin's cosine and sine. It integrates
+# the tone's own term exactly on any grid, so nonuniform transient steps need no resampling.
+proc tone::phasor {ts xs frequency t0 t1 what} {
+    set pi [expr {acos(-1.0)}]
+    if {$frequency <= 0.0} {
+        error "tone frequency must be positive"
+    }
+    set periods [expr {floor(($t1 - $t0) * $frequency + 1e-6)}]
+    if {$periods < 1} {
+        error [format "%s window %g to %g s holds no whole period at %g Hz" $what $t0 $t1 $frequency]
+    }
+    set end [expr {$t0 + $periods / $frequency}]
+    lassign [numeric::segment $ts $xs $t0 $end $what] times values
+
+    set omega [expr {2.0 * $pi * $frequency}]
+    set cosine 0.0
+    set sine 0.0
+    set previous_t ""
+    foreach t $times x $values {
+        set c [expr {$x * cos($omega * $t)}]
+        set s [expr {$x * sin($omega * $t)}]
+        if {$previous_t ne ""} {
+            set h [expr {0.5 * ($t - $previous_t)}]
+            set cosine [expr {$cosine + $h * ($c + $previous_c)}]
+            set sine [expr {$sine + $h * ($s + $previous_s)}]
+        }
+        set previous_t $t
+        set previous_c $c
+        set previous_s $s
+    }
+    set span [expr {$end - $t0}]
+    list [expr {2.0 * $cosine / $span}] [expr {-2.0 * $sine / $span}]
+}
+
+proc tone::amplitude {ts xs frequency t0 t1 what} {
+    cx::abs [phasor $ts $xs $frequency $t0 $t1 $what]
+}
+
+# Read both tone amplitudes of one transient file
+proc tone::amplitudes {table frequency t0 t1} {
+    set ts [wrdata::scale $table time]
+    set name [file tail [dict get $table path]]
+    set source [amplitude $ts [wrdata::real $table v(src)] $frequency $t0 $t1 "$name v(src)"]
+    set output [amplitude $ts [wrdata::real $table v(p2)] $frequency $t0 $t1 "$name v(p2)"]
+    if {$source == 0.0} {
+        error [format "%s: v(src) carries no tone at %g Hz" $name $frequency]
+    }
+    list $source $output
+}
+
+# Compute the gain from the open-circuit source to the load, which equals |S21| for a linear circuit
+proc tone::gain {source output what} {
+    numeric::db20 [expr {$output / ($source / 2.0)}] "$what gain"
+}
+
+# Convert the amplitudes to available input power and output power in dBm
+proc tone::powers {source output what} {
+    variable z0
+    set available [expr {($source / 2.0) ** 2 / (2.0 * $z0) / 1e-3}]
+    set delivered [expr {$output ** 2 / (2.0 * $z0) / 1e-3}]
+    list [numeric::db10 $available "$what input power"] [numeric::db10 $delivered "$what output power"]
+}
+
+# Find the 1 dB compression point from steps of rising input power
+proc tone::compression {inputs outputs} {
+    if {[llength $inputs] < 2 || [llength $inputs] != [llength $outputs]} {
+        error "compression needs two or more steps, each with an input and an output power"
+    }
+    set previous ""
+    foreach input $inputs {
+        if {$previous ne "" && $input <= $previous} {
+            error [format "input power does not rise from step to step (%.3f then %.3f dBm)" $previous $input]
+        }
+        set previous $input
+    }
+
+    # Take the small-signal gain from the first step
+    set gains [lmap input $inputs output $outputs {expr {$output - $input}}]
+    set small [lindex $gains 0]
+    for {set i 1} {$i < [llength $gains]} {incr i} {
+        set drop [expr {$small - [lindex $gains $i]}]
+        if {$drop >= 1.0} {
+            set before [expr {$small - [lindex $gains $i-1]}]
+            set u [expr {(1.0 - $before) / ($drop - $before)}]
+            set input [expr {[lindex $inputs $i-1] + $u * ([lindex $inputs $i] - [lindex $inputs $i-1])}]
+            return [list [expr {$input + $small - 1.0}] $input $small]
+        }
+    }
+    error [format "gain never falls 1 dB below its small-signal %.3f dB (last step %.3f dBm in, %.3f dB)" \
+        $small [lindex $inputs end] [lindex $gains end]]
+}

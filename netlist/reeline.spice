@@ -1,0 +1,82 @@
+* Reeline distributed amplifier
+
+.include coil.spice
+.include reeline_peaking.spice
+.include reeline_core.spice
+
+.subckt reeline in out vdd vss
+Xbody in out vdd vss xb1 xb2 xb3 xb4 reeline_body
+.ends reeline
+
+* Amplifier with its cascode sources brought out, so that a testbench can kick them
+.subckt reeline_body in out vdd vss xb1 xb2 xb3 xb4
+
+* gate line, half sections at the ends
+Xgate0 in g1 coil l=1.25n
+Xgate1 g1 g2 coil l=2.5n
+Xgate2 g2 g3 coil l=2.5n
+Xgate3 g3 g4 coil l=2.5n
+Xgate4 g4 gate_end coil l=1.25n
+
+* gate pads, 0.61 pF beside 0.39 pF of cell and wire
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+
+* gate termination (35 ohm) and VGB bypass (102 pF)
+* Large capacitors are arrayed with m. The kit's mult parameter only scales mismatch in ngspice.
+XRtg gate_end vgb_bypass sky130_fd_pr__res_generic_po w=10 l=7.22
+XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+XRvgb vgb vgb_bypass sky130_fd_pr__res_generic_po w=1 l=19.6
+
+* drain line, DC from OUT to the cells
+Xdrain0 drain_end d1 coil l=1.25n
+Xdrain1 d1 d2 coil l=2.5n
+Xdrain2 d2 d3 coil l=2.5n
+Xdrain3 d3 d4 coil l=2.5n
+Xdrain4 d4 out coil l=1.25n
+
+* drain pads, 0.83 pF beside 0.17 pF of cell and wire
+XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+
+* drain termination (35 ohm), AC-coupled by 102 pF
+XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=7.22
+XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+
+* cell peaking
+Xpeak1 xa1 xb1 cg1 vcas vss reeline_peaking
+Xpeak2 xa2 xb2 cg2 vcas vss reeline_peaking
+Xpeak3 xa3 xb3 cg3 vcas vss reeline_peaking
+Xpeak4 xa4 xb4 cg4 vcas vss reeline_peaking
+
+* cells and bias
+Xcore g1 xa1 xb1 cg1 d1 g2 xa2 xb2 cg2 d2 g3 xa3 xb3 cg3 d3 g4 xa4 xb4 cg4 d4
++ vgb vcas vdd vss reeline_core
+
+* estimated wire loads at the core's ports
+* Remove these once the core is drawn, because its extracted netlist carries its own.
+XWg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWa1 xa1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWa2 xa2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWa3 xa3 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWa4 xa4 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWb1 xb1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWb2 xb2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWb3 xb3 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWb4 xb4 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XWc1 cg1 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XWc2 cg2 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XWc3 cg3 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XWc4 cg4 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+.ends reeline_body

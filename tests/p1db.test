@@ -1,0 +1,122 @@
+# Compression script tests
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {pass body error}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas report.tcl]
+report::use numeric wrdata
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] reeline-p1db-[pid]]
+file mkdir $scratch
+
+# Compare a number with a tolerance
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance ? "ok" : "$value, not $expected within $tolerance"}
+}
+
+# Figures of p1db.tcl, or its message when it fails
+proc p1db {args} {
+    set run [report::invoke p1db {*}$args]
+    if {[dict get $run status] != 0} {
+        return [list failed [string map [list $::scratch/ ""] [dict get $run errors]]]
+    }
+    dict get $run figures
+}
+
+# Write the transient of one step through y = a1 x - a3 x^3, where x is the available amplitude at the port
+proc write_step {path amplitude a1 a3 seed} {
+    set pi [expr {acos(-1)}]
+    expr {srand($seed)}
+    set times {0.0}
+    set t 0.0
+    while {$t < 6e-9} {
+        set t [expr {min(6e-9, $t + 20e-12 * (0.3 + 1.4 * rand()))}]
+        lappend times $t
+    }
+    set port [lmap t $times {expr {$amplitude * cos(2 * $pi * 1e9 * $t)}}]
+    wrdata::write $path time $times \
+        v(src) [lmap x $port {expr {2 * $x}}] \
+        v(p2) [lmap x $port {expr {$a1 * $x - $a3 * $x ** 3}}]
+}
+
+# Write steps in the given order of levels, in dB against a reference amplitude, and their list
+proc write_steps {name reference levels a1 a3} {
+    file mkdir [file join $::scratch $name]
+    set names {}
+    set step 0
+    foreach level $levels {
+        set file [format "%s/step_%02d.dat" $name $step]
+        write_step [file join $::scratch $file] [expr {$reference * 10 ** ($level / 20.0)}] $a1 $a3 $step
+        lappend names [file tail $file]
+        incr step
+    }
+    set list [file join $::scratch $name steps.txt]
+    set channel [open $list w]
+    puts $channel [join $names \n]
+    close $channel
+    return $list
+}
+
+proc levels {from to step} {
+    set result {}
+    for {set level $from} {$level <= $to + 1e-9} {set level [expr {$level + $step}]} {
+        lappend result $level
+    }
+    return $result
+}
+
+# Available power in dBm of an amplitude at the port
+proc dbm {amplitude} {
+    expr {10 * log10($amplitude ** 2 / 100.0 / 1e-3)}
+}
+
+# Known cubic
+
+test p1db-1.1 {cubic with gain 3: 1 dB point at sqrt(0.145 a1 / a3)} -body {
+    set knee [expr {sqrt(0.145 * 3 / 20.0)}]
+    set figures [p1db [write_steps gain 0.14748 [levels -30 3 1] 3 20] 1e9 1e-9 5e-9]
+    list [near [dict get $figures ip1db_dbm] [dbm $knee] 0.03] \
+        [near [dict get $figures op1db_dbm] [expr {[dbm $knee] + 20 * log10(3) - 1}] 0.03] \
+        [near [dict get $figures gain_ss_db] [expr {20 * log10(3)}] 0.005]
+} -result {ok ok ok}
+
+test p1db-1.2 {cubic with loss: the knee moves with a1 / a3} -body {
+    set knee [expr {sqrt(0.145 * 0.5 / 2.0)}]
+    set figures [p1db [write_steps loss 0.19 [levels -30 4 0.5] 0.5 2] 1g 1n 5n]
+    list [near [dict get $figures ip1db_dbm] [dbm $knee] 0.03] \
+        [near [dict get $figures op1db_dbm] [expr {[dbm $knee] + 20 * log10(0.5) - 1}] 0.03] \
+        [near [dict get $figures gain_ss_db] [expr {20 * log10(0.5)}] 0.005]
+} -result {ok ok ok}
+
+# Failures
+
+test p1db-2.1 {steps listed in falling power fail} -body {
+    p1db [write_steps falling 0.14748 [lreverse [levels -30 3 1]] 3 20] 1e9 1e-9 5e-9
+} -match glob -result {failed {p1db: input power does not rise from step to step (-3.6?? then -4.6?? dBm)}}
+
+test p1db-2.2 {a linear circuit never compresses, which fails} -body {
+    p1db [write_steps linear 0.14748 [levels -30 3 1] 3 0] 1e9 1e-9 5e-9
+} -match glob -result {failed {p1db: gain never falls 1 dB below its small-signal 9.542 dB (last step -3.6?? dBm in, 9.542 dB)}}
+
+test p1db-2.3 {a step file named but missing fails} -body {
+    set list [write_steps missing 0.14748 [levels -30 3 1] 3 20]
+    file delete [file join [file dirname $list] step_05.dat]
+    p1db $list 1e9 1e-9 5e-9
+} -result {failed {p1db: missing/step_05.dat: no such file}}
+
+test p1db-2.4 {an empty list fails} -body {
+    close [open [file join $scratch empty.txt] w]
+    p1db [file join $scratch empty.txt] 1e9 1e-9 5e-9
+} -result {failed {p1db: empty.txt names 0 step files where two or more are needed}}
+
+test p1db-2.5 {a missing list fails} -body {
+    p1db [file join $scratch absent.txt] 1e9 1e-9 5e-9
+} -result {failed {p1db: absent.txt: no such file}}
+
+test p1db-2.6 {a window outside the steps fails} -body {
+    p1db [write_steps window 0.14748 [levels -30 3 1] 3 20] 1e9 4e-9 8e-9
+} -result {failed {p1db: step_00.dat v(src) window end 8e-09 is outside the data (0 to 6e-09)}}
+
+file delete -force $scratch
+cleanupTests
