@@ -41,8 +41,9 @@ the specification was eased by any fix.
      - The damping rule also covers the cascode source and the drain, whose real parts must stay positive to 20 GHz.
        The ring row kicks each cascode source with 2 fC after power-up and watches OUT and every d_k, xb_k and
        cg_k from 5 to 10 ns after the kick.
-     - ``stability`` at every corner (``ring_mvpp``). A planted fault that shorts the Lg damping resistor is still
-       to be added and is listed as pending.
+     - ``stability`` at every corner (``ring_mvpp``). The planted fault for this case is listed as pending. With
+       the 5 ohm damping resistor of the first cut, shorting it moves almost nothing, so the fault must take another
+       form (see the design notes).
    * - DR-4
      - A model that sums Gm along matched lines misses the 33 ohm terminations of the fast corner. At 1 GHz the
        backward waves add with 0.77 of their full sum and the model's S21 reads 1.35 dB above the ladder's, against

@@ -118,10 +118,21 @@ proc wrdata::load {path {least 2}} {
         set previous $x
         incr row
     }
-    foreach row [lreverse $repeats] {
-        set columns [lmap column $columns {lreplace $column $row $row}]
+    if {[llength $repeats] > 0} {
+        set keep {}
+        set next 0
+        foreach row $repeats {
+            for {} {$next < $row} {incr next} {
+                lappend keep $next
+            }
+            set next [expr {$row + 1}]
+        }
+        for {} {$next < [llength $scale]} {incr next} {
+            lappend keep $next
+        }
+        set columns [lmap column $columns {lmap row $keep {lindex $column $row}}]
+        set scale [lindex $columns 0]
     }
-    set scale [lindex $columns 0]
 
     dict create path $path scale [lindex $header 0] x $scale order $order \
         vectors $vectors columns $columns

@@ -26,30 +26,32 @@ extracted. Every other resistor and capacitor is a kit device.
 
 ## Results
 
-These figures come from `signoff sim signoff/reeline.toml BENCH --corner CORNER` on the schematic
-(no layout has been drawn yet). The limits are the specification's.
+These figures come from `signoff run signoff/reeline.toml`, the run that CI makes, on the schematic
+(no layout has been drawn yet). The worst column gives the least favourable corner of typical, slow,
+fast and slow_cold. The limits are the specification's.
 
-| Figure | Limit | Typical | Slow | Run |
+| Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| S21 at 1 GHz | at least 8 dB | 13.90 dB | 12.52 dB | sparam, schematic |
-| S21 at 1 GHz, worst of 20 mismatch samples | at least 8 dB | | 11.93 dB | sparam, schematic |
-| Upper -3 dB edge | at least 4 GHz | 6.17 GHz | 5.83 GHz | sparam, schematic |
-| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -15.9 dB | -13.5 dB | sparam, schematic |
-| Least Rollett k, 0.1 to 20 GHz | above 1 | 5.05 | 13.3 | sparam, schematic |
-| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 (slow) | 0.996 | 0.990 | gm, schematic |
-| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | not measured | 1.83 | gm, schematic |
-| Noise figure at 1 GHz | at most 6 dB | 4.72 dB | | noise, schematic |
-| Output 1 dB compression at 1.62 V | at least -3 dBm | 5.83 dBm | | p1db, schematic |
-| Supply power | at most 63 mW | 53.7 mW | | power, schematic |
-| Bias branches | at most 1.5 mA | 0.60 mA | | power, schematic |
-| 1 GHz tone gain from power-up | at least 8 dB | 13.90 dB | | function, schematic |
-| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0017 mVpp | | stability, schematic |
-| Start-up from a 10 us ramp | settled by 20 us | 13.2 us | | startup, schematic |
-| Replica loop phase margin | at least 45 deg | 90.4 deg | | replica, schematic |
+| S21 at 1 GHz | at least 8 dB | 13.90 dB | 12.52 dB, slow | sparam |
+| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | 11.93 dB, sample 13 | sparam |
+| Upper -3 dB edge | at least 4 GHz | 6.17 GHz | 5.83 GHz, slow | sparam |
+| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -15.9 dB | -13.1 dB, fast | sparam |
+| Least Rollett k, 0.1 to 20 GHz | above 1 | 5.05 | 2.24, fast | sparam |
+| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | | 0.990, slow | gm |
+| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | not measured | 1.83 at slow, not measured elsewhere | gm |
+| Noise figure at 1 GHz | at most 6 dB | 4.72 dB | 5.39 dB, slow | noise |
+| Output 1 dB compression at 1.62 V | at least -3 dBm | 5.83 dBm | 4.59 dBm, slow | p1db |
+| Supply power | at most 63 mW at typical | 53.7 mW | | power |
+| Bias branches | at most 1.5 mA | 0.60 mA | 0.66 mA, fast | power |
+| 1 GHz tone gain from power-up | at least 8 dB | 13.90 dB | 12.52 dB, slow | function |
+| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0017 mVpp | 0.0021 mVpp, fast | stability |
+| Start-up from a 10 us ramp | settled by 20 us | 13.2 us | 19.0 us, slow_cold | startup |
+| Replica loop phase margin | at least 45 deg | 90.4 deg | 90.2 deg, fast | replica |
 
 At the typical corner each cell carries 7.3 mA, VGB is 0.877 V and VCAS is 1.277 V. The peaked
-cell's Gm edge lies beyond the 50 GHz sweep at the typical corner, so its bandwidth ratio is not
-measured there. The rows that are not met or not built yet are listed in `signoff/pending`.
+cell's Gm edge lies beyond the 50 GHz sweep at the typical, fast and slow_cold corners, so its
+bandwidth ratio is not measured there. The model rows are not built yet. Every row that is not met
+or not built is listed in `signoff/pending`.
 
 ## Setting up
 
