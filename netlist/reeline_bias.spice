@@ -62,9 +62,9 @@ XMsa fold_a vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2
 XMsb fold_b vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA
 XMca mirror vcn fold_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, short for a low folding node
 XMcb vcas vcn fold_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMca
 
 * Low-voltage cascode load. VCAS sits at 1.26 V with 1.62 V at slow_cold, so the two
 * pfets share about 0.36 V and are made wide for a saturation voltage near 0.1 V.
@@ -73,9 +73,9 @@ XMpa mirror vcp load_a load_a sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16
 XMpb vcas vcp load_b load_b sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16
 + ad=9.28 as=10.44 pd=68.64 ps=77.22 $ bulk at source, for a low Vsg
 XMla load_a mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
++ ad=9.28 as=10.44 pd=68.64 ps=77.22 $ wide for 0.1 V of saturation, long for matching
 XMlb load_b mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22
++ ad=9.28 as=10.44 pd=68.64 ps=77.22 $ equal to XMla
 
 * bias lines
 XMb1 vsink vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1

@@ -48,7 +48,8 @@ fast and slow_cold. The limits are the specification's.
 | Start-up from a 10 us ramp | settled by 20 us | 13.2 us | 19.0 us, slow_cold | startup |
 | Replica loop phase margin | at least 45 deg | 90.4 deg | 90.2 deg, fast | replica |
 
-At the typical corner each cell carries 7.3 mA, VGB is 0.877 V and VCAS is 1.277 V. The peaked
+In the same run the power bench gives 7.3 mA for each cell at the typical corner, with VGB at
+0.877 V and VCAS at 1.277 V. The peaked
 cell's Gm edge lies beyond the 50 GHz sweep at the typical, fast and slow_cold corners, so its
 bandwidth ratio is not measured there. The model rows are not built yet. Every row that is not met
 or not built is listed in `signoff/pending`.
