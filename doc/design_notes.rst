@@ -26,7 +26,8 @@ Gm at 4 GHz at the slow corner, and its Gm bandwidth is 1.83 times the plain cas
 Note that coils this small stand for the whole loop from xa to xb and from cg to its bypass,
 routing included, so the drawn core must keep those loops short or the values must be tuned again.
 
-The Lg damping resistor is small at 5 ohm, and shorting it moves almost nothing. A planted fault
+The Lg damping resistor is small at 5 ohm, and shorting it moved almost nothing in plain ngspice
+runs of the ``sparam`` and ``gm`` decks. A planted fault
 that shorts it would not be caught, so the stability fault is to take another form.
 
 pfet_01v8 ran out of gate drive in the bias at slow_cold

@@ -105,31 +105,18 @@ proc wrdata::load {path {least 2}} {
     # ngspice can step across a breakpoint in less than the printed precision, which prints two rows
     # with one time.
     set scale [lindex $columns 0]
-    set previous ""
-    set row 0
-    set repeats {}
-    foreach x $scale {
-        if {$previous ne "" && $x < $previous} {
-            error "$path: [lindex $header 0] does not rise at data row [expr {$row + 1}] ($previous then $x)"
+    set last [expr {[llength $scale] - 1}]
+    set keep {}
+    for {set row 0} {$row <= $last} {incr row} {
+        set x [lindex $scale $row]
+        if {$row > 0 && $x < [lindex $scale $row-1]} {
+            error "$path: [lindex $header 0] does not rise at data row [expr {$row + 1}] ([lindex $scale $row-1] then $x)"
         }
-        if {$previous ne "" && $x == $previous} {
-            lappend repeats [expr {$row - 1}]
+        if {$row == $last || [lindex $scale $row+1] != $x} {
+            lappend keep $row
         }
-        set previous $x
-        incr row
     }
-    if {[llength $repeats] > 0} {
-        set keep {}
-        set next 0
-        foreach row $repeats {
-            for {} {$next < $row} {incr next} {
-                lappend keep $next
-            }
-            set next [expr {$row + 1}]
-        }
-        for {} {$next < [llength $scale]} {incr next} {
-            lappend keep $next
-        }
+    if {[llength $keep] < [llength $scale]} {
         set columns [lmap column $columns {lmap row $keep {lindex $column $row}}]
         set scale [lindex $columns 0]
     }
