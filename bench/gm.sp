@@ -6,24 +6,30 @@ Reeline cell Gm
 Vsupply vdd 0 {vdd}
 
 * peaked cell 1, its drain held at VDD
-Xpeaked pk_gate pk_xa pk_xb pk_cg pk_drain
+Xpeaked pk_m1g pk_xa pk_xb pk_cg pk_drain
 + pk_vgb pk_xa2 pk_xb2 pk_cg2 vdd pk_vgb pk_xa3 pk_xb3 pk_cg3 vdd pk_vgb pk_xa4 pk_xb4 pk_cg4 vdd
-+ pk_vgb pk_vcas vdd 0 reeline_core
-Xpk_peak1 pk_xa pk_xb pk_cg pk_vcas 0 reeline_peaking
++ pk_vgb pk_vcas pk_xr pk_xr vdd 0 reeline_core
+Xpk_peak1 pk_xa pk_xb pk_cg_feed pk_vcas 0 reeline_peaking
 Xpk_peak2 pk_xa2 pk_xb2 pk_cg2 pk_vcas 0 reeline_peaking
 Xpk_peak3 pk_xa3 pk_xb3 pk_cg3 pk_vcas 0 reeline_peaking
 Xpk_peak4 pk_xa4 pk_xb4 pk_cg4 pk_vcas 0 reeline_peaking
 Vpk_drain vdd pk_drain 0
 
 * plain cascode in cell 1, cascode gate on the bypassed VCAS
-Xplain pl_gate pl_x pl_x pl_vcas pl_drain
+Xplain pl_m1g pl_x pl_x pl_cg pl_drain
 + pl_vgb pl_xa2 pl_xb2 pl_cg2 vdd pl_vgb pl_xa3 pl_xb3 pl_cg3 vdd pl_vgb pl_xa4 pl_xb4 pl_cg4 vdd
-+ pl_vgb pl_vcas vdd 0 reeline_core
++ pl_vgb pl_vcas pl_xr pl_xr vdd 0 reeline_core
 XCpl_bypass pl_vcas 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=3
 Xpl_peak2 pl_xa2 pl_xb2 pl_cg2 pl_vcas 0 reeline_peaking
 Xpl_peak3 pl_xa3 pl_xb3 pl_cg3 pl_vcas 0 reeline_peaking
 Xpl_peak4 pl_xa4 pl_xb4 pl_cg4 pl_vcas 0 reeline_peaking
 Vpl_drain vdd pl_drain 0
+
+* gate resistance of the drawn fingers, as in the top netlist
+XRpk_gate pk_gate pk_m1g sky130_fd_pr__res_generic_po w=9 l=0.5
+XRpk_cascode pk_cg_feed pk_cg sky130_fd_pr__res_generic_po w=9 l=0.5
+XRpl_gate pl_gate pl_m1g sky130_fd_pr__res_generic_po w=9 l=0.5
+XRpl_cascode pl_vcas pl_cg sky130_fd_pr__res_generic_po w=9 l=0.5
 
 * 50 ohm drive, DC block and gate feed from VGB (1 kohm)
 Vpk_source pk_source 0 dc 0 ac 1
@@ -40,11 +46,11 @@ Vpl_gate pl_feed pl_gate 0
 
 * estimated wire loads at the driven cells' ports, as in the top netlist
 * Remove these once the core is drawn, because its extracted netlist carries its own.
-XWpk_g pk_gate 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWpk_g pk_m1g 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XWpk_a pk_xa 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XWpk_b pk_xb 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XWpk_c pk_cg 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XWpl_g pl_gate 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWpl_g pl_m1g 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XWpl_a pl_x 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XWpl_b pl_x 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 

@@ -9,7 +9,7 @@ Vtee tee 0 pwl(0 0 10u {vdd})
 * Quiet 50 ohm ports
 Vsrc src 0 0
 Xports src p1 in out p2 tee test_ports
-Xdut in out vdd 0 xb1 xb2 xb3 xb4 reeline_body
+Xdut in out vdd 0 xb1 xb2 xb3 xb4 xr xr reeline_body
 
 * Kick each cascode source with 2 fC, 20 ns apart
 * Each kick is a 2 mA triangle 2 ps wide and zero outside it.

@@ -4,12 +4,13 @@
 .include reeline_peaking.spice
 .include reeline_core.spice
 
+* The replica loop closes here, from the replica's internal node to the OTA's sense input.
 .subckt reeline in out vdd vss
-Xbody in out vdd vss xb1 xb2 xb3 xb4 reeline_body
+Xbody in out vdd vss xb1 xb2 xb3 xb4 xr xr reeline_body
 .ends reeline
 
-* Amplifier with its cascode sources brought out, so that a testbench can kick them
-.subckt reeline_body in out vdd vss xb1 xb2 xb3 xb4
+* Amplifier with its cascode sources and its replica loop brought out for testbenches
+.subckt reeline_body in out vdd vss xb1 xb2 xb3 xb4 xr sense
 
 * gate line, half sections at the ends
 Xgate0 in g1 coil l=1.25n
@@ -48,21 +49,33 @@ XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=7.22
 XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 
 * cell peaking
-Xpeak1 xa1 xb1 cg1 vcas vss reeline_peaking
-Xpeak2 xa2 xb2 cg2 vcas vss reeline_peaking
-Xpeak3 xa3 xb3 cg3 vcas vss reeline_peaking
-Xpeak4 xa4 xb4 cg4 vcas vss reeline_peaking
+Xpeak1 xa1 xb1 cascode_feed1 vcas vss reeline_peaking
+Xpeak2 xa2 xb2 cascode_feed2 vcas vss reeline_peaking
+Xpeak3 xa3 xb3 cascode_feed3 vcas vss reeline_peaking
+Xpeak4 xa4 xb4 cascode_feed4 vcas vss reeline_peaking
+
+* gate resistance of the drawn M1 and M2 (2.7 ohm each)
+* The kit's models carry no gate resistance, so these stand for the drawn fingers: 50 poly fingers
+* of 5 um by 0.15 um at 48.2 ohm/sq, contacted on both ends, give 134 ohm / 50 in parallel.
+XRgate1 g1 gate1 sky130_fd_pr__res_generic_po w=9 l=0.5
+XRgate2 g2 gate2 sky130_fd_pr__res_generic_po w=9 l=0.5
+XRgate3 g3 gate3 sky130_fd_pr__res_generic_po w=9 l=0.5
+XRgate4 g4 gate4 sky130_fd_pr__res_generic_po w=9 l=0.5
+XRcascode1 cascode_feed1 cg1 sky130_fd_pr__res_generic_po w=9 l=0.5
+XRcascode2 cascode_feed2 cg2 sky130_fd_pr__res_generic_po w=9 l=0.5
+XRcascode3 cascode_feed3 cg3 sky130_fd_pr__res_generic_po w=9 l=0.5
+XRcascode4 cascode_feed4 cg4 sky130_fd_pr__res_generic_po w=9 l=0.5
 
 * cells and bias
-Xcore g1 xa1 xb1 cg1 d1 g2 xa2 xb2 cg2 d2 g3 xa3 xb3 cg3 d3 g4 xa4 xb4 cg4 d4
-+ vgb vcas vdd vss reeline_core
+Xcore gate1 xa1 xb1 cg1 d1 gate2 xa2 xb2 cg2 d2 gate3 xa3 xb3 cg3 d3 gate4 xa4 xb4 cg4 d4
++ vgb vcas xr sense vdd vss reeline_core
 
 * estimated wire loads at the core's ports
 * Remove these once the core is drawn, because its extracted netlist carries its own.
-XWg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWg1 gate1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWg2 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWg3 gate3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XWg4 gate4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XWd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XWd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 XWd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
