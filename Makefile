@@ -4,8 +4,9 @@ CONFIG := signoff/reeline.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam gm noise p1db power function stability startup replica
 CORNER ?= typical
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test signoff check clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test layout signoff check clean $(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
 all: sim
@@ -18,7 +19,7 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	@signoff sim $(CONFIG) $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 	@cat build/sim-$*.log
 
-$(addprefix sim-,$(BENCHES)): | build
+$(addprefix sim-,$(BENCHES)): | build layout
 
 build:
 	@mkdir -p build
@@ -27,14 +28,26 @@ build:
 test:
 	@tclsh tests/all.tcl
 
+# Drawn core, from the kit's device generators
+layout: build/layout/reeline_core.gds
+
+build/layout/reeline_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	@echo "layout: drawing reeline_core"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/reeline_core.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	@echo "layout: wrote $@"
+
 # Sign-off of every configuration
-signoff:
+signoff: layout
+
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
 	done
 
-check: test signoff
+check: test layout signoff
 
 clean:
 	rm -rf build

@@ -112,3 +112,134 @@ proc waveform::overshoot {ts xs tstep what} {
     }
     expr {100.0 * $excursion / abs($step)}
 }
+
+# Find alternating extremes that stand out from their neighbours by more than the hysteresis
+#
+# An extreme on the first or last sample only marks the window's edge, so it is dropped. Each one is
+# refined with a parabola through its sample and the two beside it.
+proc waveform::extremes {ts xs hysteresis} {
+    set found {}
+    set high [lindex $xs 0]
+    set low $high
+    set high_index 0
+    set low_index 0
+    set seeking ""
+    set i 0
+    foreach x $xs {
+        if {$x > $high} {
+            set high $x
+            set high_index $i
+        }
+        if {$x < $low} {
+            set low $x
+            set low_index $i
+        }
+        if {$seeking ne "low" && $x < $high - $hysteresis} {
+            lappend found $high_index
+            set seeking low
+            set low $x
+            set low_index $i
+        } elseif {$seeking ne "high" && $x > $low + $hysteresis} {
+            lappend found $low_index
+            set seeking high
+            set high $x
+            set high_index $i
+        }
+        incr i
+    }
+
+    set last [expr {[llength $xs] - 1}]
+    set result {}
+    foreach index $found {
+        if {$index == 0 || $index == $last} {
+            continue
+        }
+        lappend result [vertex {*}[lrange $ts $index-1 $index+1] {*}[lrange $xs $index-1 $index+1]]
+    }
+    return $result
+}
+
+# Return the vertex of the parabola through three samples, or the middle sample when it is flat
+proc waveform::vertex {t0 t1 t2 x0 x1 x2} {
+    set slope01 [expr {double($x1 - $x0) / ($t1 - $t0)}]
+    set slope12 [expr {double($x2 - $x1) / ($t2 - $t1)}]
+    set curvature [expr {($slope12 - $slope01) / ($t2 - $t0)}]
+    if {$curvature == 0.0} {
+        return [list $t1 $x1]
+    }
+    set t [expr {0.5 * ($t0 + $t1) - $slope01 / (2.0 * $curvature)}]
+    if {$t < $t0 || $t > $t2} {
+        return [list $t1 $x1]
+    }
+    list $t [expr {$x1 + $slope01 * ($t - $t1) + $curvature * ($t - $t0) * ($t - $t1)}]
+}
+
+# Measure a ring's decay time constant, frequency and Q from its log decrement in [lo, hi]
+#
+# Swings between successive extremes cancel a slow drift under the ring. The fit stops at the first
+# swing under 2% of the largest, because numerical noise sets the smaller ones.
+proc waveform::decay {ts xs lo hi what} {
+    lassign [numeric::segment $ts $xs $lo $hi $what] times values
+    set range [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    if {$range <= 0.0} {
+        error "$what does not move between [format %g $lo] and [format %g $hi] s"
+    }
+    set extremes [extremes $times $values [expr {2e-3 * $range}]]
+
+    # Collect the swings above the floor
+    set swings {}
+    set previous ""
+    foreach extreme $extremes {
+        lassign $extreme t x
+        if {$previous ne ""} {
+            lassign $previous t_before x_before
+            lappend swings [list [expr {0.5 * ($t + $t_before)}] [expr {abs($x - $x_before)}] $t]
+        }
+        set previous $extreme
+    }
+    set largest 0.0
+    foreach swing $swings {
+        set largest [expr {max($largest, [lindex $swing 1])}]
+    }
+    set kept {}
+    foreach swing $swings {
+        if {[lindex $swing 1] < 0.02 * $largest} {
+            break
+        }
+        lappend kept $swing
+    }
+    if {[llength $kept] < 3} {
+        error [format "%s shows %d swings above 2%% of the largest between %g and %g s, too few for a decay" \
+            $what [llength $kept] $lo $hi]
+    }
+
+    # Fit the logarithm of the swings against time
+    set n [llength $kept]
+    set sum_t 0.0
+    set sum_y 0.0
+    foreach swing $kept {
+        lassign $swing t amplitude
+        set sum_t [expr {$sum_t + $t}]
+        set sum_y [expr {$sum_y + log($amplitude)}]
+    }
+    set mean_t [expr {$sum_t / $n}]
+    set mean_y [expr {$sum_y / $n}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach swing $kept {
+        lassign $swing t amplitude
+        set sxy [expr {$sxy + ($t - $mean_t) * (log($amplitude) - $mean_y)}]
+        set sxx [expr {$sxx + ($t - $mean_t) ** 2}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope >= 0.0} {
+        error [format "%s grows or holds between %g and %g s (log slope %g per s)" $what $lo $hi $slope]
+    }
+    set tau [expr {-1.0 / $slope}]
+
+    # Take the frequency from the spacing of the extremes that the fit used
+    set first [lindex $extremes 0 0]
+    set last [lindex $kept end 2]
+    set frequency [expr {0.5 * $n / ($last - $first)}]
+    list $tau $frequency [expr {acos(-1.0) * $frequency * $tau}]
+}
