@@ -25,11 +25,11 @@ Xpl_peak3 pl_xa3 pl_xb3 pl_cg3 pl_vcas 0 reeline_peaking
 Xpl_peak4 pl_xa4 pl_xb4 pl_cg4 pl_vcas 0 reeline_peaking
 Vpl_drain vdd pl_drain 0
 
-* gate resistance of the drawn fingers, as in the top netlist
-XRpk_gate pk_gate pk_m1g sky130_fd_pr__res_generic_po w=9 l=0.5
-XRpk_cascode pk_cg_feed pk_cg sky130_fd_pr__res_generic_po w=9 l=0.5
-XRpl_gate pl_gate pl_m1g sky130_fd_pr__res_generic_po w=9 l=0.5
-XRpl_cascode pl_vcas pl_cg sky130_fd_pr__res_generic_po w=9 l=0.5
+* gate resistance of the drawn gates, as in the top netlist
+XRpk_gate pk_gate pk_m1g sky130_fd_pr__res_generic_po w=9 l=0.72
+XRpk_cascode pk_cg_feed pk_cg sky130_fd_pr__res_generic_po w=9 l=0.72
+XRpl_gate pl_gate pl_m1g sky130_fd_pr__res_generic_po w=9 l=0.72
+XRpl_cascode pl_vcas pl_cg sky130_fd_pr__res_generic_po w=9 l=0.72
 
 * 50 ohm drive, DC block and gate feed from VGB (1 kohm)
 Vpk_source pk_source 0 dc 0 ac 1

@@ -54,17 +54,17 @@ Xpeak2 xa2 xb2 cascode_feed2 vcas vss reeline_peaking
 Xpeak3 xa3 xb3 cascode_feed3 vcas vss reeline_peaking
 Xpeak4 xa4 xb4 cascode_feed4 vcas vss reeline_peaking
 
-* gate resistance of the drawn M1 and M2 (2.7 ohm each)
-* The kit's models carry no gate resistance, so these stand for the drawn fingers: 50 poly fingers
-* of 5 um by 0.15 um at 48.2 ohm/sq, contacted on both ends, give 134 ohm / 50 in parallel.
-XRgate1 g1 gate1 sky130_fd_pr__res_generic_po w=9 l=0.5
-XRgate2 g2 gate2 sky130_fd_pr__res_generic_po w=9 l=0.5
-XRgate3 g3 gate3 sky130_fd_pr__res_generic_po w=9 l=0.5
-XRgate4 g4 gate4 sky130_fd_pr__res_generic_po w=9 l=0.5
-XRcascode1 cascode_feed1 cg1 sky130_fd_pr__res_generic_po w=9 l=0.5
-XRcascode2 cascode_feed2 cg2 sky130_fd_pr__res_generic_po w=9 l=0.5
-XRcascode3 cascode_feed3 cg3 sky130_fd_pr__res_generic_po w=9 l=0.5
-XRcascode4 cascode_feed4 cg4 sky130_fd_pr__res_generic_po w=9 l=0.5
+* gate resistance of the drawn M1 and M2 (3.9 ohm each)
+* The kit's models carry no gate resistance, so these stand for the drawn gates: 50 poly fingers of
+* 5 um contacted on both ends (2.68 ohm), their poly contacts (0.81 ohm) and the bars (0.33 ohm).
+XRgate1 g1 gate1 sky130_fd_pr__res_generic_po w=9 l=0.72
+XRgate2 g2 gate2 sky130_fd_pr__res_generic_po w=9 l=0.72
+XRgate3 g3 gate3 sky130_fd_pr__res_generic_po w=9 l=0.72
+XRgate4 g4 gate4 sky130_fd_pr__res_generic_po w=9 l=0.72
+XRcascode1 cascode_feed1 cg1 sky130_fd_pr__res_generic_po w=9 l=0.72
+XRcascode2 cascode_feed2 cg2 sky130_fd_pr__res_generic_po w=9 l=0.72
+XRcascode3 cascode_feed3 cg3 sky130_fd_pr__res_generic_po w=9 l=0.72
+XRcascode4 cascode_feed4 cg4 sky130_fd_pr__res_generic_po w=9 l=0.72
 
 * cells and bias
 Xcore gate1 xa1 xb1 cg1 d1 gate2 xa2 xb2 cg2 d2 gate3 xa3 xb3 cg3 d3 gate4 xa4 xb4 cg4 d4
