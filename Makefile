@@ -6,7 +6,7 @@ BENCHES := sparam gm noise p1db power function stability startup replica
 CORNER ?= typical
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test layout signoff check clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test layout plots signoff check clean $(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
 all: sim
@@ -38,6 +38,13 @@ build/layout/reeline_core.gds: $(wildcard layout/*.tcl)
 	  ../../layout/reeline_core.tcl > magic.log 2>&1 < /dev/null || { cat magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
 	@echo "layout: wrote $@"
+
+# Pictures for the docs
+plots: doc/reeline_core.png
+
+doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py
+	@klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 -rd height=400 \
+	  -rd properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/render.py
 
 # Sign-off of every configuration
 signoff: layout
