@@ -39,31 +39,32 @@ proc core_build {here} {
     reeline::rect metal2 $row_width $y1 [expr {$origin + $x2}] $y2
 
     # VGB, XR and VCAS leave the replica downward and run east over the ground bus
-    # The three wires stay clear of the g pins at the bottom edge, and VGB and XR drop under
-    # the bypass bank in the gap before the bias.
+    # The wires are narrow and well apart, since each crosses the g3 and g4 columns and they
+    # run side by side for 100 um. VGB and XR drop under the bypass bank before the bias.
     lassign [dict get $row vgb] layer vgb_x1 - vgb_x2 -
-    lassign [dict get $row xr] layer xr_x1 - xr_x2 xr_top
+    lassign [dict get $row xr] layer xr_x1 - xr_x2 -
     lassign [dict get $row vcas] layer vcas_x1 - vcas_x2 vcas_top
-    lassign {2.4 3.1} vgb_low vgb_high
-    lassign {3.4 4.1} xr_low xr_high
-    lassign {4.4 6.4} vcas_low vcas_high
+    lassign {2.4 2.9} vgb_low vgb_high
+    lassign {4.1 4.6} xr_low xr_high
+    lassign {5.8 6.3} vcas_low vcas_high
+    set vcas_x2 [expr {$vcas_x1 + 0.6}]
     set gap_west [expr {$row_width + 0.4}]
 
     reeline::rect metal3 $vgb_x1 $vgb_low $vgb_x2 10.0
-    reeline::rect via3 [expr {$vgb_x1 + 0.1}] [expr {$vgb_low + 0.1}] [expr {$vgb_x2 - 0.1}] [expr {$vgb_high - 0.1}]
-    reeline::rect metal4 $vgb_x1 $vgb_low [expr {$gap_west + 0.7}] $vgb_high
+    reeline::rect via3 [expr {$vgb_x1 + 0.1}] [expr {$vgb_low + 0.05}] [expr {$vgb_x2 - 0.1}] [expr {$vgb_high - 0.05}]
+    reeline::rect metal4 $vgb_x1 $vgb_low [expr {$gap_west + 0.5}] $vgb_high
     lassign [dict get $bias vgb] low high
-    reeline::rect metal4 $gap_west $low [expr {$gap_west + 0.7}] $vgb_high
+    reeline::rect metal4 $gap_west $low [expr {$gap_west + 0.5}] $vgb_high
     reeline::rect metal4 $gap_west $low [expr {$origin + 1.0}] $high
 
     reeline::rect metal4 $xr_x1 $xr_low $xr_x2 18.0
-    set xr_drop [expr {$gap_west + 1.4}]
-    reeline::rect metal4 $xr_x1 $xr_low [expr {$xr_drop + 0.7}] $xr_high
+    set xr_drop [expr {$gap_west + 1.3}]
+    reeline::rect metal4 $xr_x1 $xr_low [expr {$xr_drop + 0.5}] $xr_high
     lassign [dict get $bias xr] low high
-    reeline::rect metal4 $xr_drop $low [expr {$xr_drop + 0.7}] $xr_high
+    reeline::rect metal4 $xr_drop $low [expr {$xr_drop + 0.5}] $xr_high
     reeline::rect metal4 $xr_drop $low [expr {$origin + 1.0}] $high
 
-    reeline::rect via3 [expr {$vcas_x1 + 0.2}] [expr {$vcas_top - 2.6}] [expr {$vcas_x2 - 0.2}] [expr {$vcas_top - 0.4}]
+    reeline::rect via3 [expr {$vcas_x1 + 0.14}] [expr {$vcas_top - 2.6}] [expr {$vcas_x2 - 0.14}] [expr {$vcas_top - 0.4}]
     reeline::rect metal4 $vcas_x1 $vcas_low $vcas_x2 [expr {$vcas_top - 0.3}]
     lassign [dict get $bias vcas] entry
     reeline::rect metal4 $vcas_x1 $vcas_low [expr {$origin + $entry}] $vcas_high
