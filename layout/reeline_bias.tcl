@@ -32,7 +32,10 @@ namespace eval reeline::bias {
         XMb6 pfet_01v8_lvt 3    1    1  vcp    vcp    vdd    vdd
     }
 
-    # resistors: model, w, l, ends; the divider is listed from VDD down
+    # fingers of the replica pair XM1r and XM2r, which the cell row draws
+    variable replica_fingers 3
+
+    # resistors with model, w, l and both ends, the divider listed from VDD down
     variable resistors {
         XRb res_generic_po 1    38 rb     vss
         XR1 res_high_po    0.69 70 vdd    tap1
@@ -215,7 +218,7 @@ proc reeline::bias::pattern {spec} {
         lappend counts $name [expr {$nf / $unit}]
     }
 
-    # split wells, one block of each device in every row
+    # split the wells, one block of each device in every row
     if {[dict exists $spec blocks]} {
         lassign $names first second
         set count [dict get $counts $first]
@@ -226,7 +229,7 @@ proc reeline::bias::pattern {spec} {
         set runs [list [list [lrepeat $half $first] [lrepeat $half $second]] \
                       [list [lrepeat $half $second] [lrepeat $half $first]]]
     } else {
-        # share each device's units among the rows, odd ones going to alternate rows
+        # share each device's units among the rows, odd ones in turn
         set shares [lrepeat $rows {}]
         set turn 0
         foreach {name count} $counts {
@@ -237,7 +240,7 @@ proc reeline::bias::pattern {spec} {
             set turn [expr {($turn + $count % $rows) % $rows}]
         }
 
-        # every other row runs backward, and short rows get a dummy in the middle
+        # spread each row, run every other one backward and pad short ones in the middle
         set lines {}
         set length 0
         for {set r 0} {$r < $rows} {incr r} {
@@ -294,7 +297,7 @@ proc reeline::bias::plan {name} {
         error "bias: group $name mixes bulks in one well"
     }
 
-    # gate straps, one net on both ends or two nets one end each
+    # choose the gate straps, one net on both ends or two nets one end each
     set gates [lsort -unique [lmap other $names {dict get [device $other] gate}]]
     if {[llength $gates] > 2} {
         error "bias: group $name has more than two gate nets"
@@ -306,7 +309,7 @@ proc reeline::bias::plan {name} {
     }
     set both [expr {$top_gate eq $bottom_gate}]
 
-    # channel nets, nearest the units first
+    # list the channel nets, nearest the units first
     set top_nets [list $top_gate]
     set bottom_nets [list $bottom_gate]
     foreach other $names {
@@ -340,7 +343,7 @@ proc reeline::bias::plan {name} {
     set shape [dict get $shapes [lindex $names 0]]
     set step [expr {[dict get $shape right] - [dict get $shape left] + $unit_gap}]
 
-    # rows
+    # stack the rows
     set rows {}
     set y 0
     set width 0
@@ -351,7 +354,7 @@ proc reeline::bias::plan {name} {
         set top_track [expr {[lindex $top_pad 1] + 0.45}]
         set top [expr {$centre + $top_track + ([llength $top_nets] - 1) * $track_pitch + 0.5}]
 
-        # units along the row, block after block
+        # place the units, block after block
         set x 0.9
         set places {}
         set blocks {}
@@ -428,7 +431,7 @@ proc reeline::bias::draw_array {plan x0 y0 width} {
         set centre [expr {$y0 + [dict get $row centre]}]
         set places [dict get $row places]
 
-        # channel tracks
+        # draw the channel tracks
         foreach side {top bottom} {
             foreach net [dict get $plan ${side}_nets] {
                 set y [expr {$y0 + [track $plan $row $net $side]}]
@@ -437,7 +440,7 @@ proc reeline::bias::draw_array {plan x0 y0 width} {
             }
         }
 
-        # units, drains up and sources down
+        # place the units, drains up and sources down
         foreach place $places {
             lassign $place token x
             set shape [dict get $plan shapes $token]
@@ -461,7 +464,7 @@ proc reeline::bias::draw_array {plan x0 y0 width} {
             }
         }
 
-        # gate straps in li, taken to their tracks past the last unit
+        # strap the gates in li and take them to their tracks past the last unit
         set west [expr {$x0 + [lindex $places 0 1] + 0.3}]
         set east [expr {$x0 + [lindex $places end 1] + [dict get $plan step] + 0.23}]
         set pad [expr {$east - 0.165}]
@@ -479,7 +482,7 @@ proc reeline::bias::draw_array {plan x0 y0 width} {
             via1 $pad $y
         }
 
-        # tap and well of each block, the tap jumped up to its bulk track
+        # tap each block and jump the tap to its bulk track
         set tap [expr {$y0 + [dict get $row tap]}]
         foreach block [dict get $row blocks] {
             lassign $block start stop owner
@@ -551,7 +554,7 @@ proc reeline::bias::draw_columns {x0 heights} {
             set plan [plan $name]
             lappend plans $plan
 
-            # two pfet groups in a row need the well spacing
+            # keep two pfet groups a well spacing apart
             set model [dict get $plan model]
             if {$previous eq ""} {
                 set space 0
@@ -571,7 +574,7 @@ proc reeline::bias::draw_columns {x0 heights} {
             error [format "bias: column {%s} is %.2f um tall, more than %.2f um" $column $total $height]
         }
 
-        # groups from the bottom
+        # draw the groups from the bottom
         set y [expr {($height - $total) / 2.0}]
         set taken {}
         foreach plan $plans space $gaps {
@@ -580,7 +583,7 @@ proc reeline::bias::draw_columns {x0 heights} {
             puts [format "bias: group %-8s at %.2f, %.2f um, %.2f by %.2f um, centroids %s" \
                 [dict get $plan name] $x $y [dict get $plan width] [dict get $plan height] [centroids $plan]]
 
-            # risers
+            # give each net a riser
             dict for {net list} $tracks {
                 set slot [expr {$x + 0.6}]
                 while {$slot in $taken} {
@@ -677,13 +680,13 @@ proc reeline::bias::stub {x y lane} {
 }
 
 # Rb and the VDD/5 divider under the bypass, their east ends at right
-# Returns each external net's lane as {west end, height}.
+# Returns the west end and height of each external net's lane.
 proc reeline::bias::draw_resistors {right} {
     variable divider
     set lanes [dict create rb 5.4 vss 6.2 target 7.0]
     set starts [dict create]
 
-    # Rb
+    # place Rb
     set shape [resistors XRb]
     lassign [place_resistors $shape $right 4.0] ys west east
     lassign [lindex [dict get $shape nets] 0] east_net west_net
@@ -692,8 +695,8 @@ proc reeline::bias::draw_resistors {right} {
         dict lappend starts $net $x
     }
 
-    # divider, bottom segment first
-    # A net shared by two segments sits at the same end of both, so the ends alternate.
+    # Place the divider, bottom segment first. A net shared by two segments sits at the same
+    # end of both, so the ends alternate.
     set segments [lreverse $divider]
     set count [llength $segments]
     set shape [resistors $segments]
@@ -732,9 +735,9 @@ proc reeline::bias::draw_resistors {right} {
 }
 
 # Draw the bias into the edit cell with its lower-left corner at (0, 0)
-# Returns, in um: width and height; vgb and xr, the bus heights that the row's wires meet at
-# the west edge; vcas, the first top plate's west edge and height span; vss, the m2 area that
-# takes the row's ground bus; pins, the east-edge pin rectangles.
+# Returns a dict in um with the width and height, the west-edge heights of the vgb and xr
+# buses, the first top plate's west edge and height span (vcas), the m2 area that takes the
+# row's ground bus (vss) and the east-edge pin rectangles (pins).
 proc reeline::bias::draw {} {
     variable bypass
     variable height
@@ -742,9 +745,9 @@ proc reeline::bias::draw {} {
     variable pins
     lassign $bypass unit_w unit_l count top_net bottom_net
 
-    # VCAS bypass, one row of units on one bottom plate
-    # A via4 can't sit on a top plate's own contact, so each top plate is brought out on m4
-    # into the gap west of its unit and taken up there to the m5 strap.
+    # Place the VCAS bypass units on one bottom plate. A via4 can't sit on a top plate's own
+    # contact, so each top plate is brought out on m4 into the gap west of its unit and taken
+    # up there to the m5 strap.
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_l]
     lassign [extent $cap metal3] mx1 my1 mx2 my2
     lassign [extent $cap mimcapcontact] tx1 ty1 tx2 ty2
@@ -768,24 +771,24 @@ proc reeline::bias::draw {} {
     set east [expr {$stub + $count * $pitch}]
     puts [format "bias: %d bypass units of %s um by %s um, %.2f um long" $count $unit_w $unit_l [expr {$east - $stub}]]
 
-    # top plates joined on m5, taken down east of the bank
+    # join the top plates on m5 and take them down east of the bank
     rect metal5 [expr {$entry - 1.8}] [expr {$plate_y - 1.0}] [expr {$east + 2.45}] [expr {$plate_y + 1.0}]
     rect via4 [expr {$east + 1.06}] [expr {$plate_y - 0.59}] [expr {$east + 2.24}] [expr {$plate_y + 0.59}]
     rect metal4 [expr {$east + 0.7}] [expr {$plate_y - 0.8}] [expr {$east + 2.6}] [expr {$plate_y + 0.8}]
 
-    # bottom plate, extended at both ends, the west end meeting the row's ground on m2
+    # extend the bottom plate, the west end meeting the row's ground on m2
     rect metal3 0 $plate_bottom [expr {$east + 3.0}] $height
     rect metal2 0 0 $stub 9.0
     rect via2 0.3 [expr {$plate_bottom + 0.3}] [expr {$stub - 0.3}] 8.7
 
-    # bus heights and the nets that reach their buses from the west
+    # set the bus heights and the west ends of buses fed from the bank
     set heights [bus_heights [list [expr {$plate_y - 0.8}] [expr {$plate_y + 0.8}]]]
     dict set heights $top_net [list [expr {$plate_y - 0.5}] [expr {$plate_y + 0.5}]]
     set ends [dict create vgb 0 xr 0 $top_net [expr {$east + 0.7}] $bottom_net [expr {$east + 0.3}]]
     lassign [dict get $heights $bottom_net] low high
     rect via3 [expr {$east + 0.5}] [expr {$low + 0.1}] [expr {$east + 2.5}] [expr {$high - 0.1}]
 
-    # resistors, their lanes taken up to the buses east of the bank
+    # place the resistors and take their lanes up to the buses east of the bank
     set lanes [draw_resistors [expr {$east - 6.0}]]
     set half [expr {$track_width / 2.0}]
     set stack [expr {$east + 4.0}]
@@ -808,11 +811,11 @@ proc reeline::bias::draw {} {
         rect metal2 $x [expr {$lane - $half}] $stop [expr {$lane + $half}]
     }
 
-    # transistors
+    # draw the transistors
     lassign [draw_columns [expr {$stack + 0.6}] $heights] risers right
     set width [expr {$right + 1.0}]
 
-    # buses, out to the east edge for the pins
+    # draw the buses, those of pins out to the east edge
     set places [dict create]
     dict for {net span} $heights {
         lassign $span low high

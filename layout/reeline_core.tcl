@@ -10,12 +10,12 @@ proc core_build {here} {
     cellname create reeline_core
     load reeline_core
 
-    # row of cells with the replica pair
+    # draw the cells and the replica pair
     puts "core: drawing the cell row"
-    set row [reeline::row]
+    set row [reeline::row $reeline::bias::replica_fingers]
     set row_width [lindex [dict get $row vss] 3]
 
-    # bias in its own cell, east of the row
+    # place the bias east of the row
     puts "core: drawing the bias"
     set bias [reeline::build reeline_bias [list reeline::bias::draw]]
     set origin [expr {$row_width + 3.0}]
@@ -24,7 +24,7 @@ proc core_build {here} {
     identify bias
     set width [expr {$origin + [dict get $bias width]}]
 
-    # take the row's bias labels off; they are placed again on the east edge
+    # remove the row's own bias and ground labels
     foreach net {vgb xr vcas vss} {
         lassign [dict get $row $net] layer x1 y1 x2 y2
         if {$net eq "vss"} {
@@ -34,22 +34,23 @@ proc core_build {here} {
         erase labels
     }
 
-    # ground: the row's bus runs on into the bias's bottom plate
+    # run the ground bus on into the bottom plate
     lassign [dict get $bias vss] x1 y1 x2 y2
     reeline::rect metal2 $row_width $y1 [expr {$origin + $x2}] $y2
 
     # VGB, XR and VCAS leave the replica downward and run east over the ground bus
-    # The wires are narrow and well apart, since each crosses the g3 and g4 columns and they
-    # run side by side for 100 um. VGB and XR drop under the bypass bank before the bias.
+    # The wires are narrow and well apart, because each one crosses the g3 and g4 columns
+    # and they run side by side for 100 um. VGB and XR drop under the bypass bank.
     lassign [dict get $row vgb] layer vgb_x1 - vgb_x2 -
     lassign [dict get $row xr] layer xr_x1 - xr_x2 -
-    lassign [dict get $row vcas] layer vcas_x1 - vcas_x2 vcas_top
+    lassign [dict get $row vcas] layer vcas_x1 - - vcas_top
     lassign {2.4 2.9} vgb_low vgb_high
     lassign {4.1 4.6} xr_low xr_high
     lassign {5.8 6.3} vcas_low vcas_high
     set vcas_x2 [expr {$vcas_x1 + 0.6}]
     set gap_west [expr {$row_width + 0.4}]
 
+    # bring VGB down on m3 and over on m4
     reeline::rect metal3 $vgb_x1 $vgb_low $vgb_x2 10.0
     reeline::rect via3 [expr {$vgb_x1 + 0.1}] [expr {$vgb_low + 0.05}] [expr {$vgb_x2 - 0.1}] [expr {$vgb_high - 0.05}]
     reeline::rect metal4 $vgb_x1 $vgb_low [expr {$gap_west + 0.5}] $vgb_high
@@ -57,6 +58,7 @@ proc core_build {here} {
     reeline::rect metal4 $gap_west $low [expr {$gap_west + 0.5}] $vgb_high
     reeline::rect metal4 $gap_west $low [expr {$origin + 1.0}] $high
 
+    # extend XR's m4 column down and over
     reeline::rect metal4 $xr_x1 $xr_low $xr_x2 18.0
     set xr_drop [expr {$gap_west + 1.3}]
     reeline::rect metal4 $xr_x1 $xr_low [expr {$xr_drop + 0.5}] $xr_high
@@ -64,12 +66,13 @@ proc core_build {here} {
     reeline::rect metal4 $xr_drop $low [expr {$xr_drop + 0.5}] $xr_high
     reeline::rect metal4 $xr_drop $low [expr {$origin + 1.0}] $high
 
+    # take VCAS up to m4 at the top and over to the first top plate
     reeline::rect via3 [expr {$vcas_x1 + 0.14}] [expr {$vcas_top - 2.6}] [expr {$vcas_x2 - 0.14}] [expr {$vcas_top - 0.4}]
     reeline::rect metal4 $vcas_x1 $vcas_low $vcas_x2 [expr {$vcas_top - 0.3}]
     lassign [dict get $bias vcas] entry
     reeline::rect metal4 $vcas_x1 $vcas_low [expr {$origin + $entry}] $vcas_high
 
-    # bias pins on the east edge
+    # label the bias pins on the east edge
     dict for {net place} [dict get $bias pins] {
         lassign $place x1 y1 x2 y2
         reeline::pin $net metal4 [expr {$origin + $x1}] $y1 [expr {$origin + $x2}] $y2
@@ -77,11 +80,11 @@ proc core_build {here} {
     }
     puts [format "core: %.2f um by %.2f um" $width [dict get $bias height]]
 
-    # Write the GDS under a scratch name first, because after Magic's full DRC has run the
-    # GDS writer drops derived layers such as RPM. It takes its real name once DRC is clean.
+    # Write the GDS under a scratch name before the DRC run, because once Magic's full DRC
+    # has run its GDS writer drops derived layers such as RPM. The file is renamed if clean.
     gds write reeline_core_unchecked.gds
 
-    # full DRC
+    # run Magic's full DRC
     puts "core: running DRC"
     select top cell
     drc style drc(full)
