@@ -83,7 +83,8 @@ namespace eval reeline::bias {
     }
 
     # m4 buses from the bottom with their heights, "-" for a space
-    # VGB and XR pass under the bypass, so they stay below its plates' m4.
+    # Every net that leaves a group needs a bus here. VGB and XR pass under the bypass, so
+    # they stay below its plates' m4.
     variable buses {
         vgb 0.5 - 0.3 xr 0.5 sense 0.5 vss 1.0 vdd 1.0 vbp 0.5 vbn 0.5 drain1 0.5 drain2 0.5
         rb 0.5 start 0.5 target 0.5 tail 0.5 fold_a 0.5 fold_b 0.5 mirror 0.5 load_a 0.5
@@ -583,8 +584,12 @@ proc reeline::bias::draw_columns {x0 heights} {
             puts [format "bias: group %-8s at %.2f, %.2f um, %.2f by %.2f um, centroids %s" \
                 [dict get $plan name] $x $y [dict get $plan width] [dict get $plan height] [centroids $plan]]
 
-            # give each net a riser
+            # give each net a riser, up to its bus if it leaves the group
             dict for {net list} $tracks {
+                set ys [lmap track $list {lindex $track 0}]
+                if {![dict exists $heights $net] && [llength $ys] == 1} {
+                    continue
+                }
                 set slot [expr {$x + 0.6}]
                 while {$slot in $taken} {
                     set slot [expr {$slot + $slot_pitch}]
@@ -593,17 +598,19 @@ proc reeline::bias::draw_columns {x0 heights} {
                     error "bias: no riser slot left for $net in group [dict get $plan name]"
                 }
                 lappend taken $slot
-                lassign [dict get $heights $net] low high
-                set bus [expr {($low + $high) / 2.0}]
-                set ys [concat [lmap track $list {lindex $track 0}] $bus]
+                foreach level $ys {
+                    via2 $slot $level
+                }
+                if {[dict exists $heights $net]} {
+                    lassign [dict get $heights $net] low high
+                    set bus [expr {($low + $high) / 2.0}]
+                    lappend ys $bus
+                    via3 $slot $bus
+                    dict lappend risers $net $slot
+                }
                 set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
                 set top [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $bottom + 0.8)}]
                 rect metal3 [expr {$slot - $half}] $bottom [expr {$slot + $half}] $top
-                foreach track $list {
-                    via2 $slot [lindex $track 0]
-                }
-                via3 $slot $bus
-                dict lappend risers $net $slot
             }
             set y [expr {$y + [dict get $plan height]}]
         }
