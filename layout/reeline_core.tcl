@@ -34,6 +34,11 @@ proc core_build {here} {
         erase labels
     }
 
+    # Label ground along the row's bus on the bottom edge, so that the cells' 28 mA returns
+    # straight into the chip's ground and not along the bias's narrow wires.
+    reeline::pin vss metal2 0 0 $row_width 1.0
+    puts [format "core: pin vss   m2 bottom edge, x 0 to %.2f um" $row_width]
+
     # run the ground bus on into the bottom plate
     lassign [dict get $bias vss] x1 y1 x2 y2
     reeline::rect metal2 $row_width $y1 [expr {$origin + $x2}] $y2
@@ -74,6 +79,9 @@ proc core_build {here} {
 
     # label the bias pins on the east edge
     dict for {net place} [dict get $bias pins] {
+        if {$net eq "vss"} {
+            continue
+        }
         lassign $place x1 y1 x2 y2
         reeline::pin $net metal4 [expr {$origin + $x1}] $y1 [expr {$origin + $x2}] $y2
         puts [format "core: pin %-5s m4 east edge, y %.2f to %.2f um" $net $y1 $y2]
