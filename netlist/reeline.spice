@@ -29,7 +29,9 @@ XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 * Large capacitors are arrayed with m. The kit's mult parameter only scales mismatch in ngspice.
 XRtg gate_end vgb_bypass sky130_fd_pr__res_generic_po w=10 l=7.22
 XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
-XRvgb vgb vgb_bypass sky130_fd_pr__res_generic_po w=1 l=19.6
+* The VGB feed is about 470 ohm, so the gate line and the 1 nF input block of the bench charge
+* with a time constant near 0.7 us at power-up.
+XRvgb vgb vgb_bypass sky130_fd_pr__res_generic_po w=1 l=9.8
 
 * drain line, DC from OUT to the cells
 Xdrain0 drain_end d1 coil l=1.25n
