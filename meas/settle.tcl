@@ -9,6 +9,7 @@ report::main settle {
 
     set table [report::load $path]
     set ts [wrdata::scale $table time]
-    set time [waveform::settle $ts [wrdata::real $table $column] $t0 $column]
-    list settle_us [expr {$time * 1e6}]
+    set xs [wrdata::real $table $column]
+    set time [waveform::settle $ts $xs $t0 $column]
+    list settle_us [expr {$time * 1e6}] peak_ratio [waveform::peak_ratio $ts $xs $t0 $column]
 }

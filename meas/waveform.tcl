@@ -80,6 +80,27 @@ proc waveform::settle {ts xs t0 what} {
     expr {$entry - $t0}
 }
 
+# Divide the largest value from t0 on by the final value
+# The ratio is taken sample by sample, so a negative final value reads the deepest excursion.
+proc waveform::peak_ratio {ts xs t0 what} {
+    variable tail
+    before_tail $ts $t0 "$what start time"
+    set final [numeric::tail_mean $ts $xs $tail $what]
+    if {abs($final) <= 1e-12} {
+        error [format "%s did not start (final value %g)" $what $final]
+    }
+    set ratio ""
+    foreach t $ts x $xs {
+        if {$t >= $t0} {
+            set value [expr {$x / $final}]
+            if {$ratio eq "" || $value > $ratio} {
+                set ratio $value
+            }
+        }
+    }
+    return $ratio
+}
+
 # Measure the overshoot of a step at tstep in percent of the step, 0 when it never passes the final value
 proc waveform::overshoot {ts xs tstep what} {
     variable tail

@@ -63,6 +63,46 @@ test settle-1.4 {the start time is subtracted} -body {
     near [dict get [settle $path i_cell 4e-6] settle_us] [expr {6 + 1.5 * log(20)}] 0.01
 } -result ok
 
+# Peak over final value
+
+test settle-3.1 {an overshoot to 1.8 times the final value reads 1.8} -body {
+    set path [write_current peak 60e-6 {
+        expr {$t < 10 ? 0.0 : ($t < 12 ? 0.9 * ($t - 10) : 1.0 + 0.8 * exp(-($t - 12) / 1.5))}
+    }]
+    near [dict get [settle $path i_cell 0] peak_ratio] 1.8 0.01
+} -result ok
+
+test settle-3.2 {a current that never passes its final value reads 1} -body {
+    set path [write_current rising 60e-6 {expr {$t < 10 ? 0.0 : 7e-3 * (1 - exp(-($t - 10) / 1.5))}}]
+    near [dict get [settle $path i_cell 0] peak_ratio] 1.0 0.001
+} -result ok
+
+test settle-3.3 {an undershoot to -1.5 of a final -1.2 reads 1.25} -body {
+    set path [write_current undershoot 60e-6 {
+        expr {$t < 2 ? 1.8 : ($t < 5 ? 1.8 - 1.1 * ($t - 2) : -1.2 - 0.3 * exp(-($t - 5) / 0.8))}
+    }]
+    near [dict get [settle $path i_cell 0] peak_ratio] 1.25 0.01
+} -result ok
+
+test settle-3.4 {the larger of two peaks counts when it comes first} -body {
+    set path [write_current first 60e-6 {
+        expr {$t < 10 ? 1.0 : ($t < 11 ? 1.5 : ($t < 20 ? 1.0 : ($t < 21 ? 1.3 : 1.0)))}
+    }]
+    near [dict get [settle $path i_cell 0] peak_ratio] 1.5 0.001
+} -result ok
+
+test settle-3.5 {the larger of two peaks counts when it comes second} -body {
+    set path [write_current second 60e-6 {
+        expr {$t < 10 ? 1.0 : ($t < 11 ? 1.3 : ($t < 20 ? 1.0 : ($t < 21 ? 1.5 : 1.0)))}
+    }]
+    near [dict get [settle $path i_cell 0] peak_ratio] 1.5 0.001
+} -result ok
+
+test settle-3.6 {a peak before the start time is left out} -body {
+    set path [write_current early 60e-6 {expr {$t < 3 ? 2.0 : 1.0}}]
+    near [dict get [settle $path i_cell 5e-6] peak_ratio] 1.0 0.001
+} -result ok
+
 # Failures
 
 test settle-2.1 {a current that never starts fails} -body {
