@@ -3,46 +3,49 @@
 namespace eval reeline::bias {
     # transistors as in the schematic: model, total w, l, fingers, gate, drain, source, bulk
     variable devices {
-        XMp1 pfet_01v8_lvt 20   1    5  vbp    vbn    vdd    vdd
-        XMp2 pfet_01v8_lvt 20   1    5  vbp    vbp    vdd    vdd
-        XMpr pfet_01v8_lvt 168  1    42 vbp    vgb    vdd    vdd
-        XMc1 nfet_01v8_lvt 10   0.15 2  vbn    vbn    drain1 vss
-        XMc2 nfet_01v8_lvt 10   0.15 2  vbn    vbp    drain2 vss
-        XMn1 nfet_01v8     1.8  0.15 1  vbn    drain1 vss    vss
-        XMn2 nfet_01v8     7.2  0.15 4  vbn    drain2 rb     vss
-        XMs1 pfet_01v8_lvt 0.42 20   1  vss    start  vdd    vdd
-        XMs2 nfet_01v8     1    0.5  1  vbn    start  vss    vss
-        XMs3 nfet_01v8     1    0.5  1  start  vbp    vbn    vss
-        XMt  pfet_01v8_lvt 8    1    2  vbp    tail   vdd    vdd
-        XMia pfet_01v8_lvt 32   0.5  8  target fold_a tail   vdd
-        XMib pfet_01v8_lvt 32   0.5  8  sense  fold_b tail   vdd
-        XMsa nfet_01v8     4    1    2  vsink  fold_a vss    vss
-        XMsb nfet_01v8     4    1    2  vsink  fold_b vss    vss
-        XMca nfet_01v8     4    0.5  1  vcn    mirror fold_a vss
-        XMcb nfet_01v8     4    0.5  1  vcn    vcas   fold_b vss
-        XMpa pfet_01v8_lvt 64   1    16 vcp    mirror load_a load_a
-        XMpb pfet_01v8_lvt 64   1    16 vcp    vcas   load_b load_b
-        XMla pfet_01v8_lvt 64   1    16 mirror load_a vdd    vdd
-        XMlb pfet_01v8_lvt 64   1    16 mirror load_b vdd    vdd
-        XMb1 pfet_01v8_lvt 4    1    1  vbp    vsink  vdd    vdd
-        XMb2 nfet_01v8     2    1    1  vsink  vsink  vss    vss
-        XMb3 pfet_01v8_lvt 2    1    1  vbp    vcn    vdd    vdd
-        XMb4 nfet_01v8     0.5  3    1  vcn    vcn    vss    vss
-        XMb5 nfet_01v8     1    1    1  vsink  vcp    vss    vss
-        XMb6 pfet_01v8_lvt 3    1    1  vcp    vcp    vdd    vdd
+        XMp1 pfet_01v8_lvt 56   1    14 vbp    vbn    vdd        vdd
+        XMp2 pfet_01v8_lvt 56   1    14 vbp    vbp    vdd        vdd
+        XMpr pfet_01v8_lvt 224  1    56 vbp    vgb    vdd        vdd
+        XMc1 nfet_01v8_lvt 80   0.5  8  vbn    vbn    drain1     vss
+        XMc2 nfet_01v8_lvt 320  0.5  32 vbn    vbp    drain2     vss
+        XMn1 nfet_01v8     5    0.15 1  vbn    drain1 vss        vss
+        XMn2 nfet_01v8     160  0.15 32 vbn    drain2 rb         vss
+        XMs1 pfet_01v8_lvt 0.42 20   1  vss    start  vdd        vdd
+        XMs2 nfet_01v8     1    0.5  1  vbn    start  vss        vss
+        XMs3 nfet_01v8     1    0.5  1  start  vbp    vbn        vss
+        XMs4 nfet_01v8     1    0.5  1  start  vdd    vcas       vss
+        XMs5 nfet_01v8     1    0.5  1  start  xr     vss        vss
+        XMt  pfet_01v8_lvt 16   1    4  vbp    tail   vdd        vdd
+        XMia pfet_01v8_lvt 32   0.5  8  target fold_a tail       vdd
+        XMib pfet_01v8_lvt 32   0.5  8  sense  fold_b tail       vdd
+        XMsa nfet_01v8     16   1    8  vsink  fold_a vss        vss
+        XMsb nfet_01v8     16   1    8  vsink  fold_b vss        vss
+        XMca nfet_01v8     8    0.5  2  vcn    mirror fold_a     vss
+        XMcb nfet_01v8     8    0.5  2  vcn    vcas   fold_b     vss
+        XMpa pfet_01v8_lvt 64   1    16 vcp    mirror load_a     load_a
+        XMpb pfet_01v8_lvt 64   1    16 vcp    vcas   load_b     load_b
+        XMla pfet_01v8     64   1    16 mirror load_a vdd        vdd
+        XMlb pfet_01v8     64   1    16 mirror load_b vdd        vdd
+        XMb1 pfet_01v8_lvt 4    1    1  vbp    vsink  vdd        vdd
+        XMb2 nfet_01v8     4    1    2  vsink  vsink  vss        vss
+        XMb3 pfet_01v8_lvt 2    1    1  vbp    vcn    vdd        vdd
+        XMb4 nfet_01v8     0.8  3    1  vcn    vcn    vss        vss
+        XMb5 nfet_01v8     4    1    2  vsink  vcp    vss        vss
+        XMb6 pfet_01v8_lvt 32   1    8  vcp    vcp    vcp_source vcp_source
     }
 
     # fingers of the replica pair XM1r and XM2r, which the cell row draws
-    variable replica_fingers 3
+    variable replica_fingers 4
 
     # resistors with model, w, l and both ends, the divider listed from VDD down
     variable resistors {
-        XRb res_generic_po 1    38 rb     vss
-        XR1 res_high_po    0.69 70 vdd    tap1
-        XR2 res_high_po    0.69 70 tap1   tap2
-        XR3 res_high_po    0.69 70 tap2   tap3
-        XR4 res_high_po    0.69 70 tap3   target
-        XR5 res_high_po    0.69 70 target vss
+        XRb  res_generic_po 4    110 rb     vss
+        XRcp res_generic_po 0.5  130 vdd    vcp_source
+        XR1  res_high_po    0.69 70  vdd    tap1
+        XR2  res_high_po    0.69 70  tap1   tap2
+        XR3  res_high_po    0.69 70  tap2   tap3
+        XR4  res_high_po    0.69 70  tap3   target
+        XR5  res_high_po    0.69 70  target vss
     }
     variable divider {XR1 XR2 XR3 XR4 XR5}
 
@@ -59,7 +62,7 @@ namespace eval reeline::bias {
         mirror   {devices {XMp2 XMp1 XMpr XMt XMb1} unit 1 rows 2 dummies 1}
         pair     {devices {XMn1 XMn2} unit 1 rows 1 dummies 2}
         cascode  {devices {XMc1 XMc2} unit 1 rows 1 dummies 1}
-        startup  {devices {XMs2 XMs3} unit 1 rows 1 dummies 0}
+        startup  {devices {XMs2 XMs3 XMs4 XMs5} unit 1 rows 1 dummies 0}
         kick     {devices {XMs1} unit 1 rows 1 dummies 0}
         input    {devices {XMia XMib} unit 1 rows 1 dummies 1}
         sink     {devices {XMsa XMb2 XMsb} unit 1 rows 1 dummies 1}
@@ -74,12 +77,13 @@ namespace eval reeline::bias {
 
     # columns of groups from the bypass eastward, each from the bottom up
     variable columns {
-        {pair cascode startup}
+        {cascode}
+        {pair startup}
         {kick mirror}
-        {sink fold vcn_ref vcp_src}
+        {sink fold vcn_ref}
         {input load}
         {cascoded vcn_src}
-        {vcp_ref}
+        {vcp_src vcp_ref}
     }
 
     # m4 buses from the bottom with their heights, "-" for a space
@@ -88,7 +92,7 @@ namespace eval reeline::bias {
     variable buses {
         vgb 0.5 - 0.3 xr 0.5 sense 0.5 vss 1.0 vdd 1.0 vbp 0.5 vbn 0.5 drain1 0.5 drain2 0.5
         rb 0.5 start 0.5 target 0.5 tail 0.5 fold_a 0.5 fold_b 0.5 mirror 0.5 load_a 0.5
-        load_b 0.5 vsink 0.5 vcn 0.5 vcp 0.5
+        load_b 0.5 vsink 0.5 vcn 0.5 vcp 0.5 vcp_source 0.5
     }
     variable pins {vgb xr sense vss vdd vcas}
 
@@ -690,16 +694,24 @@ proc reeline::bias::stub {x y lane} {
 # Returns the west end and height of each external net's lane.
 proc reeline::bias::draw_resistors {right} {
     variable divider
-    set lanes [dict create rb 5.4 vss 6.2 target 7.0]
+    set lanes [dict create vcp_source 3.0 rb 5.4 vss 6.2 target 7.0]
     set starts [dict create]
 
-    # place Rb
-    set shape [resistors XRb]
-    lassign [place_resistors $shape $right 4.0] ys west east
-    lassign [lindex [dict get $shape nets] 0] east_net west_net
-    foreach {x net} [list $west $west_net $east $east_net] {
-        stub $x 4.0 [dict get $lanes $net]
-        dict lappend starts $net $x
+    # place Rb, and the cascode load's bias resistor west of it
+    set right_end $right
+    foreach name {XRb XRcp} {
+        set shape [resistors $name]
+        lassign [place_resistors $shape $right_end 4.0] ys west east
+        lassign [lindex [dict get $shape nets] 0] east_net west_net
+        foreach {x net} [list $west $west_net $east $east_net] {
+            if {[dict exists $lanes $net]} {
+                stub $x 4.0 [dict get $lanes $net]
+            } else {
+                dict lappend risers $net $x
+            }
+            dict lappend starts $net $x
+        }
+        set right_end [expr {$west - 6.0}]
     }
 
     # Place the divider, bottom segment first. A net shared by two segments sits at the same
@@ -710,6 +722,15 @@ proc reeline::bias::draw_resistors {right} {
     lassign [place_resistors $shape $right 8.6] ys ends(west) ends(east)
     set nets [dict get $shape nets]
     dict set lanes vdd [expr {[lindex $ys end] + 1.2}]
+
+    # take the ends that wait for a higher lane up to it
+    if {[info exists risers]} {
+        dict for {net xs} $risers {
+            foreach x $xs {
+                stub $x 4.0 [dict get $lanes $net]
+            }
+        }
+    }
     set lower_side west
     for {set i 0} {$i < $count} {incr i} {
         set y [lindex $ys $i]
