@@ -6,7 +6,7 @@ BENCHES := sparam gm noise p1db power function stability startup replica
 CORNER ?= typical
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test layout plots signoff check clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test layout extract plots signoff check clean $(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
 all: sim
@@ -19,7 +19,7 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	@signoff sim $(CONFIG) $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 	@cat build/sim-$*.log
 
-$(addprefix sim-,$(BENCHES)): | build layout
+$(addprefix sim-,$(BENCHES)): | build extract
 
 build:
 	@mkdir -p build
@@ -39,6 +39,13 @@ build/layout/reeline_core.gds: $(wildcard layout/*.tcl)
 	@test -s $@ || { cat build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
 	@echo "layout: wrote $@"
 
+# Extracted core with each device's fingers merged, for the whole amplifier's benches
+extract: build/extracted/reeline_core_merged.spice
+
+build/extracted/reeline_core_merged.spice: build/layout/reeline_core.gds layout/merge_fingers.tcl netlist/reeline_core.spice
+	@signoff extract signoff/reeline_core.toml reeline_core
+	@tclsh layout/merge_fingers.tcl build/extracted/reeline_core.spice $@
+
 # Pictures for the docs
 plots: doc/reeline_core.png
 
@@ -47,7 +54,7 @@ doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py
 	  -rd properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/render.py
 
 # Sign-off of every configuration
-signoff: layout
+signoff: layout extract
 
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -44,16 +44,6 @@ Cpl_block pl_port pl_feed 1n
 XRpl_feed pl_vgb pl_feed sky130_fd_pr__res_generic_po w=1 l=19.6
 Vpl_gate pl_feed pl_gate 0
 
-* estimated wire loads at the driven cells' ports, as in the top netlist
-* Remove these once the core is drawn, because its extracted netlist carries its own.
-XWpk_g pk_m1g 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWpk_a pk_xa 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWpk_b pk_xb 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWpk_c pk_cg 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XWpl_g pl_m1g 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWpl_a pl_x 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWpl_b pl_x 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -19,11 +19,11 @@ Xgate2 g2 g3 coil l=2.5n
 Xgate3 g3 g4 coil l=2.5n
 Xgate4 g4 gate_end coil l=1.25n
 
-* gate pads, 0.61 pF beside 0.39 pF of cell and wire
-XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* gate pads, 0.57 pF beside 0.43 pF of cell and extracted core wiring
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
 
 * gate termination (35 ohm) and VGB bypass (102 pF)
 * Large capacitors are arrayed with m. The kit's mult parameter only scales mismatch in ngspice.
@@ -40,11 +40,11 @@ Xdrain2 d2 d3 coil l=2.5n
 Xdrain3 d3 d4 coil l=2.5n
 Xdrain4 d4 out coil l=1.25n
 
-* drain pads, 0.83 pF beside 0.17 pF of cell and wire
-XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+* drain pads, 0.82 pF beside 0.18 pF of cell and extracted core wiring
+XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
+XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
+XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
+XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
 
 * drain termination (35 ohm), AC-coupled by 102 pF
 XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=7.22
@@ -68,30 +68,10 @@ XRcascode2 cascode_feed2 cg2 sky130_fd_pr__res_generic_po w=9 l=0.72
 XRcascode3 cascode_feed3 cg3 sky130_fd_pr__res_generic_po w=9 l=0.72
 XRcascode4 cascode_feed4 cg4 sky130_fd_pr__res_generic_po w=9 l=0.72
 
-* cells and bias
+* cells and bias, drawn
+* The routes from the pads, coils and resistors to the core's pins are not drawn. Their
+* capacitance is taken as part of each pad and their inductance as part of each coil.
 Xcore gate1 xa1 xb1 cg1 d1 gate2 xa2 xb2 cg2 d2 gate3 xa3 xb3 cg3 d3 gate4 xa4 xb4 cg4 d4
 + vgb vcas xr sense vdd vss reeline_core
 
-* estimated wire loads at the core's ports
-* Remove these once the core is drawn, because its extracted netlist carries its own.
-XWg1 gate1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWg2 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWg3 gate3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWg4 gate4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XWa1 xa1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWa2 xa2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWa3 xa3 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWa4 xa4 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWb1 xb1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWb2 xb2 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWb3 xb3 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWb4 xb4 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XWc1 cg1 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XWc2 cg2 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XWc3 cg3 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XWc4 cg4 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .ends reeline_body
