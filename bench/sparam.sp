@@ -29,6 +29,7 @@ let cells_ma = -1000 * i(vtee)
 let vgb_v = v(xdut.xbody.vgb)
 let vcas_v = v(xdut.xbody.vcas)
 print cells_ma vgb_v vcas_v
+wrdata sparam_bias.dat cells_ma vgb_v vcas_v
 
 * Drive port 1
 save p1 p2

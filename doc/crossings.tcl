@@ -1,0 +1,179 @@
+# Crossings record
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
+report::use numeric wrdata record
+
+if {$argc < 3} {
+    puts stderr "usage: tclsh doc/crossings.tcl RUN_FOLDER OUTPUT CORNER ..."
+    exit 1
+}
+set corners [lassign $argv folder output]
+set limits signoff/reeline.limits.toml
+
+# Read each row's name, about text and corners from a limits file
+proc specs {path} {
+    set rows {}
+    set row [dict create]
+    foreach line [concat [split [record::read_text $path] \n] {[[end]]}] {
+        if {[string match {\[\[*} $line]} {
+            if {[dict exists $row name]} {
+                lappend rows $row
+            }
+            set row [dict create]
+        } elseif {[regexp {^(name|about)\s*=\s*"(.*)"\s*$} $line -> key text]} {
+            dict set row $key $text
+        } elseif {[regexp {^corners\s*=\s*\[(.*)\]\s*$} $line -> list]} {
+            dict set row corners [string map {\" "" , ""} $list]
+        } elseif {[regexp {^stretch\s*=\s*true\s*$} $line]} {
+            dict set row stretch 1
+        }
+    }
+    return $rows
+}
+
+# Pair each row of table.md with its name in values.csv, which lists the rows with a value in the same order
+# A row with no value is named from its about text where that is unique.
+proc named_rows {spec names} {
+    set values [record::values [file join $spec values.csv]]
+    set named {}
+    foreach row [record::table [file join $spec table.md]] {
+        if {[dict get $row Worst] eq ""} {
+            set about [dict get $row Row]
+            lappend named [list [expr {[dict exists $names $about] ? [dict get $names $about] : $about}] $row]
+            continue
+        }
+        set values [lassign $values value]
+        if {$value eq "" || abs([dict get $value value] - [dict get $row Worst]) > 1e-4 * abs([dict get $row Worst]) + 1e-9} {
+            error "$spec: table.md and values.csv do not list the same rows in the same order"
+        }
+        lappend named [list [dict get $value row] $row]
+    }
+    return $named
+}
+
+if {[catch {
+    set only [dict create]
+    set stretch {}
+    set misses {}
+    set names [dict create]
+    set repeated {}
+    foreach row [specs $limits] {
+        if {[dict exists $row corners]} {
+            dict set only [dict get $row name] [dict get $row corners]
+        }
+        if {[dict exists $row stretch]} {
+            lappend stretch [dict get $row name]
+        }
+        if {[dict exists $row about]} {
+            set about [dict get $row about]
+            if {[dict exists $names $about]} {
+                lappend repeated $about
+            }
+            dict set names $about [dict get $row name]
+        }
+    }
+    foreach about $repeated {
+        dict unset names $about
+    }
+    set keys {}
+    set cells [dict create]
+    set conditions {}
+
+    # Read each crossing's table, one column a crossing
+    foreach corner $corners {
+        set spec [file join $folder $corner spec]
+        foreach pair [named_rows $spec $names] {
+            lassign $pair key row
+            set value [dict get $row Worst]
+            set status [dict get $row Status]
+            if {$value eq ""} {
+                set text $status
+            } else {
+                set text [string trim "$value [dict get $row Unit]"]
+                if {[string match missed* $status]} {
+                    append text " (missed)"
+                    lappend misses [list $key $corner "$value [dict get $row Unit]"]
+                }
+            }
+            if {$key ni $keys} {
+                lappend keys $key
+                dict set cells $key about [dict get $row Row]
+                dict set cells $key limit [string trim "[dict get $row Limit] [dict get $row Unit]"]
+            }
+            dict set cells $key $corner $text
+        }
+        set runs [glob -nocomplain -type d -directory $spec */$corner]
+        if {[llength $runs] == 0} {
+            error "$spec holds no run at $corner"
+        }
+        lappend conditions [list $corner [record::corner [lindex [lsort $runs] 0]]]
+        puts "crossings: $corner read"
+    }
+} message]} {
+    puts stderr "crossings: $message"
+    exit 1
+}
+
+# Compose one row a figure, one column a crossing
+set rows {}
+foreach key $keys {
+    set name [dict get $cells $key about]
+    if {$key ne $name} {
+        append name " (``$key``)"
+    }
+    if {[dict exists $only $key]} {
+        append name ", held at [join [dict get $only $key] {, }] only"
+    }
+    if {$key in $stretch} {
+        append name ", stretch"
+    }
+    set row [list $name [dict get $cells $key limit]]
+    foreach corner $corners {
+        lappend row [expr {[dict exists $cells $key $corner] ? [dict get $cells $key $corner] : "not run"}]
+    }
+    lappend rows $row
+}
+
+set text "Crossings
+=========
+
+The locked corners leave out the crossings that the specification's ranges allow: slow and cold,
+fast and hot at the low supply, and passives against transistors. Every bench was run once at each
+of them on the schematic, outside CI, with ``make crossings``. Each column comes from one command,
+
+.. code-block:: none
+
+   signoff sim bench/crossings.toml sparam gm noise p1db power function stability startup replica --corner CORNER --samples 0
+
+with CORNER the column's name. A figure that misses its limit is marked. A row that the
+specification holds at named corners only is printed for information, and its limit does not
+apply at a crossing. The mismatch row is left out, because it stands at the slow corner only. The
+bias headroom row is the design's own, held in ``bench/crossings.toml``.
+
+"
+append text [record::list_table {Corner Conditions} $conditions]
+append text "\n\n"
+append text [record::list_table [concat Figure Limit $corners] $rows]
+append text \n
+
+# List the misses with what each one binds
+if {[llength $misses] == 0} {
+    append text "\nEvery row met its limit at every crossing.\n"
+} else {
+    append text "\nThese figures missed their limits:\n\n"
+    foreach miss $misses {
+        lassign $miss key corner value
+        set limit [dict get $cells $key limit]
+        if {[dict exists $only $key]} {
+            set binding "The specification holds this row at [join [dict get $only $key] {, }] only."
+        } elseif {$key in $stretch} {
+            set binding "This is a stretch row, which gates nothing."
+        } else {
+            set binding "This is a binding miss."
+        }
+        append text "- ``$key`` at $corner reads [string trim $value] (limit: $limit). $binding\n"
+    }
+}
+
+record::write $output doc/crossings.tcl $folder $text
+puts "crossings: wrote $output"

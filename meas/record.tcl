@@ -1,0 +1,157 @@
+# Run records for the generated documents
+
+package require csv
+
+namespace eval record {}
+
+# Accept a plain decimal number only, because Tcl would also read nan, inf and hexadecimal
+proc record::is_number {text} {
+    expr {[regexp $numeric::pattern $text] && [numeric::finite $text]}
+}
+
+proc record::read_text {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$path: the file is empty"
+    }
+    return $text
+}
+
+# Read the spec/values.csv that signoff sim leaves, one dict a row
+proc record::values {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    set header [csv::split [lindex $lines 0]]
+    foreach column {row where value} {
+        if {$column ni $header} {
+            error "$path: the header has no column '$column' ([join $header ,])"
+        }
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: line $number has [llength $fields] fields where the header has [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header field $fields {
+            dict set row $column $field
+        }
+        if {![is_number [dict get $row value]]} {
+            error "$path: line $number holds '[dict get $row value]', which is not a number"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no rows below the header"
+    }
+    return $rows
+}
+
+# Read the spec/table.md that signoff sim leaves, one dict a row keyed by its header
+proc record::table {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[llength $lines] < 3 || ![string match |* [lindex $lines 0]]} {
+        error "$path: not a table with a header and rows"
+    }
+    set header [cells [lindex $lines 0]]
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set fields [cells $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: a row has [llength $fields] cells where the header has [llength $header]"
+        }
+        set row [dict create]
+        foreach column $header field $fields {
+            dict set row $column $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Split a table line into cells, keeping an escaped bar inside its cell
+proc record::cells {line} {
+    set line [string map [list \\| \x01] $line]
+    lmap cell [lrange [split $line |] 1 end-1] {string map [list \x01 |] [string trim $cell]}
+}
+
+# Gather the figures that a script printed as name = number
+proc record::figures {path} {
+    set figures [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![is_number $value]} {
+                error "$path: $name is '$value', which is not a number"
+            }
+            dict set figures $name $value
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "$path: no line of the form name = number"
+    }
+    return $figures
+}
+
+# Find the least and the greatest of label and value pairs, the first one on a tie
+proc record::extremes {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no values to compare"
+    }
+    lassign [lindex $pairs 0] low_label low
+    lassign [lindex $pairs 0] high_label high
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair label value
+        if {$value < $low} {
+            set low $value
+            set low_label $label
+        }
+        if {$value > $high} {
+            set high $value
+            set high_label $label
+        }
+    }
+    list $low $low_label $high $high_label
+}
+
+# Describe a run's corner from the first line of the deck that signoff wrote
+proc record::corner {folder} {
+    set path [file join $folder run.sp]
+    set first [lindex [split [read_text $path] \n] 0]
+    if {![regexp {^\* run at (.+)$} $first -> words]} {
+        error "$path: the first line does not say where the run was made"
+    }
+    return $words
+}
+
+proc record::format_number {value} {
+    format %.4g $value
+}
+
+# Write an RST list-table from a header and rows of cells
+proc record::list_table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [string trimright [format "   %s %s" [expr {$first ? "* -" : "  -"}] $cell]]
+            set first 0
+        }
+    }
+    join $lines \n
+}
+
+# Write a generated document, saying where it came from
+proc record::write {path generator source text} {
+    set channel [open $path w]
+    puts $channel ".. Generated by $generator from $source. Edit the generator, not this file."
+    puts $channel ""
+    puts -nonewline $channel $text
+    close $channel
+}
