@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first transistor-level cut was built, with its cause and
+Each note records a failure met while the transistor-level design was built, with its cause and
 its fix. Every figure here comes from the schematic, in the run that each note names.
 
 Peaking coils of 1 to 2 nH made the cell unstable
@@ -34,7 +34,8 @@ pfet_01v8 ran out of gate drive in the bias at slow_cold
 --------------------------------------------------------
 
 At ss, 1.62 V and -40 C a pfet_01v8 mirror needs more than 1 V of gate drive, which leaves no room
-for the constant-gm core below it. Every pfet in the bias is a pfet_01v8_lvt.
+for the constant-gm core below it. Every pfet in the bias is a pfet_01v8_lvt except the OTA's
+loads, whose larger Vsg has room above the folding nodes (see the note on the cascode load).
 
 The constant-gm current drifted with supply
 -------------------------------------------
@@ -42,7 +43,8 @@ The constant-gm current drifted with supply
 Without cascodes on the core's nfet pair, the wide device's drain follows VDD, and drain-induced
 barrier lowering at L = 0.15 um made gm times Rb drift from 0.89 to 1.02 across the corners, in
 plain ngspice runs of the bias alone at the four corners. lvt cascodes (10 um by 0.15 um) hold both
-drains near 0.25 V and keep gm times Rb at 0.84 to 0.86 in the same runs.
+drains near 0.25 V and keep gm times Rb at 0.84 to 0.86 in the same runs. The cascodes have since
+grown for the 1:32 pair (see the note on XMn2's Vds).
 
 VCAS sits higher than first estimated
 -------------------------------------
@@ -78,3 +80,114 @@ The kit's mult parameter does not multiply
 
 ``mult`` on cap_mim_m3_1 and res_generic_po enters only the mismatch term in ngspice, so
 ``mult=3`` left a 30 um by 30 um capacitor at 1.82 pF in a plain ngspice deck. Arrays of unit capacitors use ``m``.
+
+The constant-gm pair set a 15% spread of the cell current
+---------------------------------------------------------
+
+Over 100 mismatch samples at slow, the first cut's total cell current had a sigma of 3.66 mA, 14.6%
+of its 25.0 mA, and S21 at 1 GHz fell to 10.31 dB in sample 88
+(``signoff sim signoff/reeline.toml sparam --corner slow --samples 100``). In scratch copies of the
+netlist run the same way, with every other device's mismatch switched off through the kit's mult
+parameter, the constant-gm pair alone gave a sigma of 3.47 mA. Rb, the replica's XM1r and the vbp
+mirror's XMp2 gave about 0.65 mA each.
+
+The cause is the pair's Vth mismatch against I x Rb. The kit scales the Vth mismatch of nfet_01v8 by
+1.42 at L = 0.15 um, so the 1.8 um XMn1 has a sigma near 12 mV, while I x Rb was about 0.1 V. At a
+fixed current density that ratio falls only with the square root of the pair's current, so the pair
+now spends 140 uA in one 5 um finger at the cells' density and raises I x Rb to about 0.19 V with a
+1:32 ratio. The pair keeps L = 0.15 um and the cell's finger, so its gm still tracks the cells, and
+the cell current moves over the corners much as before (20.2 mA at slow_cold and 34.7 mA at fast,
+against 20.2 and 33.7 mA in the first cut, from ``sparam`` in ``signoff run``). Rb grew
+to 440 um2, the replica to four fingers and the vbp mirrors to 56 um. ``make mismatch`` now gives a
+sigma of 4.1% of the mean and a worst S21 of 12.09 dB (``doc/mismatch.rst``).
+
+The price is bias current. The bias branches draw 0.96 mA at typical, 1.09 mA at fast and 1.31 mA at
+ff, 1.62 V, 85 C with passives low (``make crossings``), against 1.5 mA.
+
+These groups must match in the layout, each common-centroid with dummies at its ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Unit
+   * - Constant-gm pair
+     - XMn1 (1 finger) and XMn2 (32 fingers)
+     - nfet_01v8, 5 um by 0.15 um
+   * - vbp mirrors
+     - XMp1 and XMp2 (14 fingers each), XMpr (56 fingers), and the OTA's XMt, XMb1 and XMb3
+     - pfet_01v8_lvt, 4 um by 1 um (XMb3 is one 2 um finger)
+   * - Replica and cells
+     - XM1r with the cells' M1 and XM2r with the cells' M2, four fingers each in the cells' arrays
+     - nfet_01v8, 5 um by 0.15 um
+   * - Pair cascodes
+     - XMc1 (8 fingers) and XMc2 (32 fingers)
+     - nfet_01v8_lvt, 10 um by 0.5 um
+   * - OTA input pair
+     - XMia and XMib (8 fingers each)
+     - pfet_01v8_lvt, 4 um by 0.5 um
+   * - OTA cascodes
+     - XMca and XMcb (2 fingers each)
+     - nfet_01v8, 4 um by 0.5 um
+   * - OTA cascode load
+     - XMpa and XMpb (16 fingers each) with XMb6 (8 fingers)
+     - pfet_01v8_lvt, 4 um by 1 um, each in its own well
+   * - OTA loads
+     - XMla and XMlb (16 fingers each)
+     - pfet_01v8, 4 um by 1 um
+   * - Sink mirror
+     - XMb2, XMsa, XMsb and XMb5
+     - nfet_01v8, 2 um by 1 um
+   * - Divider
+     - XR1 to XR5
+     - res_high_po, 0.69 um by 70 um
+
+A 1:32 pair starved XMn2 of Vds
+-------------------------------
+
+With the 1:32 pair and cascodes of 20 um by 0.5 um, XMn2 had -39 mV of Vds - Vdsat at slow and
+-51 mV at ff, 1.62 V, 85 C with passives low, in a scratch operating-point deck with device probes
+run through ``signoff sim``. The self-biased cascode gives XMn2 a Vds of its own Vgs less the
+cascode's Vgs, and at 1/32 of the cells' density XMn2's Vgs is low. The cascodes are now wide lvt
+devices in weak inversion, XMc1 80 um and XMc2 320 um, so XMc2 runs at a quarter of XMc1's density.
+XMn2 then keeps 85 mV at slow and 78 mV at that crossing in the same deck.
+
+VCAS lagged the core and VGB ran ahead of it at start-up
+--------------------------------------------------------
+
+The first cut settled at 19.04 us at slow_cold (``signoff sim signoff/reeline.toml startup
+--corner slow_cold``). The OTA can source no more than its tail current, about 13 uA at slow_cold,
+into about 45 pF, so VCAS reached its 1.26 V near 15 us. Meanwhile XM2r carried little, XMpr charged VGB and the gate line above their
+final values, and the cells overshot when VCAS arrived.
+
+Doubling the tail to 40 uA removed the overshoot but left 16.4 us at slow_cold in a scratch copy,
+because the bias cannot run before the supply reaches about 1.3 V, 8.3 us into the ramp, and the gate
+line and the 1 nF input block of the bench then settle from VGB through 1 kohm with a time constant
+near 1.5 us. The VGB feed in the top is therefore about 470 ohm, which needs no change to the RF
+path because the 102 pF bypass grounds the termination. With the final OTA, xr floated up with the
+supply through the sense gate to about 0.8 V before the replica conducted, so the OTA drove VCAS down
+for the first microsecond after the core started, and the cells overshot to 1.30 times their final
+current. XMs4 now lifts VCAS and XMs5 holds xr at ground while the start-up node is high. The start
+at slow_cold takes 13.9 us with no overshoot (``signoff sim signoff/reeline.toml startup --corner
+slow_cold``), and ``doc/startup.rst`` gives every corner, every crossing and the 100 ns and 1 ms
+ramps.
+
+The OTA's cascode load had no room at ff, 1.62 V, 85 C
+------------------------------------------------------
+
+In the first cut XMpa had 0.082 V across it against a saturation voltage of 0.133 V at ff, 1.62 V,
+85 C with passives low, in the scratch operating-point deck. XMb6 ran at about ten times the loads'
+current density, so vcp gave the loads about 0.23 V, and the lvt loads' Vsg of 0.31 V left XMpa the
+rest. On the mirror side the load and its cascode share the load's Vsg, and both need about 0.13 V
+of saturation voltage there.
+
+XMb6 now copies XMpa at the loads' current density above a 12.5 kohm drop, so the loads' Vds is the
+drop. The loads are pfet_01v8, whose Vsg near 1 V leaves the mirror side ample room. The sinks carry
+twice the current in four times the width and XMb4 lowers vcn, so the folding nodes sit low enough
+under the lower mirror node.
+On the output side XMlb and XMpb still share VDD - VCAS, about 0.36 V at 1.62 V, and a drop of about
+0.25 V left XMpb -21 mV at the same crossing. The drop is set between XMlb when cold and XMpb when
+hot. The least Vds - Vdsat over the bias transistors is now 39 mV at slow_cold (XMlb) and 30 mV at
+ss, 1.62 V, 85 C with passives low (XMpb), from ``replica`` in ``signoff run signoff/reeline.toml``
+and in ``make crossings``.

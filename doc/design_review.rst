@@ -80,3 +80,71 @@ The same hand analysis found no fault in these cases: S21 at 1 GHz at the slow c
 11.5 dB), the -3 dB edge (about 5.9 GHz from the lines), the noise figure at slow (4.5 to 5.1 dB), the DC drop on the
 drain line with the headroom of M2, power and bias current, the headroom of the constant-gm core, and the start-up
 time constants.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut met every binding row at the four corners and over 20 mismatch samples.
+It was then re-run over 100 mismatch samples, at the crossings, with other supply ramps and with its
+bias devices probed, and each case below failed in that cut. The bias as it now stands carries each
+fix. No limit of the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-8
+     - Bias mismatch at slow. Over 100 samples the total cell current ran from 15.5 to 34.0 mA, a sigma
+       of 14.6% of 25.0 mA, and S21 at 1 GHz fell to 10.31 dB
+       (``signoff sim signoff/reeline.toml sparam --corner slow --samples 100``). The constant-gm pair
+       of 1.8 um by 0.15 um dominated, ahead of the three-finger replica, the vbp mirror and Rb.
+     - serious
+     - XMn1 is one 5 um finger at the cells' density against 32 fingers of XMn2, which raises I x Rb to
+       about 0.19 V. Rb is 4 um by 110 um, the vbp mirrors are 56 um wide, the replica has four fingers
+       and the pair's cascodes are wide lvt devices 0.5 um long. The sigma is now 4.1% of the mean and
+       the worst S21 is 12.09 dB. The matched groups are listed in the design notes.
+     - ``make mismatch`` (``doc/mismatch.rst``), with a sigma-over-mean row of at most 0.05 in
+       ``bench/mismatch.toml``. The 20-sample S21 row in CI.
+   * - DR-9
+     - Start-up at slow_cold settled at 19.04 us against 20 us. The OTA sourced about 13 uA into about
+       45 pF (its 25 pF and the four 5.1 pF cascode-gate bypasses behind 1 kohm), so VCAS climbed at
+       about 0.25 V/us. Until it was up, XMpr drove VGB to 1.21 V and the gate line to 1.00 V against
+       0.896 V, and the cells peaked at 1.8 times their final current before settling through the
+       1 kohm feed and the 1 nF input block.
+     - serious
+     - The OTA's tail is 40 uA, so VCAS slews at up to 0.9 V/us. Until the core runs, XMs4 lifts VCAS
+       and XMs5 holds xr at ground, so VCAS rises with the core and VGB never runs ahead of it. The VGB
+       feed is about 470 ohm, because with 1 kohm the gate line and the 1 nF block alone held the
+       slow_cold start at 16.8 us. Start-up takes 13.9 us at slow_cold, at most 13.9 us at every
+       corner and crossing, and the cell current peaks at most 1.033 times its final value.
+     - ``startup`` at every corner, which prints ``settle_us`` and ``peak_ratio``. ``make startup``
+       at every crossing and with ramps of 100 ns and 1 ms (``doc/startup.rst``).
+   * - DR-11
+     - OTA headroom. At ff, 1.62 V and 85 C with resistors low, the cascode load XMpa had 0.082 V across
+       it against a saturation voltage of 0.133 V, because vcp came from XMb6 at about ten times the
+       loads' current density. XMn2 kept 29 mV at slow.
+     - moderate
+     - XMb6 copies the cascode XMpa at the loads' current density above a 12.5 kohm drop, which sets the
+       loads' Vds. The loads are pfet_01v8, whose larger Vsg leaves room for the load and its cascode
+       on the mirror side. The pair's cascodes run in weak inversion, XMc2 at a quarter of XMc1's
+       density, which keeps XMn2 saturated. The least Vds - Vdsat over the bias transistors is 39 to
+       61 mV at the four corners and 30 to 85 mV at the crossings.
+     - ``replica`` at every corner, which prints ``headroom_mv`` and the device. A ``bias_headroom``
+       row of at least 0 mV at every crossing in ``make crossings`` (``doc/crossings.rst``).
+   * - DR-12
+     - The replica bench included the bias alone, so its phase margin would never see the drawn core.
+       Its cascode-feed model was 39 squares where the peaking network has 19.6, and its VGB load left
+       out the 1 nF input block.
+     - moderate
+     - The OTA's sense input is a core port. The bench runs the whole amplifier (``reeline_body`` with
+       the bench ports) and breaks the loop between xr and sense outside the core, with a dummy gate
+       on the return. A series source between xr and sense in a closed-loop copy steps the target by
+       10 mV. The bias transistors are probed in a schematic copy of the bias, which has the same
+       operating point as the core. The phase margin is 88.7 to 90.1 degrees at the four corners.
+     - ``replica`` at every corner (``pm_deg``, ``overshoot_pct``), and on the extracted core once it
+       is drawn.

@@ -68,8 +68,8 @@ set text "Bias mismatch
 The cell current is set by the constant-gm core (XMn1 against 32 fingers of XMn2 over Rb), copied
 by the vbp mirrors into the replica (XMpr into XM1r and XM2r), and shared by the four cells through
 VGB. This record gives the spread of the total cell current and of S21 at 1 GHz over $count mismatch
-samples at the slow corner ($corner), on the schematic. Every figure comes from one run, which you
-can repeat with ``make mismatch``:
+samples at the slow corner, on the schematic. The slow corner is $corner.
+Every figure comes from one run, which you can repeat with ``make mismatch``:
 
 .. code-block:: none
 

@@ -10,7 +10,7 @@ driving the cascode gates (VCAS).
 
 ```
           DC block 1 nF (bench)                                 bias tee (bench): 10 uH to VDD, 1 nF, 50 ohm
- IN --||--+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+--Rtg 35--+-- 1 k -- VGB
+ IN --||--+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+--Rtg 35--+-- 470 -- VGB
                   |        |        |        |                  |
                 cell1    cell2    cell3    cell4              102 pF
                   |        |        |        |
@@ -32,27 +32,33 @@ fast and slow_cold. The limits are the specification's.
 
 | Figure | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| S21 at 1 GHz | at least 8 dB | 13.90 dB | 12.52 dB, slow | sparam |
-| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | 11.93 dB, sample 13 | sparam |
-| Upper -3 dB edge | at least 4 GHz | 6.17 GHz | 5.83 GHz, slow | sparam |
-| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -15.9 dB | -13.1 dB, fast | sparam |
-| Least Rollett k, 0.1 to 20 GHz | above 1 | 5.05 | 2.24, fast | sparam |
+| S21 at 1 GHz | at least 8 dB | 13.86 dB | 12.48 dB, slow | sparam |
+| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | 12.19 dB, sample 12 | sparam |
+| Upper -3 dB edge | at least 4 GHz | 6.14 GHz | 5.78 GHz, slow | sparam |
+| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -15.9 dB | -13.2 dB, fast | sparam |
+| Least Rollett k, 0.1 to 20 GHz | above 1 | 5.71 | 2.57, fast | sparam |
 | Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | | 0.990, slow | gm |
-| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | not measured | 1.83 at slow, not measured elsewhere | gm |
-| Noise figure at 1 GHz | at most 6 dB | 4.72 dB | 5.39 dB, slow | noise |
-| Output 1 dB compression at 1.62 V | at least -3 dBm | 5.83 dBm | 4.59 dBm, slow | p1db |
-| Supply power | at most 63 mW at typical | 53.7 mW | | power |
-| Bias branches | at most 1.5 mA | 0.60 mA | 0.66 mA, fast | power |
-| 1 GHz tone gain from power-up | at least 8 dB | 13.90 dB | 12.52 dB, slow | function |
+| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | 1.30, missed | 1.30, typical, not measured at fast | gm |
+| Noise figure at 1 GHz | at most 6 dB | 4.82 dB | 5.51 dB, slow | noise |
+| Output 1 dB compression at 1.62 V | at least -3 dBm | 5.86 dBm | 4.55 dBm, slow | p1db |
+| Supply power | at most 63 mW at typical | 54.0 mW | | power |
+| Bias branches | at most 1.5 mA | 0.96 mA | 1.09 mA, fast | power |
+| 1 GHz tone gain from power-up | at least 8 dB | 13.86 dB | 12.48 dB, slow | function |
 | Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0017 mVpp | 0.0021 mVpp, fast | stability |
-| Start-up from a 10 us ramp | settled by 20 us | 13.2 us | 19.0 us, slow_cold | startup |
-| Replica loop phase margin | at least 45 deg | 90.4 deg | 90.2 deg, fast | replica |
+| Start-up from a 10 us ramp | settled by 20 us | 10.6 us | 13.9 us, slow_cold | startup |
+| Replica loop phase margin | at least 45 deg | 89.8 deg | 88.7 deg, fast | replica |
 
-In the same run the power bench gives 7.3 mA for each cell at the typical corner, with VGB at
-0.877 V and VCAS at 1.277 V. The peaked
-cell's Gm edge lies beyond the 50 GHz sweep at the typical, fast and slow_cold corners, so its
-bandwidth ratio is not measured there. The model rows are not built yet. Every row that is not met
-or not built is listed in `signoff/pending`.
+In the same run the power bench gives 7.2 to 7.3 mA for each cell at the typical corner, with VGB
+at 0.876 V and VCAS at 1.275 V. The peaked cell's Gm edge lies beyond the 50 GHz sweep at the fast
+corner, so its bandwidth ratio is not measured there, and it reads 1.41 at slow and 1.43 at
+slow_cold. The model rows are not built yet. Every row that is not met or not built is listed in
+`signoff/pending`.
+
+Three records are made outside CI, each on the schematic and each written into `doc/` by its
+generator. Over 100 mismatch samples at slow the total cell current has a sigma of 4.1% of its
+mean and the worst S21 is 12.09 dB (`doc/mismatch.rst`). Start-up takes at most 13.9 us from a
+10 us ramp at every corner and crossing, with the cell current at most 3.3% above its final value,
+and settles within 6 us of a 100 ns ramp (`doc/startup.rst`). Every binding row is met at the six crossings (`doc/crossings.rst`).
 
 ## Setting up
 
@@ -76,17 +82,20 @@ failed is on the pending list.
 | `make test` | runs the tests of the measurement code |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make check` | runs `make test` and `make signoff`, which is the test command of CI |
+| `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
+| `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
+| `make crossings` | runs every bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file: `coil`, `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the block to be drawn), `reeline_peaking` and the top `reeline` |
-| `bench/` | one ngspice deck a bench, and `fixture.spice` with the bench's DC block and bias tee |
+| `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`) |
 | `meas/` | Tcl that turns the benches' wrdata files into figures |
 | `signoff/` | `reeline.toml` with the locked limits it includes, and `pending` |
 | `tests/` | tcltest cases for `meas/`, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, and the generated records with their Tcl generators |
 
 ## Benches
 
@@ -99,5 +108,5 @@ failed is on the pending list.
 | power | transient from a 10 us supply ramp | supply power, bias current, each cell's current from its drain coils, VGB, VCAS |
 | function | transient from a 10 us supply ramp, then a -30 dBm tone at 25 us | tone gain |
 | stability | transient from power-up, then 2 fC into each cascode source, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT and every d, xb and cg |
-| startup | 10 us supply ramp | time until the mean cell current stays within 5% |
-| replica | loop broken at the OTA's sense gate, then a 10 mV step of the target | phase margin, crossover, overshoot, VCAS |
+| startup | 10 us supply ramp | time until the mean cell current stays within 5%, peak cell current over its final value |
+| replica | whole amplifier, loop broken between xr and sense outside the core, then a 10 mV step of the target in a closed-loop copy | phase margin, crossover, overshoot, VCAS, least Vds - Vdsat over the bias transistors |
