@@ -50,8 +50,9 @@ echo "vcas = $&vcas"
 echo "vgb = $&vgb"
 echo "xr = $&xr_v"
 
-* Record Vds and Vdsat of every bias transistor but the start-up switches
-* ngspice gives both in each device's own sense, source to drain for a pfet.
+* Record Vds and Vdsat of every bias transistor
+* The start-up switches XMs1 to XMs5 sit in triode or off once the core runs, so they are left out.
+* ngspice gives both values in each device's own sense, source to drain for a pfet.
 let vds_xmp1 = @m.xcopy.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]
 let vdsat_xmp1 = @m.xcopy.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let vds_xmp2 = @m.xcopy.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]

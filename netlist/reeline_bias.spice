@@ -1,7 +1,7 @@
 * Reeline bias
 
-* Every pfet in the bias is lvt except the OTA's loads, because pfet_01v8 needs more than 1 V of
-* gate drive at ss, 1.62 V and -40 C. The vbp mirrors share one finger of 4 um by 1 um (10 uA).
+* Every pfet in the bias but the OTA's loads is lvt, because pfet_01v8 needs more than 1 V of gate
+* drive at ss, 1.62 V and -40 C. The vbp mirrors share one finger of 4 um by 1 um (10 uA).
 
 .subckt reeline_bias_core vbp start vdd vss
 * pfet mirror
@@ -18,12 +18,12 @@ XMp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14
 XMc1 vbn vbn drain1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 0.5 um long for matching
 XMc2 vbp vbn drain2 vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=32
-+ ad=46.4 as=49.3 pd=329.3 ps=349.9 $ four XMc1 fingers per XMc1 finger
++ ad=46.4 as=49.3 pd=329.3 ps=349.9 $ four times XMc1 at the same current
 
 * 1:32 pair with Rb
-* The pair's Vth mismatch sets the cell current's spread, so Mn1 carries 140 uA to be large, and
-* the 1:32 ratio raises I x Rb to about 0.19 V. Both keep L = 0.15 um and the cell's 5 um finger
-* so that their gm tracks the cells.
+* The pair's Vth mismatch against I x Rb sets the cell current's spread, so Mn1 is a whole finger
+* at 140 uA and the 1:32 ratio raises I x Rb to about 0.19 V. Both keep L = 0.15 um and the cell's
+* 5 um finger so that their gm tracks the cells.
 XMn1 drain1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 28 uA/um, the cells' density
 XMn2 drain2 vbn rb vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
@@ -93,7 +93,7 @@ XMb2 vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2
 XMb3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMb4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=3
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18 $ long, folding nodes at 0.25 to 0.45 V
++ ad=0.232 as=0.232 pd=2.18 ps=2.18 $ long, folding nodes at 0.17 to 0.33 V
 
 * cascode load bias
 * XMb6 copies XMpa at the loads' current density, so the loads' Vds equals the drop across
