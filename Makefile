@@ -57,10 +57,14 @@ build/extracted/reeline_core_merged.spice: build/layout/reeline_core.gds layout/
 	@tclsh layout/merge_fingers.tcl build/extracted/reeline_core.spice $@
 
 # Pictures for the docs
-plots: doc/reeline_core.png
+plots: doc/reeline_core.png doc/reeline_cells.png
 
 doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py
-	@klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 -rd height=400 \
+	@klayout -zz -rd gds=$< -rd png=$@ -rd width=1600 -rd height=120 \
+	  -rd properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/render.py
+
+doc/reeline_cells.png: build/layout/reeline_core.gds layout/render.py
+	@klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 -rd height=220 -rd x1=-2 -rd x2=203 \
 	  -rd properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/render.py
 
 # Sign-off of every configuration

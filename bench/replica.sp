@@ -29,7 +29,7 @@ Xstep in_step out_step vdd 0 xb1_step xb2_step xb3_step xb4_step xr_step sense_s
 Vstep xr_step sense_step pwl(0 0 2u 0 2.01u 10m)
 
 * Copy the bias as a schematic for its operating point
-* Device probes reach no further than a schematic, and the core will be simulated from its
+* Device probes reach no further than a schematic, and the core is simulated from its
 * extracted netlist. The top draws no DC current from VGB or VCAS, so the unloaded copy has the
 * same operating point as the core.
 Xcopy vgb_copy vcas_copy xr_copy xr_copy vdd 0 reeline_bias

@@ -78,6 +78,7 @@ if {[catch {
     set keys {}
     set cells [dict create]
     set conditions {}
+    set every {}
 
     # Read each crossing's table, one column a crossing
     foreach corner $corners {
@@ -107,8 +108,10 @@ if {[catch {
             error "$spec holds no run at $corner"
         }
         lappend conditions [list $corner [record::corner [lindex [lsort $runs] 0]]]
+        lappend every {*}[glob -type d -directory $spec */*]
         puts "crossings: $corner read"
     }
+    set netlist [record::netlist $every]
 } message]} {
     puts stderr "crossings: $message"
     exit 1
@@ -139,7 +142,7 @@ set text "Crossings
 
 The locked corners leave out the crossings that the specification's ranges allow: slow and cold,
 fast and hot at the low supply, and passives against transistors. Every bench was run once at each
-of them on the schematic, outside CI, with ``make crossings``. Each column comes from one command,
+of them on $netlist, outside CI, with ``make crossings``. Each column comes from one command,
 
 .. code-block:: none
 

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note records a failure met while the transistor-level design was built, with its cause and
-its fix. Every figure here comes from the schematic, in the run that each note names.
+Each note records a failure met while the design was built and drawn, with its cause and its fix.
+Each figure names the run that made it and says whether it comes from the schematic or the
+extracted core.
 
 Peaking coils of 1 to 2 nH made the cell unstable
 -------------------------------------------------
@@ -27,8 +28,9 @@ Note that coils this small stand for the whole loop from xa to xb and from cg to
 routing included, so the drawn core must keep those loops short or the values must be tuned again.
 
 The Lg damping resistor is small at 5 ohm, and shorting it moved almost nothing in plain ngspice
-runs of the ``sparam`` and ``gm`` decks. A planted fault
-that shorts it would not be caught, so the stability fault is to take another form.
+runs of the ``sparam`` and ``gm`` decks. A planted fault that shorts it would not be caught, so
+the planted stability fault writes Lg in nanohenries (30 nH) instead, which the stability row
+catches at every corner.
 
 pfet_01v8 ran out of gate drive in the bias at slow_cold
 --------------------------------------------------------
@@ -97,9 +99,10 @@ fixed current density that ratio falls only with the square root of the pair's c
 now spends 140 uA in one 5 um finger at the cells' density and raises I x Rb to about 0.19 V with a
 1:32 ratio. The pair keeps L = 0.15 um and the cell's finger, so its gm still tracks the cells, and
 the cell current moves over the corners much as before (20.2 mA at slow_cold and 34.7 mA at fast,
-against 20.2 and 33.7 mA in the first cut, from ``sparam`` in ``signoff run``). Rb grew
-to 440 um2, the replica to four fingers and the vbp mirrors to 56 um. ``make mismatch`` now gives a
-sigma of 4.1% of the mean and a worst S21 of 12.09 dB (``doc/mismatch.rst``).
+against 20.2 and 33.7 mA in the first cut, from ``sparam`` in ``signoff run`` on the schematic).
+Rb grew to 440 um2, the replica to four fingers and the vbp mirrors to 56 um. ``make mismatch`` now
+gives a sigma of 4.2% of the mean and a worst S21 of 11.98 dB on the extracted core
+(``doc/mismatch.rst``).
 
 The price is bias current. The bias branches draw 0.96 mA at typical, 1.09 mA at fast and 1.31 mA at
 ff, 1.62 V, 85 C with passives low (``make crossings``), against 1.5 mA.
@@ -169,9 +172,9 @@ path because the 102 pF bypass grounds the termination. With the final OTA, xr f
 supply through the sense gate to about 0.8 V before the replica conducted, so the OTA drove VCAS down
 for the first microsecond after the core started, and the cells overshot to 1.30 times their final
 current. XMs4 now lifts VCAS and XMs5 holds xr at ground while the start-up node is high. The start
-at slow_cold takes 13.9 us with no overshoot (``signoff sim signoff/reeline.toml startup --corner
-slow_cold``), and ``doc/startup.rst`` gives every corner, every crossing and the 100 ns and 1 ms
-ramps.
+at slow_cold takes 13.96 us with no overshoot on the extracted core (``startup`` in ``signoff run
+signoff/reeline.toml``), and ``doc/startup.rst`` gives every corner, every crossing and the 100 ns
+and 1 ms ramps.
 
 The OTA's cascode load had no room at ff, 1.62 V, 85 C
 ------------------------------------------------------
@@ -191,3 +194,115 @@ On the output side XMlb and XMpb still share VDD - VCAS, about 0.36 V at 1.62 V,
 hot. The least Vds - Vdsat over the bias transistors is now 39 mV at slow_cold (XMlb) and 30 mV at
 ss, 1.62 V, 85 C with passives low (XMpb), from ``replica`` in ``signoff run signoff/reeline.toml``
 and in ``make crossings``.
+
+The kit's generator contacts only every other gate end
+------------------------------------------------------
+
+At L = 0.15 um the kit's nfet generator alternates the poly contacts from one finger end to the
+other, whatever its top and bottom contact options say, so a 50-finger device drawn from it has
+each finger contacted on one end only. Its gate resistance would have been about 10.7 ohm. The
+cell layout adds its own poly bar on both ends of M1 and M2, with two contacts on every finger end.
+From the drawn geometry, each device's gate comes to 3.8 ohm: 2.68 ohm of fingers (48.2 ohm/sq,
+R/12 for a finger contacted on both ends), 0.81 ohm of contacts (152 ohm each) and 0.33 ohm of bars.
+A first estimate of 2.7 ohm had left out the contacts. The top places a res_generic_po of 9 um by
+0.72 um (3.86 ohm) before each g_k and cg_k, because the kit's models carry no gate resistance.
+
+The drawn core carries more capacitance than its wire loads
+-----------------------------------------------------------
+
+The schematic carried estimated wire loads at the core's ports. With the core drawn, each gate-line
+node holds 429 fF of cell and wiring against 392 fF with the estimates, and each drain-line node
+172 fF against 165 fF, at 1 GHz at the typical corner, in a scratch deck that drives each node in
+turn through ``signoff sim`` on the extracted core and on the schematic. The interstage nodes gained
+most, about 88 fF each on xa and xb against 14 fF estimated, mostly from the coupling between the
+finger strips inside the devices (vss to xa 70 fF, d to xb 60 fF). The wire loads are gone from the
+top and from the ``gm`` bench, and the line pads are re-tuned to hold 1 pF a node: the gate pads
+from 17.3 um to 16.75 um square and the drain pads from 20.2 um to 20.12 um square.
+
+The peaked and plain cascodes' Gm edges moved down together. In the first cut the peaked cell's Gm
+edge lay at 49.2 GHz and the plain cascode's at 26.9 GHz at the slow corner, a ratio of 1.83
+(``gm`` bench of the first cut, schematic, rerun with ``signoff sim``). The gate resistance alone
+brings them to 32.0 and 24.8 GHz, 1.29 (``signoff sim signoff/reeline.toml gm --corner slow
+--schematic``), because it damps the peak that carried the peaked edge. On the extracted core they
+are 24.8 and 19.1 GHz, 1.30 (``gm`` in ``signoff run signoff/reeline_core.toml``). The stretch row
+of 1.5 is therefore missed at every corner, from 1.01 at fast to 1.29, while the peaked cell keeps
+0.98 of its Gm at 4 GHz at slow against the binding 0.9. The coils were not re-tuned for the drawn
+core.
+
+The extracted core made the transients fifteen times slower
+-----------------------------------------------------------
+
+Magic writes every finger as a transistor of its own, 730 in all against 48 devices in the
+schematic. On that netlist ``p1db`` took 756 s at slow_cold and ``function`` 349 s at typical, and
+a whole sign-off run would have passed the 30 minutes of CI. ``make extract`` therefore runs
+``signoff extract`` and then ``layout/merge_fingers.tcl``, which writes each device's parallel
+fingers as one device with the total w and nf, as the schematic does, and copies every capacitor
+unchanged. The sign-off simulates that netlist (``extracted`` in ``signoff/reeline.toml``), and
+``p1db`` then takes 45 s. The kit's mismatch term scales with 1/sqrt(l*w*mult) of the instance, so a
+merged device keeps the spread of its whole area, as 50 fingers with draws of their own would. Its
+threshold correction for narrow devices also reads the instance's w, so a lone 5 um finger reads
+a shift that a 250 um device of 50 fingers does not. Merging lowers the total cell current at the
+fast corner from 35.5 to 34.7 mA and moves ``ratio_4g`` at slow from 0.988 (the core's own
+configuration, on Magic's netlist) to 0.982 (``signoff run signoff/reeline.toml``).
+
+The cells' ground returned through the bias's wires
+---------------------------------------------------
+
+The first drawn core had its only vss pin at the far end of the bias, about 660 um from the cells,
+and one narrow m4 wire carried the last 180 um. If the chip had joined ground there alone, the
+cells' 28 mA would have dropped about 0.25 V along it. The extraction holds capacitance only, so no
+run showed it. The vss pin is now the cell row's own ground bus along the bottom edge (m2, 200 um
+long), which faces the gate line, and the bias reaches ground through that bus.
+
+Magic's GDS lost the high-resistance implant after DRC
+------------------------------------------------------
+
+Once Magic's full DRC had run in a session, its GDS writer dropped the RPM layer, and the divider's
+res_high_po extracted as res_generic_po in LVS. The layout script writes the GDS before the DRC
+run, under a scratch name, and renames it only when DRC is clean. A single res_high_po of 0.69 um
+from the kit's generator also falls under KLayout's least RPM width, so the five divider segments
+are drawn as one generator cell that shares one implant.
+
+A via left out of the cascode gate column was no fault
+------------------------------------------------------
+
+The first planted layout fault left out the via2 array between the cascode gate column's m2 and its
+m3 pin. LVS still matched, because the m3 strap over M2's upper gate bar reaches the pin on its own
+through its via stacks. The planted fault now leaves out the via3 where VGB leaves the replica for
+the bias, which splits the replica's drain and M1r's gate from XMpr and the vgb pin, and LVS fails
+on it (``signoff run signoff/reeline_core.toml``).
+
+Peaking loops as drawn
+----------------------
+
+Lp and Lg are lumped coils outside the core that stand for their whole loops, routing included.
+The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l in mm and t of
+0.845 um, for straight m3 segments with the current taken at the device centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Drawn
+     - Estimate
+     - Coil that it belongs to
+   * - xa, M1 drain to its pin
+     - 28.9 um by 9 um plate, then a 22.2 um by 9 um column
+     - 22 pH
+     - Lp, 50 pH across 25 ohm
+   * - xb, M2 source to its pin
+     - 19.5 um by 9 um plate, then a 12.8 um by 9 um column
+     - 11 pH
+     - Lp
+   * - cg, M2 gate to its pin
+     - 3.4 um by 2 um column
+     - 0.9 pH
+     - Lg, 30 pH behind 5 ohm
+   * - g, M1 gate to its pin
+     - 10.1 um by 4 um column
+     - 3.9 pH
+     - gate-line half section, 1.25 nH
+
+The xa and xb routes add to 33 pH, an upper bound because their opposite currents run side by side,
+so the strap between the xa and xb pins must stay under about 17 pH (about 35 um of 9 um metal),
+and the run from cg to its bypass under about 29 pH.

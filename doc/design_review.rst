@@ -41,9 +41,9 @@ the specification was eased by any fix.
      - The damping rule also covers the cascode source and the drain, whose real parts must stay positive to 20 GHz.
        The ring row kicks each cascode source with 2 fC after power-up and watches OUT and every d_k, xb_k and
        cg_k from 5 to 10 ns after the kick.
-     - ``stability`` at every corner (``ring_mvpp``). The planted fault for this case is listed as pending. With
-       the 5 ohm damping resistor of the first cut, shorting it moves almost nothing, so the fault must take another
-       form (see the design notes).
+     - ``stability`` at every corner (``ring_mvpp``). With the 5 ohm damping resistor of the first cut, shorting it
+       moves almost nothing, so the planted fault writes Lg in nanohenries (30 nH) instead. The stability row
+       (least Rollett k) catches it at every corner.
    * - DR-4
      - A model that sums Gm along matched lines misses the 33 ohm terminations of the fast corner. At 1 GHz the
        backward waves add with 0.77 of their full sum and the model's S21 reads 1.35 dB above the ladder's, against
@@ -86,8 +86,9 @@ Review of the first transistor cut
 
 The first transistor cut met every binding row at the four corners and over 20 mismatch samples.
 It was then re-run over 100 mismatch samples, at the crossings, with other supply ramps and with its
-bias devices probed, and each case below failed in that cut. The bias as it now stands carries each
-fix. No limit of the specification was eased by any fix.
+bias devices probed, and each case below failed in that cut. The design as it now stands carries
+each fix, and the figures in the fixes come from the extracted core unless a row says otherwise. No
+limit of the specification was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +107,8 @@ fix. No limit of the specification was eased by any fix.
      - serious
      - XMn1 is one 5 um finger at the cells' density against 32 fingers of XMn2, which raises I x Rb to
        about 0.19 V. Rb is 4 um by 110 um, the vbp mirrors are 56 um wide, the replica has four fingers
-       and the pair's cascodes are wide lvt devices 0.5 um long. The sigma is now 4.1% of the mean and
-       the worst S21 is 12.09 dB. The matched groups are listed in the design notes.
+       and the pair's cascodes are wide lvt devices 0.5 um long. The sigma is now 4.2% of the mean and
+       the worst S21 is 11.98 dB. The matched groups are listed in the design notes.
      - ``make mismatch`` (``doc/mismatch.rst``), with a sigma-over-mean row of at most 0.05 in
        ``bench/mismatch.toml``. The 20-sample S21 row in CI.
    * - DR-9
@@ -120,10 +121,24 @@ fix. No limit of the specification was eased by any fix.
      - The OTA's tail is 40 uA, so VCAS slews at up to 0.9 V/us. Until the core runs, XMs4 lifts VCAS
        and XMs5 holds xr at ground, so VCAS rises with the core and VGB never runs ahead of it. The VGB
        feed is about 470 ohm, because with 1 kohm the gate line and the 1 nF block alone held the
-       slow_cold start at 16.8 us. Start-up takes 13.9 us at slow_cold, at most 13.9 us at every
-       corner and crossing, and the cell current peaks at most 1.033 times its final value.
+       slow_cold start at 16.8 us on the schematic. Start-up takes 13.96 us at slow_cold, at most
+       13.96 us at every corner and crossing, and the cell current peaks at most 1.056 times its
+       final value.
      - ``startup`` at every corner, which prints ``settle_us`` and ``peak_ratio``. ``make startup``
        at every crossing and with ramps of 100 ns and 1 ms (``doc/startup.rst``).
+   * - DR-10
+     - The ring row misses cell modes. At the fast corner a 2 fC kick gives about 14 mVpp at xb1 and is
+       gone within 1 ns, and the 5 to 10 ns reading is the drain line settling, so a cell mode with a Q
+       below about 70 at 12 GHz would pass.
+     - serious
+     - The locked row stays. The stability bench also prints, for every xb_k and cg_k, the decay after
+       the kick into its own cell: a time constant from the log decrement of the swings between
+       successive extremes from 0.2 to 2 ns, the frequency of those extremes and Q, and the slowest
+       of them. On the extracted core the slowest decay is 1.04 ns at 5.66 GHz (Q 18.5) at slow_cold
+       and 0.92 ns at 6.15 GHz (Q 17.8) at fast, both at xb1. It is the lines' mode near their
+       cut-off, which the swings of every cell node follow.
+     - ``stability`` at every corner (``decay_tau_ps``, ``decay_ghz``, ``decay_q`` and each node's
+       ``tau_*_ps`` and ``q_*``), and the tests of the decay script.
    * - DR-11
      - OTA headroom. At ff, 1.62 V and 85 C with resistors low, the cascode load XMpa had 0.082 V across
        it against a saturation voltage of 0.133 V, because vcp came from XMb6 at about ten times the
@@ -145,6 +160,25 @@ fix. No limit of the specification was eased by any fix.
        the bench ports) and breaks the loop between xr and sense outside the core, with a dummy gate
        on the return. A series source between xr and sense in a closed-loop copy steps the target by
        10 mV. The bias transistors are probed in a schematic copy of the bias, which has the same
-       operating point as the core. The phase margin is 88.7 to 90.1 degrees at the four corners.
-     - ``replica`` at every corner (``pm_deg``, ``overshoot_pct``), and on the extracted core once it
-       is drawn.
+       operating point as the core, because capacitance-only extraction leaves the DC unchanged. The
+       phase margin is 88.2 to 89.9 degrees at the four corners.
+     - ``replica`` at every corner on the extracted core (``pm_deg``, ``overshoot_pct``).
+   * - DR-13
+     - The kit's models have no gate resistance, while gate poly is 48.2 ohm/sq. A 50-finger device of
+       5 um fingers contacted on one end has about 10.7 ohm, which adds noise and gate-line loss that
+       no run saw, and the noise figure (5.39 dB at slow) was already the thinnest row.
+     - moderate
+     - Every finger of M1 and M2 is contacted on both ends through a poly bar with two contacts a
+       finger end, because the kit's generator alternates the contacts from finger to finger at
+       L = 0.15 um. The drawn gate comes to 3.8 ohm (2.68 ohm of fingers, 0.81 ohm of contacts and
+       0.33 ohm of bars), placed in the top as a res_generic_po of 9 um by 0.72 um before each g_k and
+       cg_k. On the extracted core the noise figure is 5.55 dB at slow and S21 12.49 dB.
+     - ``noise`` and ``sparam`` at every corner.
+   * - DR-14
+     - The peaking coils (Lp 50 pH, Lg 30 pH) are smaller than the routes that they stand for.
+     - moderate
+     - xa_k and xb_k are side by side on the core's top edge with cg_k beside them. The drawn routes
+       are estimated at 22 pH for xa and 11 pH for xb (an upper bound, because their opposite currents
+       run side by side) and 0.9 pH for cg, so Lp keeps about 17 pH for the strap between the pins
+       and Lg nearly all of its 30 pH for the run to its bypass. The design notes give each route.
+     - ``gm`` on the extracted core in the core's own configuration (``gm_peaking`` 0.988 at slow).

@@ -51,6 +51,8 @@ if {[catch {
     set mean [expr {[tcl::mathop::+ {*}[lmap pair $currents {lindex $pair 1}]] / [llength $currents]}]
     puts "mismatch: [llength $currents] sample bias points read"
 
+    set netlist [record::netlist [glob -type d -directory [file join $spec sparam] slow*]]
+
     lassign [record::extremes $currents] low low_sample high high_sample
     lassign [record::extremes $s21] worst worst_sample
     set corner [record::corner [file join $spec sparam slow]]
@@ -68,7 +70,7 @@ set text "Bias mismatch
 The cell current is set by the constant-gm core (XMn1 against 32 fingers of XMn2 over Rb), copied
 by the vbp mirrors into the replica (XMpr into XM1r and XM2r), and shared by the four cells through
 VGB. This record gives the spread of the total cell current and of S21 at 1 GHz over $count mismatch
-samples at the slow corner, on the schematic. The slow corner is $corner.
+samples at the slow corner, on $netlist. The slow corner is $corner.
 Every figure comes from one run, which you can repeat with ``make mismatch``:
 
 .. code-block:: none

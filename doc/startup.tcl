@@ -20,6 +20,7 @@ proc ranked {names order} {
 
 if {[catch {
     set rows {}
+    set runs {}
 
     # Gather the 10 us ramps at every corner and crossing, then the other ramps
     foreach {run bench} {supply_10us startup ramps startup_ramp} {
@@ -33,6 +34,7 @@ if {[catch {
         }
         foreach corner $corners {
             set path [file join $base $corner]
+            lappend runs $path
             set figures [record::figures [file join $path post.log]]
             foreach name {settle_us peak_ratio} {
                 if {![dict exists $figures $name]} {
@@ -54,6 +56,7 @@ if {[catch {
             puts "startup: $bench at $corner read"
         }
     }
+    set netlist [record::netlist $runs]
 } message]} {
     puts stderr "startup: $message"
     exit 1
@@ -71,7 +74,7 @@ bench charge from VGB through about 470 ohm.
 
 The table gives the time from the start of the supply ramp until the mean cell current stays within
 5% of its final value, and the peak cell current over the final value (1 when the current never
-passes it), on the schematic. The specification's start-up row holds the 10 us ramp at 20 us. A
+passes it), on $netlist. The specification's start-up row holds the 10 us ramp at 20 us. A
 1 ms ramp is slow enough for the bias to follow the supply, so the current settles before the ramp
 ends. You can repeat every run with ``make startup``.
 

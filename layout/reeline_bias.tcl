@@ -65,13 +65,12 @@ namespace eval reeline::bias {
         startup  {devices {XMs2 XMs3 XMs4 XMs5} unit 1 rows 1 dummies 0}
         kick     {devices {XMs1} unit 1 rows 1 dummies 0}
         input    {devices {XMia XMib} unit 1 rows 1 dummies 1}
-        sink     {devices {XMsa XMb2 XMsb} unit 1 rows 1 dummies 1}
+        sink     {devices {XMsa XMb2 XMb5 XMsb} unit 1 rows 1 dummies 1}
         fold     {devices {XMca XMcb} unit 1 rows 1 dummies 1}
         load     {devices {XMla XMlb} unit 2 rows 2 dummies 1}
         cascoded {devices {XMpa XMpb} unit 2 rows 2 dummies 1 blocks 2}
         vcn_src  {devices {XMb3} unit 1 rows 1 dummies 0}
         vcn_ref  {devices {XMb4} unit 1 rows 1 dummies 0}
-        vcp_src  {devices {XMb5} unit 1 rows 1 dummies 0}
         vcp_ref  {devices {XMb6} unit 1 rows 1 dummies 0}
     }
 
@@ -83,7 +82,7 @@ namespace eval reeline::bias {
         {sink fold vcn_ref}
         {input load}
         {cascoded vcn_src}
-        {vcp_src vcp_ref}
+        {vcp_ref}
     }
 
     # m4 buses from the bottom with their heights, "-" for a space

@@ -130,6 +130,35 @@ proc record::corner {folder} {
     return $words
 }
 
+# Say which netlist of the core a set of runs simulated, from the cells file of each run
+# signoff writes the core's line as "* reeline_core" for the schematic and adds ", extracted by"
+# and the extractor for a layout. Runs of one record must agree.
+proc record::netlist {folders} {
+    if {[llength $folders] == 0} {
+        error "no run to read the netlist of"
+    }
+    set kinds {}
+    foreach folder $folders {
+        set path [file join $folder cells.spice]
+        set kind ""
+        foreach line [split [read_text $path] \n] {
+            if {[regexp {^\* reeline_core(, extracted by .+)?$} $line -> extractor]} {
+                set kind [expr {$extractor eq "" ? "the schematic" : "the extracted core"}]
+                break
+            }
+        }
+        if {$kind eq ""} {
+            error "$path: no line names the netlist of reeline_core"
+        }
+        lappend kinds $kind
+    }
+    set kinds [lsort -unique $kinds]
+    if {[llength $kinds] > 1} {
+        error "the runs mix [join $kinds { and }]"
+    }
+    return [lindex $kinds 0]
+}
+
 proc record::format_number {value} {
     format %.4g $value
 }

@@ -120,5 +120,41 @@ test record-6.1 {list_table writes a header row and leaves empty cells bare} -bo
     record::list_table {Figure Value} {{S21 {12.5 dB}} {Note {}}}
 } -result ".. list-table::\n   :header-rows: 1\n\n   * - Figure\n     - Value\n   * - S21\n     - 12.5 dB\n   * - Note\n     -"
 
+# Netlist of the runs
+
+# Write a run folder whose cells file names the core as signoff does
+proc write_run {name core} {
+    file mkdir [file join $::scratch $name]
+    write_text [file join $name cells.spice] "* The cells of bench sparam\n$core\n.subckt reeline_core g1\n.ends\n"
+    file join $::scratch $name
+}
+
+test record-7.1 {runs on the extracted core say so} -body {
+    record::netlist [list [write_run extracted_a "* reeline_core, extracted by the project"] \
+        [write_run extracted_b "* reeline_core, extracted by Magic"]]
+} -result {the extracted core}
+
+test record-7.2 {runs on the schematic say so} -body {
+    record::netlist [list [write_run plain "* reeline_core"]]
+} -result {the schematic}
+
+test record-7.3 {runs of both netlists fail, in either order} -body {
+    list [outcome {record::netlist [list [write_run one "* reeline_core"] [write_run two "* reeline_core, extracted by Magic"]]}] \
+        [outcome {record::netlist [list [write_run three "* reeline_core, extracted by Magic"] [write_run four "* reeline_core"]]}]
+} -result {{failed {the runs mix the extracted core and the schematic}} {failed {the runs mix the extracted core and the schematic}}}
+
+test record-7.4 {a cells file that names no core fails} -body {
+    outcome {record::netlist [list [write_run other "* reeline_cell"]]}
+} -result {failed {other/cells.spice: no line names the netlist of reeline_core}}
+
+test record-7.5 {a run without a cells file fails} -body {
+    file mkdir [file join $scratch empty]
+    outcome {record::netlist [list [file join $scratch empty]]}
+} -result {failed {empty/cells.spice: no such file}}
+
+test record-7.6 {no run at all fails} -body {
+    outcome {record::netlist {}}
+} -result {failed {no run to read the netlist of}}
+
 file delete -force $scratch
 cleanupTests

@@ -22,47 +22,80 @@ driving the cascode gates (VCAS).
 ```
 
 The coils are lumped models with a Q of 10 at 4 GHz outside the core. Coil loss is modelled, not
-extracted. Every other resistor and capacitor is a kit device.
+extracted. Every other resistor and capacitor is a kit device. The core (the four cells and the
+bias) is drawn in Magic and simulated from its extracted capacitance between the lumped lines.
 
 ## Results
 
-These figures come from `signoff run signoff/reeline.toml`, the run that CI makes, on the schematic
-(no layout has been drawn yet). The worst column gives the least favourable corner of typical, slow,
-fast and slow_cold. The limits are the specification's.
+The extracted columns come from `signoff run signoff/reeline.toml`, the run that CI makes, on the
+extracted core with each device's fingers merged (see the design notes). The worst column gives the
+least favourable corner of typical, slow, fast and slow_cold. The schematic column comes from
+`signoff sim signoff/reeline.toml` with every bench at the same four corners, `--schematic` and no
+mismatch samples, on the core's schematic without wiring. The limits are the specification's.
 
-| Figure | Limit | Typical | Worst | Bench |
-|---|---|---|---|---|
-| S21 at 1 GHz | at least 8 dB | 13.86 dB | 12.48 dB, slow | sparam |
-| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | 12.19 dB, sample 12 | sparam |
-| Upper -3 dB edge | at least 4 GHz | 6.14 GHz | 5.78 GHz, slow | sparam |
-| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -15.9 dB | -13.2 dB, fast | sparam |
-| Least Rollett k, 0.1 to 20 GHz | above 1 | 5.71 | 2.57, fast | sparam |
-| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | | 0.990, slow | gm |
-| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | 1.30, missed | 1.30, typical, not measured at fast | gm |
-| Noise figure at 1 GHz | at most 6 dB | 4.82 dB | 5.51 dB, slow | noise |
-| Output 1 dB compression at 1.62 V | at least -3 dBm | 5.86 dBm | 4.55 dBm, slow | p1db |
-| Supply power | at most 63 mW at typical | 54.0 mW | | power |
-| Bias branches | at most 1.5 mA | 0.96 mA | 1.09 mA, fast | power |
-| 1 GHz tone gain from power-up | at least 8 dB | 13.86 dB | 12.48 dB, slow | function |
-| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0017 mVpp | 0.0021 mVpp, fast | stability |
-| Start-up from a 10 us ramp | settled by 20 us | 10.6 us | 13.9 us, slow_cold | startup |
-| Replica loop phase margin | at least 45 deg | 89.8 deg | 88.7 deg, fast | replica |
+| Figure | Limit | Schematic, worst | Extracted, typical | Extracted, worst | Bench |
+|---|---|---|---|---|---|
+| S21 at 1 GHz | at least 8 dB | 12.69 dB, slow | 13.84 dB | 12.49 dB, slow | sparam |
+| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | | 11.98 dB, sample 6 | sparam |
+| Upper -3 dB edge | at least 4 GHz | 5.94 GHz, slow | 6.10 GHz | 5.77 GHz, slow | sparam |
+| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -12.4 dB, fast | -15.9 dB | -13.4 dB, slow | sparam |
+| Least Rollett k, 0.1 to 20 GHz | above 1 | 2.39, fast | 3.25 | 1.62, fast | sparam |
+| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow | | 0.982, slow | gm |
+| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | edges beyond the sweep | 1.29, missed | 1.01, fast, missed | gm |
+| Noise figure at 1 GHz | at most 6 dB | 5.55 dB, slow | 4.86 dB | 5.55 dB, slow | noise |
+| Output 1 dB compression at 1.62 V | at least -3 dBm | 4.59 dBm, slow | 5.78 dBm | 4.47 dBm, slow | p1db |
+| Supply power | at most 63 mW at typical | 54.0 mW | 54.0 mW | | power |
+| Bias branches | at most 1.5 mA | 1.09 mA, fast | 0.96 mA | 1.09 mA, fast | power |
+| 1 GHz tone gain from power-up | at least 8 dB | 12.69 dB, slow | 13.84 dB | 12.49 dB, slow | function |
+| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0021 mVpp, fast | 0.0018 mVpp | 0.0022 mVpp, fast | stability |
+| Start-up from a 10 us ramp | settled by 20 us | 13.86 us, slow_cold | 10.80 us | 13.96 us, slow_cold | startup |
+| Replica loop phase margin | at least 45 deg | 88.7 deg, fast | 89.5 deg | 88.2 deg, fast | replica |
 
 In the same run the power bench gives 7.2 to 7.3 mA for each cell at the typical corner, with VGB
-at 0.876 V and VCAS at 1.275 V. The peaked cell's Gm edge lies beyond the 50 GHz sweep at the fast
-corner, so its bandwidth ratio is not measured there, and it reads 1.41 at slow and 1.43 at
-slow_cold. The model rows are not built yet. Every row that is not met or not built is listed in
-`signoff/pending`.
+at 0.876 V and VCAS at 1.275 V. The slowest ring after a kick is the lines' mode near their
+cut-off, 1.04 ns at 5.66 GHz (Q 18.5) at slow_cold. The core's own configuration,
+`signoff run signoff/reeline_core.toml`, finds no DRC error in the kit's KLayout deck or in Magic's
+full rules, matches the schematic in LVS, and gives 0.988 for the peaked cell's Gm at 4 GHz over
+100 MHz at slow on Magic's own extracted netlist. The model rows are not built yet. Every row that
+is not met or not built is listed in `signoff/pending`.
 
-Three records are made outside CI, each on the schematic and each written into `doc/` by its
-generator. Over 100 mismatch samples at slow the total cell current has a sigma of 4.1% of its
-mean and the worst S21 is 12.09 dB (`doc/mismatch.rst`). Start-up takes at most 13.9 us from a
-10 us ramp at every corner and crossing, with the cell current at most 3.3% above its final value,
-and settles within 6 us of a 100 ns ramp (`doc/startup.rst`). Every binding row is met at the six crossings (`doc/crossings.rst`).
+Three records are made outside CI on the extracted core, each written into `doc/` by its
+generator. Over 100 mismatch samples at slow the total cell current has a sigma of 4.2% of its
+mean and the worst S21 is 11.98 dB (`doc/mismatch.rst`). Start-up takes at most 13.96 us from a
+10 us ramp at every corner and crossing, with the cell current at most 5.6% above its final value,
+and settles within 6 us of a 100 ns ramp (`doc/startup.rst`). Every binding row is met at the six
+crossings, where the thinnest is the noise figure, 5.85 dB at ff, 1.62 V, 85 C with passives low
+(`doc/crossings.rst`).
+
+## Layout
+
+`layout/reeline_core.tcl` draws the core from the kit's device generators with its own wires, and
+`make layout` writes `build/layout/reeline_core.gds`. The four cells sit in a row with the replica
+pair between cells 2 and 3, so that a linear gradient cancels between the replica and the mean
+cell. Each M1 and M2 is 50 fingers of 5 um, every finger contacted on both ends. The bias lies east
+of the row: the 25 pF VCAS bypass with Rb and the divider beneath it, then the matched groups. The
+core is 1020.9 um by 32.7 um.
+
+![Drawn core](doc/reeline_core.png)
+
+![Cell row](doc/reeline_cells.png)
+
+| Port | Layer | Edge | Position (um) |
+|---|---|---|---|
+| g1 to g4 | met3 | bottom, facing the gate line | x 14.2, 62.1, 138.4, 186.3 |
+| d1 to d4 | met3 | top, facing the drain line | x 14.2, 62.1, 138.4, 186.3 |
+| xa1 to xa4, xb1 to xb4 | met3 | top, side by side for Lp | xa x 43.1, 91.0, 109.5, 157.4; xb x 33.7, 81.6, 118.9, 166.8 |
+| cg1 to cg4 | met3 | top, beside xb for Lg | x 27.8, 75.7, 124.8, 172.7 |
+| vss | met2 | bottom, the cell row's ground bus | x 0 to 200.5 |
+| vgb, xr, sense, vdd, vcas | met4 | east | y 0.45, 1.85, 2.65, 5.0, 17.5 |
+
+Positions are the centres of the pins. The top netlist ties xr to sense, which closes the replica
+loop outside the core so that a testbench can break it there.
 
 ## Setting up
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Tcl with tcllib, and make. On Debian:
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Tcl with tcllib, and
+make. On Debian, the Tcl packages and make come from:
 
 ```
 apt-get install -y tcl tcllib make
@@ -80,8 +113,11 @@ failed is on the pending list.
 |---|---|
 | `make` | runs every bench at the typical corner (`CORNER=slow` for another) and prints a table of the figures |
 | `make test` | runs the tests of the measurement code |
+| `make layout` | draws the core and writes `build/layout/reeline_core.gds` |
+| `make extract` | extracts the core with `signoff extract` and merges each device's fingers for the whole amplifier's benches |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
-| `make check` | runs `make test` and `make signoff`, which is the test command of CI |
+| `make check` | runs `make test`, `make layout` and `make signoff`, which is the test command of CI |
+| `make plots` | draws `doc/reeline_core.png` from the GDS |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
 | `make crossings` | runs every bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
@@ -90,11 +126,12 @@ failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: `coil`, `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the block to be drawn), `reeline_peaking` and the top `reeline` |
+| `netlist/` | one subcircuit a file: `coil`, `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking` and the top `reeline` |
+| `layout/` | the Magic scripts of the cell row, the bias and the core, the finger merge of the extracted core, and the picture script |
 | `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`) |
 | `meas/` | Tcl that turns the benches' wrdata files into figures |
-| `signoff/` | `reeline.toml` with the locked limits it includes, and `pending` |
-| `tests/` | tcltest cases for `meas/`, with their inputs in `tests/cases/` |
+| `signoff/` | `reeline.toml` (kind models, the whole amplifier) and `reeline_core.toml` (kind analog, the drawn core), each with the locked limits it includes, and `pending` |
+| `tests/` | tcltest cases for `meas/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the design notes, and the generated records with their Tcl generators |
 
 ## Benches
@@ -107,6 +144,6 @@ failed is on the pending list.
 | p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points |
 | power | transient from a 10 us supply ramp | supply power, bias current, each cell's current from its drain coils, VGB, VCAS |
 | function | transient from a 10 us supply ramp, then a -30 dBm tone at 25 us | tone gain |
-| stability | transient from power-up, then 2 fC into each cascode source, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT and every d, xb and cg |
+| stability | transient from power-up, then 2 fC into each cascode source, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT and every d, xb and cg, and each xb and cg node's decay time constant and Q from 0.2 to 2 ns after the kick into its own cell |
 | startup | 10 us supply ramp | time until the mean cell current stays within 5%, peak cell current over its final value |
 | replica | whole amplifier, loop broken between xr and sense outside the core, then a 10 mV step of the target in a closed-loop copy | phase margin, crossover, overshoot, VCAS, least Vds - Vdsat over the bias transistors |
