@@ -245,16 +245,38 @@ proc reeline::taps {width {east 0}} {
     rect via1 0.2 1.0 [expr {$width - 0.7}] [expr {$vss_top - 0.3}]
 }
 
+# Place the common-source device below and the cascode above, each with its exit strips
+proc reeline::stack {lower_name upper_name nf x} {
+    variable vss_top
+    set rows [plan]
+    set upper [dict get $rows upper]
+    device $lower_name $nf $x [dict get $rows lower] 0 -1 $vss_top
+    device $upper_name $nf $x $upper 1 1 [dict get $rows bus]
+    gate_bridge $nf $x $upper -1
+}
+
+# Take M2's lower gate bar up to the top edge on m1 and m2, and on m3 from the upper strap
+proc reeline::gate_column {left right} {
+    variable finger
+    set rows [plan]
+    set top [dict get $rows top]
+    set strap [dict get $rows strap_top]
+    set low [expr {[dict get $rows upper] - $finger / 2.0 - 1.16}]
+    rect metal1 $left $low $right $top
+    rect metal2 $left $low $right $top
+    rect metal3 $left $strap $right $top
+    rect via1 [expr {$left + 0.1}] [expr {$low + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
+    rect via2 [expr {$left + 0.1}] [expr {$strap + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
+}
+
 # Cascode cell: M1 below, M2 above, routes to the top edge on the east side
 proc reeline::cascode {} {
     variable cell_fingers
     variable finger
-    variable vss_top
     variable plate
     set nf $cell_fingers
     set rows [plan]
     set lower [dict get $rows lower]
-    set upper [dict get $rows upper]
     set top [dict get $rows top]
     set half [expr {$finger / 2.0}]
 
@@ -271,9 +293,7 @@ proc reeline::cascode {} {
     set width [expr {$east + 22.2}]
 
     # transistors
-    device M1 $nf $x $lower 0 -1 $vss_top
-    device M2 $nf $x $upper 1 1 $bus
-    gate_bridge $nf $x $upper -1
+    stack M1 M2 $nf $x
 
     # gate column
     lassign [dict get $columns g] left right
@@ -286,14 +306,7 @@ proc reeline::cascode {} {
     rect via2 [expr {$left + 0.1}] [expr {$bus + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
 
     # cascode gate column
-    lassign [dict get $columns cg] left right
-    set strap [dict get $rows strap_top]
-    set low [expr {$upper - $half - 1.16}]
-    rect metal1 $left $low $right $top
-    rect metal2 $left $low $right $top
-    rect metal3 $left $strap $right $top
-    rect via1 [expr {$left + 0.1}] [expr {$low + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
-    rect via2 [expr {$left + 0.1}] [expr {$strap + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
+    gate_column {*}[dict get $columns cg]
 
     # interstage plates and columns
     set lower_plate [dict get $rows lower_plate]
@@ -312,11 +325,9 @@ proc reeline::cascode {} {
 # Replica pair: M1r below, M2r above, on the same rows as the cells
 proc reeline::replica {nf} {
     variable finger
-    variable vss_top
     variable plate
     set rows [plan]
     set lower [dict get $rows lower]
-    set upper [dict get $rows upper]
     set top [dict get $rows top]
     set half [expr {$finger / 2.0}]
 
@@ -332,9 +343,7 @@ proc reeline::replica {nf} {
     set width [expr {2 * $x}]
 
     # transistors
-    device M1r $nf $x $lower 0 -1 $vss_top
-    device M2r $nf $x $upper 1 1 $bus
-    gate_bridge $nf $x $upper -1
+    stack M1r M2r $nf $x
 
     # internal node plate, brought up on m4
     set lower_plate [dict get $rows lower_plate]
@@ -354,14 +363,7 @@ proc reeline::replica {nf} {
     rect metal3 $left [expr {$lower - $half - 1.16}] [expr {$east + 1.31}] [expr {$lower - $half - 0.16}]
 
     # cascode gate column
-    lassign [dict get $columns vcas] left right
-    set strap [dict get $rows strap_top]
-    set low [expr {$upper - $half - 1.16}]
-    rect metal1 $left $low $right $top
-    rect metal2 $left $low $right $top
-    rect metal3 $left $strap $right $top
-    rect via1 [expr {$left + 0.1}] [expr {$low + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
-    rect via2 [expr {$left + 0.1}] [expr {$strap + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
+    gate_column {*}[dict get $columns vcas]
 
     taps $width 1
     return [dict create width $width height $top device $x columns $columns]

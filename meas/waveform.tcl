@@ -43,14 +43,20 @@ proc waveform::before_tail {ts t what} {
     }
 }
 
-# Measure the time from t0 until the waveform stays within 5% of its final value
-proc waveform::settle {ts xs t0 what} {
+# Take the final value of a waveform that has started, after checking that t0 lies before the tail
+proc waveform::started {ts xs t0 what} {
     variable tail
     before_tail $ts $t0 "$what start time"
     set final [numeric::tail_mean $ts $xs $tail $what]
     if {abs($final) <= 1e-12} {
         error [format "%s did not start (final value %g)" $what $final]
     }
+    return $final
+}
+
+# Measure the time from t0 until the waveform stays within 5% of its final value
+proc waveform::settle {ts xs t0 what} {
+    set final [started $ts $xs $t0 $what]
     set band [expr {0.05 * abs($final)}]
 
     # Find the last sample outside the band
@@ -83,12 +89,7 @@ proc waveform::settle {ts xs t0 what} {
 # Divide the largest value from t0 on by the final value
 # The ratio is taken sample by sample, so a negative final value reads the deepest excursion.
 proc waveform::peak_ratio {ts xs t0 what} {
-    variable tail
-    before_tail $ts $t0 "$what start time"
-    set final [numeric::tail_mean $ts $xs $tail $what]
-    if {abs($final) <= 1e-12} {
-        error [format "%s did not start (final value %g)" $what $final]
-    }
+    set final [started $ts $xs $t0 $what]
     set ratio ""
     foreach t $ts x $xs {
         if {$t >= $t0} {
