@@ -23,7 +23,7 @@ The coils were cut to 50 pH for Lp (across 25 ohm) and 30 pH for Lg (behind 5 oh
 search over about 1,400 pairs. Above about 60 pH on Lp or 50 pH on Lg, the drain's real part or
 Re(Yin) breaks its bound at the fast corner. With these values the peaked cell keeps 0.99 of its
 Gm at 4 GHz at the slow corner, and its Gm bandwidth is 1.83 times the plain cascode's there
-(``gm`` bench in ``signoff run signoff/reeline.toml``).
+(``gm`` bench in ``signoff run signoff/reeline.toml`` of the first cut, on the schematic).
 Note that coils this small stand for the whole loop from xa to xb and from cg to its bypass,
 routing included, so the drawn core must keep those loops short or the values must be tuned again.
 
@@ -51,16 +51,18 @@ grown for the 1:32 pair (see the note on XMn2's Vds).
 VCAS sits higher than first estimated
 -------------------------------------
 
-The replica loop settles VCAS at 1.24 to 1.29 V over the corners (``replica`` bench in plain
-ngspice at the four corners), against an estimate of about 1.05 V, because M2 needs about 0.9 V of Vgs at 28 uA/um. The folded-cascode OTA still regulates,
+The replica loop settles VCAS at 1.24 to 1.29 V over the corners (``replica`` bench of the first
+cut in plain ngspice at the four corners, on the schematic), against an estimate of about 1.05 V, because M2 needs about 0.9 V of Vgs at 28 uA/um. The folded-cascode OTA still regulates,
 with about 0.36 V left for its pfet load at 1.62 V, so the load is a low-voltage cascode of wide
 devices (64 um by 1 um).
 
 The replica reads high at the fast corner
 -----------------------------------------
 
-A full cell at the replica's VGB and VCAS carries 17.0 to 17.2 times the replica current at the
-typical, slow and slow_cold corners (a plain ngspice deck with one cell beside the bias), against a scale of 16.7, and 18.2 times at the fast corner.
+In the first cut, whose replica had three fingers, a full cell at the replica's VGB and VCAS
+carried 17.0 to 17.2 times the replica current at the typical, slow and slow_cold corners (a plain
+ngspice deck with one cell beside the bias, on the schematic), against a scale of 16.7, and 18.2
+times at the fast corner.
 The cells' M2 drains sit at VDD while the replica's sits at VGB, which lifts the cells' internal
 node by 20 to 70 mV, and drain-induced barrier lowering in M1 then adds current. The error is left
 as it is, because it raises the cell current at the fast corner only, where compression and gain
@@ -69,7 +71,7 @@ have margin.
 Transient benches read the tone 4 dB low
 ----------------------------------------
 
-The first ``function`` run (``signoff sim`` at the typical corner) reported 9.9 dB against 13.9 dB
+The first ``function`` run (``signoff sim`` at the typical corner, on the schematic) reported 9.9 dB against 13.9 dB
 of S21. ngspice had taken steps of
 about 0.4 ns across the tone, because its truncation-error control follows the large DC levels and
 passes a 20 mV tone. ngspice keeps one largest step for the whole run, and a run of 25 us at 5 ps
@@ -88,8 +90,8 @@ The constant-gm pair set a 15% spread of the cell current
 
 Over 100 mismatch samples at slow, the first cut's total cell current had a sigma of 3.66 mA, 14.6%
 of its 25.0 mA, and S21 at 1 GHz fell to 10.31 dB in sample 88
-(``signoff sim signoff/reeline.toml sparam --corner slow --samples 100``). In scratch copies of the
-netlist run the same way, with every other device's mismatch switched off through the kit's mult
+(``signoff sim signoff/reeline.toml sparam --corner slow --samples 100``, on the schematic). In
+scratch copies of the schematic run the same way, with every other device's mismatch switched off through the kit's mult
 parameter, the constant-gm pair alone gave a sigma of 3.47 mA. Rb, the replica's XM1r and the vbp
 mirror's XMp2 gave about 0.65 mA each.
 
@@ -105,7 +107,7 @@ gives a sigma of 4.2% of the mean and a worst S21 of 11.98 dB on the extracted c
 (``doc/mismatch.rst``).
 
 The price is bias current. The bias branches draw 0.96 mA at typical, 1.09 mA at fast and 1.31 mA at
-ff, 1.62 V, 85 C with passives low (``make crossings``), against 1.5 mA.
+ff, 1.62 V, 85 C with passives low (``make crossings``, on the extracted core), against 1.5 mA.
 
 These groups must match in the layout, each common-centroid with dummies at its ends:
 
@@ -151,7 +153,7 @@ A 1:32 pair starved XMn2 of Vds
 
 With the 1:32 pair and cascodes of 20 um by 0.5 um, XMn2 had -39 mV of Vds - Vdsat at slow and
 -51 mV at ff, 1.62 V, 85 C with passives low, in a scratch operating-point deck with device probes
-run through ``signoff sim``. The self-biased cascode gives XMn2 a Vds of its own Vgs less the
+run through ``signoff sim`` on the schematic. The self-biased cascode gives XMn2 a Vds of its own Vgs less the
 cascode's Vgs, and at 1/32 of the cells' density XMn2's Vgs is low. The cascodes are now wide lvt
 devices in weak inversion, XMc1 80 um and XMc2 320 um, so XMc2 runs at a quarter of XMc1's density.
 XMn2 then keeps 85 mV at slow and 78 mV at that crossing in the same deck.
@@ -160,11 +162,11 @@ VCAS lagged the core and VGB ran ahead of it at start-up
 --------------------------------------------------------
 
 The first cut settled at 19.04 us at slow_cold (``signoff sim signoff/reeline.toml startup
---corner slow_cold``). The OTA can source no more than its tail current, about 13 uA at slow_cold,
+--corner slow_cold``, on the schematic). The OTA can source no more than its tail current, about 13 uA at slow_cold,
 into about 45 pF, so VCAS reached its 1.26 V near 15 us. Meanwhile XM2r carried little, XMpr charged VGB and the gate line above their
 final values, and the cells overshot when VCAS arrived.
 
-Doubling the tail to 40 uA removed the overshoot but left 16.4 us at slow_cold in a scratch copy,
+Doubling the tail to 40 uA removed the overshoot but left 16.4 us at slow_cold in a scratch copy of the schematic,
 because the bias cannot run before the supply reaches about 1.3 V, 8.3 us into the ramp, and the gate
 line and the 1 nF input block of the bench then settle from VGB through 1 kohm with a time constant
 near 1.5 us. The VGB feed in the top is therefore about 470 ohm, which needs no change to the RF
@@ -180,7 +182,7 @@ The OTA's cascode load had no room at ff, 1.62 V, 85 C
 ------------------------------------------------------
 
 In the first cut XMpa had 0.082 V across it against a saturation voltage of 0.133 V at ff, 1.62 V,
-85 C with passives low, in the scratch operating-point deck. XMb6 ran at about ten times the loads'
+85 C with passives low, in the scratch operating-point deck on the schematic. XMb6 ran at about ten times the loads'
 current density, so vcp gave the loads about 0.23 V, and the lvt loads' Vsg of 0.31 V left XMpa the
 rest. On the mirror side the load and its cascode share the load's Vsg, and both need about 0.13 V
 of saturation voltage there.
@@ -192,8 +194,9 @@ under the lower mirror node.
 On the output side XMlb and XMpb still share VDD - VCAS, about 0.36 V at 1.62 V, and a drop of about
 0.25 V left XMpb -21 mV at the same crossing. The drop is set between XMlb when cold and XMpb when
 hot. The least Vds - Vdsat over the bias transistors is now 39 mV at slow_cold (XMlb) and 30 mV at
-ss, 1.62 V, 85 C with passives low (XMpb), from ``replica`` in ``signoff run signoff/reeline.toml``
-and in ``make crossings``.
+ss, 1.62 V, 85 C with passives low (XMpb), from the schematic copy of the bias in ``replica``, in
+``signoff run signoff/reeline.toml`` and in ``make crossings``. The core there is extracted, and
+its capacitance leaves the operating point unchanged.
 
 The kit's generator contacts only every other gate end
 ------------------------------------------------------

@@ -148,7 +148,8 @@ limit of the specification was eased by any fix.
        loads' Vds. The loads are pfet_01v8, whose larger Vsg leaves room for the load and its cascode
        on the mirror side. The pair's cascodes run in weak inversion, XMc2 at a quarter of XMc1's
        density, which keeps XMn2 saturated. The least Vds - Vdsat over the bias transistors is 39 to
-       61 mV at the four corners and 30 to 85 mV at the crossings.
+       61 mV at the four corners and 30 to 85 mV at the crossings, read from the schematic copy of the
+       bias beside the extracted core.
      - ``replica`` at every corner, which prints ``headroom_mv`` and the device. A ``bias_headroom``
        row of at least 0 mV at every crossing in ``make crossings`` (``doc/crossings.rst``).
    * - DR-12
