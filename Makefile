@@ -41,7 +41,7 @@ test:
 # Drawn core, from the kit's device generators
 layout: build/layout/reeline_core.gds
 
-build/layout/reeline_core.gds: $(wildcard layout/*.tcl)
+build/layout/reeline_core.gds: layout/reeline_core.tcl layout/reeline_cell.tcl layout/reeline_bias.tcl
 	@mkdir -p build/layout
 	@echo "layout: drawing reeline_core"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
@@ -74,7 +74,7 @@ signoff: layout extract
 	  signoff run $$config || exit $$?; \
 	done
 
-check: test layout signoff
+check: test signoff
 
 # Records outside CI, each written into doc/ by its generator
 mismatch: | build extract

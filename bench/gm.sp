@@ -1,5 +1,6 @@
 Reeline cell Gm
 .include $ROOT/netlist/coil.spice
+.include $ROOT/netlist/gate_resistance.spice
 .include $ROOT/netlist/reeline_peaking.spice
 .include $ROOT/netlist/reeline_core.spice
 
@@ -26,10 +27,10 @@ Xpl_peak4 pl_xa4 pl_xb4 pl_cg4 pl_vcas 0 reeline_peaking
 Vpl_drain vdd pl_drain 0
 
 * gate resistance of the drawn gates, as in the top netlist
-XRpk_gate pk_gate pk_m1g sky130_fd_pr__res_generic_po w=9 l=0.72
-XRpk_cascode pk_cg_feed pk_cg sky130_fd_pr__res_generic_po w=9 l=0.72
-XRpl_gate pl_gate pl_m1g sky130_fd_pr__res_generic_po w=9 l=0.72
-XRpl_cascode pl_vcas pl_cg sky130_fd_pr__res_generic_po w=9 l=0.72
+XRpk_gate pk_gate pk_m1g gate_resistance
+XRpk_cascode pk_cg_feed pk_cg gate_resistance
+XRpl_gate pl_gate pl_m1g gate_resistance
+XRpl_cascode pl_vcas pl_cg gate_resistance
 
 * 50 ohm drive, DC block and gate feed from VGB (1 kohm)
 Vpk_source pk_source 0 dc 0 ac 1

@@ -54,7 +54,6 @@ proc transistor {line} {
 }
 
 # Group the fingers, each side's area and perimeter kept with its net
-set order {}
 set groups [dict create]
 set out {}
 set fingers 0
@@ -65,28 +64,29 @@ foreach line $lines {
         continue
     }
     incr fingers
-    dict with device {
-        set w [dict get $parameters w]
-        set l [dict get $parameters l]
-        lassign [lsort [list $drain $source]] first second
-        set key [list $model $gate $bulk $first $second $w $l]
-        if {![dict exists $groups $key]} {
-            dict set groups $key [dict create name $name count 0 first [list 0.0 0.0] second [list 0.0 0.0]]
-            lappend out [list group $key]
-        }
-        set group [dict get $groups $key]
-        dict incr group count
-        foreach {net area perimeter} [list $drain ad pd $source as ps] {
-            set side [expr {$net eq $first ? "first" : "second"}]
-            if {$first eq $second} {
-                set side [expr {$area eq "ad" ? "first" : "second"}]
-            }
-            lassign [dict get $group $side] sum_area sum_perimeter
-            dict set group $side [list [expr {$sum_area + [dict get $parameters $area]}] \
-                [expr {$sum_perimeter + [dict get $parameters $perimeter]}]]
-        }
-        dict set groups $key $group
+    lassign [lmap key {drain gate source bulk model parameters} {dict get $device $key}] \
+        drain gate source_net bulk model parameters
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    lassign [lsort [list $drain $source_net]] first second
+    set key [list $model $gate $bulk $first $second $w $l]
+    if {![dict exists $groups $key]} {
+        dict set groups $key [dict create name [dict get $device name] count 0 \
+            first [list 0.0 0.0] second [list 0.0 0.0]]
+        lappend out [list group $key]
     }
+    set group [dict get $groups $key]
+    dict incr group count
+    foreach {net area perimeter} [list $drain ad pd $source_net as ps] {
+        set side [expr {$net eq $first ? "first" : "second"}]
+        if {$first eq $second} {
+            set side [expr {$area eq "ad" ? "first" : "second"}]
+        }
+        lassign [dict get $group $side] sum_area sum_perimeter
+        dict set group $side [list [expr {$sum_area + [dict get $parameters $area]}] \
+            [expr {$sum_perimeter + [dict get $parameters $perimeter]}]]
+    }
+    dict set groups $key $group
 }
 
 # Write the netlist back with one line a device

@@ -1,6 +1,7 @@
 * Reeline distributed amplifier
 
 .include coil.spice
+.include gate_resistance.spice
 .include reeline_peaking.spice
 .include reeline_core.spice
 
@@ -56,17 +57,15 @@ Xpeak2 xa2 xb2 cascode_feed2 vcas vss reeline_peaking
 Xpeak3 xa3 xb3 cascode_feed3 vcas vss reeline_peaking
 Xpeak4 xa4 xb4 cascode_feed4 vcas vss reeline_peaking
 
-* gate resistance of the drawn M1 and M2 (3.9 ohm each)
-* The kit's models carry no gate resistance, so these stand for the drawn gates: 50 poly fingers of
-* 5 um contacted on both ends (2.68 ohm), their poly contacts (0.81 ohm) and the bars (0.33 ohm).
-XRgate1 g1 gate1 sky130_fd_pr__res_generic_po w=9 l=0.72
-XRgate2 g2 gate2 sky130_fd_pr__res_generic_po w=9 l=0.72
-XRgate3 g3 gate3 sky130_fd_pr__res_generic_po w=9 l=0.72
-XRgate4 g4 gate4 sky130_fd_pr__res_generic_po w=9 l=0.72
-XRcascode1 cascode_feed1 cg1 sky130_fd_pr__res_generic_po w=9 l=0.72
-XRcascode2 cascode_feed2 cg2 sky130_fd_pr__res_generic_po w=9 l=0.72
-XRcascode3 cascode_feed3 cg3 sky130_fd_pr__res_generic_po w=9 l=0.72
-XRcascode4 cascode_feed4 cg4 sky130_fd_pr__res_generic_po w=9 l=0.72
+* gate resistance of the drawn M1 and M2
+XRgate1 g1 gate1 gate_resistance
+XRgate2 g2 gate2 gate_resistance
+XRgate3 g3 gate3 gate_resistance
+XRgate4 g4 gate4 gate_resistance
+XRcascode1 cascode_feed1 cg1 gate_resistance
+XRcascode2 cascode_feed2 cg2 gate_resistance
+XRcascode3 cascode_feed3 cg3 gate_resistance
+XRcascode4 cascode_feed4 cg4 gate_resistance
 
 * cells and bias, drawn
 * The routes from the pads, coils and resistors to the core's pins are not drawn. Their

@@ -126,7 +126,7 @@ failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: `coil`, `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking` and the top `reeline` |
+| `netlist/` | one subcircuit a file: `coil`, `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking` and the top `reeline` |
 | `layout/` | the Magic scripts of the cell row, the bias and the core, the finger merge of the extracted core, and the picture script |
 | `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`) |
 | `meas/` | Tcl that turns the benches' wrdata files into figures |
