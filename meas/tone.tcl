@@ -69,6 +69,38 @@ proc tone::powers {source output what} {
     list [numeric::db10 $available "$what input power"] [numeric::db10 $delivered "$what output power"]
 }
 
+# Measure input and output power of each step file named in a list, relative to its folder
+proc tone::steps {list frequency t0 t1} {
+    if {![file isfile $list]} {
+        error "$list: no such file"
+    }
+    set channel [open $list r]
+    set names [lmap line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set line
+    }]
+    close $channel
+    if {[llength $names] < 2} {
+        error "$list names [llength $names] step files where two or more are needed"
+    }
+
+    set inputs {}
+    set outputs {}
+    set step 0
+    foreach name $names {
+        set table [report::load [file join [file dirname $list] $name]]
+        lassign [amplitudes $table $frequency $t0 $t1] source output
+        lassign [powers $source $output $name] input delivered
+        report::note [format "step %d in %.2f dBm out %.2f dBm gain %.3f dB" \
+            $step $input $delivered [expr {$delivered - $input}]]
+        lappend inputs $input
+        lappend outputs $delivered
+        incr step
+    }
+    list $inputs $outputs
+}
+
 # Find the 1 dB compression point from steps of rising input power
 proc tone::compression {inputs outputs} {
     if {[llength $inputs] < 2 || [llength $inputs] != [llength $outputs]} {

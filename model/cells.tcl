@@ -1,0 +1,254 @@
+# Reeline model benches at one corner
+
+namespace eval cells {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Cells with their peaking, gate resistance and VGB load, copied into the cell bench
+    variable wiring {
+        Xpeak1 Xpeak2 Xpeak3 Xpeak4
+        XRgate1 XRgate2 XRgate3 XRgate4
+        XRcascode1 XRcascode2 XRcascode3 XRcascode4
+        Xcore XRvgb XCvgb
+    }
+}
+
+proc cells::note {text} {
+    puts "cells: $text"
+    flush stdout
+}
+
+# Read the instance lines of one subcircuit, keyed by lower-case name
+proc cells::instances {path subckt} {
+    # Join continuation lines and drop comments
+    set lines {}
+    foreach line [split [record::read_text $path] \n] {
+        if {[regexp {^\s*\*} $line]} {
+            continue
+        }
+        regsub {\s[$;].*$} $line "" line
+        if {[regexp {^\+(.*)$} $line -> rest]} {
+            if {[llength $lines] == 0} {
+                error "$path: a continuation line opens the file"
+            }
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # Keep the subcircuit's body
+    set inside 0
+    set found 0
+    set elements [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] eq "."} {
+            continue
+        }
+        if {[dict exists $elements $first]} {
+            error "$path: $subckt holds [lindex $words 0] twice"
+        }
+        dict set elements $first $words
+    }
+    if {!$found} {
+        error "$path: no subcircuit $subckt"
+    }
+    if {$inside} {
+        error "$path: $subckt has no .ends"
+    }
+    return $elements
+}
+
+# Split an instance line into its name, nodes, subcircuit and parameters
+proc cells::parts {words} {
+    set model -1
+    for {set i 1} {$i < [llength $words]} {incr i} {
+        if {[string first = [lindex $words $i]] < 0} {
+            set model $i
+        }
+    }
+    if {$model < 2} {
+        error "instance [lindex $words 0] names no nodes and subcircuit: [join $words]"
+    }
+    list [lindex $words 0] [lrange $words 1 $model-1] [lindex $words $model] [lrange $words $model+1 end]
+}
+
+proc cells::element {elements name path} {
+    set key [string tolower $name]
+    if {![dict exists $elements $key]} {
+        error "$path: no instance $name in reeline_body"
+    }
+    dict get $elements $key
+}
+
+# Put each passive between its own probe node and ground
+proc cells::passive_lines {elements path} {
+    set lines {}
+    set probes {}
+    foreach name [dict keys $params::elements] {
+        lassign [parts [element $elements $name $path]] instance nodes model parameters
+        set probe [string tolower $name]
+        set grounded [lrepeat [expr {[llength $nodes] - 1}] 0]
+        lappend lines "V$probe $probe 0 dc 0 ac 1"
+        lappend lines [join [list $instance $probe {*}$grounded $model {*}$parameters]]
+        lappend probes "i(v$probe)"
+    }
+    list [join $lines \n] [join $probes]
+}
+
+# Wrap the cells' lines in a subcircuit, the VGB load split from the bias by a probe
+proc cells::wiring_lines {elements path} {
+    variable wiring
+    set lines [list ".subckt reeline_cells g1 d1 g2 d2 g3 d3 g4 d4 vgb vgb_load vdd vss xr sense"]
+    foreach name $wiring {
+        lassign [parts [element $elements $name $path]] instance nodes model parameters
+        if {$name eq "XRvgb"} {
+            set index [lsearch -exact $nodes vgb]
+            if {$index < 0} {
+                error "$path: XRvgb does not reach vgb ([join $nodes])"
+            }
+            lset nodes $index vgb_load
+        }
+        lappend lines [join [list $instance {*}$nodes $model {*}$parameters]]
+    }
+    lappend lines ".ends reeline_cells"
+    join $lines \n
+}
+
+# Fill a bench deck's placeholders and write it into the run folder
+proc cells::complete {template target substitutions} {
+    set text [string map $substitutions [record::read_text $template]]
+    if {[regexp {\$[A-Z_]+} $text left]} {
+        error "[file tail $template]: placeholder $left is not filled"
+    }
+    write $target $text
+}
+
+proc cells::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    if {[string index $text end] ne "\n"} {
+        puts $channel ""
+    }
+    close $channel
+}
+
+# Run one deck in batch and check its log and outputs
+proc cells::simulate {folder deck outputs} {
+    foreach output $outputs {
+        file delete [file join $folder $output]
+    }
+    set log [file rootname $deck].log
+    set start [clock milliseconds]
+    set failed [catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"} message]
+    set text [record::read_text [file join $folder $log]]
+    if {$failed} {
+        error "ngspice failed on $deck ($message), see [file join $folder $log]"
+    }
+    if {[regexp -line -nocase {^.*\y(error|fatal|aborted|singular matrix|timestep too small)\y.*$} $text problem]} {
+        error "ngspice reported a problem in $deck: [string trim $problem]"
+    }
+    foreach output $outputs {
+        set path [file join $folder $output]
+        if {![file isfile $path] || [file size $path] == 0} {
+            error "$deck left no $output, see [file join $folder $log]"
+        }
+    }
+    note [format "%s ran in %.1f s" $deck [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+proc cells::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set, so this must run as a signoff command bench"
+    }
+    return $::env($name)
+}
+
+proc cells::main {} {
+    variable root
+    set folder [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set corner [environment SIGNOFF_CORNER]
+    set temperature [environment SIGNOFF_TEMP]
+    set top [file join $root netlist reeline.spice]
+    set elements [instances $top reeline_body]
+
+    # Start ngspice as signoff does, on one thread
+    write [file join $folder .spiceinit] \
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    write [file join $folder corner.txt] "corner $corner\ntemperature $temperature\n"
+
+    # Measure the passives
+    lassign [passive_lines $elements $top] lines probes
+    write [file join $folder passives_elements.spice] "* Line passives from netlist/reeline.spice\n$lines\n"
+    complete [file join $root bench passives.sp] [file join $folder passives.sp] [list \
+        \$SIGNOFF_HEADER $header \$ROOT $root \$PASSIVE_PROBES $probes]
+    simulate $folder passives.sp passives.dat
+
+    # Give the cell bench the drain coils' resistance
+    set values [params::passives [wrdata::load [file join $folder passives.dat] 1]]
+    set lines {}
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend lines [format ".csparam drain_r%d = %.9e" $k [dict get $values DRAIN_R$k]]
+    }
+    write [file join $folder drain_line.spice] "* Drain coils' resistance at the corner\n[join $lines \n]\n"
+
+    # Measure the cells
+    write [file join $folder cells_wiring.spice] \
+        "* Cells as wired in netlist/reeline.spice\n[wiring_lines $elements $top]\n"
+    complete [file join $root bench cells.sp] [file join $folder cells.sp] [list \
+        \$SIGNOFF_HEADER $header \$SIGNOFF_NETLIST $netlist \$ROOT $root]
+    set outputs {cells_bias.dat vgb_feed.dat}
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend outputs cell${k}_gate.dat cell${k}_drain.dat
+    }
+    simulate $folder cells.sp $outputs
+
+    # Fit the model's parameters, naming the run from the project's root
+    cd $root
+    set run [relative $folder]
+    set output [file join $run reeline_params.sv]
+    file delete $output
+    if {[catch {exec [info nameofexecutable] model/params.tcl $run $output 2>@1} text]} {
+        error "params.tcl failed: $text"
+    }
+    puts $text
+    if {![file isfile $output]} {
+        error "params.tcl wrote no $output"
+    }
+}
+
+proc cells::relative {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+source [file join $cells::root model params.tcl]
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch cells::main message]} {
+        puts stderr "cells: $message"
+        exit 1
+    }
+}

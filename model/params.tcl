@@ -1,0 +1,788 @@
+# Reeline model parameters
+
+namespace eval params {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Fit band and the bounds that a Gm fit must hold in it
+    variable band {1e8 8e9}
+    variable magnitude_bound 1.0
+    variable phase_bound 1.0
+    variable gm_omega [expr {2.0 * acos(-1.0) * 10e9}]
+    variable port_resistance 50.0
+
+    # Localparams of the package in order, each cell's after these
+    variable names {
+        CORNER string
+        TEMPERATURE real
+        PORT_R real
+        GATE_L0 real GATE_L1 real GATE_L2 real GATE_L3 real GATE_L4 real
+        GATE_R0 real GATE_R1 real GATE_R2 real GATE_R3 real GATE_R4 real
+        DRAIN_L0 real DRAIN_L1 real DRAIN_L2 real DRAIN_L3 real DRAIN_L4 real
+        DRAIN_R0 real DRAIN_R1 real DRAIN_R2 real DRAIN_R3 real DRAIN_R4 real
+        GATE_PAD_C1 real GATE_PAD_C2 real GATE_PAD_C3 real GATE_PAD_C4 real
+        DRAIN_PAD_C1 real DRAIN_PAD_C2 real DRAIN_PAD_C3 real DRAIN_PAD_C4 real
+        GATE_TERM_R real GATE_BYPASS_C real GATE_FEED_R real
+        DRAIN_TERM_R real DRAIN_TERM_C real
+        GM_OMEGA real GM_ORDER int
+    }
+
+    # Each line element of the top netlist and the parameter that it sets
+    variable elements {
+        XRtg {resistor GATE_TERM_R}
+        XCvgb {capacitor GATE_BYPASS_C}
+        XRvgb {resistor GATE_FEED_RESISTOR}
+        XRtd {resistor DRAIN_TERM_R}
+        XCtd {capacitor DRAIN_TERM_C}
+        XCg1 {capacitor GATE_PAD_C1}
+        XCg2 {capacitor GATE_PAD_C2}
+        XCg3 {capacitor GATE_PAD_C3}
+        XCg4 {capacitor GATE_PAD_C4}
+        XCd1 {capacitor DRAIN_PAD_C1}
+        XCd2 {capacitor DRAIN_PAD_C2}
+        XCd3 {capacitor DRAIN_PAD_C3}
+        XCd4 {capacitor DRAIN_PAD_C4}
+        Xgate0 {coil GATE 0}
+        Xgate1 {coil GATE 1}
+        Xgate2 {coil GATE 2}
+        Xgate3 {coil GATE 3}
+        Xgate4 {coil GATE 4}
+        Xdrain0 {coil DRAIN 0}
+        Xdrain1 {coil DRAIN 1}
+        Xdrain2 {coil DRAIN 2}
+        Xdrain3 {coil DRAIN 3}
+        Xdrain4 {coil DRAIN 4}
+    }
+}
+
+source [file join $params::root meas report.tcl]
+report::use numeric wrdata tone record
+
+proc params::note {text} {
+    puts "params: $text"
+    flush stdout
+}
+
+# Linear algebra
+
+# Solve rows x = rhs in the least-squares sense by Householder QR on scaled columns
+proc params::least_squares {rows rhs} {
+    set m [llength $rows]
+    set n [llength [lindex $rows 0]]
+    if {$m < $n} {
+        error "least squares with $m equations for $n unknowns"
+    }
+    set columns {}
+    set scales {}
+    for {set j 0} {$j < $n} {incr j} {
+        set column [lmap row $rows {lindex $row $j}]
+        set norm [expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap v $column {expr {$v * $v}}]])}]
+        if {$norm == 0.0} {
+            error "least squares: unknown $j appears in no equation"
+        }
+        lappend scales $norm
+        lappend columns [lmap v $column {expr {$v / $norm}}]
+    }
+    set b $rhs
+
+    # Reflect each column below its diagonal to zero
+    set diagonal {}
+    for {set k 0} {$k < $n} {incr k} {
+        set v [lrange [lindex $columns $k] $k end]
+        set norm [expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap x $v {expr {$x * $x}}]])}]
+        if {$norm < 1e-13} {
+            error "least squares: the equations are singular at unknown $k"
+        }
+        set alpha [expr {[lindex $v 0] > 0 ? -$norm : $norm}]
+        lset v 0 [expr {[lindex $v 0] - $alpha}]
+        set vv [tcl::mathop::+ 0.0 {*}[lmap x $v {expr {$x * $x}}]]
+        lappend diagonal $alpha
+        for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+            set column [lindex $columns $j]
+            set tail [lrange $column $k end]
+            set dot [tcl::mathop::+ 0.0 {*}[lmap x $v y $tail {expr {$x * $y}}]]
+            set factor [expr {2.0 * $dot / $vv}]
+            lset columns $j [concat [lrange $column 0 $k-1] [lmap x $v y $tail {expr {$y - $factor * $x}}]]
+        }
+        set tail [lrange $b $k end]
+        set dot [tcl::mathop::+ 0.0 {*}[lmap x $v y $tail {expr {$x * $y}}]]
+        set factor [expr {2.0 * $dot / $vv}]
+        set b [concat [lrange $b 0 $k-1] [lmap x $v y $tail {expr {$y - $factor * $x}}]]
+    }
+
+    # Back-substitute and undo the scaling
+    set x [lrepeat $n 0.0]
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $b $k]
+        for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $columns $j $k] * [lindex $x $j]}]
+        }
+        lset x $k [expr {$sum / [lindex $diagonal $k]}]
+    }
+    lmap value $x scale $scales {expr {$value / $scale}}
+}
+
+# Split complex equations sum_j a_j z_j = y, weighted by w, into real rows for real unknowns
+proc params::real_rows {terms targets weights} {
+    set rows {}
+    set rhs {}
+    foreach zs $terms y $targets w $weights {
+        lappend rows [lmap z $zs {expr {$w * [lindex $z 0]}}]
+        lappend rows [lmap z $zs {expr {$w * [lindex $z 1]}}]
+        lappend rhs [expr {$w * [lindex $y 0]}] [expr {$w * [lindex $y 1]}]
+    }
+    list $rows $rhs
+}
+
+proc params::polynomial {coefficients x} {
+    set sum {0.0 0.0}
+    foreach c [lreverse $coefficients] {
+        set sum [cx::add [cx::mul $sum $x] [list $c 0.0]]
+    }
+    return $sum
+}
+
+# Pick the value of largest magnitude in a list, the first one on a tie
+proc params::worst {values} {
+    lindex $values [numeric::greatest [lmap value $values {expr {abs($value)}}]]
+}
+
+# Keep the points of a sweep inside the fit band
+proc params::in_band {f values what} {
+    variable band
+    lassign $band low high
+    if {[lindex $f 0] > $low * (1 + 1e-6) || [lindex $f end] < $high * (1 - 1e-6)} {
+        error [format "%s covers %g to %g GHz, short of the fit band %g to %g GHz" $what \
+            [expr {[lindex $f 0] / 1e9}] [expr {[lindex $f end] / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}]]
+    }
+    set band_f {}
+    set band_values {}
+    foreach x $f value $values {
+        if {$x >= $low * (1 - 1e-6) && $x <= $high * (1 + 1e-6)} {
+            lappend band_f $x
+            lappend band_values $value
+        }
+    }
+    if {[llength $band_f] < 10} {
+        error "$what holds only [llength $band_f] points in the fit band"
+    }
+    list $band_f $band_values
+}
+
+# Gm fit
+
+# Fit N(x) / D(x) of one order to a response, x = j omega / GM_OMEGA
+#
+# Sanathanan-Koerner iteration on relative errors. A slight pull of every coefficient above the
+# first order toward zero keeps a response of lower order from a cancelling pole and zero, which
+# otherwise leaves the equations singular and may put the pole in the right half-plane.
+proc params::fit_gm {f h order} {
+    variable gm_omega
+    set pi [expr {acos(-1.0)}]
+    set xs [lmap x $f {list 0.0 [expr {2.0 * $pi * $x / $gm_omega}]}]
+    set denominators [lrepeat [llength $xs] {1.0 0.0}]
+    set a [lrepeat $order 0.0]
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set terms {}
+        set weights {}
+        foreach x $xs y $h d $denominators {
+            set powers [list {1.0 0.0}]
+            for {set p 1} {$p <= $order} {incr p} {
+                lappend powers [cx::mul [lindex $powers end] $x]
+            }
+            set row $powers
+            foreach power [lrange $powers 1 end] {
+                lappend row [cx::scale [cx::mul $y $power] -1.0]
+            }
+            lappend terms $row
+            lappend weights [expr {1.0 / ([cx::abs $y] * [cx::abs $d])}]
+        }
+        lassign [real_rows $terms $h $weights] rows rhs
+        set unknowns [expr {2 * $order + 1}]
+        for {set j 0} {$j < $unknowns} {incr j} {
+            set power [expr {$j <= $order ? $j : $j - $order}]
+            if {$power < 2} {
+                continue
+            }
+            set column [lmap row $rows {lindex $row $j}]
+            set norm [expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap v $column {expr {$v * $v}}]])}]
+            set pull [lrepeat $unknowns 0.0]
+            lset pull $j [expr {1e-6 * $norm}]
+            lappend rows $pull
+            lappend rhs 0.0
+        }
+        set solution [least_squares $rows $rhs]
+        set b [lrange $solution 0 $order]
+        set previous $a
+        set a [lrange $solution $order+1 end]
+        set denominators [lmap x $xs {polynomial [list 1.0 {*}$a] $x}]
+        set change [tcl::mathop::+ 0.0 {*}[lmap new $a old $previous {expr {abs($new - $old)}}]]
+        if {$change <= 1e-10 * (1.0 + [tcl::mathop::+ 0.0 {*}[lmap v $a {expr {abs($v)}}]])} {
+            break
+        }
+    }
+
+    # Compare the fit with the data
+    set magnitudes {}
+    set phases {}
+    foreach x $xs y $h {
+        set ratio [cx::div [cx::div [polynomial $b $x] [polynomial [list 1.0 {*}$a] $x]] $y]
+        lappend magnitudes [expr {100.0 * ([cx::abs $ratio] - 1.0)}]
+        lappend phases [expr {[cx::arg $ratio] * 180.0 / $pi}]
+    }
+    dict create order $order b $b a $a magnitude [worst $magnitudes] phase [worst $phases] \
+        stable [stable $a]
+}
+
+# Check that 1 + a1 x + a2 x^2 + a3 x^3 has every root in the left half-plane (Hurwitz)
+proc params::stable {a} {
+    while {[llength $a] > 0 && [lindex $a end] == 0.0} {
+        set a [lrange $a 0 end-1]
+    }
+    lassign [concat $a 0.0 0.0 0.0] a1 a2 a3
+    switch [llength $a] {
+        0 {return 1}
+        1 {expr {$a1 > 0}}
+        2 {expr {$a1 > 0 && $a2 > 0}}
+        3 {expr {$a1 > 0 && $a2 > 0 && $a3 > 0 && $a1 * $a2 > $a3}}
+        default {error "no stability test for a denominator of order [llength $a]"}
+    }
+}
+
+proc params::holds {fit} {
+    variable magnitude_bound
+    variable phase_bound
+    expr {[dict get $fit stable] && abs([dict get $fit magnitude]) <= $magnitude_bound
+        && abs([dict get $fit phase]) <= $phase_bound}
+}
+
+proc params::describe {fit} {
+    format "order %d, worst %.3f%% and %.3f deg%s" [dict get $fit order] [dict get $fit magnitude] \
+        [dict get $fit phase] [expr {[dict get $fit stable] ? "" : ", a pole in the right half-plane"}]
+}
+
+# Find the fit of least order that holds for one cell
+proc params::gm_need {f h what} {
+    for {set order 1} {$order <= 3} {incr order} {
+        set fit [fit_gm $f $h $order]
+        note "$what Gm at [describe $fit]"
+        if {[holds $fit]} {
+            return $fit
+        }
+    }
+    error "$what Gm does not hold at order 3 ([describe $fit])"
+}
+
+# Raise a fit's order with zero coefficients
+proc params::pad {fit order} {
+    set extra [expr {$order - [dict get $fit order]}]
+    dict set fit b [concat [dict get $fit b] [lrepeat $extra 0.0]]
+    dict set fit a [concat [dict get $fit a] [lrepeat $extra 0.0]]
+    dict set fit order $order
+}
+
+# Fit every cell at the largest order that any cell needs
+#
+# A cell that holds at a lower order has no true pole to place, and its refit may put a pole and a
+# zero that cancel in the right half-plane. Such a cell keeps its own fit with zeros above it.
+proc params::gm_fits {cells} {
+    set needs [lmap cell $cells {gm_need [dict get $cell f] [dict get $cell gm] [dict get $cell name]}]
+    set orders [lmap fit $needs {dict get $fit order}]
+    set order [lindex $orders [numeric::greatest $orders]]
+    set fits {}
+    foreach cell $cells need $needs {
+        if {[dict get $need order] == $order} {
+            lappend fits $need
+            continue
+        }
+        set fit [fit_gm [dict get $cell f] [dict get $cell gm] $order]
+        if {![holds $fit]} {
+            note "[dict get $cell name] keeps its order [dict get $need order] fit, padded with zeros, because its refit fails at [describe $fit]"
+            set fit [pad $need $order]
+        }
+        lappend fits $fit
+    }
+    return $fits
+}
+
+# Shunt and bridge fits
+
+# Find the worst relative error of a fitted admittance, in percent, with its frequency
+proc params::admittance_error {f data model} {
+    set errors [lmap y $data fit $model {
+        expr {100.0 * [cx::abs [cx::sub $fit $y]] / [cx::abs $y]}
+    }]
+    set i [numeric::greatest $errors]
+    list [lindex $errors $i] [lindex $f $i]
+}
+
+proc params::omegas {f} {
+    set pi [expr {acos(-1.0)}]
+    lmap x $f {expr {2.0 * $pi * $x}}
+}
+
+# Fit Yin = G + s C / (1 + s R C), linear in G, C (1 + R G) and R C, reweighted by the last 1 + s R C
+proc params::fit_input {f y} {
+    set omegas [omegas $f]
+    set rc 0.0
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set terms {}
+        set weights {}
+        foreach w $omegas value $y {
+            set s [list 0.0 $w]
+            lappend terms [list {1.0 0.0} $s [cx::scale [cx::mul $s $value] -1.0]]
+            lappend weights [expr {1.0 / ([cx::abs $value] * hypot(1.0, $w * $rc))}]
+        }
+        lassign [real_rows $terms $y $weights] rows rhs
+        lassign [least_squares $rows $rhs] conductance b next
+        set done [expr {abs($next - $rc) <= 1e-10 * abs($next)}]
+        set rc $next
+        if {$done} {
+            break
+        }
+    }
+    set capacitance [expr {$b - $conductance * $rc}]
+    if {$capacitance <= 0.0} {
+        error [format "the input fit gives a capacitance of %g F" $capacitance]
+    }
+    set resistance [expr {$rc / $capacitance}]
+    set model [lmap w $omegas {
+        set s [list 0.0 $w]
+        cx::add [list $conductance 0.0] [cx::div [cx::scale $s $capacitance] [cx::add {1.0 0.0} [cx::scale $s $rc]]]
+    }]
+    list $conductance $capacitance $resistance {*}[admittance_error $f $y $model]
+}
+
+# Fit Yout = G + s C
+proc params::fit_output {f y} {
+    set omegas [omegas $f]
+    set terms [lmap w $omegas {list {1.0 0.0} [list 0.0 $w]}]
+    set weights [lmap value $y {expr {1.0 / [cx::abs $value]}}]
+    lassign [least_squares {*}[real_rows $terms $y $weights]] conductance capacitance
+    set model [lmap w $omegas {list $conductance [expr {$w * $capacitance}]}]
+    list $conductance $capacitance {*}[admittance_error $f $y $model]
+}
+
+# Fit Ybridge = s C
+proc params::fit_bridge {f y} {
+    set omegas [omegas $f]
+    set terms [lmap w $omegas {list [list 0.0 $w]}]
+    set weights [lmap value $y {expr {1.0 / [cx::abs $value]}}]
+    lassign [least_squares {*}[real_rows $terms $y $weights]] capacitance
+    set model [lmap w $omegas {list 0.0 [expr {$w * $capacitance}]}]
+    list $capacitance {*}[admittance_error $f $y $model]
+}
+
+# Bench outputs
+
+proc params::load {folder name {least 2}} {
+    wrdata::load [file join $folder $name] $least
+}
+
+# Read the corner's name and temperature
+proc params::corner {folder} {
+    set path [file join $folder corner.txt]
+    set values [dict create]
+    foreach line [split [record::read_text $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(corner|temperature)\s+(\S+)$} [string trim $line] -> key value]} {
+            error "$path: cannot read '$line'"
+        }
+        dict set values $key $value
+    }
+    foreach key {corner temperature} {
+        if {![dict exists $values $key]} {
+            error "$path: no $key"
+        }
+    }
+    if {![numeric::finite [dict get $values temperature]]} {
+        error "$path: temperature '[dict get $values temperature]' is not a number"
+    }
+    return $values
+}
+
+# Turn the probe currents of the passives bench into element values
+proc params::passives {table} {
+    variable elements
+    set f [lindex [wrdata::scale $table frequency] 0]
+    set omega [expr {2.0 * acos(-1.0) * $f}]
+    set values [dict create]
+    dict for {name element} $elements {
+        set current [lindex [wrdata::complex $table i(v[string tolower $name])] 0]
+        if {[cx::abs $current] == 0.0} {
+            error "[dict get $table path]: no current into $name"
+        }
+        set z [cx::div {-1.0 0.0} $current]
+        lassign $z resistance reactance
+        lassign [lassign $element kind] key index
+        switch $kind {
+            resistor {
+                if {$resistance <= 0.0 || abs($reactance) > 1e-3 * $resistance} {
+                    error [format "%s does not read as a resistor (%g%+gj ohm)" $name $resistance $reactance]
+                }
+                dict set values $key $resistance
+            }
+            capacitor {
+                lassign [cx::div {1.0 0.0} $z] conductance susceptance
+                if {$susceptance <= 0.0 || abs($conductance) > 1e-3 * $susceptance} {
+                    error [format "%s does not read as a capacitor (%g%+gj S)" $name $conductance $susceptance]
+                }
+                dict set values $key [expr {$susceptance / $omega}]
+            }
+            coil {
+                if {$resistance <= 0.0 || $reactance <= 0.0} {
+                    error [format "%s does not read as a lossy coil (%g%+gj ohm)" $name $resistance $reactance]
+                }
+                dict set values ${key}_L$index [expr {$reactance / $omega}]
+                dict set values ${key}_R$index $resistance
+            }
+        }
+    }
+    return $values
+}
+
+# Read the settled bias and check that the drains stopped moving
+proc params::bias {table} {
+    set moved [lindex [wrdata::real $table moved_mv] 0]
+    if {$moved >= 1.0} {
+        error [format "the drain voltages still moved %.3f mV after %g passes" $moved \
+            [lindex [wrdata::real $table passes] 0]]
+    }
+    set values [dict create]
+    for {set k 1} {$k <= 4} {incr k} {
+        set current [expr {1e-3 * [lindex [wrdata::real $table cell${k}_ma] 0]}]
+        if {$current <= 0.0} {
+            error [format "cell %d draws %g A" $k $current]
+        }
+        dict set values drain$k [lindex [wrdata::real $table drain${k}_v] 0]
+        dict set values current$k $current
+    }
+    dict set values vgb [lindex [wrdata::real $table vgb_v] 0]
+    dict set values vcas [lindex [wrdata::real $table vcas_v] 0]
+    return $values
+}
+
+# Take one cell's Y-parameters from its gate-driven and drain-driven sweeps
+proc params::twoport {folder k} {
+    set gate [load $folder cell${k}_gate.dat]
+    set drain [load $folder cell${k}_drain.dat]
+    set f [wrdata::scale $gate frequency]
+    if {$f ne [wrdata::scale $drain frequency]} {
+        error "cell${k}_gate.dat and cell${k}_drain.dat do not share their frequencies"
+    }
+    set negate {z {cx::scale $z -1.0}}
+    set y11 [lmap z [wrdata::complex $gate i(vg$k)] {apply $negate $z}]
+    set y21 [lmap z [wrdata::complex $gate i(vd$k)] {apply $negate $z}]
+    set y12 [lmap z [wrdata::complex $drain i(vg$k)] {apply $negate $z}]
+    set y22 [lmap z [wrdata::complex $drain i(vd$k)] {apply $negate $z}]
+    dict create f $f y11 $y11 y21 $y21 y12 $y12 y22 $y22
+}
+
+# Take the bias's output resistance at VGB from its lowest frequency
+proc params::feed {table} {
+    set f [wrdata::scale $table frequency]
+    set voltage [lindex [wrdata::complex $table v(vgb)] 0]
+    set load [lindex [wrdata::complex $table i(vvgb_load)] 0]
+    set z [cx::div $voltage [cx::sub {1.0 0.0} $load]]
+    if {[lindex $z 0] <= 0.0} {
+        error [format "the bias reads %g%+gj ohm at VGB" {*}$z]
+    }
+    list [lindex $z 0] [lindex $z 1] [lindex $f 0]
+}
+
+# Fit every parameter from one run folder
+proc params::extract {folder} {
+    variable gm_omega
+    variable port_resistance
+    set corner [corner $folder]
+    set values [dict create CORNER [dict get $corner corner] TEMPERATURE [dict get $corner temperature] \
+        PORT_R $port_resistance]
+    set report [dict create]
+
+    # Read the passives
+    set passive [passives [load $folder passives.dat 1]]
+    set feed_resistor [dict get $passive GATE_FEED_RESISTOR]
+    dict unset passive GATE_FEED_RESISTOR
+    set values [dict merge $values $passive]
+
+    # Add the bias's own resistance at VGB to its feed
+    lassign [feed [load $folder vgb_feed.dat]] bias_r bias_x bias_f
+    note [format "bias at VGB %.2f%+.2fj ohm at %g GHz, XRvgb %.2f ohm" $bias_r $bias_x \
+        [expr {$bias_f / 1e9}] $feed_resistor]
+    dict set values GATE_FEED_R [expr {$feed_resistor + $bias_r}]
+
+    # Gather each cell's bias and its pi model's branches in the fit band
+    set bias [bias [load $folder cells_bias.dat 1]]
+    note [format "VGB %.4f V, VCAS %.4f V" [dict get $bias vgb] [dict get $bias vcas]]
+    set cells {}
+    for {set k 1} {$k <= 4} {incr k} {
+        set ports [twoport $folder $k]
+        set f [dict get $ports f]
+        set y12 [dict get $ports y12]
+        set gm [lmap a [dict get $ports y21] b $y12 {cx::sub $a $b}]
+        set input [lmap a [dict get $ports y11] b $y12 {cx::add $a $b}]
+        set output [lmap a [dict get $ports y22] b $y12 {cx::add $a $b}]
+        set bridge [lmap b $y12 {cx::scale $b -1.0}]
+        set cell [dict create name "cell $k"]
+        foreach {key data} [list gm $gm input $input output $output bridge $bridge] {
+            lassign [in_band $f $data "cell $k $key"] band_f band_data
+            dict set cell $key $band_data
+        }
+        dict set cell f $band_f
+        lappend cells $cell
+    }
+
+    # Fit the shunts and bridges
+    foreach cell $cells {
+        set k [lindex [dict get $cell name] 1]
+        set f [dict get $cell f]
+        lassign [fit_input $f [dict get $cell input]] gin cin rin input_error input_at
+        lassign [fit_output $f [dict get $cell output]] gout cout output_error output_at
+        lassign [fit_bridge $f [dict get $cell bridge]] cgd bridge_error bridge_at
+        dict set values CELL${k}_GIN $gin
+        dict set values CELL${k}_CIN $cin
+        dict set values CELL${k}_RIN $rin
+        dict set values CELL${k}_GOUT $gout
+        dict set values CELL${k}_COUT $cout
+        dict set values CELL${k}_CGD $cgd
+        dict set report cell${k}_drain_v [dict get $bias drain$k]
+        dict set report cell${k}_drain_ma [expr {1e3 * [dict get $bias current$k]}]
+        dict set report cell${k}_yin_error_pct $input_error
+        dict set report cell${k}_yout_error_pct $output_error
+        dict set report cell${k}_bridge_error_pct $bridge_error
+        note [format "cell %d Yin worst %.3f%% at %.3g GHz, Yout %.3f%% at %.3g GHz, bridge %.3f%% at %.3g GHz" \
+            $k $input_error [expr {$input_at / 1e9}] $output_error [expr {$output_at / 1e9}] \
+            $bridge_error [expr {$bridge_at / 1e9}]]
+    }
+
+    # Fit Gm at one order for all four
+    set fits [gm_fits $cells]
+    set order [dict get [lindex $fits 0] order]
+    dict set values GM_OMEGA $gm_omega
+    dict set values GM_ORDER $order
+    set k 0
+    foreach fit $fits {
+        incr k
+        set full [pad $fit 3]
+        for {set p 0} {$p <= 3} {incr p} {
+            dict set values CELL${k}_GM_B$p [lindex [dict get $full b] $p]
+        }
+        for {set p 1} {$p <= 3} {incr p} {
+            dict set values CELL${k}_GM_A$p [lindex [dict get $full a] $p-1]
+        }
+        dict set values CELL${k}_ISAT [dict get $bias current$k]
+        dict set report cell${k}_gm_magnitude_pct [dict get $fit magnitude]
+        dict set report cell${k}_gm_phase_deg [dict get $fit phase]
+    }
+    dict set report gm_order $order
+    list $values $report
+}
+
+# Package
+
+proc params::package_names {} {
+    variable names
+    set result $names
+    for {set k 1} {$k <= 4} {incr k} {
+        foreach name {GIN CIN RIN GOUT COUT CGD GM_B0 GM_B1 GM_B2 GM_B3 GM_A1 GM_A2 GM_A3 ISAT} {
+            lappend result CELL${k}_$name real
+        }
+    }
+    return $result
+}
+
+# Write the package text, every value checked and in SI units
+proc params::package {values command folder} {
+    set lines [list "// Reeline model parameters at the [dict get $values CORNER] corner" \
+        "// Generated by $command from the run in $folder" \
+        "package reeline_params;"]
+    foreach {name type} [package_names] {
+        if {![dict exists $values $name]} {
+            error "no value for $name"
+        }
+        set value [dict get $values $name]
+        switch $type {
+            string {
+                if {![regexp {^[A-Za-z0-9_]+$} $value]} {
+                    error "$name '$value' is not a plain name"
+                }
+                set text "\"$value\""
+            }
+            int {
+                if {![string is integer -strict $value]} {
+                    error "$name '$value' is not an integer"
+                }
+                set text $value
+            }
+            real {
+                if {![numeric::finite $value]} {
+                    error "$name '$value' is not a finite number"
+                }
+                set text [format %.9e $value]
+            }
+        }
+        lappend lines [format "  localparam %-6s %-16s = %s;" $type $name $text]
+    }
+    lappend lines "endpackage"
+    join $lines \n
+}
+
+# Soft limit
+
+# Read input and output power of each compression step named in a step list
+proc params::steps {list frequency t0 t1} {
+    lassign [tone::steps $list $frequency $t0 $t1] inputs outputs
+    lmap input $inputs output $outputs {list $input $output}
+}
+
+# Find the factor on every ISAT that fits the model's compression to the transistors'
+#
+# Both step lists hold {input output} in dBm with rising input. Scaling ISAT by a moves the model's
+# curve by 20 log10(a) dB on both axes, so its compression at input P becomes the reference
+# compression at P - 20 log10(a). The shift is chosen to minimise the squared compression error over
+# the transistors' steps with 0.1 to 3 dB of compression. The transistors' first step is already
+# slightly compressed, so the model's curve is read against its own value at that step's input, not
+# against its small-signal gain.
+proc params::isat_factor {transistor model} {
+    lassign [compression $transistor transistor] inputs drops
+    lassign [compression $model model] model_inputs model_drops
+
+    set chosen {}
+    foreach input $inputs drop $drops {
+        if {$drop >= 0.1 && $drop <= 3.0} {
+            lappend chosen [list $input $drop]
+        }
+    }
+    if {[llength $chosen] < 2} {
+        error "the transistors have [llength $chosen] steps with 0.1 to 3 dB of compression, where two or more are needed"
+    }
+
+    # Keep the first step and every chosen one inside the model's range of input power
+    set first [lindex $inputs 0]
+    set last [lindex $chosen end 0]
+    set low [expr {$last - [lindex $model_inputs end]}]
+    set high [expr {$first - [lindex $model_inputs 0]}]
+    if {$low > $high} {
+        error [format "the model's steps (%.2f to %.2f dBm) are too few to cover the transistors' %.2f to %.2f dBm" \
+            [lindex $model_inputs 0] [lindex $model_inputs end] $first $last]
+    }
+    set curve [list $first $chosen $model_inputs $model_drops]
+
+    # Scan the shift, then narrow it down around the best
+    set best ""
+    set count 400
+    for {set i 0} {$i <= $count} {incr i} {
+        set shift [expr {$low + ($high - $low) * $i / double($count)}]
+        set error [shift_error $curve $shift]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $shift $error]
+        }
+    }
+    set step [expr {($high - $low) / double($count)}]
+    set left [expr {max($low, [lindex $best 0] - $step)}]
+    set right [expr {min($high, [lindex $best 0] + $step)}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set i 0} {$i < 60} {incr i} {
+        set inner_left [expr {$right - $golden * ($right - $left)}]
+        set inner_right [expr {$left + $golden * ($right - $left)}]
+        if {[shift_error $curve $inner_left] <= [shift_error $curve $inner_right]} {
+            set right $inner_right
+        } else {
+            set left $inner_left
+        }
+    }
+    set shift [expr {($left + $right) / 2.0}]
+
+    # Refuse a best shift that the model's range cut short
+    if {$shift - $low < $step || $high - $shift < $step} {
+        error [format "the best shift of %.3f dB lies at the edge of what the model's steps cover (%.3f to %.3f dB)" \
+            $shift $low $high]
+    }
+    expr {10.0 ** ($shift / 20.0)}
+}
+
+# Turn steps into input powers and compression below the first step's gain
+proc params::compression {steps what} {
+    if {[llength $steps] < 2} {
+        error "$what has [llength $steps] compression steps, where two or more are needed"
+    }
+    set inputs {}
+    set drops {}
+    set small ""
+    set previous ""
+    foreach step $steps {
+        if {[llength $step] != 2 || ![numeric::finite [lindex $step 0]] || ![numeric::finite [lindex $step 1]]} {
+            error "$what step '$step' is not an input and an output power"
+        }
+        lassign $step input output
+        if {$previous ne "" && $input <= $previous} {
+            error [format "%s input power does not rise (%.3f then %.3f dBm)" $what $previous $input]
+        }
+        if {$small eq ""} {
+            set small [expr {$output - $input}]
+        }
+        set previous $input
+        lappend inputs $input
+        lappend drops [expr {$small - ($output - $input)}]
+    }
+    list $inputs $drops
+}
+
+# Sum the squared compression error of the model shifted by some dB
+proc params::shift_error {curve shift} {
+    lassign $curve first chosen inputs drops
+    set base [numeric::interpolate $inputs $drops [expr {$first - $shift}] "model input power"]
+    set sum 0.0
+    foreach point $chosen {
+        lassign $point input drop
+        set model [numeric::interpolate $inputs $drops [expr {$input - $shift}] "model input power"]
+        set sum [expr {$sum + ($model - $base - $drop) ** 2}]
+    }
+    return $sum
+}
+
+# Main
+
+proc params::main {arguments} {
+    variable root
+    if {[llength $arguments] < 2 || [llength $arguments] > 3} {
+        error "usage: tclsh model/params.tcl RUN_FOLDER OUTPUT ?ISAT_FACTOR?"
+    }
+    lassign $arguments folder output factor
+    if {![file isdirectory $folder]} {
+        error "$folder: no such run folder"
+    }
+    lassign [extract $folder] values report
+
+    # Scale the soft limit when a fitted factor is given
+    if {$factor ne ""} {
+        set factor [numeric::positive $factor ISAT_FACTOR]
+        for {set k 1} {$k <= 4} {incr k} {
+            dict set values CELL${k}_ISAT [expr {$factor * [dict get $values CELL${k}_ISAT]}]
+        }
+        note [format "ISAT scaled by %.4f from each cell's drain current" $factor]
+    }
+
+    # Print the fitted values a cell
+    for {set k 1} {$k <= 4} {incr k} {
+        note [format "cell %d GIN %.4g S CIN %.4g F RIN %.4g ohm GOUT %.4g S COUT %.4g F CGD %.4g F ISAT %.4g A" \
+            $k {*}[lmap name {GIN CIN RIN GOUT COUT CGD ISAT} {dict get $values CELL${k}_$name}]]
+        note [format "cell %d Gm B %s A %s" $k \
+            [join [lmap p {0 1 2 3} {format %.5g [dict get $values CELL${k}_GM_B$p]}]] \
+            [join [lmap p {1 2 3} {format %.5g [dict get $values CELL${k}_GM_A$p]}]]]
+    }
+
+    set command [join [list tclsh model/params.tcl {*}$arguments]]
+    set channel [open $output w]
+    puts $channel [package $values $command $folder]
+    close $channel
+    note "wrote $output"
+    return $report
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    report::main params {
+        params::main $::argv
+    }
+}
