@@ -9,13 +9,14 @@ CROSSINGS := slow_cold fast_hot_low_supply slow_passives_low_cold slow_passives_
 	fast_passives_high_cold fast_passives_high_hot
 RAMPS := slow_cold_ramp_100ns fast_ramp_100ns slow_cold_ramp_1ms fast_ramp_1ms
 JOBS ?= 3
+MODEL_PARAMS ?= tests/cases/reeline_params_round.sv
 
 comma := ,
 empty :=
 space := $(empty) $(empty)
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all sim test layout extract plots signoff check clean mismatch startup crossings \
+.PHONY: all sim test model-test layout extract plots signoff check clean mismatch startup crossings \
 	$(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
@@ -34,9 +35,22 @@ $(addprefix sim-,$(BENCHES)): | build extract
 build:
 	@mkdir -p build
 
-# Unit tests of the measurement code
+# Unit tests of the measurement code, then the model's testbench, the second running even when the first fails
 test:
-	@tclsh tests/all.tcl
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory model-test || status=1; \
+	exit $$status
+
+# The testbench passes only if it ran to its summary, found no failure and exited cleanly
+model-test:
+	@mkdir -p build/model
+	@echo "model testbench with $(MODEL_PARAMS)"
+	@iverilog -g2012 -o build/model/reeline_model_tb.vvp $(MODEL_PARAMS) model/reeline_model.sv model/reeline_model_tb.sv
+	@{ vvp -n build/model/reeline_model_tb.vvp 2>&1; echo "vvp exit $$?"; } | tee build/model/reeline_model_tb.log
+	@tail -n 2 build/model/reeline_model_tb.log | head -n 1 | grep -Eq '^[0-9]+ passed, 0 failed$$' \
+	  && tail -n 1 build/model/reeline_model_tb.log | grep -qx 'vvp exit 0' \
+	  || { echo "model testbench failed"; exit 1; }
 
 # Drawn core, from the kit's device generators
 layout: build/layout/reeline_core.gds
