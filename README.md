@@ -107,12 +107,48 @@ benches at every corner and over mismatch, and holds each figure to the specific
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
+## Model
+
+`model/reeline_model.sv` is a real-number model of the amplifier for the chip's simulations in
+Icarus Verilog (`iverilog -g2012`). Its input `in_v` is the incident wave at IN, the voltage that a
+50 ohm source would put across a matched load, and its output `out_v` is the voltage across the
+50 ohm load at OUT, so that `out_v / in_v` is S21 at small signal. Both are increments about the
+bias. The off-chip DC block and bias tee are not part of the model.
+
+The model holds the lumped gate and drain lines between their real ends (the ports, Rtg with its
+bypass and feed, Rtd with its capacitor), and each cell as the pi model of its Y-parameters, with a
+rational Gm of up to third order whose drain current is limited to ISAT tanh(i / ISAT). Its values
+come from a SystemVerilog package `reeline_params`, one file a corner, and each is also a parameter
+of the module with the package's value as its default. The time loop runs at a fixed step of 1 ps.
+Every element is mapped by the trapezoidal rule, so the time-domain response equals the
+frequency-domain one at the prewarped frequency tan(pi f T) / (pi T). The limit's correction
+enters one step late, and it vanishes at small signal. A sample that is not a number raises an
+`$error`, is counted in `bad_samples`, and holds the output at NaN until a number returns.
+
+| Task or function | Result |
+|---|---|
+| `s_parameters(f, s21_re, s21_im, s11_re, s11_im, s22_re, s22_im)` | S-parameters at f from a complex nodal solve |
+| `s21(f, re, im)` | S21 alone |
+| `group_delay(f, spacing, delay)` | group delay from the turn of S21's phase across `spacing` |
+| `prewarped(f)` | the frequency at which the time step reproduces the response at f |
+| `restart` | clears every state of the time loop |
+
+`make test` compiles the testbench `model/reeline_model_tb.sv` into `build/model/` with the package
+named by `MODEL_PARAMS`, which is the hand-written test package
+`tests/cases/reeline_params_round.sv` unless you give another. The testbench prints
+`s21_model_db`, `gd_ripple_ps` and `op1db_model_dbm`. Two plusargs write S21 from 10 MHz to 20 GHz
+and the compression steps:
+
+```
+vvp -n build/model/reeline_model_tb.vvp +sweep=build/model/sweep.txt +gain_steps=build/model/steps.txt
+```
+
 ## Make targets
 
 | Target | What it does |
 |---|---|
 | `make` | runs every bench at the typical corner (`CORNER=slow` for another) and prints a table of the figures |
-| `make test` | runs the tests of the measurement code |
+| `make test` | runs the tests of the measurement code, then the model's testbench with the parameter package in `MODEL_PARAMS` |
 | `make layout` | draws the core and writes `build/layout/reeline_core.gds` |
 | `make extract` | extracts the core with `signoff extract` and merges each device's fingers for the whole amplifier's benches |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
@@ -130,6 +166,7 @@ failed is on the pending list.
 | `layout/` | the Magic scripts of the cell row, the bias and the core, the finger merge of the extracted core, and the picture script |
 | `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`) |
 | `meas/` | Tcl that turns the benches' wrdata files into figures |
+| `model/` | the real-number model `reeline_model.sv` and its testbench |
 | `signoff/` | `reeline.toml` (kind models, the whole amplifier) and `reeline_core.toml` (kind analog, the drawn core), each with the locked limits it includes, and `pending` |
 | `tests/` | tcltest cases for `meas/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the design notes, and the generated records with their Tcl generators |
