@@ -20,7 +20,7 @@ op
 let cells_ma = -i(vtee)*1e3
 echo "cells_ma = $&cells_ma"
 
-noise v(p2) vsrc lin 3 0.9g 1.1g
+noise v(p2) vsrc lin 60 0.1g 6g
 setplot noise1
 wrdata noise.dat inoise_spectrum
 .endc
