@@ -61,6 +61,89 @@ proc response::gm_figures {table} {
     return $figures
 }
 
+# Read a one-pole response's pole from its phase, after fitting and removing a pure delay
+#
+# One pole and a delay are fitted to the unwrapped phase from lo to hi by least squares, the delay
+# in closed form for each trial pole. The pole is then read where the phase less the delay reaches
+# -45 degrees. A fit that leaves more than a degree rms means that one pole does not describe the
+# response, and fails.
+proc response::pole {f values lo hi what} {
+    set pi [expr {acos(-1.0)}]
+    foreach z $values x $f {
+        if {[cx::abs $z] == 0.0} {
+            error [format "%s is zero at %g GHz, so its phase is undefined" $what [expr {$x / 1e9}]]
+        }
+    }
+    set phase [numeric::unwrap [lmap z $values {cx::arg $z}]]
+    if {abs([lindex $phase 0]) > $pi / 4.0} {
+        error [format "%s starts at a phase of %.1f degrees, where a one-pole response is positive real" \
+            $what [expr {[lindex $phase 0] * 180.0 / $pi}]]
+    }
+    lassign [numeric::span $f $lo $hi "$what pole fit"] first last
+    set band [lrange $f $first $last]
+    set measured [lrange $phase $first $last]
+
+    # Scan trial poles on a log grid up to a hundred times the band
+    set best ""
+    set step 1.02
+    for {set trial $lo} {$trial < 100.0 * $hi} {set trial [expr {$trial * $step}]} {
+        set fit [fit_pole $band $measured $trial]
+        if {$best eq "" || [lindex $fit 0] < [lindex $best 0]} {
+            set best [list {*}$fit $trial]
+        }
+    }
+    set pole [lindex $best 2]
+    if {$pole * $step >= 100.0 * $hi} {
+        error [format "%s has no pole below %g GHz" $what [expr {100.0 * $hi / 1e9}]]
+    }
+
+    # Refine between the neighbours by golden section
+    set a [expr {$pole / $step}]
+    set b [expr {$pole * $step}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set i 0} {$i < 60} {incr i} {
+        set c [expr {$b - $golden * ($b - $a)}]
+        set d [expr {$a + $golden * ($b - $a)}]
+        if {[lindex [fit_pole $band $measured $c] 0] < [lindex [fit_pole $band $measured $d] 0]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    lassign [fit_pole $band $measured [expr {($a + $b) / 2.0}]] sum delay
+    set rms [expr {sqrt($sum / [llength $band]) * 180.0 / $pi}]
+    if {$rms > 1.0} {
+        error [format "one pole and a delay leave %.2f degrees rms in the phase of %s" $rms $what]
+    }
+
+    # Read the -45 degree point with the delay removed
+    set corrected [lmap x $f p $phase {expr {$p + 2.0 * $pi * $x * $delay}}]
+    set crossing [numeric::falls $f $corrected $lo [expr {-$pi / 4.0}] "$what phase"]
+    if {$crossing eq ""} {
+        error [format "the phase of %s less its delay never reaches -45 degrees up to %g GHz" \
+            $what [expr {[lindex $f end] / 1e9}]]
+    }
+    list $crossing $delay $rms
+}
+
+# Return the squared phase error and the best delay for one trial pole
+proc response::fit_pole {f phase pole} {
+    set pi [expr {acos(-1.0)}]
+    set cross 0.0
+    set norm 0.0
+    foreach x $f p $phase {
+        set w [expr {2.0 * $pi * $x}]
+        set cross [expr {$cross + ($p + atan($x / $pole)) * $w}]
+        set norm [expr {$norm + $w * $w}]
+    }
+    set delay [expr {-$cross / $norm}]
+    set sum 0.0
+    foreach x $f p $phase {
+        set sum [expr {$sum + ($p + atan($x / $pole) + 2.0 * $pi * $x * $delay) ** 2}]
+    }
+    list $sum $delay
+}
+
 # Compute the noise figure from the source-referred density of a source resistor at 290 K
 proc response::noise_figure {f inoise resistance frequency} {
     variable boltzmann

@@ -6,7 +6,7 @@ configure -verbose {pass body error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas report.tcl]
-report::use numeric wrdata
+report::use numeric wrdata response
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] reeline-gm-[pid]]
 file mkdir $scratch
 
@@ -124,6 +124,55 @@ test gm-2.3 {a sweep that stops short of 20 GHz fails} -body {
         yin_peaked [lmap i $keep {lindex [wrdata::complex $table yin_peaked] $i}]
     gm $cut
 } -result {failed {gm: yin_peaked window end 2e+10 is outside the data (1e+08 to 1e+10)}}
+
+# Pole of a one-pole response
+
+# Sample gm0 / (1 + j f / pole) with a delay, 100 points a decade from 0.1 to 100 GHz
+proc delayed_pole {pole delay {gm0 28e-3}} {
+    set frequencies {}
+    set values {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set f [expr {0.1e9 * 10 ** ($i / 100.0)}]
+        set z [cx::div [list $gm0 0] [list 1 [expr {$f / $pole}]]]
+        lappend frequencies $f
+        lappend values [cx::mul $z [cx::polar 1 [expr {-2 * acos(-1) * $f * $delay}]]]
+    }
+    list $frequencies $values
+}
+
+proc pole_of {sweep {hi 20e9}} {
+    if {[catch {response::pole {*}$sweep 0.1e9 $hi gm_plain} result]} {
+        return [list failed $result]
+    }
+    lassign $result pole delay
+    list [format %.4g [expr {$pole / 1e9}]] [format %.3f [expr {$delay * 1e12}]]
+}
+
+test gm-3.1 {a 16 GHz pole behind a 3 ps delay} -body {
+    pole_of [delayed_pole 16e9 3e-12]
+} -result {16 3.000}
+
+test gm-3.2 {an 8 GHz pole with no delay} -body {
+    pole_of [delayed_pole 8e9 0]
+} -result {8 0.000}
+
+test gm-3.3 {an inverted response fails} -body {
+    pole_of [delayed_pole 16e9 3e-12 -28e-3]
+} -result {failed {gm_plain starts at a phase of 179.5 degrees, where a one-pole response is positive real}}
+
+test gm-3.4 {a two-pole response fails the fit} -body {
+    lassign [delayed_pole 16e9 0] frequencies
+    set values [lmap f $frequencies {cx::scale [second_order [expr {$f / 1e9}] 12 0.8] 28e-3}]
+    lindex [pole_of [list $frequencies $values]] 0
+} -result failed
+
+test gm-3.5 {a pole far beyond the sweep fails} -body {
+    pole_of [delayed_pole 400e9 0]
+} -result {failed {the phase of gm_plain less its delay never reaches -45 degrees up to 100 GHz}}
+
+test gm-3.6 {a fit band beyond the sweep fails} -body {
+    pole_of [delayed_pole 16e9 3e-12] 200e9
+} -result {failed {gm_plain pole fit window end 2e+11 is outside the data (1e+08 to 1e+11)}}
 
 file delete -force $scratch
 cleanupTests
