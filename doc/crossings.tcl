@@ -10,27 +10,6 @@ if {$argc < 3} {
 set corners [lassign $argv folder output]
 set limits signoff/reeline.limits.toml
 
-# Read each row's name, about text and corners from a limits file
-proc specs {path} {
-    set rows {}
-    set row [dict create]
-    foreach line [concat [split [record::read_text $path] \n] {[[end]]}] {
-        if {[string match {\[\[*} $line]} {
-            if {[dict exists $row name]} {
-                lappend rows $row
-            }
-            set row [dict create]
-        } elseif {[regexp {^(name|about)\s*=\s*"(.*)"\s*$} $line -> key text]} {
-            dict set row $key $text
-        } elseif {[regexp {^corners\s*=\s*\[(.*)\]\s*$} $line -> list]} {
-            dict set row corners [string map {\" "" , ""} $list]
-        } elseif {[regexp {^stretch\s*=\s*true\s*$} $line]} {
-            dict set row stretch 1
-        }
-    }
-    return $rows
-}
-
 # Pair each row of table.md with its name in values.csv, which lists the rows with a value in the same order
 # A row with no value is named from its about text where that is unique.
 proc named_rows {spec names} {
@@ -57,7 +36,7 @@ if {[catch {
     set misses {}
     set names [dict create]
     set repeated {}
-    foreach row [specs $limits] {
+    foreach row [record::entries $limits spec] {
         if {[dict exists $row corners]} {
             dict set only [dict get $row name] [dict get $row corners]
         }

@@ -120,6 +120,35 @@ proc record::extremes {pairs} {
     list $low $low_label $high $high_label
 }
 
+# Read the entries of one kind ([[spec]], [[corner]]) of a limits file
+# Only name, about, figure, corners, samples and stretch are read, each on a line of its own.
+proc record::entries {path kind} {
+    set rows {}
+    set row [dict create]
+    set current ""
+    foreach line [concat [split [read_text $path] \n] {[[end]]}] {
+        if {[regexp {^\[{1,2}([\w.]+)\]{1,2}} $line -> next]} {
+            if {$current eq $kind && [dict exists $row name]} {
+                lappend rows $row
+            }
+            set current $next
+            set row [dict create]
+        } elseif {[regexp {^(name|about|figure)\s*=\s*"(.*)"\s*$} $line -> key text]} {
+            dict set row $key $text
+        } elseif {[regexp {^corners\s*=\s*\[(.*)\]\s*$} $line -> list]} {
+            dict set row corners [string map {\" "" , ""} $list]
+        } elseif {[regexp {^samples\s*=\s*(\d+)\s*$} $line -> count]} {
+            dict set row samples $count
+        } elseif {[regexp {^stretch\s*=\s*true\s*$} $line]} {
+            dict set row stretch 1
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no \[\[$kind\]\] entry with a name"
+    }
+    return $rows
+}
+
 # Describe a run's corner from the first line of the deck that signoff wrote
 proc record::corner {folder} {
     set path [file join $folder run.sp]
@@ -164,11 +193,13 @@ proc record::format_number {value} {
 }
 
 # Write an RST list-table from a header and rows of cells
+# A bar is escaped, because RST reads |Gm| as a substitution.
 proc record::list_table {header rows} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
     foreach row [linsert $rows 0 $header] {
         set first 1
         foreach cell $row {
+            set cell [string map [list | \\|] $cell]
             lappend lines [string trimright [format "   %s %s" [expr {$first ? "* -" : "  -"}] $cell]]
             set first 0
         }

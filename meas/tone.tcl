@@ -97,3 +97,35 @@ proc tone::compression {inputs outputs} {
     error [format "gain never falls 1 dB below its small-signal %.3f dB (last step %.3f dBm in, %.3f dB)" \
         $small [lindex $inputs end] [lindex $gains end]]
 }
+
+# Measure every step named in a list file, each step file relative to the list's folder
+proc tone::steps {list frequency t0 t1} {
+    if {![file isfile $list]} {
+        error "$list: no such file"
+    }
+    set channel [open $list r]
+    set names [lmap line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set line
+    }]
+    close $channel
+    if {[llength $names] < 2} {
+        error "$list names [llength $names] step files where two or more are needed"
+    }
+
+    set inputs {}
+    set outputs {}
+    set step 0
+    foreach name $names {
+        set table [report::load [file join [file dirname $list] $name]]
+        lassign [amplitudes $table $frequency $t0 $t1] source output
+        lassign [powers $source $output $name] input delivered
+        report::note [format "step %d in %.2f dBm out %.2f dBm gain %.3f dB" \
+            $step $input $delivered [expr {$delivered - $input}]]
+        lappend inputs $input
+        lappend outputs $delivered
+        incr step
+    }
+    list $inputs $outputs
+}

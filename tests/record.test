@@ -120,6 +120,10 @@ test record-6.1 {list_table writes a header row and leaves empty cells bare} -bo
     record::list_table {Figure Value} {{S21 {12.5 dB}} {Note {}}}
 } -result ".. list-table::\n   :header-rows: 1\n\n   * - Figure\n     - Value\n   * - S21\n     - 12.5 dB\n   * - Note\n     -"
 
+test record-6.2 {list_table escapes a bar} -body {
+    record::list_table {Figure} {{{peaked |Gm| at 4 GHz}}}
+} -result ".. list-table::\n   :header-rows: 1\n\n   * - Figure\n   * - peaked \\|Gm\\| at 4 GHz"
+
 # Netlist of the runs
 
 # Write a run folder whose cells file names the core as signoff does
@@ -155,6 +159,17 @@ test record-7.5 {a run without a cells file fails} -body {
 test record-7.6 {no run at all fails} -body {
     outcome {record::netlist {}}
 } -result {failed {no run to read the netlist of}}
+
+# Entries of a limits file
+
+test record-8.1 {entries reads the rows of one kind and skips the others} -body {
+    set path [write_text limits.toml "kind = \"models\"\n\n\[models\]\nname = \"not a row\"\n\n\[\[corner\]\]\nname = \"slow\"\n\n\[\[spec\]\]\nname = \"gain\"\nfigure = \"ac.gain_db\"\nabout = \"gain at 1 GHz\"\nsamples = 20\ncorners = \[\"slow\", \"fast\"\]\n\n\[\[spec\]\]\nname = \"ripple\"\nstretch = true\n"]
+    list [record::entries $path spec] [record::entries $path corner]
+} -result {{{name gain figure ac.gain_db about {gain at 1 GHz} samples 20 corners {slow fast}} {name ripple stretch 1}} {{name slow}}}
+
+test record-8.2 {entries of a kind that the file lacks fails} -body {
+    outcome {record::entries [write_text nospec.toml "\[\[corner\]\]\nname = \"slow\"\n"] spec}
+} -result {failed {nospec.toml: no [[spec]] entry with a name}}
 
 file delete -force $scratch
 cleanupTests
