@@ -15,7 +15,9 @@ empty :=
 space := $(empty) $(empty)
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all sim test layout extract plots signoff check clean mismatch startup crossings \
+.SECONDEXPANSION:
+
+.PHONY: all sim test layout extract plots gnuplot signoff check clean mismatch startup crossings \
 	$(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
@@ -57,7 +59,33 @@ build/extracted/reeline_core_merged.spice: build/layout/reeline_core.gds layout/
 	@tclsh layout/merge_fingers.tcl build/extracted/reeline_core.spice $@
 
 # Pictures for the docs
-plots: doc/reeline_core.png doc/reeline_cells.png
+PLOTS := sparam noise p1db gm
+sparam_corners := typical slow fast slow_cold
+noise_corners := typical slow fast slow_cold
+p1db_corners := typical slow fast slow_cold
+gm_corners := slow
+PLOT_INPUTS := $(CONFIG) signoff/reeline.limits.toml build/extracted/reeline_core_merged.spice \
+	$(wildcard netlist/*.spice) bench/fixture.spice
+plot_runs = $(foreach corner,$(2),build/plots/$(1)-$(corner)/spec/values.csv)
+
+plots: doc/reeline_core.png doc/reeline_cells.png $(PLOTS:%=doc/reeline_%.png)
+
+gnuplot:
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
+
+# One bench at one corner on the extracted core, named BENCH-CORNER
+build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_INPUTS)
+	@mkdir -p build/plots
+	@echo "plots: $(firstword $(subst -, ,$*)) at $(lastword $(subst -, ,$*))"
+	@signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 \
+	  --out build/plots/$* > build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
+
+# Each plot's runs, then its data and its picture
+$(PLOTS:%=doc/reeline_%.png): doc/reeline_%.png: $$(call plot_runs,$$*,$$($$*_corners)) doc/plots.tcl \
+		doc/$$*.gp | gnuplot
+	@tclsh doc/plots.tcl $* build/plots build/plots/$*.dat $($*_corners)
+	@gnuplot -e "data='build/plots/$*.dat'; corners='$($*_corners)'; output='$@'" doc/$*.gp
+	@echo "plots: wrote $@"
 
 doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py
 	@klayout -zz -rd gds=$< -rd png=$@ -rd width=1600 -rd height=120 \

@@ -1,0 +1,119 @@
+# Plot data
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
+report::use numeric wrdata twoport response tone record
+
+# Find the one run folder of a bench at a corner, its at= suffix included
+proc run_folder {runs bench corner} {
+    set folders [glob -nocomplain -type d -directory [file join $runs $bench-$corner spec $bench] *]
+    if {[llength $folders] != 1} {
+        error "[file join $runs $bench-$corner]: [llength $folders] runs of $bench where one is needed"
+    }
+    return [lindex $folders 0]
+}
+
+# Write blocks of rows for gnuplot, two blank lines between blocks
+proc write_blocks {path blocks} {
+    set lines {}
+    foreach {comment rows} $blocks {
+        lappend lines "# $comment"
+        foreach row $rows {
+            lappend lines [join [lmap value $row {format %.6g $value}] " "]
+        }
+        lappend lines "" ""
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}
+
+# S21, S11 and S22 in dB against frequency in GHz
+proc sparam {folder} {
+    set matrix [twoport::matrix [report::load [file join $folder sparam_fwd.dat]] \
+        [report::load [file join $folder sparam_rev.dat]]]
+    set f [dict get $matrix frequency]
+    set levels [lmap port {s21 s11 s22} {twoport::levels [dict get $matrix $port] $port $f}]
+    lmap x $f s21 [lindex $levels 0] s11 [lindex $levels 1] s22 [lindex $levels 2] {
+        list [expr {$x / 1e9}] $s21 $s11 $s22
+    }
+}
+
+# Noise figure in dB against frequency in GHz
+proc noise {folder} {
+    set table [report::load [file join $folder noise.dat] 1]
+    set f [wrdata::scale $table frequency]
+    set inoise [wrdata::real $table inoise_spectrum]
+    lmap x $f {
+        list [expr {$x / 1e9}] [response::noise_figure $f $inoise 50.0 $x]
+    }
+}
+
+# Output power against available input power at 1 GHz, with the 1 dB point
+# The window is the one that the p1db bench's post step reads.
+proc p1db {folder} {
+    lassign [tone::steps [file join $folder p1db_steps.txt] 1e9 10e-9 20e-9] inputs outputs
+    lassign [tone::compression $inputs $outputs] output input gain
+    list [lmap x $inputs y $outputs {list $x $y}] [list $input $output $gain]
+}
+
+# Peaked and plain Gm in mS, and the plain cascode's phase with and without its fitted delay
+proc gm {folder} {
+    set table [report::load [file join $folder gm.dat]]
+    set f [wrdata::scale $table frequency]
+    set peaked [wrdata::complex $table gm_peaked]
+    set plain [wrdata::complex $table gm_plain]
+    lassign [response::pole $f $plain 0.1e9 20e9 gm_plain] pole delay rms
+    report::note [format "plain cascode pole %.2f GHz, delay %.2f ps, %.3f degrees rms" \
+        [expr {$pole / 1e9}] [expr {$delay * 1e12}] $rms]
+    set pi [expr {acos(-1.0)}]
+    set phase [numeric::unwrap [lmap z $plain {cx::arg $z}]]
+    set rows [lmap x $f a $peaked b $plain p $phase {
+        set degrees [expr {$p * 180.0 / $pi}]
+        list [expr {$x / 1e9}] [expr {[cx::abs $a] * 1e3}] [expr {[cx::abs $b] * 1e3}] \
+            $degrees [expr {$degrees + 360.0 * $x * $delay}]
+    }]
+    list $rows [list [expr {$pole / 1e9}] -45 [expr {$delay * 1e12}]]
+}
+
+if {$argc < 4} {
+    puts stderr "usage: tclsh doc/plots.tcl sparam|noise|p1db|gm RUNS OUTPUT CORNER ..."
+    exit 1
+}
+set corners [lassign $argv kind runs output]
+set report::script plots
+
+if {[catch {
+    if {$kind ni {sparam noise p1db gm}} {
+        error "no plot of kind '$kind'"
+    }
+
+    # Read each corner's run, which must be on the extracted core
+    set blocks {}
+    set marks {}
+    set folders {}
+    foreach corner $corners {
+        set folder [run_folder $runs $kind $corner]
+        lappend folders $folder
+        set data [$kind $folder]
+        if {$kind in {p1db gm}} {
+            lassign $data data mark
+            lappend marks $mark
+        }
+        lappend blocks "$kind at [record::corner $folder]" $data
+        puts "plots: $kind at $corner read"
+    }
+    set netlist [record::netlist $folders]
+    if {$netlist ne "the extracted core"} {
+        error "the runs are on $netlist, where the plots show the extracted core"
+    }
+
+    # Put the marked points after the curves, one row a corner
+    if {[llength $marks] > 0} {
+        lappend blocks "marked points, one a corner" $marks
+    }
+    write_blocks $output $blocks
+} message]} {
+    puts stderr "plots: $message"
+    exit 1
+}
+puts "plots: wrote $output"
