@@ -17,7 +17,7 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 
 .SECONDEXPANSION:
 
-.PHONY: all sim test layout extract plots gnuplot signoff check clean mismatch startup crossings \
+.PHONY: all sim test layout extract plots gnuplot signoff check datasheet clean mismatch startup crossings \
 	$(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
@@ -103,6 +103,15 @@ signoff: layout extract
 	done
 
 check: test signoff
+
+# Datasheet figures, from the last sign-off run and every bench on the schematic
+# A row that misses on the schematic does not stop the target, because the datasheet prints it.
+datasheet: | build extract
+	@test -f build/signoff/reeline/report.json || { echo "datasheet: no sign-off run in build/signoff/reeline, run make signoff first"; exit 1; }
+	@echo "datasheet: every bench on the schematic"
+	@signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 -j $(JOBS) --out build/schematic \
+	  > build/schematic.log 2>&1 || echo "datasheet: a row missed or failed on the schematic, see build/schematic.log"
+	tclsh doc/datasheet.tcl build/signoff/reeline build/schematic doc/datasheet_figures.rst $(BENCHES)
 
 # Records outside CI, each written into doc/ by its generator
 mismatch: | build extract

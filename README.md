@@ -102,6 +102,9 @@ apt-get install -y tcl tcllib make
 make check
 ```
 
+The datasheet's plots also need gnuplot, which `apt-get install -y gnuplot-nox` provides. The
+datasheet itself is `doc/datasheet.rst`.
+
 The project also needs `signoff`, the sign-off tool installed on the design machines. It runs the
 benches at every corner and over mismatch, and holds each figure to the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -117,7 +120,8 @@ failed is on the pending list.
 | `make extract` | extracts the core with `signoff extract` and merges each device's fingers for the whole amplifier's benches |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make check` | runs `make test`, `make layout` and `make signoff`, which is the test command of CI |
-| `make plots` | draws `doc/reeline_core.png` from the GDS |
+| `make plots` | draws the layout pictures from the GDS, and runs sparam, noise, p1db and gm on the extracted core for the datasheet's plots (gnuplot) |
+| `make datasheet` | runs every bench on the schematic and writes the datasheet's tables from it and from the last `make signoff` |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
 | `make crossings` | runs every bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
@@ -132,7 +136,7 @@ failed is on the pending list.
 | `meas/` | Tcl that turns the benches' wrdata files into figures |
 | `signoff/` | `reeline.toml` (kind models, the whole amplifier) and `reeline_core.toml` (kind analog, the drawn core), each with the locked limits it includes, and `pending` |
 | `tests/` | tcltest cases for `meas/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes, and the generated records with their Tcl generators |
+| `doc/` | the datasheet with its plots and their scripts, the design review table, the design notes, and the generated records with their Tcl generators |
 
 ## Benches
 
@@ -140,7 +144,7 @@ failed is on the pending list.
 |---|---|---|
 | sparam | DC, then two AC sweeps from 0.1 to 20 GHz, one a driven port | S21 at 1 GHz, -3 dB edge, worst match with its frequency and port, port impedances at 0.1 GHz, least k and mu, group delay |
 | gm | AC on the core alone, one cell driven through 50 ohm, peaked and plain | Gm at 4 GHz over 100 MHz, Gm edges and their ratio, least Re(Yin) to 20 GHz |
-| noise | .noise at 1 GHz, source resistor at 290 K, load noiseless | noise figure |
+| noise | .noise from 0.1 to 6 GHz, source resistor at 290 K, load noiseless | noise figure at 1 GHz |
 | p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points |
 | power | transient from a 10 us supply ramp | supply power, bias current, each cell's current from its drain coils, VGB, VCAS |
 | function | transient from a 10 us supply ramp, then a -30 dBm tone at 25 us | tone gain |
