@@ -16,7 +16,10 @@ empty :=
 space := $(empty) $(empty)
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all sim test model-test layout extract plots signoff check clean mismatch startup crossings \
+.SECONDEXPANSION:
+
+.PHONY: all sim test model-test layout extract plots gnuplot signoff check datasheet clean mismatch startup \
+	crossings \
 	$(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
@@ -71,7 +74,33 @@ build/extracted/reeline_core_merged.spice: build/layout/reeline_core.gds layout/
 	@tclsh layout/merge_fingers.tcl build/extracted/reeline_core.spice $@
 
 # Pictures for the docs
-plots: doc/reeline_core.png doc/reeline_cells.png
+PLOTS := sparam noise p1db gm
+sparam_corners := typical slow fast slow_cold
+noise_corners := typical slow fast slow_cold
+p1db_corners := typical slow fast slow_cold
+gm_corners := slow
+PLOT_INPUTS := $(CONFIG) signoff/reeline.limits.toml build/extracted/reeline_core_merged.spice \
+	$(wildcard netlist/*.spice) bench/fixture.spice
+plot_runs = $(foreach corner,$(2),build/plots/$(1)-$(corner)/spec/values.csv)
+
+plots: doc/reeline_core.png doc/reeline_cells.png $(PLOTS:%=doc/reeline_%.png)
+
+gnuplot:
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
+
+# One bench at one corner on the extracted core, named BENCH-CORNER
+build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_INPUTS)
+	@mkdir -p build/plots
+	@echo "plots: $(firstword $(subst -, ,$*)) at $(lastword $(subst -, ,$*))"
+	@signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 \
+	  --out build/plots/$* > build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
+
+# Each plot's runs, then its data and its picture
+$(PLOTS:%=doc/reeline_%.png): doc/reeline_%.png: $$(call plot_runs,$$*,$$($$*_corners)) doc/plots.tcl \
+		doc/$$*.gp | gnuplot
+	@tclsh doc/plots.tcl $* build/plots build/plots/$*.dat $($*_corners)
+	@gnuplot -e "data='build/plots/$*.dat'; corners='$($*_corners)'; output='$@'" doc/$*.gp
+	@echo "plots: wrote $@"
 
 doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py
 	@klayout -zz -rd gds=$< -rd png=$@ -rd width=1600 -rd height=120 \
@@ -89,6 +118,15 @@ signoff: layout extract
 	done
 
 check: test signoff
+
+# Datasheet figures, from the last sign-off run and every bench on the schematic
+# A row that misses on the schematic does not stop the target, because the datasheet prints it.
+datasheet: | build extract
+	@test -f build/signoff/reeline/report.json || { echo "datasheet: no sign-off run in build/signoff/reeline, run make signoff first"; exit 1; }
+	@echo "datasheet: every bench on the schematic"
+	@signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 -j $(JOBS) --out build/schematic \
+	  > build/schematic.log 2>&1 || echo "datasheet: a row missed or failed on the schematic, see build/schematic.log"
+	tclsh doc/datasheet.tcl build/signoff/reeline build/schematic doc/datasheet_figures.rst $(BENCHES)
 
 # Records outside CI, each written into doc/ by its generator
 mismatch: | build extract

@@ -9,6 +9,7 @@ report::main p1db {
     set t0 [numeric::number $t0 T0]
     set t1 [numeric::number $t1 T1]
 
+    # Measure each step, then find the 1 dB point
     lassign [tone::steps $list $frequency $t0 $t1] inputs outputs
     lassign [tone::compression $inputs $outputs] output input gain
     list op1db_dbm $output ip1db_dbm $input gain_ss_db $gain
