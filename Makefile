@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low_supply slow_passives_low_cold slow_passives_
 	fast_passives_high_cold fast_passives_high_hot
 RAMPS := slow_cold_ramp_100ns fast_ramp_100ns slow_cold_ramp_1ms fast_ramp_1ms
 JOBS ?= 3
-MODEL_PARAMS ?= tests/cases/reeline_params_round.sv
+MODEL_PARAMS ?= model/params/reeline_params_typical.sv
 
 comma := ,
 empty :=
@@ -19,7 +19,7 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 .SECONDEXPANSION:
 
 .PHONY: all sim test model-test layout extract plots gnuplot signoff check datasheet clean mismatch startup \
-	crossings \
+	crossings records \
 	$(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
@@ -74,11 +74,12 @@ build/extracted/reeline_core_merged.spice: build/layout/reeline_core.gds layout/
 	@tclsh layout/merge_fingers.tcl build/extracted/reeline_core.spice $@
 
 # Pictures for the docs
-PLOTS := sparam noise p1db gm
+PLOTS := sparam noise p1db gm model
 sparam_corners := typical slow fast slow_cold
 noise_corners := typical slow fast slow_cold
 p1db_corners := typical slow fast slow_cold
 gm_corners := slow
+model_corners := typical slow fast slow_cold
 PLOT_INPUTS := $(CONFIG) signoff/reeline.limits.toml build/extracted/reeline_core_merged.spice \
 	$(wildcard netlist/*.spice) bench/fixture.spice
 plot_runs = $(foreach corner,$(2),build/plots/$(1)-$(corner)/spec/values.csv)
@@ -94,6 +95,16 @@ build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_I
 	@echo "plots: $(firstword $(subst -, ,$*)) at $(lastword $(subst -, ,$*))"
 	@signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 \
 	  --out build/plots/$* > build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
+
+# The model bench at one corner, named model-CORNER
+MODEL_SOURCES := model/bench.tcl model/cells.tcl model/params.tcl model/reeline_model.sv \
+	model/reeline_model_tb.sv bench/cells.sp bench/passives.sp bench/sparam.sp bench/p1db.sp
+
+build/plots/model-%/spec/values.csv: $(MODEL_SOURCES) $(PLOT_INPUTS)
+	@mkdir -p build/plots
+	@echo "plots: model at $*"
+	@signoff sim $(CONFIG) model --corner $* --samples 0 --out build/plots/model-$* \
+	  > build/plots/model-$*.log 2>&1 || { cat build/plots/model-$*.log; exit 1; }
 
 # Each plot's runs, then its data and its picture
 $(PLOTS:%=doc/reeline_%.png): doc/reeline_%.png: $$(call plot_runs,$$*,$$($$*_corners)) doc/plots.tcl \
@@ -124,11 +135,37 @@ check: test signoff
 datasheet: | build extract
 	@test -f build/signoff/reeline/report.json || { echo "datasheet: no sign-off run in build/signoff/reeline, run make signoff first"; exit 1; }
 	@echo "datasheet: every bench on the schematic"
-	@signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 -j $(JOBS) --out build/schematic \
+	@signoff sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j $(JOBS) --out build/schematic \
 	  > build/schematic.log 2>&1 || echo "datasheet: a row missed or failed on the schematic, see build/schematic.log"
-	tclsh doc/datasheet.tcl build/signoff/reeline build/schematic doc/datasheet_figures.rst $(BENCHES)
+	tclsh doc/datasheet.tcl build/signoff/reeline build/schematic doc/datasheet_figures.rst $(BENCHES) model
 
 # Records outside CI, each written into doc/ by its generator
+RECORD_CORNERS := typical slow fast slow_cold
+SWINGS := 100 250
+
+# Dense sweeps and PRBS eyes from the model, and each corner's parameter package for the chip's
+# simulations
+records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) model/reeline_prbs_tb.sv \
+		model/reeline_delay_tb.sv doc/records.tcl
+	@mkdir -p build/records model/params
+	@for corner in $(RECORD_CORNERS); do \
+	  package=$$(echo build/plots/model-$$corner/spec/model/*/reeline_params.sv); \
+	  test -f "$$package" || { echo "records: no parameter package for $$corner"; exit 1; }; \
+	  iverilog -g2012 -o build/records/prbs-$$corner.vvp $$package model/reeline_model.sv \
+	    model/reeline_prbs_tb.sv || exit 1; \
+	  for swing in $(SWINGS); do \
+	    echo "records: PRBS at $$corner, $$swing mVpp"; \
+	    vvp -n build/records/prbs-$$corner.vvp +swing_mv=$$swing +record=build/records/prbs-$$corner-$$swing.dat \
+	      > build/records/prbs-$$corner-$$swing.log 2>&1 || { cat build/records/prbs-$$corner-$$swing.log; exit 1; }; \
+	  done; \
+	  iverilog -g2012 -o build/records/delay-$$corner.vvp $$package model/reeline_model.sv \
+	    model/reeline_delay_tb.sv || exit 1; \
+	  vvp -n build/records/delay-$$corner.vvp +record=build/records/delay-$$corner.txt \
+	    > build/records/delay-$$corner.log 2>&1 || { cat build/records/delay-$$corner.log; exit 1; }; \
+	  sed '1a // Copied into model/params by make records' $$package > model/params/reeline_params_$$corner.sv; \
+	done
+	tclsh doc/records.tcl build/plots build/records doc/records.rst $(RECORD_CORNERS)
+
 mismatch: | build extract
 	signoff sim bench/mismatch.toml sparam --corner slow --samples 100 --out build/mismatch \
 	  > build/mismatch.log 2>&1 || { cat build/mismatch.log; exit 1; }

@@ -143,6 +143,76 @@ Compression
    typical and fast are drawn at 1.62 V too. Each circle marks the output 1 dB compression point
    that the p1db bench reads from its 13 steps.
 
+Real-number model
+-----------------
+
+``model/reeline_model.sv`` stands in for Reeline in your chip's simulations. It is a SystemVerilog
+module with a real input and a real output, ``reeline_model (input real in_v, output real out_v)``,
+that runs in Icarus Verilog (``iverilog -g2012``) at a fixed step of 1 ps. ``in_v`` is the incident
+wave at IN, the voltage that your 50 ohm source would put across a matched load, and ``out_v`` is
+the voltage across the 50 ohm load at OUT, so that ``out_v / in_v`` is S21 at small signal. Both
+are increments about the bias, and your DC block and bias tee are not part of it. Compile it with
+the package of the corner you want:
+
+.. code-block:: none
+
+   iverilog -g2012 model/params/reeline_params_slow.sv model/reeline_model.sv your_testbench.sv
+
+The model solves the gate and drain lines as ladders of lumped sections between their real ends
+(the ports, Rtg with its 102 pF bypass and the VGB feed, Rtd with its 102 pF), with each coil's
+series resistance at the corner's temperature. Each cell is the pi model of its Y-parameters: an
+input shunt, an output shunt, the bridge through Cgd and a Gm(f) that drives the drain line. Each
+cell's drain current passes a soft limit, ISAT tanh(i / ISAT). A sample that is not a number is
+reported with ``$error`` and holds the output at NaN until numbers return, so an unknown on your
+side never passes as a signal.
+
+Every value comes from benches at the same corner and on the same netlist as the sign-off run, and
+none is typed in. The model bench (``model`` in ``signoff/reeline.toml``) measures each line element
+of ``netlist/reeline.spice`` at the corner, biases the four cells as in the amplifier (each drain
+sits below VDD by the DC drop of the drain coils, 84 to 375 mV), measures each cell's Y-parameters
+from 0.1 to 20 GHz, and fits them. One pole holds each cell's Gm within 1% and 1 degree from 0.1 to
+8 GHz at every corner. The soft limit is fitted to the p1db bench's compression at the same corner,
+and the model's own 1 dB point is printed beside the transistors'. ``make records`` copies each
+corner's package into ``model/params/``.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
+The model's S21 at 1 GHz is within 0.03 dB of the transistors' at every corner, against the 0.5 dB
+that the specification allows. Its output 1 dB point reads 0.25 to 0.85 dB below the transistors',
+because a symmetric tanh compresses more softly than the cells do. The soft limit is fitted at
+1 GHz, and the model holds no drain headroom, so a long run of equal bits, which sees the drain
+line's 50 ohm as the terminations' coupling opens, can swing further in the model than on silicon.
+The model has no noise.
+
+.. figure:: reeline_model.png
+
+   The model's S21 (lines) over the transistors' (circles) at the four corners, and their
+   difference, on the extracted core, from
+   ``signoff sim signoff/reeline.toml model --corner CORNER --samples 0``, one run for each corner
+   (``make plots``). Both come from the same run: the transistors' S21 from the sparam deck and the
+   model's from its frequency solve.
+
+Below 4 GHz the model stays within 0.18 dB of the transistors, and within 0.36 dB up to 5 GHz.
+Near the lines' cut-off it is up to 2.0 dB off (fast, 6.1 GHz), so do not rely on its edge to
+better than about 0.1 GHz.
+
+Group delay and eyes
+--------------------
+
+The group delay of the model is 193 to 233 ps on average over 0.1 to 4 GHz, but it does not
+hold within 10 ps over that band. The specification's 100 pF termination coupling pulls it down to
+-334 ps at 0.1 GHz at typical, and the lines' approach to their cut-off lifts it toward 274 ps at
+4 GHz. It holds within 10 ps of its own mean only from 3.4 to 3.7 GHz up to 4 GHz, depending on the
+corner. The group delay row is a stretch row and is missed at every corner (see Open items). The
+same coupling lifts the gain below 0.2 GHz, to 22.4 to 25.8 dB at 10 MHz.
+
+At 8 Gb/s with a 2^7-1 PRBS of 100 mVpp, the model's output eye opens to 24 to 33% of its outer
+swing, with 25 to 47 ps of deterministic jitter. You should plan on equalising after Reeline at this
+rate. `Model records <records.rst>`_ (``make records``) gives the dense sweeps, the eyes and a
+version of the delay with the terminations changed at every corner.
+
 Peaking
 -------
 
@@ -220,7 +290,7 @@ conductance breaks its bound at the fast corner. The design notes give the estim
 Start-up, mismatch and crossings
 --------------------------------
 
-Three records are made outside CI on the extracted core, each written by its generator.
+Three more records are made outside CI on the extracted core, each written by its generator.
 
 `Start-up <startup.rst>`_ (``make startup``). The bias settles within 5% by 13.96 us from the start
 of a 10 us supply ramp at slow_cold, the slowest of the corners and crossings, against 20 us. The

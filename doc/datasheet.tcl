@@ -249,6 +249,23 @@ if {[catch {
             [format %.1f [dict get $figures power_mw]]
     }]
 
+    # Model against transistors at each corner, from both runs' model bench
+    set model_rows {}
+    foreach corner $corners {
+        foreach {run label} [list $schematic_run "schematic run" $signoff_run "sign-off run"] {
+            set figures [record::figures [file join $run spec model $corner command.log]]
+            set cells {}
+            foreach name {s21_model_db s21_transistor_db s21_error_db op1db_model_dbm op1db_transistor_dbm \
+                    isat_factor gd_ripple_ps gm_order} {
+                if {![dict exists $figures $name]} {
+                    error "$run: the model bench at $corner printed no $name"
+                }
+                lappend cells [record::format_number [dict get $figures $name]]
+            }
+            lappend model_rows [list $corner $label {*}$cells]
+        }
+    }
+
     # Pending rows with their reasons
     set pending_rows {}
     foreach line [split [record::read_text $pending] \n] {
@@ -299,6 +316,10 @@ pole is the frequency at which the rest of the phase reaches -45 degrees. The fi
 degrees rms on the extracted core and %.3f degrees on the schematic." \
     [expr {$pole / 1e9}] [expr {$schematic_pole / 1e9}] [expr {$delay * 1e12}] \
     [expr {$schematic_delay * 1e12}] $rms $schematic_rms]]
+
+append text [part model [record::list_table {Corner Run {Model S21 at 1 GHz (dB)} \
+    {Transistors' S21 at 1 GHz (dB)} {Difference (dB)} {Model OP1dB (dBm)} {Transistors' OP1dB (dBm)} \
+    {ISAT over drain current} {Delay deviation 0.1-4 GHz (ps)} {Gm order}} $model_rows]]
 
 append text [part pending [record::list_table {Row Reason} $pending_rows]]
 

@@ -275,6 +275,28 @@ through its via stacks. The planted fault now leaves out the via3 where VGB leav
 the bias, which splits the replica's drain and M1r's gate from XMpr and the vgb pin, and LVS fails
 on it (``signoff run signoff/reeline_core.toml``).
 
+The model's soft limit could not be fitted at first
+---------------------------------------------------
+
+The model bench fits ISAT by sliding the model's compression curve along both axes, which is exact
+because the rest of the model is linear. With ISAT at each cell's drain current the model
+compressed about 6 dB earlier than the transistors, so the curve had to slide toward lower input
+power. The model's testbench stepped the same -24 to +6 dBm as the p1db bench, so no data lay below
+the transistors' first step and the fit stopped at the edge of its range. The testbench now steps
+-36 to +12 dBm in 2 dB steps. ISAT comes out at 1.49 to 2.11 times the cell's drain current, and
+the model's output 1 dB point reads 0.25 to 0.85 dB below the transistors' (model bench in
+``signoff run signoff/reeline.toml``, extracted core).
+
+The group delay cannot hold within 10 ps from 0.1 GHz
+------------------------------------------------------
+
+The model's group delay moves by 346 to 690 ps over 0.1 to 4 GHz against the 10 ps of the stretch
+row. Below 0.2 GHz the 100 pF termination coupling of the specification turns the delay negative
+(-334 ps at 0.1 GHz at typical). With both bypasses made 1 uF in the model the delay still rises
+from 186 to 274 ps toward the lines' cut-off, and with 50 ohm terminations as well from 207 to
+259 ps (``make records``, model fitted on the extracted core). The lines themselves set that rise,
+so the row stays in ``signoff/pending`` with its figures.
+
 Peaking loops as drawn
 ----------------------
 

@@ -51,8 +51,10 @@ the specification was eased by any fix.
      - serious
      - The model solves each line as a ladder between its real ends (the 50 ohm ports, Rtg with its bypass and Rtd
        with its 100 pF), with the kit's resistor and MIM values of the same corner taken from a bench.
-     - The model and its tests are not built yet and are listed as pending. The model bench is to run at every
-       corner, with a ladder test that has 33 ohm ends.
+     - ``model`` at every corner (``s21_error_db``, at most 0.02 dB on the extracted core in ``signoff run
+       signoff/reeline.toml``). The model's testbench solves a ladder with 33 ohm ends against a separate chain of
+       ABCD matrices, and shows that a factor of 2 in Z0 or swapped drain-line ends lands at least five
+       tolerances away.
    * - DR-5
      - Compression at slow_cold with 5.5 mA a cell at typical. The constant-gm current scales as
        1/(mobility x Rb^2), so slow_cold gives 3.2 mA, a class A limit of +0.1 dBm and an output 1 dB point near

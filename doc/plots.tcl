@@ -75,15 +75,40 @@ proc gm {folder} {
     list $rows [list [expr {$pole / 1e9}] -45 [expr {$delay * 1e12}]]
 }
 
+# The model's S21 over the transistors', both in dB, and their difference, from one model bench run
+proc model {folder} {
+    set matrix [twoport::matrix [report::load [file join $folder sparam_fwd.dat]] \
+        [report::load [file join $folder sparam_rev.dat]]]
+    set f [dict get $matrix frequency]
+    set transistors [twoport::levels [dict get $matrix s21] s21 $f]
+    set sweep [file join $folder model_sweep.txt]
+    set model_f {}
+    set model_db {}
+    foreach line [split [record::read_text $sweep] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 4 || ![record::is_number [lindex $line 0]] || ![record::is_number [lindex $line 1]]} {
+            error "$sweep: '$line' is not a frequency, two S21 parts and a delay"
+        }
+        lappend model_f [lindex $line 0]
+        lappend model_db [lindex $line 1]
+    }
+    lmap x $f y $transistors {
+        set m [numeric::interpolate $model_f $model_db $x "model S21"]
+        list [expr {$x / 1e9}] $m $y [expr {$m - $y}]
+    }
+}
+
 if {$argc < 4} {
-    puts stderr "usage: tclsh doc/plots.tcl sparam|noise|p1db|gm RUNS OUTPUT CORNER ..."
+    puts stderr "usage: tclsh doc/plots.tcl sparam|noise|p1db|gm|model RUNS OUTPUT CORNER ..."
     exit 1
 }
 set corners [lassign $argv kind runs output]
 set report::script plots
 
 if {[catch {
-    if {$kind ni {sparam noise p1db gm}} {
+    if {$kind ni {sparam noise p1db gm model}} {
         error "no plot of kind '$kind'"
     }
 

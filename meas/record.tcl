@@ -149,14 +149,39 @@ proc record::entries {path kind} {
     return $rows
 }
 
-# Describe a run's corner from the first line of the deck that signoff wrote
+# Describe a run's corner from the first line of the deck that signoff wrote, or for a command
+# bench, which has no deck of signoff's, from the header that signoff wrote for it
 proc record::corner {folder} {
     set path [file join $folder run.sp]
+    if {![file exists $path] && [file exists [file join $folder header.spice]]} {
+        return [header_corner [file join $folder header.spice]]
+    }
     set first [lindex [split [read_text $path] \n] 0]
     if {![regexp {^\* run at (.+)$} $first -> words]} {
         error "$path: the first line does not say where the run was made"
     }
     return $words
+}
+
+proc record::header_corner {path} {
+    set text [read_text $path]
+    foreach {name pattern} {
+        process {parameters_fet_(\w+)\.spice}
+        res {parameters_res_(\w+)\.spice}
+        cap {parameters_cap_(\w+)\.spice}
+        temp {(?n)^\.temp\s+(\S+)\s*$}
+        vdd {(?n)^\.param\s+vdd\s*=\s*(\S+)\s*$}
+    } {
+        if {![regexp $pattern $text -> value]} {
+            error "$path: no $name of the corner"
+        }
+        set $name $value
+    }
+    set words [list $process "$vdd V" "$temp C"]
+    if {$res ne "nom" || $cap ne "nom"} {
+        lappend words "res $res" "cap $cap"
+    }
+    join $words ", "
 }
 
 # Say which netlist of the core a set of runs simulated, from the cells file of each run

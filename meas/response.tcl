@@ -186,3 +186,28 @@ proc response::margin {f loop} {
     }
     error [format "|loop| never falls to 1 up to %g Hz" [lindex $f end]]
 }
+
+# Lowest frequency from which the group delay stays within a band about its own mean up to top
+#
+# The mean is taken over each candidate span, so the answer is where a flat delay begins, not
+# where the delay meets a mean set by the whole band.
+proc response::delay_floor {f delays band top} {
+    if {[llength $f] != [llength $delays]} {
+        error "delay_floor: [llength $f] frequencies for [llength $delays] delays"
+    }
+    set last [expr {[numeric::locate $f $top] + ([lindex $f end] <= $top ? 1 : 0)}]
+    set last [expr {min($last, [llength $f] - 1)}]
+    for {set first 0} {$first < $last} {incr first} {
+        set span [lrange $delays $first $last]
+        set mean [expr {[numeric::trapezoid [lrange $f $first $last] $span] \
+            / ([lindex $f $last] - [lindex $f $first])}]
+        set worst 0.0
+        foreach delay $span {
+            set worst [expr {max($worst, abs($delay - $mean))}]
+        }
+        if {$worst <= $band} {
+            return [list [lindex $f $first] $mean $worst]
+        }
+    }
+    error [format "the group delay holds within %g s of its mean over no span below %g Hz" $band $top]
+}

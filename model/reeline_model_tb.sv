@@ -5,7 +5,7 @@ module reeline_model_tb;
 
   localparam real STEP = 1e-12;
   localparam real PI = 3.14159265358979323846;
-  localparam integer MAX_SAMPLES = 200000;
+  localparam integer MAX_SAMPLES = 240000;
   localparam integer INPUT_WAVE = 0;
   localparam integer OUTPUT_WAVE = 1;
 
@@ -315,8 +315,8 @@ module reeline_model_tb;
     change_deg = degrees(ratio_re, ratio_im);
   endtask
 
-  real power_in [0:15];
-  real power_out [0:15];
+  real power_in [0:31];
+  real power_out [0:31];
 
   // Output 1 dB compression from rising input steps, the small-signal gain from the first
   task automatic compression(input integer count, output real output_point, output reg ok);
@@ -358,7 +358,7 @@ module reeline_model_tb;
   real frequencies [0:1];
   reg ok, out_ok, stayed_zero, stayed_nan;
   integer levels, count, bad_before, stretches_before, file, points;
-  integer level_dbm [0:12];
+  integer level_dbm [0:24];
   string sweep_file, steps_file;
 
   initial begin
@@ -513,12 +513,13 @@ module reeline_model_tb;
     gd_ripple_ps = largest * 1e12;
     $display("group delay %.2f ps on average over 0.1 to 4 GHz", mean * 1e12);
 
-    // Output 1 dB compression at 1 GHz from the available input power steps of the compression bench
-    // Each level is reached by a 1 ns raised cosine from the one before, held 3 ns and measured over 5 ns.
-    level_dbm[0] = -24; level_dbm[1] = -20; level_dbm[2] = -16; level_dbm[3] = -12; level_dbm[4] = -10;
-    level_dbm[5] = -8; level_dbm[6] = -6; level_dbm[7] = -4; level_dbm[8] = -2; level_dbm[9] = 0;
-    level_dbm[10] = 2; level_dbm[11] = 4; level_dbm[12] = 6;
-    levels = 13;
+    // Output 1 dB compression at 1 GHz, stepping the available input power by 2 dB from -36 to +12 dBm
+    // The steps reach well past the compression bench's at both ends, so that the soft-limit fit can
+    // slide the model's curve either way. Each level is reached by a 1 ns raised cosine from the one
+    // before, held 3 ns and measured over 5 ns.
+    levels = 25;
+    for (integer level = 0; level < levels; level = level + 1)
+      level_dbm[level] = -36 + 2 * level;
     previous = 0.0;
     for (integer level = 0; level < levels; level = level + 1) begin
       // The incident wave of P available dBm into 50 ohm has a peak of sqrt(0.1 10^(P/10)) V

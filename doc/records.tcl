@@ -1,0 +1,175 @@
+# Model records
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
+report::use numeric wrdata response eye record
+
+if {$argc < 4} {
+    puts stderr "usage: tclsh doc/records.tcl MODEL_RUNS PRBS_FOLDER OUTPUT CORNER ?CORNER ...?"
+    exit 1
+}
+set corners [lassign $argv runs prbs output]
+set report::script records
+set swings {100 250}
+set bit 125e-12
+set pattern [expr {127 * $bit}]
+
+# Find the one model bench run of a corner
+proc model_folder {runs corner} {
+    set folders [glob -nocomplain -type d -directory [file join $runs model-$corner spec model] *]
+    if {[llength $folders] != 1} {
+        error "[file join $runs model-$corner]: [llength $folders] runs of the model bench where one is needed"
+    }
+    return [lindex $folders 0]
+}
+
+# Read the model's sweep: frequency, S21 in dB and degrees, group delay in ps
+proc sweep {path} {
+    set rows {}
+    foreach line [split [record::read_text $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 4 || ![tcl::mathop::* {*}[lmap value $line {record::is_number $value}]]} {
+            error "$path: '$line' is not a frequency, two S21 parts and a delay"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 100} {
+        error "$path holds [llength $rows] points, where a dense sweep is expected"
+    }
+    return $rows
+}
+
+# Read the delay record: frequency and three delays in ps
+proc delays {path} {
+    set rows {}
+    foreach line [split [record::read_text $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 4 || ![tcl::mathop::* {*}[lmap value $line {record::is_number $value}]]} {
+            error "$path: '$line' is not a frequency and three delays"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 100} {
+        error "$path holds [llength $rows] points, where 0.1 to 4 GHz at 10 MHz steps is expected"
+    }
+    return $rows
+}
+
+# Span of a delay and its largest deviation from its mean over frequency
+proc deviation {f values} {
+    set mean [expr {[numeric::trapezoid $f $values] / ([lindex $f end] - [lindex $f 0])}]
+    set worst [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value - $mean)}}]]
+    format "%.0f to %.0f (%.0f)" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $worst
+}
+
+proc column {rows index} {
+    lmap row $rows {lindex $row $index}
+}
+
+if {[catch {
+    set lines {}
+    set eyes {}
+    set causes {}
+    set folders {}
+    foreach corner $corners {
+        set folder [model_folder $runs $corner]
+        lappend folders $folder
+        set rows [sweep [file join $folder model_sweep.txt]]
+        set f [column $rows 0]
+        set s21 [column $rows 1]
+        set delays [lmap value [column $rows 3] {expr {$value * 1e-12}}]
+        puts "records: $corner sweep of [llength $rows] points read"
+
+        # Gain, upper edge and group delay from the model's sweep
+        set at [lmap x {10e6 100e6 1e9 4e9} {numeric::interpolate $f $s21 $x "model S21"}]
+        set magnitudes [lmap value $s21 {expr {10 ** ($value / 20.0)}}]
+        set edge [response::bandwidth $f $magnitudes 1e9 "model S21"]
+        lassign [numeric::span $f 0.1e9 4e9 "group delay span"] first last
+        set band [lrange $delays $first $last]
+        set mean [expr {[numeric::trapezoid [lrange $f $first $last] $band] \
+            / ([lindex $f $last] - [lindex $f $first])}]
+        set ripple [tcl::mathfunc::max {*}[lmap delay $band {expr {abs($delay - $mean)}}]]
+        lassign [response::delay_floor $f $delays 10e-12 4e9] floor floor_mean
+        lappend lines [list $corner {*}[lmap value $at {format %.2f $value}] [format %.2f [expr {$edge / 1e9}]] \
+            [format %.1f [expr {$mean * 1e12}]] [format %.1f [expr {$ripple * 1e12}]] \
+            [format %.2f [expr {$floor / 1e9}]] [format %.1f [expr {$floor_mean * 1e12}]]]
+
+        # Delay with the terminations changed
+        set changed [delays [file join $prbs delay-$corner.txt]]
+        set cf [column $changed 0]
+        lappend causes [list $corner {*}[lmap index {1 2 3} {deviation $cf [column $changed $index]}]]
+
+        # Eyes after two patterns, once the terminations' coupling has settled
+        foreach swing $swings {
+            set path [file join $prbs prbs-$corner-$swing.dat]
+            set table [report::load $path]
+            set ts [wrdata::scale $table time]
+            lassign [eye::measure $ts [wrdata::real $table out_v] $bit [expr {2 * $pattern}] "$corner at $swing mVpp"] \
+                height phase jitter outer
+            lappend eyes [list $corner $swing [format %.0f [expr {$outer * 1e3}]] [format %.0f [expr {$height * 1e3}]] \
+                [format %.2f [expr {$height / $outer}]] [format %.1f [expr {$jitter * 1e12}]]]
+        }
+    }
+    set netlist [record::netlist $folders]
+    set conditions [lmap folder $folders corner $corners {format "%s (%s)" $corner [record::corner $folder]}]
+} message]} {
+    puts stderr "records: $message"
+    exit 1
+}
+
+set text "Model records
+=============
+
+These records come from the real-number model, with its parameters fitted at each corner by the
+model bench on $netlist. They are too long for the sign-off run, so ``make records`` makes them:
+
+.. code-block:: none
+
+   signoff sim signoff/reeline.toml model --corner CORNER --samples 0 --out build/plots/model-CORNER
+   vvp build/records/prbs-CORNER.vvp +swing_mv=SWING +record=build/records/prbs-CORNER-SWING.dat
+   vvp build/records/delay-CORNER.vvp +record=build/records/delay-CORNER.txt
+   tclsh doc/records.tcl $runs $prbs doc/records.rst [join $corners]
+
+The corners are [join $conditions {, }].
+
+Gain and group delay
+--------------------
+
+The model's S21 is swept from 10 MHz to 20 GHz at 100 points a decade or more. The edge is the
+upper -3 dB frequency from the 1 GHz value. The group delay's mean and deviation are taken over
+0.1 to 4 GHz. The floor is the lowest frequency from which the delay stays within 10 ps of its own
+mean up to 4 GHz.
+
+[record::list_table {Corner {S21 10 MHz (dB)} {S21 100 MHz (dB)} {S21 1 GHz (dB)} {S21 4 GHz (dB)} \
+    {Edge (GHz)} {Delay 0.1-4 GHz (ps)} {Deviation (ps)} {Floor (GHz)} {Delay above floor (ps)}} $lines]
+
+To show what sets the delay, the model is also solved at each corner with both termination
+bypasses made 1 uF, and then with 50 ohm terminations as well (model/reeline_delay_tb.sv). Each
+cell gives the least and greatest delay over 0.1 to 4 GHz and, in parentheses, the largest deviation
+from its mean, all in ps.
+
+[record::list_table {Corner {As fitted} {Bypasses 1 uF} {Bypasses 1 uF, 50 ohm terminations}} $causes]
+
+The 100 pF coupling sets the low end. The rest is the lines' own rise toward their cut-off, which
+no termination removes.
+
+Eyes at 8 Gb/s
+--------------
+
+A 2^7-1 PRBS (x^7 + x^6 + 1) at 8 Gb/s, eight patterns long with raised-cosine edges of 30 ps,
+drives the model as the incident wave of a 50 ohm source. The eye is read on the output after two
+patterns. The swing is peak to peak at the input and at the output (outer), the height is the widest
+vertical opening about the decision level, and the jitter is the peak-to-peak spread of the
+crossings, all of it deterministic because the model has no noise. The larger swing is near the
+input 1 dB point at 1 GHz. The soft limit is fitted at 1 GHz, where each cell sees about 25 ohm of
+drain line, while long runs of equal bits see up to 50 ohm as the terminations' coupling opens, and
+the model holds no drain headroom. Its outer swing at the larger input is therefore optimistic.
+
+[record::list_table {Corner {Input (mVpp)} {Output outer (mVpp)} {Eye height (mV)} {Eye fraction} {Jitter (ps pp)}} $eyes]
+"
+
+record::write $output doc/records.tcl "$runs and $prbs (make records)" $text
+puts "records: wrote $output"

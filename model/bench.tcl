@@ -1,0 +1,150 @@
+# Reeline model against the transistors
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
+report::use numeric wrdata tone
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
+namespace eval bench {
+    variable root $cells::root
+}
+
+# Copy the top netlist into the run folder without its core, which comes from the sign-off netlist
+proc bench::top {folder} {
+    variable root
+    set lines {}
+    set dropped 0
+    foreach line [split [record::read_text [file join $root netlist reeline.spice]] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> name]} {
+            if {[file tail $name] eq "reeline_core.spice"} {
+                lappend lines "* reeline_core comes from the sign-off netlist"
+                incr dropped
+                continue
+            }
+            if {[file pathtype $name] eq "relative"} {
+                set line ".include [file join $root netlist $name]"
+            }
+        }
+        lappend lines $line
+    }
+    if {$dropped != 1} {
+        error "netlist/reeline.spice includes reeline_core.spice $dropped times, where once is expected"
+    }
+    cells::write [file join $folder reeline_top.spice] [join $lines \n]
+}
+
+# Write a whole-amplifier bench deck that reads the corner's header and the sign-off netlist
+proc bench::deck {folder name header netlist} {
+    variable root
+    set text [record::read_text [file join $root bench $name.sp]]
+    set lines [split $text \n]
+    set top "\$ROOT/netlist/reeline.spice"
+    if {[string first $top $text] < 0} {
+        error "bench/$name.sp does not include $top"
+    }
+    set body [string map [list $top [file join $folder reeline_top.spice] \$ROOT $root] \
+        [join [lrange $lines 1 end] \n]]
+    cells::write [file join $folder $name.sp] \
+        [join [list [lindex $lines 0] ".include $header" ".include $netlist" $body] \n]
+}
+
+# Read the figures that a measurement script prints
+proc bench::measure {name args} {
+    set run [report::invoke $name {*}$args]
+    if {[dict get $run status] != 0} {
+        error "meas/$name.tcl failed: [dict get $run errors]"
+    }
+    dict get $run figures
+}
+
+# Compile the model's testbench against a parameter package and run it
+proc bench::model {folder package tag args} {
+    variable root
+    set image [file join $folder model_$tag.vvp]
+    set log [file join $folder model_$tag.log]
+    set sources [list $package [file join $root model reeline_model.sv] [file join $root model reeline_model_tb.sv]]
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+        error "iverilog failed on the model: $message"
+    }
+    set failed [catch {exec sh -c "cd '$folder' && exec vvp -n '$image' $args > '$log' 2>&1"} message]
+    set text [record::read_text $log]
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed count]} {
+        error "the model's testbench did not finish, see $log"
+    }
+    if {$failed || $count != 0} {
+        error "the model's testbench failed $count checks, see $log"
+    }
+    cells::note "model testbench ($tag): $passed passed, 0 failed"
+    set figures [dict create]
+    foreach {line name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
+        dict set figures $name [numeric::number $value "$name in $log"]
+    }
+    return $figures
+}
+
+# Read the model's compression steps
+proc bench::model_steps {path} {
+    set steps {}
+    foreach line [split [record::read_text $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "$path: '$line' is not an input and an output power"
+        }
+        lappend steps [lmap value $line {numeric::number $value "step in $path"}]
+    }
+    return $steps
+}
+
+proc bench::main {} {
+    variable root
+    set folder [cells::environment SIGNOFF_DIR]
+    set header [cells::environment SIGNOFF_HEADER]
+    set netlist [cells::environment SIGNOFF_NETLIST]
+
+    # Fit the cells and passives, with each ISAT at its cell's drain current
+    set figures [dict create]
+    cells::main
+    cd $root
+    set package [file join $folder reeline_params.sv]
+    file rename -force $package [file join $folder reeline_params_reference.sv]
+
+    # Run the whole amplifier on transistors
+    top $folder
+    deck $folder sparam $header $netlist
+    cells::simulate $folder sparam.sp {sparam_fwd.dat sparam_rev.dat}
+    set sparam [measure sparam [file join $folder sparam_fwd.dat] [file join $folder sparam_rev.dat]]
+    set transistor_db [dict get $sparam s21_1g_db]
+    deck $folder p1db $header $netlist
+    cells::simulate $folder p1db.sp {p1db_steps.txt}
+    set transistor_steps [params::steps [file join $folder p1db_steps.txt] 1e9 10e-9 20e-9]
+    lassign [tone::compression {*}[lmap column {0 1} {lmap step $transistor_steps {lindex $step $column}}]] \
+        transistor_op1db
+
+    # Fit the soft limit, then write the corner's package
+    bench::model $folder [file join $folder reeline_params_reference.sv] reference \
+        +gain_steps=[file join $folder model_steps.txt]
+    set factor [params::isat_factor $transistor_steps [model_steps [file join $folder model_steps.txt]]]
+    cells::note [format "ISAT factor %.4f" $factor]
+    set relative [cells::relative $folder]
+    if {[catch {exec [info nameofexecutable] [file join $root model params.tcl] $relative \
+            [file join $relative reeline_params.sv] $factor > [file join $folder params_final.log] 2>@1} message]} {
+        error "params.tcl failed with the ISAT factor: $message"
+    }
+    set model [bench::model $folder $package corner +sweep=[file join $folder model_sweep.txt]]
+    foreach name {s21_model_db gd_ripple_ps op1db_model_dbm} {
+        if {![dict exists $model $name]} {
+            error "the model's testbench printed no $name"
+        }
+    }
+
+    list s21_model_db [dict get $model s21_model_db] s21_transistor_db $transistor_db \
+        s21_error_db [expr {abs([dict get $model s21_model_db] - $transistor_db)}] \
+        gd_ripple_ps [dict get $model gd_ripple_ps] \
+        op1db_model_dbm [dict get $model op1db_model_dbm] op1db_transistor_dbm $transistor_op1db \
+        isat_factor $factor
+}
+
+report::main bench {
+    bench::main
+}
