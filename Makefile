@@ -86,8 +86,13 @@ plot_runs = $(foreach corner,$(2),build/plots/$(1)-$(corner)/spec/values.csv)
 
 plots: doc/reeline_core.png doc/reeline_cells.png $(PLOTS:%=doc/reeline_%.png)
 
-gnuplot:
-	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
+# Install Debian's gnuplot-nox when no gnuplot is on the path
+gnuplot: | build
+	@command -v gnuplot > /dev/null || { \
+	  echo "plots: installing gnuplot-nox"; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox > build/gnuplot-install.log 2>&1 \
+	    || { cat build/gnuplot-install.log; echo "plots: gnuplot is missing and gnuplot-nox did not install"; exit 1; }; \
+	  command -v gnuplot > /dev/null || { echo "plots: gnuplot-nox installed no gnuplot"; exit 1; }; }
 
 # One bench at one corner on the extracted core, named BENCH-CORNER
 build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_INPUTS)

@@ -113,8 +113,8 @@ apt-get install -y tcl tcllib make iverilog
 make check
 ```
 
-The datasheet's plots also need gnuplot, which `apt-get install -y gnuplot-nox` provides. The
-datasheet itself is `doc/datasheet.rst`.
+The datasheet's plots also need gnuplot, which `make plots` installs from Debian's gnuplot-nox
+when it is missing. The datasheet itself is `doc/datasheet.rst`.
 
 The project also needs `signoff`, the sign-off tool installed on the design machines. It runs the
 benches at every corner and over mismatch, and holds each figure to the specification. Its last
