@@ -45,15 +45,8 @@ test:
 	$(MAKE) --no-print-directory model-test || status=1; \
 	exit $$status
 
-# The testbench passes only if it ran to its summary, found no failure and exited cleanly
 model-test:
-	@mkdir -p build/model
-	@echo "model testbench with $(MODEL_PARAMS)"
-	@iverilog -g2012 -o build/model/reeline_model_tb.vvp $(MODEL_PARAMS) model/reeline_model.sv model/reeline_model_tb.sv
-	@{ vvp -n build/model/reeline_model_tb.vvp 2>&1; echo "vvp exit $$?"; } | tee build/model/reeline_model_tb.log
-	@tail -n 2 build/model/reeline_model_tb.log | head -n 1 | grep -Eq '^[0-9]+ passed, 0 failed$$' \
-	  && tail -n 1 build/model/reeline_model_tb.log | grep -qx 'vvp exit 0' \
-	  || { echo "model testbench failed"; exit 1; }
+	@tclsh model/testbench.tcl $(MODEL_PARAMS) build/model
 
 # Drawn core, from the kit's device generators
 layout: build/layout/reeline_core.gds

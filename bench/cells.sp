@@ -20,6 +20,8 @@ Vvgb_load vgb vgb_load 0
 Ivgb 0 vgb dc 0 ac 0
 
 * gate and drain ports, AC ground unless driven
+* Y-parameters need each port held, so the ports are ideal sources here. The model puts the
+* 50 ohm ends, the lines and the terminations back around the measured cells.
 Vg1 g1 0 dc 0.9 ac 0
 Vg2 g2 0 dc 0.9 ac 0
 Vg3 g3 0 dc 0.9 ac 0

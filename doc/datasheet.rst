@@ -169,7 +169,7 @@ side never passes as a signal.
 Every value comes from benches at the same corner and on the same netlist as the sign-off run, and
 none is typed in. The model bench (``model`` in ``signoff/reeline.toml``) measures each line element
 of ``netlist/reeline.spice`` at the corner, biases the four cells as in the amplifier (each drain
-sits below VDD by the DC drop of the drain coils, 84 to 375 mV), measures each cell's Y-parameters
+sits below VDD by the DC drop of the drain coils, 49 to 375 mV in the sign-off run), measures each cell's Y-parameters
 from 0.1 to 20 GHz, and fits them. One pole holds each cell's Gm within 1% and 1 degree from 0.1 to
 8 GHz at every corner. The soft limit is fitted to the p1db bench's compression at the same corner,
 and the model's own 1 dB point is printed beside the transistors'. ``make records`` copies each
@@ -184,7 +184,11 @@ that the specification allows. Its output 1 dB point reads 0.25 to 0.85 dB below
 because a symmetric tanh compresses more softly than the cells do. The soft limit is fitted at
 1 GHz, and the model holds no drain headroom, so a long run of equal bits, which sees the drain
 line's 50 ohm as the terminations' coupling opens, can swing further in the model than on silicon.
-The model has no noise.
+The model has no noise. Two of its cell fits are loose over 0.1 to 8 GHz. The bridge s Cgd (2.8 to
+4.8 fF, model/params) leaves out the real part of the cell's reverse admittance and misses it by 54 to 76% at its
+worst point, and the output shunt G + sC misses by 4 to 9% (``cellK_bridge_error_pct`` and
+``cellK_yout_error_pct``, printed by the model bench in the sign-off run). The difference at 1 GHz
+in the table above includes both.
 
 .. figure:: reeline_model.png
 
@@ -194,7 +198,8 @@ The model has no noise.
    (``make plots``). Both come from the same run: the transistors' S21 from the sparam deck and the
    model's from its frequency solve.
 
-Below 4 GHz the model stays within 0.18 dB of the transistors, and within 0.36 dB up to 5 GHz.
+In the same runs, the model stays within 0.18 dB of the transistors below 4 GHz, and within
+0.36 dB up to 5 GHz.
 Near the lines' cut-off it is up to 2.0 dB off (fast, 6.1 GHz), so do not rely on its edge to
 better than about 0.1 GHz.
 

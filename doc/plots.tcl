@@ -3,15 +3,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
 report::use numeric wrdata twoport response tone record
 
-# Find the one run folder of a bench at a corner, its at= suffix included
-proc run_folder {runs bench corner} {
-    set folders [glob -nocomplain -type d -directory [file join $runs $bench-$corner spec $bench] *]
-    if {[llength $folders] != 1} {
-        error "[file join $runs $bench-$corner]: [llength $folders] runs of $bench where one is needed"
-    }
-    return [lindex $folders 0]
-}
-
 # Write blocks of rows for gnuplot, two blank lines between blocks
 proc write_blocks {path blocks} {
     set lines {}
@@ -81,19 +72,9 @@ proc model {folder} {
         [report::load [file join $folder sparam_rev.dat]]]
     set f [dict get $matrix frequency]
     set transistors [twoport::levels [dict get $matrix s21] s21 $f]
-    set sweep [file join $folder model_sweep.txt]
-    set model_f {}
-    set model_db {}
-    foreach line [split [record::read_text $sweep] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 4 || ![record::is_number [lindex $line 0]] || ![record::is_number [lindex $line 1]]} {
-            error "$sweep: '$line' is not a frequency, two S21 parts and a delay"
-        }
-        lappend model_f [lindex $line 0]
-        lappend model_db [lindex $line 1]
-    }
+    set sweep [record::rows [file join $folder model_sweep.txt] 4 100]
+    set model_f [record::column $sweep 0]
+    set model_db [record::column $sweep 1]
     lmap x $f y $transistors {
         set m [numeric::interpolate $model_f $model_db $x "model S21"]
         list [expr {$x / 1e9}] $m $y [expr {$m - $y}]
@@ -117,7 +98,7 @@ if {[catch {
     set marks {}
     set folders {}
     foreach corner $corners {
-        set folder [run_folder $runs $kind $corner]
+        set folder [record::run_folder $runs $kind $corner]
         lappend folders $folder
         set data [$kind $folder]
         if {$kind in {p1db gm}} {

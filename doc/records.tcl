@@ -13,60 +13,15 @@ set swings {100 250}
 set bit 125e-12
 set pattern [expr {127 * $bit}]
 
-# Find the one model bench run of a corner
-proc model_folder {runs corner} {
-    set folders [glob -nocomplain -type d -directory [file join $runs model-$corner spec model] *]
-    if {[llength $folders] != 1} {
-        error "[file join $runs model-$corner]: [llength $folders] runs of the model bench where one is needed"
-    }
-    return [lindex $folders 0]
-}
-
-# Read the model's sweep: frequency, S21 in dB and degrees, group delay in ps
-proc sweep {path} {
-    set rows {}
-    foreach line [split [record::read_text $path] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 4 || ![tcl::mathop::* {*}[lmap value $line {record::is_number $value}]]} {
-            error "$path: '$line' is not a frequency, two S21 parts and a delay"
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 100} {
-        error "$path holds [llength $rows] points, where a dense sweep is expected"
-    }
-    return $rows
-}
-
-# Read the delay record: frequency and three delays in ps
-proc delays {path} {
-    set rows {}
-    foreach line [split [record::read_text $path] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 4 || ![tcl::mathop::* {*}[lmap value $line {record::is_number $value}]]} {
-            error "$path: '$line' is not a frequency and three delays"
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 100} {
-        error "$path holds [llength $rows] points, where 0.1 to 4 GHz at 10 MHz steps is expected"
-    }
-    return $rows
-}
-
-# Span of a delay and its largest deviation from its mean over frequency
-proc deviation {f values} {
+# Least and greatest of a delay, its mean over frequency and its largest deviation from that mean
+proc spread {f values} {
     set mean [expr {[numeric::trapezoid $f $values] / ([lindex $f end] - [lindex $f 0])}]
     set worst [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value - $mean)}}]]
-    format "%.0f to %.0f (%.0f)" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $worst
+    list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $mean $worst
 }
 
-proc column {rows index} {
-    lmap row $rows {lindex $row $index}
+proc deviation {f values} {
+    format "%.0f to %.0f (%.0f)" {*}[lreplace [spread $f $values] 2 2]
 }
 
 if {[catch {
@@ -75,12 +30,12 @@ if {[catch {
     set causes {}
     set folders {}
     foreach corner $corners {
-        set folder [model_folder $runs $corner]
+        set folder [record::run_folder $runs model $corner]
         lappend folders $folder
-        set rows [sweep [file join $folder model_sweep.txt]]
-        set f [column $rows 0]
-        set s21 [column $rows 1]
-        set delays [lmap value [column $rows 3] {expr {$value * 1e-12}}]
+        set rows [record::rows [file join $folder model_sweep.txt] 4 100]
+        set f [record::column $rows 0]
+        set s21 [record::column $rows 1]
+        set delays [lmap value [record::column $rows 3] {expr {$value * 1e-12}}]
         puts "records: $corner sweep of [llength $rows] points read"
 
         # Gain, upper edge and group delay from the model's sweep
@@ -88,19 +43,16 @@ if {[catch {
         set magnitudes [lmap value $s21 {expr {10 ** ($value / 20.0)}}]
         set edge [response::bandwidth $f $magnitudes 1e9 "model S21"]
         lassign [numeric::span $f 0.1e9 4e9 "group delay span"] first last
-        set band [lrange $delays $first $last]
-        set mean [expr {[numeric::trapezoid [lrange $f $first $last] $band] \
-            / ([lindex $f $last] - [lindex $f $first])}]
-        set ripple [tcl::mathfunc::max {*}[lmap delay $band {expr {abs($delay - $mean)}}]]
+        lassign [spread [lrange $f $first $last] [lrange $delays $first $last]] low high mean ripple
         lassign [response::delay_floor $f $delays 10e-12 4e9] floor floor_mean
         lappend lines [list $corner {*}[lmap value $at {format %.2f $value}] [format %.2f [expr {$edge / 1e9}]] \
             [format %.1f [expr {$mean * 1e12}]] [format %.1f [expr {$ripple * 1e12}]] \
             [format %.2f [expr {$floor / 1e9}]] [format %.1f [expr {$floor_mean * 1e12}]]]
 
         # Delay with the terminations changed
-        set changed [delays [file join $prbs delay-$corner.txt]]
-        set cf [column $changed 0]
-        lappend causes [list $corner {*}[lmap index {1 2 3} {deviation $cf [column $changed $index]}]]
+        set changed [record::rows [file join $prbs delay-$corner.txt] 4 100]
+        set cf [record::column $changed 0]
+        lappend causes [list $corner {*}[lmap index {1 2 3} {deviation $cf [record::column $changed $index]}]]
 
         # Eyes after two patterns, once the terminations' coupling has settled
         foreach swing $swings {

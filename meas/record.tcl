@@ -22,6 +22,46 @@ proc record::read_text {path} {
     return $text
 }
 
+# Find the one run folder of a bench at a corner under RUNS/BENCH-CORNER, its at= suffix included
+proc record::run_folder {runs bench corner} {
+    set folders [glob -nocomplain -type d -directory [file join $runs $bench-$corner spec $bench] *]
+    if {[llength $folders] != 1} {
+        error "[file join $runs $bench-$corner]: [llength $folders] runs of $bench where one is needed"
+    }
+    return [lindex $folders 0]
+}
+
+# Read a table of numbers that the model's testbenches write, after its comment lines
+proc record::rows {path columns least} {
+    set rows {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "$path: line $number holds [llength $fields] fields where $columns are expected"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$path: line $number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < $least} {
+        error "$path holds [llength $rows] rows where $least or more are expected"
+    }
+    return $rows
+}
+
+# Take one column of such a table
+proc record::column {rows index} {
+    lmap row $rows {lindex $row $index}
+}
+
 # Read the spec/values.csv that signoff sim leaves, one dict a row
 proc record::values {path} {
     set lines [split [string trim [read_text $path]] \n]

@@ -3,6 +3,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
 report::use numeric wrdata tone
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 
 namespace eval bench {
     variable root $cells::root
@@ -56,46 +57,6 @@ proc bench::measure {name args} {
     dict get $run figures
 }
 
-# Compile the model's testbench against a parameter package and run it
-proc bench::model {folder package tag args} {
-    variable root
-    set image [file join $folder model_$tag.vvp]
-    set log [file join $folder model_$tag.log]
-    set sources [list $package [file join $root model reeline_model.sv] [file join $root model reeline_model_tb.sv]]
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
-        error "iverilog failed on the model: $message"
-    }
-    set failed [catch {exec sh -c "cd '$folder' && exec vvp -n '$image' $args > '$log' 2>&1"} message]
-    set text [record::read_text $log]
-    if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed count]} {
-        error "the model's testbench did not finish, see $log"
-    }
-    if {$failed || $count != 0} {
-        error "the model's testbench failed $count checks, see $log"
-    }
-    cells::note "model testbench ($tag): $passed passed, 0 failed"
-    set figures [dict create]
-    foreach {line name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
-        dict set figures $name [numeric::number $value "$name in $log"]
-    }
-    return $figures
-}
-
-# Read the model's compression steps
-proc bench::model_steps {path} {
-    set steps {}
-    foreach line [split [record::read_text $path] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 2} {
-            error "$path: '$line' is not an input and an output power"
-        }
-        lappend steps [lmap value $line {numeric::number $value "step in $path"}]
-    }
-    return $steps
-}
-
 proc bench::main {} {
     variable root
     set folder [cells::environment SIGNOFF_DIR]
@@ -103,9 +64,7 @@ proc bench::main {} {
     set netlist [cells::environment SIGNOFF_NETLIST]
 
     # Fit the cells and passives, with each ISAT at its cell's drain current
-    set figures [dict create]
     cells::main
-    cd $root
     set package [file join $folder reeline_params.sv]
     file rename -force $package [file join $folder reeline_params_reference.sv]
 
@@ -117,21 +76,23 @@ proc bench::main {} {
     set transistor_db [dict get $sparam s21_1g_db]
     deck $folder p1db $header $netlist
     cells::simulate $folder p1db.sp {p1db_steps.txt}
-    set transistor_steps [params::steps [file join $folder p1db_steps.txt] 1e9 10e-9 20e-9]
-    lassign [tone::compression {*}[lmap column {0 1} {lmap step $transistor_steps {lindex $step $column}}]] \
-        transistor_op1db
+    lassign [tone::steps [file join $folder p1db_steps.txt] 1e9 10e-9 20e-9] inputs outputs
+    lassign [tone::compression $inputs $outputs] transistor_op1db
+    set transistor_steps [lmap input $inputs output $outputs {list $input $output}]
 
     # Fit the soft limit, then write the corner's package
-    bench::model $folder [file join $folder reeline_params_reference.sv] reference \
-        +gain_steps=[file join $folder model_steps.txt]
-    set factor [params::isat_factor $transistor_steps [model_steps [file join $folder model_steps.txt]]]
-    cells::note [format "ISAT factor %.4f" $factor]
+    lassign [testbench::run $folder [file join $folder reeline_params_reference.sv] reference \
+        +gain_steps=[file join $folder model_steps.txt]] passed
+    report::note "model testbench at the reference ISAT: $passed passed, 0 failed"
+    set factor [params::isat_factor $transistor_steps [record::rows [file join $folder model_steps.txt] 2 2]]
+    report::note [format "ISAT factor %.4f" $factor]
     set relative [cells::relative $folder]
     if {[catch {exec [info nameofexecutable] [file join $root model params.tcl] $relative \
             [file join $relative reeline_params.sv] $factor > [file join $folder params_final.log] 2>@1} message]} {
         error "params.tcl failed with the ISAT factor: $message"
     }
-    set model [bench::model $folder $package corner +sweep=[file join $folder model_sweep.txt]]
+    lassign [testbench::run $folder $package corner +sweep=[file join $folder model_sweep.txt]] passed model
+    report::note "model testbench at the fitted ISAT: $passed passed, 0 failed"
     foreach name {s21_model_db gd_ripple_ps op1db_model_dbm} {
         if {![dict exists $model $name]} {
             error "the model's testbench printed no $name"

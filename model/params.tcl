@@ -55,7 +55,7 @@ namespace eval params {
 }
 
 source [file join $params::root meas report.tcl]
-report::use numeric wrdata tone record
+report::use numeric wrdata record
 
 proc params::note {text} {
     puts "params: $text"
@@ -629,12 +629,6 @@ proc params::package {values command folder} {
 }
 
 # Soft limit
-
-# Read input and output power of each compression step named in a step list
-proc params::steps {list frequency t0 t1} {
-    lassign [tone::steps $list $frequency $t0 $t1] inputs outputs
-    lmap input $inputs output $outputs {list $input $output}
-}
 
 # Find the factor on every ISAT that fits the model's compression to the transistors'
 #

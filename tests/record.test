@@ -171,5 +171,34 @@ test record-8.2 {entries of a kind that the file lacks fails} -body {
     outcome {record::entries [write_text nospec.toml "\[\[corner\]\]\nname = \"slow\"\n"] spec}
 } -result {failed {nospec.toml: no [[spec]] entry with a name}}
 
+# Number tables of the model's testbenches
+
+test record-9.1 {rows skips comments and blank lines and keeps the numbers} -body {
+    set path [write_text steps.txt "# steps\n# input_dbm output_dbm\n-36.0 -22.1\n\n-34.0 -20.2\n"]
+    list [record::rows $path 2 2] [record::column [record::rows $path 2 2] 1]
+} -result {{{-36.0 -22.1} {-34.0 -20.2}} {-22.1 -20.2}}
+
+test record-9.2 {rows with a field too few fails} -body {
+    outcome {record::rows [write_text short.txt "# steps\n-36.0 -22.1\n-34.0\n"] 2 2}
+} -result {failed {short.txt: line 3 holds 1 fields where 2 are expected}}
+
+test record-9.3 {rows with a field that is not a number fails} -body {
+    outcome {record::rows [write_text nan.txt "-36.0 nan\n-34.0 -20.2\n"] 2 2}
+} -result {failed {nan.txt: line 1: 'nan' is not a number}}
+
+test record-9.4 {rows with too few rows fails} -body {
+    outcome {record::rows [write_text few.txt "# only comments\n"] 4 100}
+} -result {failed {few.txt holds 0 rows where 100 or more are expected}}
+
+test record-9.5 {run_folder finds the one run of a bench at a corner} -body {
+    file mkdir [file join $scratch runs model-slow spec model slow]
+    file tail [record::run_folder [file join $scratch runs] model slow]
+} -result slow
+
+test record-9.6 {run_folder with two runs fails} -body {
+    file mkdir [file join $scratch runs model-fast spec model fast] [file join $scratch runs model-fast spec model fast_vdd=1.62]
+    outcome {record::run_folder [file join $scratch runs] model fast}
+} -result {failed {runs/model-fast: 2 runs of model where one is needed}}
+
 file delete -force $scratch
 cleanupTests
