@@ -1,4 +1,4 @@
-* Lumped coil
+* Lumped coils
 
 .subckt coil a b l=2.5n q=10
 * Loss is set by Q at 4 GHz and held flat in frequency, which is pessimistic below 4 GHz. It
@@ -6,3 +6,14 @@
 L1 a m {l}
 R1 m b {6.2831853*4e9*l/q} tc1=3.5e-3
 .ends coil
+
+.subckt centre_tapped_coil a tap b l1=1.25n l2=1.25n k=0 q=10
+* The two halves share one winding, so their coupling sits in this subcircuit with them. Each
+* half's loss counts its share of the mutual inductance, so that the whole coil, end to end, has
+* the Q of q at 4 GHz whatever k is.
+L1 a m1 {l1}
+R1 m1 tap {6.2831853*4e9*(l1 + k*sqrt(l1*l2))/q} tc1=3.5e-3
+L2 tap m2 {l2}
+R2 m2 b {6.2831853*4e9*(l2 + k*sqrt(l1*l2))/q} tc1=3.5e-3
+K1 L1 L2 {k}
+.ends centre_tapped_coil

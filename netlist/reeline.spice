@@ -13,12 +13,11 @@ Xbody in out vdd vss xb1 xb2 xb3 xb4 xr xr reeline_body
 * Amplifier with its cascode sources and its replica loop brought out for testbenches
 .subckt reeline_body in out vdd vss xb1 xb2 xb3 xb4 xr sense
 
-* gate line, half sections at the ends
-Xgate0 in g1 coil l=1.25n
-Xgate1 g1 g2 coil l=2.5n
-Xgate2 g2 g3 coil l=2.5n
-Xgate3 g3 g4 coil l=2.5n
-Xgate4 g4 gate_end coil l=1.25n
+* gate line, one centre-tapped coil at each cell
+Xgate1 in g1 gate_mid1 centre_tapped_coil l1=1.25n l2=1.25n k=0
+Xgate2 gate_mid1 g2 gate_mid2 centre_tapped_coil l1=1.25n l2=1.25n k=0
+Xgate3 gate_mid2 g3 gate_mid3 centre_tapped_coil l1=1.25n l2=1.25n k=0
+Xgate4 gate_mid3 g4 gate_end centre_tapped_coil l1=1.25n l2=1.25n k=0
 
 * gate pads, 0.57 pF beside 0.43 pF of cell and extracted core wiring
 XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
@@ -34,12 +33,11 @@ XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 * with a time constant near 0.7 us at power-up.
 XRvgb vgb vgb_bypass sky130_fd_pr__res_generic_po w=1 l=9.8
 
-* drain line, DC from OUT to the cells
-Xdrain0 drain_end d1 coil l=1.25n
-Xdrain1 d1 d2 coil l=2.5n
-Xdrain2 d2 d3 coil l=2.5n
-Xdrain3 d3 d4 coil l=2.5n
-Xdrain4 d4 out coil l=1.25n
+* drain line, one centre-tapped coil at each cell, DC from OUT to the cells
+Xdrain1 drain_end d1 drain_mid1 centre_tapped_coil l1=1.25n l2=1.25n k=0
+Xdrain2 drain_mid1 d2 drain_mid2 centre_tapped_coil l1=1.25n l2=1.25n k=0
+Xdrain3 drain_mid2 d3 drain_mid3 centre_tapped_coil l1=1.25n l2=1.25n k=0
+Xdrain4 drain_mid3 d4 out centre_tapped_coil l1=1.25n l2=1.25n k=0
 
 * drain pads, 0.82 pF beside 0.18 pF of cell and extracted core wiring
 XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
