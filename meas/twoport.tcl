@@ -185,6 +185,16 @@ proc twoport::delay {matrix lo hi} {
     list $mean $ripple
 }
 
+# Find the largest and least |S21| in dB over a band, each with its frequency
+proc twoport::extremes {matrix lo hi} {
+    set matrix [band $matrix $lo $hi S21]
+    set f [dict get $matrix frequency]
+    set level [levels [dict get $matrix s21] S21 $f]
+    set high [numeric::greatest $level]
+    set low [numeric::least $level]
+    list [lindex $level $high] [lindex $f $high] [lindex $level $low] [lindex $f $low]
+}
+
 # Gather every figure of the S-parameter bench
 proc twoport::figures {forward reverse} {
     set matrix [matrix $forward $reverse]
@@ -195,6 +205,9 @@ proc twoport::figures {forward reverse} {
     lassign [least $matrix mu 0.1e9 20e9] mu mu_frequency
     lassign [impedances $matrix 0.1e9] zin zout
     lassign [delay $matrix 0.1e9 4e9] delay ripple
+    lassign [delay $matrix 0.5e9 4e9] band_delay deviation
+    lassign [extremes $matrix 0.1e9 4e9] flat_high flat_high_frequency flat_low flat_low_frequency
+    lassign [extremes $matrix 0.1e9 20e9] peak peak_frequency
     list \
         s21_1g_db $s21 \
         f3db_ghz [expr {$edge / 1e9}] \
@@ -210,5 +223,11 @@ proc twoport::figures {forward reverse} {
         zout_re_ohm [lindex $zout 0] \
         zout_im_ohm [lindex $zout 1] \
         gd_mean_ps [expr {$delay * 1e12}] \
-        gd_ripple_ps [expr {$ripple * 1e12}]
+        gd_ripple_ps [expr {$ripple * 1e12}] \
+        flat_db [expr {$flat_high - $flat_low}] \
+        flat_high_ghz [expr {$flat_high_frequency / 1e9}] \
+        flat_low_ghz [expr {$flat_low_frequency / 1e9}] \
+        peak_db [expr {$peak - $s21}] \
+        peak_ghz [expr {$peak_frequency / 1e9}] \
+        gd_dev_ps [expr {$deviation * 1e12}]
 }

@@ -290,6 +290,49 @@ test sparam-5.9 {pure delay of 150 ps} -body {
     list [near [expr {$mean * 1e12}] 150 1e-6] [near [expr {$ripple * 1e12}] 0 1e-6]
 } -result {ok ok}
 
+# Flatness, peaking and delay over the band
+
+test sparam-7.1 {flatness, peaking and delay deviation of the amplifier's pole} -body {
+    set figures [sparam {*}[write_twoport amplifier amplifier]]
+    set tau [expr {1e12 / (2 * acos(-1) * 6e9)}]
+    set mean [expr {$tau * 6 * (atan(4 / 6.0) - atan(0.5 / 6)) / 3.5}]
+    set deviation [expr {max($tau / (1 + (0.55 / 6) ** 2) - $mean, $mean - $tau / (1 + (3.95 / 6) ** 2))}]
+    list \
+        [near [dict get $figures flat_db] [expr {10 * log10(1 + (4 / 6.0) ** 2) - 10 * log10(1 + (0.1 / 6) ** 2)}] 1e-3] \
+        [near [dict get $figures flat_high_ghz] 0.1 1e-9] \
+        [near [dict get $figures flat_low_ghz] 4 1e-9] \
+        [near [dict get $figures peak_db] [expr {10 * log10(1 + (1 / 6.0) ** 2) - 10 * log10(1 + (0.1 / 6) ** 2)}] 1e-4] \
+        [near [dict get $figures peak_ghz] 0.1 1e-9] \
+        [near [dict get $figures gd_dev_ps] $deviation 0.01]
+} -result {ok ok ok ok ok ok}
+
+# Flat gain of 2 with bumps at 2 GHz (in the band) and 8 GHz (above it)
+proc humped {first second f} {
+    set s21 [expr {2 * (1 + $first * exp(-((($f - 2.0) / 0.3) ** 2)) + $second * exp(-((($f - 8.0) / 0.3) ** 2)))}]
+    list {0.1 0} [list $s21 0] {0.01 0} {0.1 0}
+}
+proc hump_figures {first second} {
+    set name humps_[string map {. _ - m} $first]_[string map {. _ - m} $second]
+    lassign [write_twoport $name [list humped $first $second]] forward reverse
+    set matrix [twoport::matrix [wrdata::load $forward] [wrdata::load $reverse]]
+    lassign [twoport::extremes $matrix 0.1e9 4e9] high high_frequency low low_frequency
+    lassign [twoport::extremes $matrix 0.1e9 20e9] peak peak_frequency
+    list [format %.3f [expr {$high - $low}]] [format %g $high_frequency] \
+        [format %.3f [expr {$peak - [twoport::gain_at $matrix 1e9]}]] [format %g $peak_frequency]
+}
+
+test sparam-7.2 {the larger hump is the peak, in the band} -body {
+    hump_figures 0.5 0.2
+} -result [list [format %.3f [expr {20 * log10(1.5)}]] 2e+09 [format %.3f [expr {20 * log10(1.5)}]] 2e+09]
+
+test sparam-7.3 {the larger hump is the peak, above the band, and leaves the flatness alone} -body {
+    hump_figures 0.2 0.5
+} -result [list [format %.3f [expr {20 * log10(1.2)}]] 2e+09 [format %.3f [expr {20 * log10(1.5)}]] 8e+09]
+
+test sparam-7.4 {a dip in the band widens the spread but is no peak} -body {
+    hump_figures -0.5 0.0
+} -result [list [format %.3f [expr {20 * log10(2.0)}]] 1e+08 0.000 1e+08]
+
 # Missing and garbled sweeps
 
 test sparam-6.1 {a missing reverse sweep fails} -body {
