@@ -144,12 +144,15 @@ proc response::fit_pole {f phase pole} {
     list $sum $delay
 }
 
-# Compute the noise figure from the source-referred density of a source resistor at 290 K
+# Compute the noise figure from the input-referred density of everything but the source
+#
+# The bench's source resistor is noiseless, because ngspice gives a resistor's instance temperature
+# the wrong noise temperature. The source's own 4 k T0 R at 290 K is added here instead.
 proc response::noise_figure {f inoise resistance frequency} {
     variable boltzmann
     variable t0
     set density [numeric::interpolate $f $inoise $frequency "noise frequency"]
-    numeric::db10 [expr {$density ** 2 / (4.0 * $boltzmann * $t0 * $resistance)}] "inoise_spectrum"
+    numeric::db10 [expr {1.0 + $density ** 2 / (4.0 * $boltzmann * $t0 * $resistance)}] "inoise_spectrum"
 }
 
 # Measure the phase margin, unity-gain frequency and low-frequency gain of a return ratio

@@ -25,15 +25,19 @@ proc noise {args} {
     dict get $run figures
 }
 
-# Noise figure of a source-referred density against a resistor's own 4 k T0 R
+# Noise figure of an input-referred density behind a 290 K source of the given resistance
 proc expected_figure {density resistance} {
-    expr {20 * log10($density) - 10 * log10(4 * 1.380649e-23 * 290 * $resistance)}
+    expr {10 * log10(1 + $density ** 2 / (4 * 1.380649e-23 * 290 * $resistance))}
 }
 
-# ngspice cases at 290 K
+# ngspice cases at 290 K behind a noiseless source
 
 test noise-1.1 {6 dB pad into a noiseless load reads its loss} -body {
     near [dict get [noise [file join $cases noise_pad.dat] 50] nf_1g_db] 6.02 0.02
+} -result ok
+
+test noise-1.3 {10 dB pad into a noiseless load reads its loss} -body {
+    near [dict get [noise [file join $cases noise_pad10.dat] 50] nf_1g_db] 10.0 0.01
 } -result ok
 
 test noise-1.2 {a bare 50 ohm load reads 3.01 dB} -body {
@@ -48,9 +52,16 @@ test noise-2.1 {1.5 nV/rtHz against 50 ohm} -body {
     near [dict get [noise $path 50] nf_1g_db] [expected_figure 1.5e-9 50] 1e-4
 } -result ok
 
-test noise-2.2 {the same density against 75 ohm reads 1.76 dB lower} -body {
+test noise-2.2 {the same density behind 75 ohm reads lower} -body {
     set path [file join $scratch flat.dat]
     near [dict get [noise $path 75] nf_1g_db] [expected_figure 1.5e-9 75] 1e-4
+} -result ok
+
+test noise-2.4 {a density equal to the source's own noise reads 3.01 dB} -body {
+    set path [file join $scratch source.dat]
+    set density [expr {sqrt(4 * 1.380649e-23 * 290 * 50)}]
+    wrdata::write $path frequency {0.9e9 1e9 1.1e9} inoise_spectrum [list $density $density $density]
+    near [dict get [noise $path 50] nf_1g_db] [expr {10 * log10(2)}] 1e-6
 } -result ok
 
 test noise-2.3 {the density is interpolated to 1 GHz} -body {
