@@ -15,6 +15,9 @@ Xdut in out vdd 0 reeline
 set wr_singlescale
 set wr_vecnames
 save v(src) v(p2) i(vtee)
+* each M2's drain, source and gate, for its peak voltages
+save xdut.xbody.d1 xdut.xbody.d2 xdut.xbody.d3 xdut.xbody.d4 xdut.xb1 xdut.xb2
++ xdut.xb3 xdut.xb4 xdut.xbody.cg1 xdut.xbody.cg2 xdut.xbody.cg3 xdut.xbody.cg4
 shell rm -f p1db_steps.txt
 
 * Check the bias of the starting point
@@ -28,7 +31,9 @@ foreach pin -24 -20 -16 -12 -10 -8 -6 -4 -2 0 2 4 6
   alter @vsrc[sin] = [ 0 $&amplitude 1g 0 ]
   tran 5p 20n 0 5p
   set file = p1db_{$pin}dbm.dat
-  wrdata $file v(src) v(p2)
+  wrdata $file v(src) v(p2) v(xdut.xbody.d1) v(xdut.xbody.d2) v(xdut.xbody.d3) v(xdut.xbody.d4)
+  + v(xdut.xb1) v(xdut.xb2) v(xdut.xb3) v(xdut.xb4)
+  + v(xdut.xbody.cg1) v(xdut.xbody.cg2) v(xdut.xbody.cg3) v(xdut.xbody.cg4)
   echo $file >> p1db_steps.txt
 end
 .endc

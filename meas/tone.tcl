@@ -69,8 +69,8 @@ proc tone::powers {source output what} {
     list [numeric::db10 $available "$what input power"] [numeric::db10 $delivered "$what output power"]
 }
 
-# Measure input and output power of each step file named in a list, relative to its folder
-proc tone::steps {list frequency t0 t1} {
+# Read the step files named in a list, each relative to the list's folder
+proc tone::step_files {list} {
     if {![file isfile $list]} {
         error "$list: no such file"
     }
@@ -78,20 +78,25 @@ proc tone::steps {list frequency t0 t1} {
     set names [lmap line [split [read $channel] \n] {
         set line [string trim $line]
         if {$line eq ""} continue
-        set line
+        file join [file dirname $list] $line
     }]
     close $channel
     if {[llength $names] < 2} {
         error "$list names [llength $names] step files where two or more are needed"
     }
+    return $names
+}
 
+# Measure input and output power of each step file named in a list
+proc tone::steps {list frequency t0 t1} {
+    set names [step_files $list]
     set inputs {}
     set outputs {}
     set step 0
     foreach name $names {
-        set table [report::load [file join [file dirname $list] $name]]
+        set table [report::load $name]
         lassign [amplitudes $table $frequency $t0 $t1] source output
-        lassign [powers $source $output $name] input delivered
+        lassign [powers $source $output [file tail $name]] input delivered
         report::note [format "step %d in %.2f dBm out %.2f dBm gain %.3f dB" \
             $step $input $delivered [expr {$delivered - $input}]]
         lappend inputs $input

@@ -6,7 +6,7 @@ configure -verbose {pass body error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas report.tcl]
-report::use numeric wrdata
+report::use numeric wrdata tone swing
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] reeline-p1db-[pid]]
 file mkdir $scratch
 
@@ -117,6 +117,66 @@ test p1db-2.5 {a missing list fails} -body {
 test p1db-2.6 {a window outside the steps fails} -body {
     p1db [write_steps window 0.14748 [levels -30 3 1] 3 20] 1e9 4e-9 8e-9
 } -result {failed {p1db: step_00.dat v(src) window end 8e-09 is outside the data (0 to 6e-09)}}
+
+# Peak voltages across M2
+
+# Write one step whose cells' drains swing by the given amplitudes about 1 V, sources by a fifth
+# of that in antiphase about 0.3 V, and gates held at 1.2 V
+proc write_swing {path amplitudes {terminals {d xb cg}}} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    for {set i 0} {$i <= 600} {incr i} {
+        lappend times [expr {$i * 1e-11}]
+    }
+    set columns [list v(src) [lmap t $times {expr {0.1 * cos(2 * $pi * 1e9 * $t)}}] \
+        v(p2) [lmap t $times {expr {0.3 * cos(2 * $pi * 1e9 * $t)}}]]
+    set cell 1
+    foreach amplitude $amplitudes {
+        foreach terminal $terminals {
+            set values [lmap t $times {
+                set x [expr {cos(2 * $pi * 1e9 * $t)}]
+                switch $terminal {
+                    d {expr {1.0 + $amplitude * $x}}
+                    xb {expr {0.3 - 0.2 * $amplitude * $x}}
+                    cg {expr {1.2}}
+                }
+            }]
+            lappend columns v(xdut.$terminal$cell) $values
+        }
+        incr cell
+    }
+    wrdata::write $path time $times {*}$columns
+}
+
+test p1db-3.1 {peak Vds and Vdg of two cells, the larger swing in either place} -body {
+    write_swing [file join $scratch swing_a.dat] {0.5 0.25}
+    write_swing [file join $scratch swing_b.dat] {0.25 0.5}
+    set a [swing::peaks [wrdata::load [file join $scratch swing_a.dat]] 1e-9 5e-9]
+    set b [swing::peaks [wrdata::load [file join $scratch swing_b.dat]] 1e-9 5e-9]
+    list [lmap x [dict get $a 1] {format %.4f $x}] [lmap x [dict get $a 2] {format %.4f $x}] \
+        [format %.4f [swing::worst $a]] [format %.4f [swing::worst $b]] [lmap x [dict get $b 2] {format %.4f $x}]
+} -result {{1.3000 0.3000} {1.0000 0.0500} 1.3000 1.3000 {1.3000 0.3000}}
+
+test p1db-3.2 {the rating is reached between steps, by linear interpolation} -body {
+    format %.4f [swing::safe_input {0 2 4 6} {1.0 1.5 2.0 2.5} 1.95]
+} -result 3.8000
+
+test p1db-3.3 {a rating never reached gives no input power} -body {
+    swing::safe_input {0 2 4 6} {1.0 1.5 1.6 1.7} 1.95
+} -result {}
+
+test p1db-3.4 {a rating passed at the first step fails} -body {
+    swing::safe_input {0 2} {2.0 2.5} 1.95
+} -returnCodes error -result {M2 passes 1.950 V at the first step already (2.000 V)}
+
+test p1db-3.5 {a cell without its gate vector fails} -body {
+    write_swing [file join $scratch swing_c.dat] {0.5} {d xb}
+    swing::peaks [wrdata::load [file join $scratch swing_c.dat]] 1e-9 5e-9
+} -returnCodes error -result {swing_c.dat: cell 1 has no cg vector}
+
+test p1db-3.6 {a step file with no M2 vectors fails when a rating is given} -body {
+    p1db [write_steps bare 0.14748 [levels -30 3 1] 3 20] 1e9 1e-9 5e-9 1.95
+} -result {failed {p1db: step_00.dat: holds no M2 drain, source or gate vector}}
 
 file delete -force $scratch
 cleanupTests

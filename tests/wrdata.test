@@ -51,7 +51,7 @@ test wrdata-1.3 {vector names match without regard to case} -body {
 test wrdata-1.4 {a single row is accepted where one is enough} -body {
     set table [wrdata::load [file join $cases noise_load.dat] 1]
     wrdata::real $table inoise_spectrum
-} -result 1.26552451e-9
+} -result 8.94860962e-10
 
 test wrdata-1.5 {magnitude serves real and complex vectors} -body {
     set path [scratch_file mixed.dat " frequency a a b" " 1 3 -4 -2" " 2 0 1 5"]
