@@ -331,3 +331,99 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
 The xa and xb routes add to 33 pH, an upper bound because their opposite currents run side by side,
 so the strap between the xa and xb pins must stay under about 17 pH (about 35 um of 9 um metal),
 and the run from cg to its bypass under about 29 pH.
+
+Current density of the drawn core
+---------------------------------
+
+Every strip, via array, column and bus that carries DC current in the core is listed below at the
+fast corner's currents, which are the largest: 8.75 mA in cell 4, 35.0 mA in the four cells and
+1.09 mA in the bias (``power`` in ``signoff sim signoff/reeline.toml power --corner fast``, on the
+extracted core). The replica carries 4/50 of a cell, 0.70 mA. The limits are the average DC
+figures at Tj 90 C of the technology LEF of the kit's sky130_fd_sc_hd library (nominal corner),
+layer entries met1 to met4 and mcon to via3: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and
+met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2 or via3. The geometry is the
+layout script's own, and the cut counts were read from the written GDS. A strip or bus drawn on
+two layers of equal sheet resistance is taken to share its current equally, and one of m2 and m3
+in the ratio of their sheets (0.125 and 0.047 ohm/sq).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Drawn
+     - Current
+     - Density
+     - Limit
+   * - M1 source strip to the ground bus (26 a cell, two fingers each)
+     - m1 and m2, 0.30 um, then m2 0.40 um
+     - 0.35 mA
+     - 0.58 mA/um a layer, 0.88 mA/um in the m2 exit
+     - 2.8 mA/um
+   * - Cell row ground bus, all four cells and the bias to one end
+     - m2 9.0 um over m1 8.86 um, via1 along its length
+     - 36.1 mA
+     - 2.02 mA/um a layer
+     - 2.8 mA/um
+   * - M1 drain strip up to the lower plate (25 a cell)
+     - m1 0.26 um, four via and via2 stacks
+     - 0.35 mA
+     - 1.35 mA/um, 0.088 mA a cut
+     - 2.8 mA/um, 0.29 and 0.48 mA a cut
+   * - Interstage plates and the xa and xb columns
+     - m3, 9.0 um
+     - 8.75 mA
+     - 0.97 mA/um
+     - 6.8 mA/um
+   * - M2 source strip down from the upper plate (26 a cell)
+     - m1 0.26 um, four via and via2 stacks
+     - 0.35 mA
+     - 1.35 mA/um, 0.088 mA a cut
+     - 2.8 mA/um, 0.29 and 0.48 mA a cut
+   * - M2 drain strip to the drain bus (25 a cell)
+     - m1 and m2, 0.30 um, then m2 0.40 um
+     - 0.35 mA
+     - 0.58 mA/um a layer, 0.88 mA/um in the m2 exit
+     - 2.8 mA/um
+   * - Drain bus, half the cell to its pin's far end
+     - m3 over m2, 2.0 um, via2 along its length
+     - 4.38 mA
+     - 1.60 mA/um in m3, 0.59 mA/um in m2
+     - 6.8 and 2.8 mA/um
+   * - Strip contacts, li to m1 (about 13 mcon a strip)
+     - mcon
+     - 0.35 mA
+     - 0.027 mA a cut
+     - 0.36 mA a cut
+   * - Bias supply bus to the vdd pin
+     - m4, 1.0 um
+     - 1.09 mA
+     - 1.09 mA/um
+     - 6.8 mA/um
+   * - Mirror group supply risers (XMp1, XMp2, XMpr, XMt, XMb1)
+     - three m3 risers of 0.4 um, one via3 and a via2 a track each
+     - 1.11 mA
+     - 0.93 mA/um, 0.37 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
+   * - Mirror group VGB risers (XMpr's drain)
+     - two m3 risers of 0.4 um, one via3 and a via2 a track each
+     - 0.70 mA
+     - 0.88 mA/um, 0.35 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
+   * - VGB bus to the replica pair
+     - m4, 0.5 um, two via3 cuts at the replica
+     - 0.70 mA
+     - 1.40 mA/um, 0.35 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
+   * - Bias device tracks, XMpr's source in each of its two rows
+     - m2, 0.4 um
+     - 0.35 mA
+     - 0.88 mA/um
+     - 2.8 mA/um
+
+Before this account the mirror group reached its supply bus through one via3 and one via2 a track
+on a single riser, and its VGB bus the same way, so at the fast corner 1.11 mA and 0.70 mA ran
+through cuts rated for 0.48 mA. The bias layout now gives VDD three risers and VGB two in that
+group (``riser_counts`` in the bias script), and ``signoff run signoff/reeline_core.toml`` still
+finds the core clean in DRC and matched in LVS. Every other path is within its limit as drawn.
+Note that the ground bus stays within its limit only while m1 and m2 share the current, so you
+must tap it along its length or at both ends, not through a narrow m2 stub at one end.

@@ -95,6 +95,11 @@ namespace eval reeline::bias {
     }
     variable pins {vgb xr sense vss vdd vcas}
 
+    # Risers of the nets that carry more than one via's current out of a group
+    # A via2 or via3 cut takes 0.48 mA in the kit's tech LEF. The mirror group sources about
+    # 1.07 mA into VDD and 0.70 mA into VGB at the fast corner.
+    variable riser_counts {mirror {vdd 3 vgb 2}}
+
     # wiring pitches and spaces (um)
     variable height 32.74
     variable track_pitch 0.7
@@ -537,6 +542,7 @@ proc reeline::bias::bus_heights {reserved} {
 # Returns the risers of each net and the east edge of the last column.
 proc reeline::bias::draw_columns {x0 heights} {
     variable columns
+    variable riser_counts
     variable height
     variable array_gap
     variable well_gap
@@ -572,6 +578,11 @@ proc reeline::bias::draw_columns {x0 heights} {
             set width [expr {max($width, [dict get $plan width])}]
             set total [expr {$total + $space + [dict get $plan height]}]
             incr slots [llength [lsort -unique [concat [dict get $plan top_nets] [dict get $plan bottom_nets]]]]
+            if {[dict exists $riser_counts $name]} {
+                foreach count [dict values [dict get $riser_counts $name]] {
+                    incr slots [expr {$count - 1}]
+                }
+            }
         }
         set width [expr {max($width, $slots * $slot_pitch + 1.2)}]
         if {$total > $height - 0.4} {
@@ -587,33 +598,39 @@ proc reeline::bias::draw_columns {x0 heights} {
             puts [format "bias: group %-8s at %.2f, %.2f um, %.2f by %.2f um, centroids %s" \
                 [dict get $plan name] $x $y [dict get $plan width] [dict get $plan height] [centroids $plan]]
 
-            # give each net a riser, up to its bus if it leaves the group
+            # give each net a riser, or several, up to its bus if it leaves the group
+            set counts [expr {[dict exists $riser_counts [dict get $plan name]] \
+                ? [dict get $riser_counts [dict get $plan name]] : {}}]
             dict for {net list} $tracks {
                 set ys [lmap track $list {lindex $track 0}]
                 if {![dict exists $heights $net] && [llength $ys] == 1} {
                     continue
                 }
-                set slot [expr {$x + 0.6}]
-                while {$slot in $taken} {
-                    set slot [expr {$slot + $slot_pitch}]
+                set count [expr {[dict exists $counts $net] ? [dict get $counts $net] : 1}]
+                for {set i 0} {$i < $count} {incr i} {
+                    set slot [expr {$x + 0.6}]
+                    while {$slot in $taken} {
+                        set slot [expr {$slot + $slot_pitch}]
+                    }
+                    if {$slot > $x + $width - 0.6} {
+                        error "bias: no riser slot left for $net in group [dict get $plan name]"
+                    }
+                    lappend taken $slot
+                    set levels $ys
+                    foreach level $levels {
+                        via2 $slot $level
+                    }
+                    if {[dict exists $heights $net]} {
+                        lassign [dict get $heights $net] low high
+                        set bus [expr {($low + $high) / 2.0}]
+                        lappend levels $bus
+                        via3 $slot $bus
+                        dict lappend risers $net $slot
+                    }
+                    set bottom [expr {[tcl::mathfunc::min {*}$levels] - 0.2}]
+                    set top [expr {max([tcl::mathfunc::max {*}$levels] + 0.2, $bottom + 0.8)}]
+                    rect metal3 [expr {$slot - $half}] $bottom [expr {$slot + $half}] $top
                 }
-                if {$slot > $x + $width - 0.6} {
-                    error "bias: no riser slot left for $net in group [dict get $plan name]"
-                }
-                lappend taken $slot
-                foreach level $ys {
-                    via2 $slot $level
-                }
-                if {[dict exists $heights $net]} {
-                    lassign [dict get $heights $net] low high
-                    set bus [expr {($low + $high) / 2.0}]
-                    lappend ys $bus
-                    via3 $slot $bus
-                    dict lappend risers $net $slot
-                }
-                set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-                set top [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $bottom + 0.8)}]
-                rect metal3 [expr {$slot - $half}] $bottom [expr {$slot + $half}] $top
             }
             set y [expr {$y + [dict get $plan height]}]
         }
