@@ -8,9 +8,33 @@ set benches [lassign $argv corner]
 set header ""
 set rows {}
 
+# Name the netlist of each cell that a bench's run simulated, from the header signoff writes
+proc netlist {folder bench corner} {
+    set matches [glob -nocomplain -directory [file join $folder spec $bench] -- "$corner*/cells.spice"]
+    if {[llength $matches] == 0} {
+        error "no cells.spice under [file join $folder spec $bench]"
+    }
+    set names {}
+    foreach path [lsort $matches] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp {^\*\s+(\S+),\s+(.+)$} $line -> cell source]} {
+                lappend names "$cell $source"
+            }
+        }
+    }
+    if {[llength $names] == 0} {
+        error "the cells of bench $bench name no netlist"
+    }
+    join [lsort -unique $names] "; "
+}
+
 # Gather each bench's table, one header for all
 foreach bench $benches {
-    set path [file join build signoff reeline.sim.$bench spec table.md]
+    set folder [file join build signoff reeline.sim.$bench]
+    set path [file join $folder spec table.md]
     if {![file readable $path]} {
         puts stderr "table: no table from bench $bench ($path)"
         exit 1
@@ -22,9 +46,15 @@ foreach bench $benches {
         puts stderr "table: bench $bench judged no row"
         exit 1
     }
-    set header [lrange $lines 0 1]
-    lappend rows {*}[lrange $lines 2 end]
+    if {[catch {netlist $folder $bench $corner} source]} {
+        puts stderr "table: bench $bench: $source"
+        exit 1
+    }
+    set header [list "[lindex $lines 0] Netlist |" "[lindex $lines 1]---|"]
+    foreach line [lrange $lines 2 end] {
+        lappend rows "$line $source |"
+    }
 }
 
-puts "Figures at $corner, from the schematic unless a row says otherwise"
+puts "Figures at $corner, each from the netlist that its row names"
 puts [join [concat $header $rows] \n]

@@ -110,8 +110,13 @@ Icarus 13 and in Debian's Icarus 12. On Debian, Tcl, tcllib, make and Icarus com
 
 ```
 apt-get install -y tcl tcllib make iverilog
+make
 make check
 ```
+
+`make` runs every bench once at the typical corner and prints a table of the figures, each row
+naming the netlist that it was simulated on. `make check` runs the tests and the sign-off, which
+is what CI runs.
 
 The datasheet's plots also need gnuplot, which `make plots` installs from Debian's gnuplot-nox
 when it is missing. The datasheet itself is `doc/datasheet.rst`.
@@ -176,7 +181,7 @@ on the final package. It prints `s21_model_db`, `s21_transistor_db`, `s21_error_
 
 | Target | What it does |
 |---|---|
-| `make` | runs every bench at the typical corner (`CORNER=slow` for another) and prints a table of the figures |
+| `make` | runs every bench at the typical corner (`CORNER=slow` for another) on the extracted core and prints a table of the figures with the netlist of each |
 | `make test` | runs the tests of the measurement code, then the model's testbench with the parameter package in `MODEL_PARAMS` |
 | `make layout` | draws the core and writes `build/layout/reeline_core.gds` |
 | `make extract` | extracts the core with `signoff extract` and merges each device's fingers for the whole amplifier's benches |
