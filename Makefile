@@ -135,7 +135,11 @@ datasheet: | build extract
 	@echo "datasheet: every bench on the schematic"
 	@signoff sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j $(JOBS) --out build/schematic \
 	  > build/schematic.log 2>&1 || echo "datasheet: a row missed or failed on the schematic, see build/schematic.log"
-	tclsh doc/datasheet.tcl build/signoff/reeline build/schematic doc/datasheet_figures.rst $(BENCHES) model
+	@echo "datasheet: p1db at 1.98 V on the extracted core"
+	@signoff sim $(CONFIG) p1db --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 --samples 0 -j $(JOBS) \
+	  --out build/stress > build/stress.log 2>&1 || { cat build/stress.log; exit 1; }
+	tclsh doc/datasheet.tcl build/signoff/reeline build/schematic build/stress doc/datasheet_figures.rst \
+	  $(BENCHES) model
 
 # Records outside CI, each written into doc/ by its generator
 RECORD_CORNERS := typical slow fast slow_cold

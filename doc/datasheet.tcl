@@ -4,11 +4,11 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 report::use numeric wrdata response record
 package require json
 
-if {$argc < 4} {
-    puts stderr "usage: tclsh doc/datasheet.tcl SIGNOFF_RUN SCHEMATIC_RUN OUTPUT BENCH ..."
+if {$argc < 5} {
+    puts stderr "usage: tclsh doc/datasheet.tcl SIGNOFF_RUN SCHEMATIC_RUN STRESS_RUN OUTPUT BENCH ..."
     exit 1
 }
-set benches [lassign $argv signoff_run schematic_run output]
+set benches [lassign $argv signoff_run schematic_run stress_run output]
 set limits signoff/reeline.limits.toml
 set pending signoff/pending
 set config signoff/reeline.toml
@@ -171,8 +171,29 @@ proc plain_pole {run} {
     response::pole $f [wrdata::complex $table gm_plain] 0.1e9 20e9 gm_plain
 }
 
+# Read M2's peaks and the safe input power from one p1db run, or say that the rating was never reached
+proc stress_figures {folder} {
+    set figures [record::figures [file join $folder post.log]]
+    foreach name {vds_vdg_1db_v vds_vdg_top_v op1db_dbm} {
+        if {![dict exists $figures $name]} {
+            error "$folder: the p1db bench printed no $name"
+        }
+    }
+    if {[dict exists $figures safe_pin_dbm]} {
+        set safe [format %.1f [dict get $figures safe_pin_dbm]]
+    } elseif {[regexp {stays within \S+ V up to the top step, (\S+) dBm in} \
+            [record::read_text [file join $folder post.log]] -> top]} {
+        set safe "above $top (top step)"
+    } else {
+        error "$folder: the p1db bench gave no safe input power and no note of why"
+    }
+    list [format %.2f [dict get $figures op1db_dbm]] [format %.3f [dict get $figures vds_vdg_1db_v]] \
+        [format %.3f [dict get $figures vds_vdg_top_v]] $safe
+}
+
 if {[catch {
-    set specs [record::entries $limits spec]
+    # Rows of the specification's limits, then the project's own
+    set specs [concat [record::entries $limits spec] [record::entries $config spec]]
     set corners [lmap entry [record::entries $limits corner] {dict get $entry name}]
 
     # Read both runs, the sign-off run with its verdict
@@ -266,6 +287,31 @@ if {[catch {
         }
     }
 
+    # What the slicer sees at each corner, from the sign-off run's sparam and model benches
+    set slicer_rows {}
+    foreach corner $corners {
+        set sparam [record::figures [file join $signoff_run spec sparam $corner post.log]]
+        set model [record::figures [file join $signoff_run spec model $corner command.log]]
+        set cells [list $corner]
+        foreach {figures name digits} [list $sparam flat_db 2 $sparam peak_db 2 $sparam peak_ghz 2 \
+                $sparam gd_dev_ps 1 $model s21_error_band_db 2 $model eye_fraction 3 $model eye_jitter_ps 1] {
+            if {![dict exists $figures $name]} {
+                error "$signoff_run: $name is missing at $corner"
+            }
+            lappend cells [format %.${digits}f [dict get $figures $name]]
+        }
+        lappend slicer_rows $cells
+    }
+
+    # M2's peak voltages and the safe input power at both ends of the supply
+    set stress_rows {}
+    foreach corner $corners {
+        lappend stress_rows [list $corner 1.62 {*}[stress_figures \
+            [file join $signoff_run spec p1db ${corner}_vdd_1.62]]]
+        lappend stress_rows [list $corner 1.98 {*}[stress_figures \
+            [file join $stress_run spec p1db ${corner}_vdd_1.98]]]
+    }
+
     # Pending rows with their reasons
     set pending_rows {}
     foreach line [split [record::read_text $pending] \n] {
@@ -321,8 +367,18 @@ append text [part model [record::list_table {Corner Run {Model S21 at 1 GHz (dB)
     {Transistors' S21 at 1 GHz (dB)} {Difference (dB)} {Model OP1dB (dBm)} {Transistors' OP1dB (dBm)} \
     {ISAT over drain current} {Delay deviation 0.1-4 GHz (ps)} {Gm order}} $model_rows]]
 
+append text [part slicer [record::list_table {Corner {S21 spread 0.1-4 GHz (dB)} \
+    {Peak over S21 at 1 GHz (dB)} {Peak at (GHz)} {Group delay deviation 0.5-4 GHz (ps)} \
+    {Model S21 error 0.1-5 GHz (dB)} {Eye height over outer swing (model)} {Eye jitter (ps, model)}} \
+    $slicer_rows]]
+
+append text [part stress [record::list_table {Corner {Supply (V)} {OP1dB (dBm)} \
+    {Largest M2 Vds or Vdg at the 1 dB step (V)} {At the +6 dBm step (V)} {Safe input power (dBm)}} \
+    $stress_rows]]
+
 append text [part pending [record::list_table {Row Reason} $pending_rows]]
 
 record::write $output "make datasheet (doc/datasheet.tcl)" \
-    "$signoff_run, the sign-off run, and $schematic_run, the schematic run" [string trimright $text]\n
+    "$signoff_run, the sign-off run, $schematic_run, the schematic run, and $stress_run, p1db at 1.98 V" \
+    [string trimright $text]\n
 puts "datasheet: wrote $output"
