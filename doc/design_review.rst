@@ -185,3 +185,54 @@ limit of the specification was eased by any fix.
        run side by side) and 0.9 pH for cg, so Lp keeps about 17 pH for the strap between the pins
        and Lg nearly all of its 30 pH for the run to its bypass. The design notes give each route.
      - ``gm`` on the extracted core in the core's own configuration (``gm_peaking`` 0.988 at slow).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The design with its core drawn, extracted and signed off, and with its real-number model, was
+re-run at its corners, at seven further crossings, over 300 mismatch samples and through supply
+dips, and its model was compared with the transistors from 0.1 to 7 GHz. Each case below was
+reproduced in simulation before it was recorded. The figures in the fixes come from the extracted
+core unless a row says otherwise. No limit of the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-15
+     - The noise bench's 50 ohm source was not at 290 K. ngspice gives a resistor written with
+       temp=16.85 a noise temperature of 317 K at -40, 27 and 85 C alike, so every noise figure read
+       high by the ratio 317/290, and the datasheet's sentence that the source sat at 290 K was false.
+     - moderate
+     - The source resistor is noiseless, and the measurement adds the 290 K source's own noise,
+       F = 1 + (input-referred noise)^2 / (4 k 290 K x 50 ohm). The noise figure at slow falls from
+       5.55 to 5.44 dB (``signoff sim signoff/reeline.toml noise --corner slow``).
+     - ``noise`` at every corner, and the tests of the noise measurement, in which matched pads of
+       6 and 10 dB into a noiseless load read their loss.
+   * - DR-16
+     - No current-density account of the drawn core existed. Counting the cuts in the GDS then showed
+       that the bias's mirror group reached its supply bus through one via3 and one via2 a track, and
+       its VGB bus the same way, so at the fast corner 1.11 mA and 0.70 mA ran through cuts rated for
+       0.48 mA.
+     - moderate
+     - The mirror group has three supply risers and two VGB risers. The design notes hold the table of
+       every strip, via array, column and bus at the fast corner's currents against the kit's tech LEF.
+     - The table in the design notes. ``signoff run signoff/reeline_core.toml`` for DRC and LVS of the
+       redrawn bias.
+   * - DR-17
+     - M2's drain voltage under overdrive was never looked at. At 1.98 V the drain line swings above
+       the supply by the output amplitude, so near compression M2's Vds can pass the 1.95 V of the 1.8 V
+       device. At fast and 1.98 V, cell 4's M2 reaches 1.95 V at -2.0 dBm in and 2.15 V at +6 dBm in
+       (``signoff sim signoff/reeline.toml p1db --corner fast --at vdd=1.98``, before the lines were
+       re-tuned).
+     - moderate
+     - The compression bench prints each M2's peak Vds and Vdg at the step past the 1 dB point and at
+       the top step, and the input power at which the largest of them reaches 1.95 V. The datasheet
+       gives that power at each corner at 1.62 and 1.98 V against the range of the SkyWater SKY130
+       PDK documentation, Device Details, 1.8V NMOS FET.
+     - ``p1db`` at every corner at 1.62 V, and at 1.98 V in ``make datasheet``.
