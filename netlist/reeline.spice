@@ -14,39 +14,48 @@ Xbody in out vdd vss xb1 xb2 xb3 xb4 xr xr reeline_body
 .subckt reeline_body in out vdd vss xb1 xb2 xb3 xb4 xr sense
 
 * gate line, one centre-tapped coil at each cell
-Xgate1 in g1 gate_mid1 centre_tapped_coil l1=1.25n l2=1.25n k=0
-Xgate2 gate_mid1 g2 gate_mid2 centre_tapped_coil l1=1.25n l2=1.25n k=0
-Xgate3 gate_mid2 g3 gate_mid3 centre_tapped_coil l1=1.25n l2=1.25n k=0
-Xgate4 gate_mid3 g4 gate_end centre_tapped_coil l1=1.25n l2=1.25n k=0
+* The inner taps carry 2.81 nH end to end with k = 0.08, which with 1.07 pF a node gives 51 ohm.
+* The end taps keep uncoupled halves and a short outer half of 0.92 nH, which with the smaller
+* end pads holds the port's match up to the cut-off.
+Xgate1 in g1 gate_mid1 centre_tapped_coil l1=0.92n l2=1.30n k=0
+Xgate2 gate_mid1 g2 gate_mid2 centre_tapped_coil l1=1.30n l2=1.30n k=0.08
+Xgate3 gate_mid2 g3 gate_mid3 centre_tapped_coil l1=1.30n l2=1.30n k=0.08
+Xgate4 gate_mid3 g4 gate_end centre_tapped_coil l1=1.30n l2=0.92n k=0
 
-* gate pads, 0.57 pF beside 0.43 pF of cell and extracted core wiring
-XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
-XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
-XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
-XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+* gate pads, 0.64 pF inside and 0.35 pF at the end taps, beside 0.43 pF of cell and wiring
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
+XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
+XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
-* gate termination (35 ohm) and VGB bypass (102 pF)
+* gate termination (37 ohm) and VGB bypass (102 pF)
+* The termination sits below 50 ohm by about half the gate coils' resistance, so that the gain
+* below 1 GHz, where the line acts as a divider, meets the gain above it at the typical corner.
 * Large capacitors are arrayed with m. The kit's mult parameter only scales mismatch in ngspice.
-XRtg gate_end vgb_bypass sky130_fd_pr__res_generic_po w=10 l=7.22
+XRtg gate_end vgb_bypass sky130_fd_pr__res_generic_po w=10 l=7.65
 XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 * The VGB feed is about 470 ohm, so the gate line and the 1 nF input block of the bench charge
 * with a time constant near 0.7 us at power-up.
 XRvgb vgb vgb_bypass sky130_fd_pr__res_generic_po w=1 l=9.8
 
 * drain line, one centre-tapped coil at each cell, DC from OUT to the cells
-Xdrain1 drain_end d1 drain_mid1 centre_tapped_coil l1=1.25n l2=1.25n k=0
-Xdrain2 drain_mid1 d2 drain_mid2 centre_tapped_coil l1=1.25n l2=1.25n k=0
-Xdrain3 drain_mid2 d3 drain_mid3 centre_tapped_coil l1=1.25n l2=1.25n k=0
-Xdrain4 drain_mid3 d4 out centre_tapped_coil l1=1.25n l2=1.25n k=0
+* Every tap has k = 0.16 and 2.48 nH end to end, which with 0.94 pF a node gives 51 ohm. The
+* coupling takes the gain peak at the cut-off out of the band, as an m-derived section does.
+* The outer halves at both ends are cut to 0.35 nH to match the ends up to 4 GHz.
+Xdrain1 drain_end d1 drain_mid1 centre_tapped_coil l1=0.35n l2=1.07n k=0.16
+Xdrain2 drain_mid1 d2 drain_mid2 centre_tapped_coil l1=1.07n l2=1.07n k=0.16
+Xdrain3 drain_mid2 d3 drain_mid3 centre_tapped_coil l1=1.07n l2=1.07n k=0.16
+Xdrain4 drain_mid3 d4 out centre_tapped_coil l1=1.07n l2=0.35n k=0.16
 
-* drain pads, 0.82 pF beside 0.18 pF of cell and extracted core wiring
-XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
-XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
-XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
-XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=20.12 l=20.12
+* drain pads, 0.76 pF inside and 0.57 pF at the end taps, beside 0.18 pF of cell and wiring
+XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
 
-* drain termination (35 ohm), AC-coupled by 102 pF
-XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=7.22
+* drain termination (49 ohm), AC-coupled by 102 pF
+* Drawn higher than the gate's because the short end half puts it straight onto the end tap.
+XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=10.2
 XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 
 * cell peaking
