@@ -331,3 +331,102 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
 The xa and xb routes add to 33 pH, an upper bound because their opposite currents run side by side,
 so the strap between the xa and xb pins must stay under about 17 pH (about 35 um of 9 um metal),
 and the run from cg to its bypass under about 29 pH.
+
+The lines' gain rose across the band at the fast corner
+-------------------------------------------------------
+
+With 1.25 nH halves, no coupling and 35 ohm terminations, S21 spanned 4.83 dB from 0.1 to 4 GHz at
+the fast corner and peaked 5.27 dB above its 1 GHz value at 6.0 GHz, and the group delay moved
+107 ps from its mean over 0.5 to 4 GHz (``signoff sim signoff/reeline.toml sparam --corner fast``,
+extracted core). The typical corner spanned 1.89 dB with a 2.32 dB peak.
+
+The rise has two causes. Below about 0.5 GHz the lines are short against a wavelength, so each
+cell's backward wave comes back from the drain termination in phase and the gate line acts as a
+divider. The gain there follows each termination, with half of its line's coil resistance, against
+the 50 ohm port. Above about 2 GHz the backward waves are absorbed and the gain follows the lines'
+impedance. The two meet when the termination is near 50 ohm less half the coil resistance of its
+line, about 37 ohm at the typical corner. At the fast corner res_generic_po is 18% low and the cold
+coils 23% low, so the 35 ohm drawn terminations read 29 ohm against about 40 ohm wanted and the
+gain climbs from 0.25 GHz to 2 GHz. Drawing them 8.78 um long, so that the fast corner sees the
+typical corner's 35 ohm, cut its spread to 3.23 dB (same command, scratch copy), so the
+terminations are the largest part. The rest is the peak at the cut-off, which the cold coils damp
+less and which coupling removes.
+
+Coupling the halves of every coil at k = 0.2, with the halves cut to 1.04 nH to keep 50 ohm,
+took the fast corner's peak from 5.27 to 1.86 dB and raised the least Rollett k from 1.62 to 2.88,
+but left its spread at 4.15 dB (scratch copy, fast). Drawing both terminations 48.5 ohm on top of
+it gave 1.26 dB at the fast corner and 5.00 dB at the slow one, where the terminations read 59 ohm
+and the hot coils 20% high, with the match at -10.59 dB (scratch copy, fast and slow). The low and
+high ends of the band therefore cannot both be flat at the fast and slow corners with one drawn
+termination. The resistors' corners and the coils' tempco both move the wanted and the drawn values
+apart, by about 1.5 times between the fast and slow corners, and no element of the lines moves
+against them.
+
+The lines were then sized for the least spread at the worse of the fast and slow corners, with the
+match held near -11.5 dB. The inner taps of each line keep about 51 ohm, and the gate line's
+halves are coupled at k = 0.08 and the drain line's at k = 0.16, which pushes the peak at the cut-off
+out of the band. The outer halves at the end taps are shortened (0.92 nH on the gate line, 0.35 nH
+on the drain line) and the end pads are smaller. With end pads of the inner pads' size the match
+fell to -9.53 dB at slow and -9.64 dB at slow_cold (scratch copy), because the end sections then
+look capacitive near 4 GHz. The gate termination is drawn 37 ohm and the drain termination 49 ohm.
+The drain line's short end half puts its termination almost straight onto the first tap, so it
+wants a higher value than the gate's.
+
+The fast and slow corners still span 2.6 dB against 2 dB, and their peak (the rise at 2 GHz at the
+fast corner, the low end at 0.1 GHz at the slow one) is 1.3 dB against 1 dB. Both are set by the
+divider below 0.5 GHz and not by the lines above it. The group delay moves 70 ps from its mean at
+the fast corner, where the same in-phase backward waves pull the delay at 0.5 GHz down to about
+120 ps against a mean of 171 ps. At the other corners it moves 22 to 27 ps.
+
+.. list-table:: Lines as built, extracted core, ``signoff sim signoff/reeline.toml sparam`` at each corner
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow_cold
+   * - S21 spread, 0.1 to 4 GHz (dB)
+     - 0.70
+     - 2.56
+     - 2.62
+     - 1.12
+   * - Peak above S21 at 1 GHz, 0.1 to 20 GHz (dB)
+     - 0.29
+     - 1.26
+     - 1.29
+     - 0.60
+   * - Group delay deviation, 0.5 to 4 GHz (ps)
+     - 27.4
+     - 22.1
+     - 69.8
+     - 24.6
+   * - S21 at 1 GHz (dB)
+     - 14.45
+     - 13.29
+     - 15.22
+     - 14.00
+   * - Upper -3 dB edge (GHz)
+     - 6.31
+     - 5.84
+     - 6.79
+     - 6.25
+   * - Worse of S11 and S22, 0.1 to 4 GHz (dB)
+     - -14.69
+     - -11.68
+     - -12.69
+     - -14.46
+   * - Least Rollett k, 0.1 to 20 GHz
+     - 5.89
+     - 9.34
+     - 3.73
+     - 5.83
+
+The noise figure at 1 GHz is 5.33 dB at slow (``noise`` bench). After a 2 fC kick the ring is
+0.0011 mVpp at slow_cold and 0.0016 mVpp at fast, and the slowest decay is 343 ps at 6.70 GHz
+(Q 7.2) at slow_cold and 232 ps at 6.83 GHz (Q 5.0) at fast (``stability`` bench), against 1.04 ns
+at slow_cold with the uncoupled lines. Both come from ``signoff sim`` on the extracted core.
+
+The drain termination is now close to one square, so a swap of its width and length moves it by
+only 4% and no row catches it. The planted termination fault writes its length as 1.02 um where
+10.2 um is meant, which the match row catches (-5.12 dB at the slow corner on a patched copy).
