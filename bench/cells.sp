@@ -5,7 +5,7 @@ Reeline cell Y-parameters at the amplifier's bias
 .include $ROOT/netlist/gate_resistance.spice
 .include $ROOT/netlist/reeline_peaking.spice
 
-* The runner writes the cells' wiring from the top netlist's own lines, and the drain coils'
+* The runner writes the cells' wiring from the top netlist's own lines, and the drain line's DC
 * resistance at the corner from the passives bench.
 .include cells_wiring.spice
 .include drain_line.spice
@@ -36,10 +36,9 @@ set wr_singlescale
 set wr_vecnames
 save vdd vgb xamplifier.vcas g1 g2 g3 g4 d1 d2 d3 d4 i(vg1) i(vg2) i(vg3) i(vg4) i(vd1) i(vd2) i(vd3) i(vd4) i(vvgb_load)
 
-* Set each drain from the DC drop of the drain coils
-* A drain coil carries every cell between it and the back end, from Xdrain4 with all four to
-* Xdrain1 with cell 1 alone, so d1 sits lowest. The gates follow VGB, because the gate line
-* carries no DC current.
+* Set each drain from the DC drop of the drain line
+* drain_rkj is the drop at dk per ampere that cell j draws, through the drain line from OUT, which
+* the bias tee holds at VDD. The gates follow VGB, because the gate line carries no DC current.
 op
 set passes = 0
 while 1
@@ -47,10 +46,10 @@ while 1
   let cell2 = -i(vd2)
   let cell3 = -i(vd3)
   let cell4 = -i(vd4)
-  let drain4 = v(vdd) - drain_r4 * (cell1 + cell2 + cell3 + cell4)
-  let drain3 = drain4 - drain_r3 * (cell1 + cell2 + cell3)
-  let drain2 = drain3 - drain_r2 * (cell1 + cell2)
-  let drain1 = drain2 - drain_r1 * cell1
+  let drain1 = v(vdd) - drain_r11 * cell1 - drain_r12 * cell2 - drain_r13 * cell3 - drain_r14 * cell4
+  let drain2 = v(vdd) - drain_r21 * cell1 - drain_r22 * cell2 - drain_r23 * cell3 - drain_r24 * cell4
+  let drain3 = v(vdd) - drain_r31 * cell1 - drain_r32 * cell2 - drain_r33 * cell3 - drain_r34 * cell4
+  let drain4 = v(vdd) - drain_r41 * cell1 - drain_r42 * cell2 - drain_r43 * cell3 - drain_r44 * cell4
   let gate = v(vgb)
 
   * Find the largest move of any port

@@ -10,6 +10,24 @@ namespace eval cells {
         XRcascode1 XRcascode2 XRcascode3 XRcascode4
         Xcore XRvgb XCvgb
     }
+
+    # Instances of the top that belong to the cells, and every other one is a line element
+    variable cell_parts {
+        Xpeak1 Xpeak2 Xpeak3 Xpeak4
+        XRgate1 XRgate2 XRgate3 XRgate4
+        XRcascode1 XRcascode2 XRcascode3 XRcascode4
+        Xcore
+    }
+
+    # Subcircuits that a line element may be, by pattern, and what the model makes of each
+    variable kinds {
+        centre_tapped_coil coupled
+        coil coil
+        sky130_fd_pr__res_generic_* resistor
+        sky130_fd_pr__res_high_po* resistor
+        sky130_fd_pr__cap_mim_m3_* capacitor
+        sky130_fd_pr__cap_mim_m4_* capacitor
+    }
 }
 
 proc cells::note {text} {
@@ -97,19 +115,69 @@ proc cells::element {elements name path} {
     dict get $elements $key
 }
 
-# Put each passive between its own probe node and ground
-proc cells::passive_lines {elements path} {
+# Classify every line element of the top, refusing any that the model does not know
+proc cells::line_elements {elements path} {
+    variable cell_parts
+    variable kinds
+    set parts [lmap name $cell_parts {string tolower $name}]
+    foreach name $cell_parts {
+        element $elements $name $path
+    }
     set lines {}
+    dict for {key words} $elements {
+        if {$key in $parts} {
+            continue
+        }
+        if {[string index $key 0] ne "x"} {
+            error "$path: [lindex $words 0] is a primitive element, which the model does not know (use a coil or a kit device)"
+        }
+        lassign [parts $words] instance nodes model parameters
+        set kind ""
+        dict for {pattern known} $kinds {
+            if {[string match -nocase $pattern $model]} {
+                set kind $known
+                break
+            }
+        }
+        if {$kind eq ""} {
+            error "$path: $instance is a $model, which the model does not know as a line element"
+        }
+        set count [expr {$kind eq "coupled" ? 3 : 2}]
+        if {[llength $nodes] != $count} {
+            error "$path: $instance joins [llength $nodes] nodes, where a $kind has $count"
+        }
+        lappend lines [list $instance $kind {*}[lmap node $nodes {string tolower $node}]]
+    }
+    return $lines
+}
+
+# Put each passive between probe nodes and ground
+# A coupled coil is placed twice with its tap grounded, driven once from each end, so that the
+# bench reads its whole impedance matrix.
+proc cells::passive_lines {elements lines path} {
+    set deck {}
     set probes {}
-    foreach name [dict keys $params::elements] {
+    foreach line $lines {
+        lassign $line name kind
         lassign [parts [element $elements $name $path]] instance nodes model parameters
         set probe [string tolower $name]
+        if {$kind eq "coupled"} {
+            foreach drive {1 2} {
+                set a ${probe}_${drive}a
+                set b ${probe}_${drive}b
+                lappend deck "V$a $a 0 dc 0 ac [expr {$drive == 1 ? 1 : 0}]"
+                lappend deck "V$b $b 0 dc 0 ac [expr {$drive == 2 ? 1 : 0}]"
+                lappend deck [join [list ${instance}_$drive $a 0 $b $model {*}$parameters]]
+                lappend probes "i(v$a)" "i(v$b)"
+            }
+            continue
+        }
         set grounded [lrepeat [expr {[llength $nodes] - 1}] 0]
-        lappend lines "V$probe $probe 0 dc 0 ac 1"
-        lappend lines [join [list $instance $probe {*}$grounded $model {*}$parameters]]
+        lappend deck "V$probe $probe 0 dc 0 ac 1"
+        lappend deck [join [list $instance $probe {*}$grounded $model {*}$parameters]]
         lappend probes "i(v$probe)"
     }
-    list [join $lines \n] [join $probes]
+    list [join $deck \n] [join $probes]
 }
 
 # Wrap the cells' lines in a subcircuit, the VGB load split from the bias by a probe
@@ -196,19 +264,24 @@ proc cells::main {} {
     write [file join $folder corner.txt] "corner $corner\ntemperature $temperature\n"
 
     # Measure the passives
-    lassign [passive_lines $elements $top] lines probes
-    write [file join $folder passives_elements.spice] "* Line passives from netlist/reeline.spice\n$lines\n"
+    set lines [line_elements $elements $top]
+    write [file join $folder lines.txt] "[join [lmap line $lines {join $line}] \n]\n"
+    lassign [passive_lines $elements $lines $top] deck probes
+    write [file join $folder passives_elements.spice] "* Line passives from netlist/reeline.spice\n$deck\n"
     complete [file join $root bench passives.sp] [file join $folder passives.sp] [list \
         \$SIGNOFF_HEADER $header \$ROOT $root \$PASSIVE_PROBES $probes]
     simulate $folder passives.sp passives.dat
 
-    # Give the cell bench the drain coils' resistance
-    set values [params::passives [wrdata::load [file join $folder passives.dat] 1]]
-    set lines {}
+    # Give the cell bench each drain's DC drop per ampere of each cell
+    set values [params::passives [wrdata::load [file join $folder passives.dat] 1] $lines]
+    set drops [params::drain_drops $lines $values]
+    set deck {}
     for {set k 1} {$k <= 4} {incr k} {
-        lappend lines [format ".csparam drain_r%d = %.9e" $k [dict get $values DRAIN_R$k]]
+        for {set j 1} {$j <= 4} {incr j} {
+            lappend deck [format ".csparam drain_r%d%d = %.9e" $k $j [lindex $drops $k-1 $j-1]]
+        }
     }
-    write [file join $folder drain_line.spice] "* Drain coils' resistance at the corner\n[join $lines \n]\n"
+    write [file join $folder drain_line.spice] "* Drain line's DC resistance from OUT at the corner\n[join $deck \n]\n"
 
     # Measure the cells
     write [file join $folder cells_wiring.spice] \

@@ -15,43 +15,32 @@ namespace eval params {
         CORNER string
         TEMPERATURE real
         PORT_R real
-        GATE_L0 real GATE_L1 real GATE_L2 real GATE_L3 real GATE_L4 real
-        GATE_R0 real GATE_R1 real GATE_R2 real GATE_R3 real GATE_R4 real
-        DRAIN_L0 real DRAIN_L1 real DRAIN_L2 real DRAIN_L3 real DRAIN_L4 real
-        DRAIN_R0 real DRAIN_R1 real DRAIN_R2 real DRAIN_R3 real DRAIN_R4 real
-        GATE_PAD_C1 real GATE_PAD_C2 real GATE_PAD_C3 real GATE_PAD_C4 real
-        DRAIN_PAD_C1 real DRAIN_PAD_C2 real DRAIN_PAD_C3 real DRAIN_PAD_C4 real
-        GATE_TERM_R real GATE_BYPASS_C real GATE_FEED_R real
-        DRAIN_TERM_R real DRAIN_TERM_C real
+        LINE_NODES int
+        LINE_ELEMENTS int
+        GATE_TERM_ELEMENT int
+        GATE_BYPASS_ELEMENT int
+        DRAIN_TERM_ELEMENT int
+        DRAIN_BYPASS_ELEMENT int
         GM_OMEGA real GM_ORDER int
     }
 
-    # Each line element of the top netlist and the parameter that it sets
-    variable elements {
-        XRtg {resistor GATE_TERM_R}
-        XCvgb {capacitor GATE_BYPASS_C}
-        XRvgb {resistor GATE_FEED_RESISTOR}
-        XRtd {resistor DRAIN_TERM_R}
-        XCtd {capacitor DRAIN_TERM_C}
-        XCg1 {capacitor GATE_PAD_C1}
-        XCg2 {capacitor GATE_PAD_C2}
-        XCg3 {capacitor GATE_PAD_C3}
-        XCg4 {capacitor GATE_PAD_C4}
-        XCd1 {capacitor DRAIN_PAD_C1}
-        XCd2 {capacitor DRAIN_PAD_C2}
-        XCd3 {capacitor DRAIN_PAD_C3}
-        XCd4 {capacitor DRAIN_PAD_C4}
-        Xgate0 {coil GATE 0}
-        Xgate1 {coil GATE 1}
-        Xgate2 {coil GATE 2}
-        Xgate3 {coil GATE 3}
-        Xgate4 {coil GATE 4}
-        Xdrain0 {coil DRAIN 0}
-        Xdrain1 {coil DRAIN 1}
-        Xdrain2 {coil DRAIN 2}
-        Xdrain3 {coil DRAIN 3}
-        Xdrain4 {coil DRAIN 4}
+    # Nodes that the model numbers itself, ground first
+    variable fixed_nodes {vss 0 0 0 in 1 out 2 g1 3 g2 4 g3 5 g4 6 d1 7 d2 8 d3 9 d4 10}
+    variable first_free_node 11
+
+    # Kind codes of the line table, and the values that each kind carries
+    variable kinds {resistor {1 r} capacitor {2 c} coil {3 {l r}} coupled {4 {l1 l2 m r1 r2}}}
+
+    # Terminations that a testbench may change, by instance
+    variable terminations {
+        GATE_TERM_ELEMENT XRtg
+        GATE_BYPASS_ELEMENT XCvgb
+        DRAIN_TERM_ELEMENT XRtd
+        DRAIN_BYPASS_ELEMENT XCtd
     }
+
+    # Node where the bias drives the gate line's feed
+    variable bias_node vgb
 }
 
 source [file join $params::root meas report.tcl]
@@ -402,44 +391,230 @@ proc params::corner {folder} {
     return $values
 }
 
+# Read the line elements that the model bench found in the top netlist
+proc params::lines {folder} {
+    variable kinds
+    set path [file join $folder lines.txt]
+    set lines {}
+    foreach text [split [record::read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $text]
+        if {[llength $words] == 0} {
+            continue
+        }
+        lassign $words name kind
+        if {![dict exists $kinds $kind]} {
+            error "$path: $name is of kind '$kind', which the model does not know"
+        }
+        set count [expr {$kind eq "coupled" ? 3 : 2}]
+        if {[llength $words] != 2 + $count} {
+            error "$path: $name names [expr {[llength $words] - 2}] nodes, where a $kind has $count"
+        }
+        lappend lines $words
+    }
+    if {[llength $lines] == 0} {
+        error "$path: no line elements"
+    }
+    return $lines
+}
+
+# Current into a probe node, which ngspice gives as the current through its source
+proc params::probe {table name} {
+    set current [lindex [wrdata::complex $table i(v$name)] 0]
+    return $current
+}
+
 # Turn the probe currents of the passives bench into element values
-proc params::passives {table} {
-    variable elements
+proc params::passives {table lines} {
     set f [lindex [wrdata::scale $table frequency] 0]
     set omega [expr {2.0 * acos(-1.0) * $f}]
     set values [dict create]
-    dict for {name element} $elements {
-        set current [lindex [wrdata::complex $table i(v[string tolower $name])] 0]
+    foreach line $lines {
+        lassign $line name kind
+        set probe [string tolower $name]
+        if {$kind eq "coupled"} {
+            dict set values $name [coupled $table $probe $omega $name]
+            continue
+        }
+        set current [probe $table $probe]
         if {[cx::abs $current] == 0.0} {
             error "[dict get $table path]: no current into $name"
         }
         set z [cx::div {-1.0 0.0} $current]
         lassign $z resistance reactance
-        lassign [lassign $element kind] key index
         switch $kind {
             resistor {
                 if {$resistance <= 0.0 || abs($reactance) > 1e-3 * $resistance} {
                     error [format "%s does not read as a resistor (%g%+gj ohm)" $name $resistance $reactance]
                 }
-                dict set values $key $resistance
+                dict set values $name [dict create r $resistance]
             }
             capacitor {
                 lassign [cx::div {1.0 0.0} $z] conductance susceptance
                 if {$susceptance <= 0.0 || abs($conductance) > 1e-3 * $susceptance} {
                     error [format "%s does not read as a capacitor (%g%+gj S)" $name $conductance $susceptance]
                 }
-                dict set values $key [expr {$susceptance / $omega}]
+                dict set values $name [dict create c [expr {$susceptance / $omega}]]
             }
             coil {
                 if {$resistance <= 0.0 || $reactance <= 0.0} {
                     error [format "%s does not read as a lossy coil (%g%+gj ohm)" $name $resistance $reactance]
                 }
-                dict set values ${key}_L$index [expr {$reactance / $omega}]
-                dict set values ${key}_R$index $resistance
+                dict set values $name [dict create l [expr {$reactance / $omega}] r $resistance]
             }
         }
     }
     return $values
+}
+
+# Read a centre-tapped coil's halves and coupling from its two drives
+#
+# The halves are port 1 (a to tap) and port 2 (tap to b), with the tap grounded. Drive 1 puts 1 V
+# on a, so v1 = 1 and v2 = 0, and drive 2 puts 1 V on b, so v1 = 0 and v2 = -1. The current into a
+# is -i(v...a) and the current out of b is i(v...b), which give Y, and Z is its inverse.
+proc params::coupled {table probe omega name} {
+    set y11 [cx::scale [probe $table ${probe}_1a] -1.0]
+    set y21 [probe $table ${probe}_1b]
+    set y12 [probe $table ${probe}_2a]
+    set y22 [cx::scale [probe $table ${probe}_2b] -1.0]
+    set determinant [cx::sub [cx::mul $y11 $y22] [cx::mul $y12 $y21]]
+    if {[cx::abs $determinant] == 0.0} {
+        error "[dict get $table path]: $name reads as a singular pair of halves"
+    }
+    set z11 [cx::div $y22 $determinant]
+    set z22 [cx::div $y11 $determinant]
+    set z12 [cx::div [cx::scale $y12 -1.0] $determinant]
+    set z21 [cx::div [cx::scale $y21 -1.0] $determinant]
+    set size [expr {max([cx::abs $z11], [cx::abs $z22])}]
+    lassign $z11 r1 x1
+    lassign $z22 r2 x2
+    if {$r1 <= 0.0 || $x1 <= 0.0 || $r2 <= 0.0 || $x2 <= 0.0} {
+        error [format "%s does not read as two lossy halves (%g%+gj and %g%+gj ohm)" $name {*}$z11 {*}$z22]
+    }
+    if {[cx::abs [cx::sub $z12 $z21]] > 1e-6 * $size || abs([lindex $z12 0]) > 1e-3 * $size} {
+        error [format "%s does not read as a coupled coil, its mutual impedance is %g%+gj and %g%+gj ohm" \
+            $name {*}$z12 {*}$z21]
+    }
+    set l1 [expr {$x1 / $omega}]
+    set l2 [expr {$x2 / $omega}]
+    set m [expr {[lindex $z12 1] / $omega}]
+    if {abs($m) >= sqrt($l1 * $l2)} {
+        error [format "%s reads as a coupling of %g, which is not below 1" $name [expr {$m / sqrt($l1 * $l2)}]]
+    }
+    dict create l1 $l1 l2 $l2 m $m r1 $r1 r2 $r2
+}
+
+# Drop at each cell's drain per ampere drawn by each cell, through the drain line from OUT
+#
+# The line's DC network holds its resistors and the resistance of its coils, with OUT as the
+# reference. A drain that reaches ground or does not reach OUT at DC is refused.
+proc params::drain_drops {lines values} {
+    set edges {}
+    foreach line $lines {
+        set nodes [lassign $line name kind]
+        set element [dict get $values $name]
+        switch $kind {
+            resistor {lappend edges [list {*}$nodes [dict get $element r]]}
+            coil {lappend edges [list {*}$nodes [dict get $element r]]}
+            coupled {
+                lassign $nodes a tap b
+                lappend edges [list $a $tap [dict get $element r1]] [list $tap $b [dict get $element r2]]
+            }
+        }
+    }
+
+    # Gather the nodes that reach OUT
+    set reached [dict create out 1]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach edge $edges {
+            lassign $edge a b
+            if {[dict exists $reached $a] != [dict exists $reached $b]} {
+                dict set reached $a 1
+                dict set reached $b 1
+                set grown 1
+            }
+        }
+    }
+    foreach ground {vss 0} {
+        if {[dict exists $reached $ground]} {
+            error "the drain line reaches ground at DC from OUT"
+        }
+    }
+    set unknowns [lsearch -all -inline -not -exact [dict keys $reached] out]
+    foreach k {1 2 3 4} {
+        if {"d$k" ni $unknowns} {
+            error "d$k does not reach OUT at DC through the line"
+        }
+    }
+
+    # Solve the conductance matrix once for each cell's current
+    set size [llength $unknowns]
+    set rows [lrepeat $size [lrepeat $size 0.0]]
+    foreach edge $edges {
+        lassign $edge a b r
+        if {![dict exists $reached $a]} {
+            continue
+        }
+        set conductance [expr {1.0 / $r}]
+        set i [lsearch -exact $unknowns $a]
+        set j [lsearch -exact $unknowns $b]
+        foreach {row column sign} [list $i $i 1.0 $j $j 1.0 $i $j -1.0 $j $i -1.0] {
+            if {$row >= 0 && $column >= 0} {
+                lset rows $row $column [expr {[lindex $rows $row $column] + $sign * $conductance}]
+            }
+        }
+    }
+    set drops [lrepeat 4 [lrepeat 4 0.0]]
+    foreach j {1 2 3 4} {
+        set rhs [lrepeat $size 0.0]
+        lset rhs [lsearch -exact $unknowns d$j] 1.0
+        set solution [least_squares $rows $rhs]
+        foreach k {1 2 3 4} {
+            lset drops $k-1 $j-1 [lindex $solution [lsearch -exact $unknowns d$k]]
+        }
+    }
+    return $drops
+}
+
+# Number the lines' nodes and write each element as a row of the package's table
+proc params::line_table {lines values bias_r} {
+    variable fixed_nodes
+    variable first_free_node
+    variable kinds
+    variable bias_node
+    set numbers $fixed_nodes
+    set next $first_free_node
+    foreach line $lines {
+        foreach node [lrange $line 2 end] {
+            if {![dict exists $numbers $node]} {
+                dict set numbers $node $next
+                incr next
+            }
+        }
+    }
+    set used [concat {*}[lmap line $lines {lrange $line 2 end}]]
+    foreach node {in out g1 g2 g3 g4 d1 d2 d3 d4} {
+        if {$node ni $used} {
+            error "no line element reaches $node"
+        }
+    }
+    if {$bias_node ni $used} {
+        error "no line element reaches the bias at $bias_node"
+    }
+
+    set rows {}
+    foreach line $lines {
+        set nodes [lassign $line name kind]
+        lassign [dict get $kinds $kind] code fields
+        set numbers_of [lmap node $nodes {dict get $numbers $node}]
+        set element [dict get $values $name]
+        lappend rows [list $name $code [lrange [concat $numbers_of 0 0] 0 2] \
+            [lmap field $fields {dict get $element $field}] [join $nodes]]
+    }
+    lappend rows [list "bias" 1 [list [dict get $numbers $bias_node] 0 0] [list $bias_r] "$bias_node to ground"]
+    set names [lsort -integer -stride 2 -index 1 [dict filter $numbers script {node number} {expr {$number >= $first_free_node}}]]
+    list [expr {$next - 1}] $rows $names
 }
 
 # Read the settled bias and check that the drains stopped moving
@@ -500,17 +675,32 @@ proc params::extract {folder} {
         PORT_R $port_resistance]
     set report [dict create]
 
-    # Read the passives
-    set passive [passives [load $folder passives.dat 1]]
-    set feed_resistor [dict get $passive GATE_FEED_RESISTOR]
-    dict unset passive GATE_FEED_RESISTOR
-    set values [dict merge $values $passive]
-
-    # Add the bias's own resistance at VGB to its feed
+    # Read the line elements and the bias's own resistance at VGB
+    variable terminations
+    set lines [lines $folder]
+    set passive [passives [load $folder passives.dat 1] $lines]
+    foreach line $lines {
+        set name [lindex $line 0]
+        set element [dict get $passive $name]
+        if {[lindex $line 1] eq "coupled"} {
+            note [format "%s L1 %.4g nH L2 %.4g nH M %.4g nH (k %.4f) R1 %.4g ohm R2 %.4g ohm" $name \
+                [expr {[dict get $element l1] * 1e9}] [expr {[dict get $element l2] * 1e9}] \
+                [expr {[dict get $element m] * 1e9}] \
+                [expr {[dict get $element m] / sqrt([dict get $element l1] * [dict get $element l2])}] \
+                [dict get $element r1] [dict get $element r2]]
+        }
+    }
     lassign [feed [load $folder vgb_feed.dat]] bias_r bias_x bias_f
-    note [format "bias at VGB %.2f%+.2fj ohm at %g GHz, XRvgb %.2f ohm" $bias_r $bias_x \
-        [expr {$bias_f / 1e9}] $feed_resistor]
-    dict set values GATE_FEED_R [expr {$feed_resistor + $bias_r}]
+    note [format "bias at VGB %.2f%+.2fj ohm at %g GHz" $bias_r $bias_x [expr {$bias_f / 1e9}]]
+    lassign [line_table $lines $passive $bias_r] count rows names
+    dict set values LINE_NODES $count
+    dict set values LINE_ELEMENTS [llength $rows]
+    dict set values LINE_ROWS $rows
+    dict set values LINE_NAMES $names
+    foreach {key instance} $terminations {
+        dict set values $key [lsearch -exact -index 0 $rows $instance]
+    }
+    dict set report line_elements [llength $rows]
 
     # Gather each cell's bias and its pi model's branches in the fit band
     set bias [bias [load $folder cells_bias.dat 1]]
@@ -624,8 +814,40 @@ proc params::package {values command folder} {
         }
         lappend lines [format "  localparam %-6s %-16s = %s;" $type $name $text]
     }
+
+    # Line table, one row an element
+    lappend lines "" \
+        "  // Line elements of the top netlist: kind, three nodes and up to five values in SI units" \
+        "  // Kinds: 1 resistor (R), 2 capacitor (C), 3 coil (L, R), 4 centre-tapped coil (L1, L2, M, R1, R2)" \
+        "  // Nodes: 0 ground, 1 in, 2 out, 3 to 6 g1 to g4, 7 to 10 d1 to d4, then [line_node_names [dict get $values LINE_NAMES]]"
+    lappend lines "  function automatic real line_field(input integer field, input real kind, input real a, input real b," \
+        "                                     input real c, input real v0, input real v1, input real v2," \
+        "                                     input real v3, input real v4);" \
+        "    case (field)" \
+        "      0: return kind;" "      1: return a;" "      2: return b;" "      3: return c;" "      4: return v0;" \
+        "      5: return v1;" "      6: return v2;" "      7: return v3;" "      8: return v4;" \
+        "      default: return 0.0;" "    endcase" "  endfunction" "" \
+        "  function automatic real line(input integer element, input integer field);" \
+        "    case (element)"
+    set index 0
+    foreach row [dict get $values LINE_ROWS] {
+        lassign $row name code nodes fields where
+        foreach value $fields {
+            if {![numeric::finite $value]} {
+                error "$name value '$value' is not a finite number"
+            }
+        }
+        lappend lines [format "      %d: return line_field(field, %d, %s, %s);  // %s %s" $index $code \
+            [join $nodes ", "] [join [lmap value [lrange [concat $fields 0 0 0 0] 0 4] {format %.9e $value}] ", "] $name $where]
+        incr index
+    }
+    lappend lines "      default: return 0.0;" "    endcase" "  endfunction"
     lappend lines "endpackage"
     join $lines \n
+}
+
+proc params::line_node_names {names} {
+    join [lmap {name number} $names {format "%d %s" $number $name}] ", "
 }
 
 # Soft limit

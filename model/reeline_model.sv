@@ -6,42 +6,13 @@ module reeline_model #(
   parameter real TEMPERATURE = reeline_params::TEMPERATURE,
   parameter real PORT_R = reeline_params::PORT_R,
 
-  parameter real GATE_L0 = reeline_params::GATE_L0,
-  parameter real GATE_L1 = reeline_params::GATE_L1,
-  parameter real GATE_L2 = reeline_params::GATE_L2,
-  parameter real GATE_L3 = reeline_params::GATE_L3,
-  parameter real GATE_L4 = reeline_params::GATE_L4,
-  parameter real GATE_R0 = reeline_params::GATE_R0,
-  parameter real GATE_R1 = reeline_params::GATE_R1,
-  parameter real GATE_R2 = reeline_params::GATE_R2,
-  parameter real GATE_R3 = reeline_params::GATE_R3,
-  parameter real GATE_R4 = reeline_params::GATE_R4,
-
-  parameter real DRAIN_L0 = reeline_params::DRAIN_L0,
-  parameter real DRAIN_L1 = reeline_params::DRAIN_L1,
-  parameter real DRAIN_L2 = reeline_params::DRAIN_L2,
-  parameter real DRAIN_L3 = reeline_params::DRAIN_L3,
-  parameter real DRAIN_L4 = reeline_params::DRAIN_L4,
-  parameter real DRAIN_R0 = reeline_params::DRAIN_R0,
-  parameter real DRAIN_R1 = reeline_params::DRAIN_R1,
-  parameter real DRAIN_R2 = reeline_params::DRAIN_R2,
-  parameter real DRAIN_R3 = reeline_params::DRAIN_R3,
-  parameter real DRAIN_R4 = reeline_params::DRAIN_R4,
-
-  parameter real GATE_PAD_C1 = reeline_params::GATE_PAD_C1,
-  parameter real GATE_PAD_C2 = reeline_params::GATE_PAD_C2,
-  parameter real GATE_PAD_C3 = reeline_params::GATE_PAD_C3,
-  parameter real GATE_PAD_C4 = reeline_params::GATE_PAD_C4,
-  parameter real DRAIN_PAD_C1 = reeline_params::DRAIN_PAD_C1,
-  parameter real DRAIN_PAD_C2 = reeline_params::DRAIN_PAD_C2,
-  parameter real DRAIN_PAD_C3 = reeline_params::DRAIN_PAD_C3,
-  parameter real DRAIN_PAD_C4 = reeline_params::DRAIN_PAD_C4,
-
-  parameter real GATE_TERM_R = reeline_params::GATE_TERM_R,
-  parameter real GATE_BYPASS_C = reeline_params::GATE_BYPASS_C,
-  parameter real GATE_FEED_R = reeline_params::GATE_FEED_R,
-  parameter real DRAIN_TERM_R = reeline_params::DRAIN_TERM_R,
-  parameter real DRAIN_TERM_C = reeline_params::DRAIN_TERM_C,
+  // The lines come from the package's table. A testbench may instead add its own lines with the
+  // add_ tasks and then call build, and may change the terminations by element.
+  parameter int PACKAGE_LINES = 1,
+  parameter real GATE_TERM_R = -1.0,
+  parameter real GATE_BYPASS_C = -1.0,
+  parameter real DRAIN_TERM_R = -1.0,
+  parameter real DRAIN_TERM_C = -1.0,
 
   parameter real CELL1_GIN = reeline_params::CELL1_GIN,
   parameter real CELL1_CIN = reeline_params::CELL1_CIN,
@@ -115,91 +86,94 @@ module reeline_model #(
   localparam real STEP = 1e-12;
   localparam real PI = 3.14159265358979323846;
 
-  // Nodes, ordered so that the nodal matrix is a band of two either side of its diagonal. Ground
-  // has a slot of its own that stays at 0 V and is left out of every solve.
-  localparam integer BACK_END = 0;
+  // Fixed nodes, as the package numbers them. Ground is 0 and stays at 0 V outside every solve.
+  localparam integer GROUND = 0;
   localparam integer IN = 1;
-  localparam integer DRAIN_END = 2;
-  localparam integer G1 = 3;
-  localparam integer D1 = 4;
-  localparam integer G2 = 5;
-  localparam integer D2 = 6;
-  localparam integer G3 = 7;
-  localparam integer D3 = 8;
-  localparam integer G4 = 9;
-  localparam integer D4 = 10;
-  localparam integer GATE_END = 11;
-  localparam integer OUT = 12;
-  localparam integer VGB_BYPASS = 13;
-  localparam integer NODES = 14;
-  localparam integer GROUND = 14;
-  localparam integer BAND = 2;
-
-  // Elements, coils by number from 0 and the rest by cell from 1
-  localparam integer GATE_COIL = 0;
-  localparam integer DRAIN_COIL = 5;
-  localparam integer GATE_PAD = 9;
-  localparam integer DRAIN_PAD = 13;
-  localparam integer CELL_INPUT_RC = 17;
-  localparam integer CELL_OUTPUT_C = 21;
-  localparam integer CELL_BRIDGE = 25;
-  localparam integer GATE_BYPASS = 30;
-  localparam integer DRAIN_BYPASS = 31;
-  localparam integer CELL_GM = 31;
-  localparam integer CELL_INPUT_G = 35;
-  localparam integer CELL_OUTPUT_G = 39;
-  localparam integer SOURCE_PORT = 44;
-  localparam integer LOAD_PORT = 45;
-  localparam integer GATE_TERM = 46;
-  localparam integer GATE_FEED = 47;
-  localparam integer DRAIN_TERM = 48;
-  localparam integer ELEMENTS = 49;
+  localparam integer OUT = 2;
+  localparam integer FIRST_GATE = 3;
+  localparam integer FIRST_DRAIN = 7;
+  localparam integer FIRST_FREE_NODE = 11;
+  localparam integer MAX_NODES = 64;
+  localparam integer MAX_ELEMENTS = 256;
   localparam integer MAX_ORDER = 3;
+
+  // Element kinds of the line table
+  localparam integer RESISTOR = 1;
+  localparam integer CAPACITOR = 2;
+  localparam integer COIL = 3;
+  localparam integer COUPLED_COIL = 4;
 
   // An element carries a current from pos to neg of Y(x) times the voltage from control_pos to
   // control_neg, with Y(x) = (b0 + b1 x + ...) / (a0 + a1 x + ...) and x = s / scale. A branch is
   // its own control.
-  reg described [0:ELEMENTS-1];
-  integer pos [0:ELEMENTS-1];
-  integer neg [0:ELEMENTS-1];
-  integer control_pos [0:ELEMENTS-1];
-  integer control_neg [0:ELEMENTS-1];
-  integer order [0:ELEMENTS-1];
-  real scale [0:ELEMENTS-1];
-  real num [0:ELEMENTS-1][0:MAX_ORDER];
-  real den [0:ELEMENTS-1][0:MAX_ORDER];
+  integer elements = 0;
+  integer nodes = FIRST_FREE_NODE - 1;
+  integer pos [0:MAX_ELEMENTS-1];
+  integer neg [0:MAX_ELEMENTS-1];
+  integer control_pos [0:MAX_ELEMENTS-1];
+  integer control_neg [0:MAX_ELEMENTS-1];
+  integer order [0:MAX_ELEMENTS-1];
+  integer stage_of [0:MAX_ELEMENTS-1];
+  real scale [0:MAX_ELEMENTS-1];
+  real num [0:MAX_ELEMENTS-1][0:MAX_ORDER];
+  real den [0:MAX_ELEMENTS-1][0:MAX_ORDER];
 
-  // Trapezoidal form of each element, normalised to den_z[0] = 1
-  real num_z [0:ELEMENTS-1][0:MAX_ORDER];
-  real den_z [0:ELEMENTS-1][0:MAX_ORDER];
+  // Trapezoidal form of each element, normalised to den_z[0] = 1, stepped as a direct form II
+  // transposed filter: i = g v + state[0]
+  real num_z [0:MAX_ELEMENTS-1][0:MAX_ORDER];
+  real den_z [0:MAX_ELEMENTS-1][0:MAX_ORDER];
+  real g [0:MAX_ELEMENTS-1];
+  real state [0:MAX_ELEMENTS-1][0:MAX_ORDER-1];
 
-  // Step of a branch: i = g v + h now, and h = k v - a h for the next step
-  real g [0:ELEMENTS-1];
-  real k [0:ELEMENTS-1];
-  real a [0:ELEMENTS-1];
-  real h [0:ELEMENTS-1];
-
-  // Step of a cell's Gm, a direct form II transposed filter, and its limit taken one step late
+  // Each cell's Gm element, its limit, and the limit's correction taken one step late
+  integer gm_element [1:4];
   real isat [1:4];
-  real gm_state [1:4][0:MAX_ORDER];
-  real gm_current [1:4];
   real residual [1:4];
 
-  // Banded LU factors of the step matrix, upper rows scaled by their pivots
-  real lu [0:NODES][0:NODES];
-  real lower1 [0:NODES-1];
-  real lower2 [0:NODES-1];
-  real upper1 [0:NODES-1];
-  real upper2 [0:NODES-1];
-  real inverse_pivot [0:NODES-1];
-  real rhs [0:NODES];
-  real v [0:NODES];
+  // Elimination order of the nodes, and the step matrix's sparse LU factors in that order, the
+  // upper rows scaled by their pivots
+  integer node_at [0:MAX_NODES-1];
+  integer position [0:MAX_NODES];
+  reg adjacent [0:MAX_NODES][0:MAX_NODES];
+  real lu [0:MAX_NODES-1][0:MAX_NODES-1];
+  integer lower_count, upper_count;
+  integer lower_row [0:MAX_NODES*MAX_NODES-1];
+  integer lower_column [0:MAX_NODES*MAX_NODES-1];
+  real lower_value [0:MAX_NODES*MAX_NODES-1];
+  integer upper_row [0:MAX_NODES*MAX_NODES-1];
+  integer upper_column [0:MAX_NODES*MAX_NODES-1];
+  real upper_value [0:MAX_NODES*MAX_NODES-1];
+  real inverse_pivot [0:MAX_NODES-1];
+  real rhs [0:MAX_NODES];
+  real y [0:MAX_NODES];
+  real v [0:MAX_NODES];
 
-  // Complex nodal matrix with a right-hand side for each driven port
-  real y_re [0:NODES][0:NODES];
-  real y_im [0:NODES][0:NODES];
-  real x_re [0:NODES][0:1];
-  real x_im [0:NODES][0:1];
+  // Elements with a history, split by order, each with its nodes as slots of the elimination
+  // order and ground as the last slot, so that the step needs no lookup of the order
+  integer first_count, higher_count, ground_slot, in_slot, out_slot;
+  integer first_element [0:MAX_ELEMENTS-1];
+  integer first_pos [0:MAX_ELEMENTS-1];
+  integer first_neg [0:MAX_ELEMENTS-1];
+  integer first_control_pos [0:MAX_ELEMENTS-1];
+  integer first_control_neg [0:MAX_ELEMENTS-1];
+  real first_k [0:MAX_ELEMENTS-1];
+  real first_a [0:MAX_ELEMENTS-1];
+  real first_state [0:MAX_ELEMENTS-1];
+  integer higher_element [0:MAX_ELEMENTS-1];
+  integer higher_pos [0:MAX_ELEMENTS-1];
+  integer higher_neg [0:MAX_ELEMENTS-1];
+  integer higher_control_pos [0:MAX_ELEMENTS-1];
+  integer higher_control_neg [0:MAX_ELEMENTS-1];
+  integer drain_slot [1:4];
+  integer gate_slot [1:4];
+
+  // Complex nodal matrix in elimination order, with a right-hand side for each driven port
+  real y_re [0:MAX_NODES-1][0:MAX_NODES-1];
+  real y_im [0:MAX_NODES-1][0:MAX_NODES-1];
+  real x_re [0:MAX_NODES-1][0:1];
+  real x_im [0:MAX_NODES-1][0:1];
+  real node_re [0:MAX_NODES][0:1];
+  real node_im [0:MAX_NODES][0:1];
 
   // Status a testbench can read
   integer steps = 0;
@@ -207,36 +181,53 @@ module reeline_model #(
   integer bad_stretches = 0;
   reg in_bad_stretch = 0;
   reg built = 0;
+  reg paused = 0;
   real not_a_number;
 
-  // Build the network and, for the time domain, run one step per picosecond
+  // Build the network from the package and, for the time domain, run one step per picosecond
+  // A model without the package's lines waits for its testbench to add them and call build.
   initial begin
     not_a_number = $bitstoreal(64'h7ff8_0000_0000_0000);
-    build;
+    out_v = 0.0;
+    if (PACKAGE_LINES != 0)
+      build;
     if (TIME_DOMAIN != 0) begin
-      out_v = 0.0;
       forever begin
         // Wait out the zero-delay updates of this time, so that the step sees the testbench's sample
         #0;
-        advance;
+        if (built && !paused)
+          advance;
         #1;
       end
     end
   end
 
-  // Add element e
-  task automatic add_element(input integer e, input integer p, input integer n, input integer cp,
-                             input integer cn, input real x_scale,
+  function automatic real absolute(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // Add one element, dropping a factor of x that its numerator and denominator share
+  task automatic add_element(input integer p, input integer n, input integer cp, input integer cn,
+                             input real x_scale, input integer stage,
                              input real b0, input real b1, input real b2, input real b3,
                              input real a0, input real a1, input real a2, input real a3);
-    if (described[e] === 1'b1)
-      $fatal(1, "reeline_model: element %0d is described twice", e);
-    described[e] = 1;
+    integer e;
+    if (built)
+      $fatal(1, "reeline_model: an element is added after the network was built");
+    if (elements >= MAX_ELEMENTS)
+      $fatal(1, "reeline_model: more than %0d elements", MAX_ELEMENTS);
+    if (p < 0 || n < 0 || cp < 0 || cn < 0 || p >= MAX_NODES || n >= MAX_NODES || cp >= MAX_NODES
+        || cn >= MAX_NODES)
+      $fatal(1, "reeline_model: element %0d joins nodes %0d, %0d, %0d and %0d, outside 0 to %0d",
+             elements, p, n, cp, cn, MAX_NODES - 1);
+    e = elements;
+    elements = elements + 1;
     pos[e] = p;
     neg[e] = n;
     control_pos[e] = cp;
     control_neg[e] = cn;
     scale[e] = x_scale;
+    stage_of[e] = stage;
     num[e][0] = b0;
     num[e][1] = b1;
     num[e][2] = b2;
@@ -245,47 +236,81 @@ module reeline_model #(
     den[e][1] = a1;
     den[e][2] = a2;
     den[e][3] = a3;
+    while (num[e][0] == 0.0 && den[e][0] == 0.0 && (num[e][1] != 0.0 || den[e][1] != 0.0)) begin
+      for (integer j = 0; j < MAX_ORDER; j = j + 1) begin
+        num[e][j] = num[e][j + 1];
+        den[e][j] = den[e][j + 1];
+      end
+      num[e][MAX_ORDER] = 0.0;
+      den[e][MAX_ORDER] = 0.0;
+    end
+    if (den[e][0] == 0.0 && den[e][1] == 0.0 && den[e][2] == 0.0 && den[e][3] == 0.0)
+      $fatal(1, "reeline_model: element %0d has a denominator of zero", e);
 
     // Keep the order down to the highest term in use, so that no unused pole sits at z = -1
     order[e] = 0;
     for (integer j = 1; j <= MAX_ORDER; j = j + 1)
       if (num[e][j] != 0.0 || den[e][j] != 0.0)
         order[e] = j;
+    if (p > nodes) nodes = p;
+    if (n > nodes) nodes = n;
+    if (cp > nodes) nodes = cp;
+    if (cn > nodes) nodes = cn;
   endtask
 
-  // Two-terminal elements
-  task automatic resistor(input integer e, input integer p, input integer n, input real r);
-    add_element(e, p, n, p, n, 1.0, 1.0, 0.0, 0.0, 0.0, r, 0.0, 0.0, 0.0);
+  // Line elements, between nodes as the package numbers them
+  task automatic add_resistor(input integer a, input integer b, input real r);
+    if (r <= 0.0)
+      $fatal(1, "reeline_model: a resistor of %g ohm between nodes %0d and %0d", r, a, b);
+    add_element(a, b, a, b, 1.0, 0, 1.0, 0.0, 0.0, 0.0, r, 0.0, 0.0, 0.0);
   endtask
 
-  task automatic conductance(input integer e, input integer p, input integer n, input real g);
-    add_element(e, p, n, p, n, 1.0, g, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0);
+  task automatic add_capacitor(input integer a, input integer b, input real c);
+    add_element(a, b, a, b, 1.0, 0, 0.0, c, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0);
   endtask
 
-  task automatic capacitor(input integer e, input integer p, input integer n, input real c);
-    add_element(e, p, n, p, n, 1.0, 0.0, c, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0);
+  task automatic add_coil(input integer a, input integer b, input real l, input real r);
+    add_element(a, b, a, b, 1.0, 0, 1.0, 0.0, 0.0, 0.0, r, l, 0.0, 0.0);
   endtask
 
-  task automatic coil(input integer e, input integer p, input integer n, input real l, input real r);
-    add_element(e, p, n, p, n, 1.0, 1.0, 0.0, 0.0, 0.0, r, l, 0.0, 0.0);
-  endtask
-
-  task automatic series_rc(input integer e, input integer p, input integer n, input real r, input real c);
-    add_element(e, p, n, p, n, 1.0, 0.0, c, 0.0, 0.0, 1.0, r * c, 0.0, 0.0);
+  // Centre-tapped coil: halves l1 (a to tap) and l2 (tap to b) with mutual inductance m
+  // The halves are stamped as the exact admittance matrix of Z = [r1 + s l1, s m; s m, r2 + s l2],
+  // which needs no inner node and stays finite at m = 0, where a T equivalent's -m arm would not.
+  task automatic add_coupled_coil(input integer a, input integer tap, input integer b,
+                                  input real l1, input real l2, input real m, input real r1, input real r2);
+    real d0, d1, d2;
+    if (m == 0.0) begin
+      add_coil(a, tap, l1, r1);
+      add_coil(tap, b, l2, r2);
+    end else begin
+      d0 = r1 * r2;
+      d1 = r1 * l2 + r2 * l1;
+      d2 = l1 * l2 - m * m;
+      if (l1 <= 0.0 || l2 <= 0.0 || d2 <= 0.0)
+        $fatal(1, "reeline_model: a coupled coil of %g and %g H with %g H between them is not passive",
+               l1, l2, m);
+      add_element(a, tap, a, tap, 1.0, 0, r2, l2, 0.0, 0.0, d0, d1, d2, 0.0);
+      add_element(a, tap, tap, b, 1.0, 0, 0.0, -m, 0.0, 0.0, d0, d1, d2, 0.0);
+      add_element(tap, b, a, tap, 1.0, 0, 0.0, -m, 0.0, 0.0, d0, d1, d2, 0.0);
+      add_element(tap, b, tap, b, 1.0, 0, r1, l1, 0.0, 0.0, d0, d1, d2, 0.0);
+    end
   endtask
 
   // Cell as its pi model: input and output shunts, bridge, and Gm sinking current at d
-  task automatic add_cell(input integer stage, input integer g, input integer d,
-                          input real gin, input real cin, input real rin,
+  task automatic add_cell(input integer stage, input real gin, input real cin, input real rin,
                           input real gout, input real cout, input real cgd,
                           input real b0, input real b1, input real b2, input real b3,
                           input real a1, input real a2, input real a3, input real current_limit);
-    conductance(CELL_INPUT_G + stage, g, GROUND, gin);
-    series_rc(CELL_INPUT_RC + stage, g, GROUND, rin, cin);
-    conductance(CELL_OUTPUT_G + stage, d, GROUND, gout);
-    capacitor(CELL_OUTPUT_C + stage, d, GROUND, cout);
-    capacitor(CELL_BRIDGE + stage, g, d, cgd);
-    add_element(CELL_GM + stage, d, GROUND, g, GROUND, GM_OMEGA,
+    integer gate, drain;
+    gate = FIRST_GATE + stage - 1;
+    drain = FIRST_DRAIN + stage - 1;
+    add_element(gate, GROUND, gate, GROUND, 1.0, 0, gin, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0);
+    add_element(gate, GROUND, gate, GROUND, 1.0, 0, 0.0, cin, 0.0, 0.0, 1.0, rin * cin, 0.0, 0.0);
+    add_element(drain, GROUND, drain, GROUND, 1.0, 0, gout, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0);
+    add_capacitor(drain, GROUND, cout);
+    add_capacitor(gate, drain, cgd);
+    gm_element[stage] = elements;
+    add_element(drain, GROUND, gate, GROUND, GM_OMEGA, stage,
                 b0, GM_ORDER >= 1 ? b1 : 0.0, GM_ORDER >= 2 ? b2 : 0.0, GM_ORDER >= 3 ? b3 : 0.0,
                 1.0, GM_ORDER >= 1 ? a1 : 0.0, GM_ORDER >= 2 ? a2 : 0.0, GM_ORDER >= 3 ? a3 : 0.0);
     if (current_limit <= 0.0)
@@ -293,67 +318,115 @@ module reeline_model #(
     isat[stage] = current_limit;
   endtask
 
-  function automatic reg in_band(input integer row, input integer column);
-    return row == GROUND || column == GROUND || (row - column <= BAND && column - row <= BAND);
+  // Value of a package element's field, or the override given for it
+  function automatic real line_value(input integer element, input integer field);
+    real value;
+    value = reeline_params::line(element, field);
+    if (field == 4 && element == reeline_params::GATE_TERM_ELEMENT && GATE_TERM_R >= 0.0)
+      value = GATE_TERM_R;
+    if (field == 4 && element == reeline_params::GATE_BYPASS_ELEMENT && GATE_BYPASS_C >= 0.0)
+      value = GATE_BYPASS_C;
+    if (field == 4 && element == reeline_params::DRAIN_TERM_ELEMENT && DRAIN_TERM_R >= 0.0)
+      value = DRAIN_TERM_R;
+    if (field == 4 && element == reeline_params::DRAIN_BYPASS_ELEMENT && DRAIN_TERM_C >= 0.0)
+      value = DRAIN_TERM_C;
+    return value;
   endfunction
 
-  // Describe the amplifier
+  // Add the package's lines, each element as a kind, three nodes and five values
+  task automatic add_package_lines;
+    integer kind, a, b, c;
+    for (integer element = 0; element < reeline_params::LINE_ELEMENTS; element = element + 1) begin
+      kind = $rtoi(line_value(element, 0));
+      a = $rtoi(line_value(element, 1));
+      b = $rtoi(line_value(element, 2));
+      c = $rtoi(line_value(element, 3));
+      case (kind)
+        RESISTOR: add_resistor(a, b, line_value(element, 4));
+        CAPACITOR: add_capacitor(a, b, line_value(element, 4));
+        COIL: add_coil(a, b, line_value(element, 4), line_value(element, 5));
+        COUPLED_COIL: add_coupled_coil(a, b, c, line_value(element, 4), line_value(element, 5),
+                                       line_value(element, 6), line_value(element, 7), line_value(element, 8));
+        default: $fatal(1, "reeline_model: line element %0d is of kind %0d, which the model does not know",
+                        element, kind);
+      endcase
+    end
+    if (reeline_params::LINE_NODES != nodes)
+      $fatal(1, "reeline_model: the package names %0d nodes and its lines reach %0d",
+             reeline_params::LINE_NODES, nodes);
+  endtask
+
+  // Describe the ports and the cells around the lines
   task automatic describe;
     if (GM_ORDER < 1 || GM_ORDER > MAX_ORDER)
       $fatal(1, "reeline_model: GM_ORDER is %0d, not 1 to %0d", GM_ORDER, MAX_ORDER);
+    if (PACKAGE_LINES != 0)
+      add_package_lines;
+    else if (elements == 0)
+      $fatal(1, "reeline_model: no lines were added before the build");
 
     // Port terminations, the source being 2 in_v behind PORT_R
-    resistor(SOURCE_PORT, IN, GROUND, PORT_R);
-    resistor(LOAD_PORT, OUT, GROUND, PORT_R);
+    add_resistor(IN, GROUND, PORT_R);
+    add_resistor(OUT, GROUND, PORT_R);
 
-    // Gate line from the input to its termination
-    coil(GATE_COIL + 0, IN, G1, GATE_L0, GATE_R0);
-    coil(GATE_COIL + 1, G1, G2, GATE_L1, GATE_R1);
-    coil(GATE_COIL + 2, G2, G3, GATE_L2, GATE_R2);
-    coil(GATE_COIL + 3, G3, G4, GATE_L3, GATE_R3);
-    coil(GATE_COIL + 4, G4, GATE_END, GATE_L4, GATE_R4);
-    capacitor(GATE_PAD + 1, G1, GROUND, GATE_PAD_C1);
-    capacitor(GATE_PAD + 2, G2, GROUND, GATE_PAD_C2);
-    capacitor(GATE_PAD + 3, G3, GROUND, GATE_PAD_C3);
-    capacitor(GATE_PAD + 4, G4, GROUND, GATE_PAD_C4);
-    resistor(GATE_TERM, GATE_END, VGB_BYPASS, GATE_TERM_R);
-    capacitor(GATE_BYPASS, VGB_BYPASS, GROUND, GATE_BYPASS_C);
-    resistor(GATE_FEED, VGB_BYPASS, GROUND, GATE_FEED_R);
-
-    // Drain line from its termination to the output
-    capacitor(DRAIN_BYPASS, BACK_END, GROUND, DRAIN_TERM_C);
-    resistor(DRAIN_TERM, BACK_END, DRAIN_END, DRAIN_TERM_R);
-    coil(DRAIN_COIL + 0, DRAIN_END, D1, DRAIN_L0, DRAIN_R0);
-    coil(DRAIN_COIL + 1, D1, D2, DRAIN_L1, DRAIN_R1);
-    coil(DRAIN_COIL + 2, D2, D3, DRAIN_L2, DRAIN_R2);
-    coil(DRAIN_COIL + 3, D3, D4, DRAIN_L3, DRAIN_R3);
-    coil(DRAIN_COIL + 4, D4, OUT, DRAIN_L4, DRAIN_R4);
-    capacitor(DRAIN_PAD + 1, D1, GROUND, DRAIN_PAD_C1);
-    capacitor(DRAIN_PAD + 2, D2, GROUND, DRAIN_PAD_C2);
-    capacitor(DRAIN_PAD + 3, D3, GROUND, DRAIN_PAD_C3);
-    capacitor(DRAIN_PAD + 4, D4, GROUND, DRAIN_PAD_C4);
-
-    // Cells
-    add_cell(1, G1, D1, CELL1_GIN, CELL1_CIN, CELL1_RIN, CELL1_GOUT, CELL1_COUT, CELL1_CGD,
+    add_cell(1, CELL1_GIN, CELL1_CIN, CELL1_RIN, CELL1_GOUT, CELL1_COUT, CELL1_CGD,
              CELL1_GM_B0, CELL1_GM_B1, CELL1_GM_B2, CELL1_GM_B3,
              CELL1_GM_A1, CELL1_GM_A2, CELL1_GM_A3, CELL1_ISAT);
-    add_cell(2, G2, D2, CELL2_GIN, CELL2_CIN, CELL2_RIN, CELL2_GOUT, CELL2_COUT, CELL2_CGD,
+    add_cell(2, CELL2_GIN, CELL2_CIN, CELL2_RIN, CELL2_GOUT, CELL2_COUT, CELL2_CGD,
              CELL2_GM_B0, CELL2_GM_B1, CELL2_GM_B2, CELL2_GM_B3,
              CELL2_GM_A1, CELL2_GM_A2, CELL2_GM_A3, CELL2_ISAT);
-    add_cell(3, G3, D3, CELL3_GIN, CELL3_CIN, CELL3_RIN, CELL3_GOUT, CELL3_COUT, CELL3_CGD,
+    add_cell(3, CELL3_GIN, CELL3_CIN, CELL3_RIN, CELL3_GOUT, CELL3_COUT, CELL3_CGD,
              CELL3_GM_B0, CELL3_GM_B1, CELL3_GM_B2, CELL3_GM_B3,
              CELL3_GM_A1, CELL3_GM_A2, CELL3_GM_A3, CELL3_ISAT);
-    add_cell(4, G4, D4, CELL4_GIN, CELL4_CIN, CELL4_RIN, CELL4_GOUT, CELL4_COUT, CELL4_CGD,
+    add_cell(4, CELL4_GIN, CELL4_CIN, CELL4_RIN, CELL4_GOUT, CELL4_COUT, CELL4_CGD,
              CELL4_GM_B0, CELL4_GM_B1, CELL4_GM_B2, CELL4_GM_B3,
              CELL4_GM_A1, CELL4_GM_A2, CELL4_GM_A3, CELL4_ISAT);
+  endtask
 
-    // Every element must be there, and within the band of the node numbering
-    for (integer e = 0; e < ELEMENTS; e = e + 1) begin
-      if (described[e] !== 1'b1)
-        $fatal(1, "reeline_model: element %0d is not described", e);
-      if (!in_band(pos[e], control_pos[e]) || !in_band(pos[e], control_neg[e])
-          || !in_band(neg[e], control_pos[e]) || !in_band(neg[e], control_neg[e]))
-        $fatal(1, "reeline_model: element %0d joins nodes more than %0d apart", e, BAND);
+  // Order the nodes by least degree first, which keeps the fill of the factors small
+  task automatic order_nodes;
+    integer best, best_degree, degree;
+    reg done [0:MAX_NODES];
+    for (integer i = 0; i <= nodes; i = i + 1) begin
+      done[i] = 0;
+      for (integer j = 0; j <= nodes; j = j + 1)
+        adjacent[i][j] = 0;
+    end
+    for (integer e = 0; e < elements; e = e + 1) begin
+      adjacent[pos[e]][control_pos[e]] = 1;
+      adjacent[pos[e]][control_neg[e]] = 1;
+      adjacent[neg[e]][control_pos[e]] = 1;
+      adjacent[neg[e]][control_neg[e]] = 1;
+      adjacent[control_pos[e]][pos[e]] = 1;
+      adjacent[control_neg[e]][pos[e]] = 1;
+      adjacent[control_pos[e]][neg[e]] = 1;
+      adjacent[control_neg[e]][neg[e]] = 1;
+    end
+    for (integer i = 1; i <= nodes; i = i + 1)
+      if (!adjacent[i][i])
+        $fatal(1, "reeline_model: node %0d has no element", i);
+    for (integer step = 0; step < nodes; step = step + 1) begin
+      best = 0;
+      best_degree = MAX_NODES + 1;
+      for (integer i = 1; i <= nodes; i = i + 1)
+        if (!done[i]) begin
+          degree = 0;
+          for (integer j = 1; j <= nodes; j = j + 1)
+            if (!done[j] && j != i && adjacent[i][j])
+              degree = degree + 1;
+          if (degree < best_degree) begin
+            best = i;
+            best_degree = degree;
+          end
+        end
+      node_at[step] = best;
+      position[best] = step;
+      done[best] = 1;
+      for (integer i = 1; i <= nodes; i = i + 1)
+        if (!done[i] && adjacent[best][i])
+          for (integer j = 1; j <= nodes; j = j + 1)
+            if (!done[j] && adjacent[best][j])
+              adjacent[i][j] = 1;
     end
   endtask
 
@@ -371,7 +444,7 @@ module reeline_model #(
   // Map each element by the bilinear transform, x = (2 / (STEP scale)) (1 - z^-1) / (1 + z^-1)
   task automatic discretise;
     real stretch, power, a0;
-    for (integer e = 0; e < ELEMENTS; e = e + 1) begin
+    for (integer e = 0; e < elements; e = e + 1) begin
       stretch = 2.0 / (STEP * scale[e]);
       for (integer i = 0; i <= MAX_ORDER; i = i + 1) begin
         num_z[e][i] = 0.0;
@@ -392,98 +465,165 @@ module reeline_model #(
         num_z[e][i] = num_z[e][i] / a0;
         den_z[e][i] = den_z[e][i] / a0;
       end
-
-      // A branch of the step is of first order at most
       g[e] = num_z[e][0];
-      a[e] = den_z[e][1];
-      k[e] = num_z[e][1] - den_z[e][1] * num_z[e][0];
-      if (e < CELL_GM + 1 || e > CELL_GM + 4)
-        if (order[e] > 1 || control_pos[e] != pos[e] || control_neg[e] != neg[e])
-          $fatal(1, "reeline_model: element %0d is not a first-order branch", e);
     end
   endtask
 
-  function automatic real absolute(input real x);
-    return x < 0.0 ? -x : x;
-  endfunction
-
-  // Factor the step matrix once, without pivoting, which keeps the band
+  // Factor the step matrix once in elimination order, without pivoting, and keep its entries
   task automatic factor;
     real largest;
-    for (integer i = 0; i <= NODES; i = i + 1)
-      for (integer j = 0; j <= NODES; j = j + 1)
+    integer n;
+    n = nodes;
+    for (integer i = 0; i < n; i = i + 1)
+      for (integer j = 0; j < n; j = j + 1)
         lu[i][j] = 0.0;
-    for (integer e = 0; e < ELEMENTS; e = e + 1) begin
-      lu[pos[e]][control_pos[e]] = lu[pos[e]][control_pos[e]] + g[e];
-      lu[pos[e]][control_neg[e]] = lu[pos[e]][control_neg[e]] - g[e];
-      lu[neg[e]][control_pos[e]] = lu[neg[e]][control_pos[e]] - g[e];
-      lu[neg[e]][control_neg[e]] = lu[neg[e]][control_neg[e]] + g[e];
+    for (integer e = 0; e < elements; e = e + 1) begin
+      stamp_step(pos[e], control_pos[e], g[e]);
+      stamp_step(pos[e], control_neg[e], -g[e]);
+      stamp_step(neg[e], control_pos[e], -g[e]);
+      stamp_step(neg[e], control_neg[e], g[e]);
     end
 
-    for (integer c = 0; c < NODES; c = c + 1) begin
+    for (integer c = 0; c < n; c = c + 1) begin
       largest = 0.0;
-      for (integer j = 0; j < NODES; j = j + 1)
+      for (integer j = 0; j < n; j = j + 1)
         largest = absolute(lu[c][j]) > largest ? absolute(lu[c][j]) : largest;
       if (absolute(lu[c][c]) <= 1e-9 * largest)
-        $fatal(1, "reeline_model: pivot %0d of the step matrix is %g, too small to factor without pivoting",
-               c, lu[c][c]);
-      for (integer i = c + 1; i < NODES; i = i + 1)
+        $fatal(1, "reeline_model: pivot of node %0d in the step matrix is %g, too small to factor without pivoting",
+               node_at[c], lu[c][c]);
+      for (integer i = c + 1; i < n; i = i + 1)
         if (lu[i][c] != 0.0) begin
           lu[i][c] = lu[i][c] / lu[c][c];
-          for (integer j = c + 1; j < NODES; j = j + 1)
+          for (integer j = c + 1; j < n; j = j + 1)
             lu[i][j] = lu[i][j] - lu[i][c] * lu[c][j];
         end
     end
 
-    for (integer i = 0; i < NODES; i = i + 1) begin
-      lower1[i] = i >= 1 ? lu[i][i - 1] : 0.0;
-      lower2[i] = i >= 2 ? lu[i][i - 2] : 0.0;
-      upper1[i] = i + 1 < NODES ? lu[i][i + 1] / lu[i][i] : 0.0;
-      upper2[i] = i + 2 < NODES ? lu[i][i + 2] / lu[i][i] : 0.0;
+    // Keep L row by row forwards, and U scaled by its pivots row by row backwards
+    lower_count = 0;
+    for (integer i = 0; i < n; i = i + 1)
+      for (integer j = 0; j < i; j = j + 1)
+        if (lu[i][j] != 0.0) begin
+          lower_row[lower_count] = i;
+          lower_column[lower_count] = j;
+          lower_value[lower_count] = lu[i][j];
+          lower_count = lower_count + 1;
+        end
+    upper_count = 0;
+    for (integer i = n - 1; i >= 0; i = i - 1) begin
       inverse_pivot[i] = 1.0 / lu[i][i];
+      for (integer j = i + 1; j < n; j = j + 1)
+        if (lu[i][j] != 0.0) begin
+          upper_row[upper_count] = i;
+          upper_column[upper_count] = j;
+          upper_value[upper_count] = lu[i][j] / lu[i][i];
+          upper_count = upper_count + 1;
+        end
     end
+  endtask
+
+  task automatic stamp_step(input integer row, input integer column, input real value);
+    if (row != GROUND && column != GROUND)
+      lu[position[row]][position[column]] = lu[position[row]][position[column]] + value;
   endtask
 
   // Clear every state, as at time 0
   task automatic restart;
-    for (integer e = 0; e < ELEMENTS; e = e + 1)
-      h[e] = 0.0;
-    for (integer stage = 1; stage <= 4; stage = stage + 1) begin
-      residual[stage] = 0.0;
-      for (integer j = 0; j <= MAX_ORDER; j = j + 1)
-        gm_state[stage][j] = 0.0;
+    for (integer e = 0; e < MAX_ELEMENTS; e = e + 1) begin
+      first_state[e] = 0.0;
+      for (integer j = 0; j < MAX_ORDER; j = j + 1)
+        state[e][j] = 0.0;
     end
-    for (integer i = 0; i <= NODES; i = i + 1) begin
+    for (integer stage = 1; stage <= 4; stage = stage + 1)
+      residual[stage] = 0.0;
+    for (integer i = 0; i <= MAX_NODES; i = i + 1) begin
       rhs[i] = 0.0;
       v[i] = 0.0;
+      y[i] = 0.0;
     end
     in_bad_stretch = 0;
     out_v = 0.0;
   endtask
 
-  task automatic build;
-    if (!built) begin
-      describe;
-      discretise;
-      factor;
-      restart;
-      built = 1;
+  // Set every state as if the input had been held at level for ever
+  // Each element then carries its DC current, and its filter's states are those of a constant
+  // input. The cells' limits are taken at that current.
+  task automatic restart_at(input real level);
+    real control, current;
+    build;
+    restart;
+    solve_frequency(0.0);
+    for (integer i = 0; i <= nodes; i = i + 1)
+      v[i] = i == GROUND ? 0.0 : level * node_re[i][0];
+    for (integer e = 0; e < elements; e = e + 1) begin
+      if (den[e][0] == 0.0)
+        $fatal(1, "reeline_model: element %0d has no DC current, so no level can be held", e);
+      control = v[control_pos[e]] - v[control_neg[e]];
+      current = num[e][0] / den[e][0] * control;
+      for (integer j = order[e] - 1; j >= 0; j = j - 1)
+        state[e][j] = num_z[e][j + 1] * control - den_z[e][j + 1] * current
+                      + (j + 1 < order[e] ? state[e][j + 1] : 0.0);
+      if (stage_of[e] > 0)
+        residual[stage_of[e]] = isat[stage_of[e]] * $tanh(current / isat[stage_of[e]]) - current;
+    end
+    for (integer t = 0; t < first_count; t = t + 1)
+      first_state[t] = state[first_element[t]][0];
+    for (integer p = 0; p < nodes; p = p + 1)
+      y[p] = v[node_at[p]];
+    y[ground_slot] = 0.0;
+    out_v = v[OUT];
+  endtask
+
+  function automatic integer slot(input integer node);
+    return node == GROUND ? ground_slot : position[node];
+  endfunction
+
+  // List the elements with a history, the cells' Gm among the higher ones
+  task automatic list_histories;
+    ground_slot = nodes;
+    in_slot = position[IN];
+    out_slot = position[OUT];
+    first_count = 0;
+    higher_count = 0;
+    for (integer e = 0; e < elements; e = e + 1)
+      if (order[e] == 1 && stage_of[e] == 0) begin
+        first_element[first_count] = e;
+        first_pos[first_count] = slot(pos[e]);
+        first_neg[first_count] = slot(neg[e]);
+        first_control_pos[first_count] = slot(control_pos[e]);
+        first_control_neg[first_count] = slot(control_neg[e]);
+        first_k[first_count] = num_z[e][1] - den_z[e][1] * num_z[e][0];
+        first_a[first_count] = den_z[e][1];
+        first_count = first_count + 1;
+      end else if (order[e] > 0 || stage_of[e] > 0) begin
+        higher_element[higher_count] = e;
+        higher_pos[higher_count] = slot(pos[e]);
+        higher_neg[higher_count] = slot(neg[e]);
+        higher_control_pos[higher_count] = slot(control_pos[e]);
+        higher_control_neg[higher_count] = slot(control_neg[e]);
+        higher_count = higher_count + 1;
+      end
+    for (integer stage = 1; stage <= 4; stage = stage + 1) begin
+      drain_slot[stage] = position[FIRST_DRAIN + stage - 1];
+      gate_slot[stage] = position[FIRST_GATE + stage - 1];
     end
   endtask
 
-  // Step of a branch and of a stage, written out so that every index is a constant
-  `define REELINE_BRANCH(e, p, n) h[e] = k[e] * (v[p] - v[n]) - a[e] * h[e];
-  `define REELINE_GM(stage, gate, drain) \
-    gm_current[stage] = g[CELL_GM + stage] * v[gate] + gm_state[stage][0]; \
-    gm_state[stage][0] = num_z[CELL_GM + stage][1] * v[gate] - den_z[CELL_GM + stage][1] * gm_current[stage] \
-                        + gm_state[stage][1]; \
-    gm_state[stage][1] = num_z[CELL_GM + stage][2] * v[gate] - den_z[CELL_GM + stage][2] * gm_current[stage] \
-                        + gm_state[stage][2]; \
-    gm_state[stage][2] = num_z[CELL_GM + stage][3] * v[gate] - den_z[CELL_GM + stage][3] * gm_current[stage]; \
-    residual[stage] = isat[stage] * $tanh(gm_current[stage] / isat[stage]) - gm_current[stage];
+  task automatic build;
+    if (!built) begin
+      describe;
+      order_nodes;
+      discretise;
+      factor;
+      list_histories;
+      built = 1;
+      restart;
+    end
+  endtask
 
   // One time step
-  real sample;
+  real sample, control, current;
+  integer stage, element;
   task advance;
     // Check the sample, NaN and infinity giving NaN when taken from themselves
     sample = in_v;
@@ -500,106 +640,63 @@ module reeline_model #(
       in_bad_stretch = 0;
     end
 
-    // Sum the source and the history currents at each node
+    // Sum the source and the history currents at each slot
     // A stage's limit enters as a current beside its Gm, one step late, so that the step stays a
     // single substitution. It is zero at small signal.
-    rhs[BACK_END] = -h[DRAIN_BYPASS];
-    rhs[IN] = 2.0 * sample / PORT_R - h[GATE_COIL + 0];
-    rhs[DRAIN_END] = -h[DRAIN_COIL + 0];
-    rhs[G1] = h[GATE_COIL + 0] - h[GATE_COIL + 1] - h[GATE_PAD + 1] - h[CELL_INPUT_RC + 1] - h[CELL_BRIDGE + 1];
-    rhs[G2] = h[GATE_COIL + 1] - h[GATE_COIL + 2] - h[GATE_PAD + 2] - h[CELL_INPUT_RC + 2] - h[CELL_BRIDGE + 2];
-    rhs[G3] = h[GATE_COIL + 2] - h[GATE_COIL + 3] - h[GATE_PAD + 3] - h[CELL_INPUT_RC + 3] - h[CELL_BRIDGE + 3];
-    rhs[G4] = h[GATE_COIL + 3] - h[GATE_COIL + 4] - h[GATE_PAD + 4] - h[CELL_INPUT_RC + 4] - h[CELL_BRIDGE + 4];
-    rhs[D1] = h[DRAIN_COIL + 0] - h[DRAIN_COIL + 1] - h[DRAIN_PAD + 1] - h[CELL_OUTPUT_C + 1] + h[CELL_BRIDGE + 1]
-              - gm_state[1][0] - residual[1];
-    rhs[D2] = h[DRAIN_COIL + 1] - h[DRAIN_COIL + 2] - h[DRAIN_PAD + 2] - h[CELL_OUTPUT_C + 2] + h[CELL_BRIDGE + 2]
-              - gm_state[2][0] - residual[2];
-    rhs[D3] = h[DRAIN_COIL + 2] - h[DRAIN_COIL + 3] - h[DRAIN_PAD + 3] - h[CELL_OUTPUT_C + 3] + h[CELL_BRIDGE + 3]
-              - gm_state[3][0] - residual[3];
-    rhs[D4] = h[DRAIN_COIL + 3] - h[DRAIN_COIL + 4] - h[DRAIN_PAD + 4] - h[CELL_OUTPUT_C + 4] + h[CELL_BRIDGE + 4]
-              - gm_state[4][0] - residual[4];
-    rhs[GATE_END] = h[GATE_COIL + 4];
-    rhs[OUT] = h[DRAIN_COIL + 4];
-    rhs[VGB_BYPASS] = -h[GATE_BYPASS];
+    for (integer p = 0; p <= ground_slot; p = p + 1)
+      y[p] = 0.0;
+    y[in_slot] = 2.0 * sample / PORT_R;
+    for (integer t = 0; t < first_count; t = t + 1) begin
+      y[first_pos[t]] = y[first_pos[t]] - first_state[t];
+      y[first_neg[t]] = y[first_neg[t]] + first_state[t];
+    end
+    for (integer t = 0; t < higher_count; t = t + 1) begin
+      element = higher_element[t];
+      y[higher_pos[t]] = y[higher_pos[t]] - state[element][0];
+      y[higher_neg[t]] = y[higher_neg[t]] + state[element][0];
+    end
+    y[drain_slot[1]] = y[drain_slot[1]] - residual[1];
+    y[drain_slot[2]] = y[drain_slot[2]] - residual[2];
+    y[drain_slot[3]] = y[drain_slot[3]] - residual[3];
+    y[drain_slot[4]] = y[drain_slot[4]] - residual[4];
+    y[ground_slot] = 0.0;
 
-    // Substitute forward through L
-    v[0] = rhs[0];
-    v[1] = rhs[1] - lower1[1] * v[0];
-    v[2] = rhs[2] - lower1[2] * v[1] - lower2[2] * v[0];
-    v[3] = rhs[3] - lower1[3] * v[2] - lower2[3] * v[1];
-    v[4] = rhs[4] - lower1[4] * v[3] - lower2[4] * v[2];
-    v[5] = rhs[5] - lower1[5] * v[4] - lower2[5] * v[3];
-    v[6] = rhs[6] - lower1[6] * v[5] - lower2[6] * v[4];
-    v[7] = rhs[7] - lower1[7] * v[6] - lower2[7] * v[5];
-    v[8] = rhs[8] - lower1[8] * v[7] - lower2[8] * v[6];
-    v[9] = rhs[9] - lower1[9] * v[8] - lower2[9] * v[7];
-    v[10] = rhs[10] - lower1[10] * v[9] - lower2[10] * v[8];
-    v[11] = rhs[11] - lower1[11] * v[10] - lower2[11] * v[9];
-    v[12] = rhs[12] - lower1[12] * v[11] - lower2[12] * v[10];
-    v[13] = rhs[13] - lower1[13] * v[12] - lower2[13] * v[11];
+    // Substitute through L, the pivots and U
+    for (integer t = 0; t < lower_count; t = t + 1)
+      y[lower_row[t]] = y[lower_row[t]] - lower_value[t] * y[lower_column[t]];
+    for (integer p = 0; p < ground_slot; p = p + 1)
+      y[p] = y[p] * inverse_pivot[p];
+    for (integer t = 0; t < upper_count; t = t + 1)
+      y[upper_row[t]] = y[upper_row[t]] - upper_value[t] * y[upper_column[t]];
 
-    // Substitute back through U
-    v[13] = v[13] * inverse_pivot[13];
-    v[12] = v[12] * inverse_pivot[12] - upper1[12] * v[13];
-    v[11] = v[11] * inverse_pivot[11] - upper1[11] * v[12] - upper2[11] * v[13];
-    v[10] = v[10] * inverse_pivot[10] - upper1[10] * v[11] - upper2[10] * v[12];
-    v[9] = v[9] * inverse_pivot[9] - upper1[9] * v[10] - upper2[9] * v[11];
-    v[8] = v[8] * inverse_pivot[8] - upper1[8] * v[9] - upper2[8] * v[10];
-    v[7] = v[7] * inverse_pivot[7] - upper1[7] * v[8] - upper2[7] * v[9];
-    v[6] = v[6] * inverse_pivot[6] - upper1[6] * v[7] - upper2[6] * v[8];
-    v[5] = v[5] * inverse_pivot[5] - upper1[5] * v[6] - upper2[5] * v[7];
-    v[4] = v[4] * inverse_pivot[4] - upper1[4] * v[5] - upper2[4] * v[6];
-    v[3] = v[3] * inverse_pivot[3] - upper1[3] * v[4] - upper2[3] * v[5];
-    v[2] = v[2] * inverse_pivot[2] - upper1[2] * v[3] - upper2[2] * v[4];
-    v[1] = v[1] * inverse_pivot[1] - upper1[1] * v[2] - upper2[1] * v[3];
-    v[0] = v[0] * inverse_pivot[0] - upper1[0] * v[1] - upper2[0] * v[2];
-
-    // Advance the cells' Gm and limits
-    `REELINE_GM(1, G1, D1)
-    `REELINE_GM(2, G2, D2)
-    `REELINE_GM(3, G3, D3)
-    `REELINE_GM(4, G4, D4)
-
-    // Advance the history of every branch
-    `REELINE_BRANCH(GATE_COIL + 0, IN, G1)
-    `REELINE_BRANCH(GATE_COIL + 1, G1, G2)
-    `REELINE_BRANCH(GATE_COIL + 2, G2, G3)
-    `REELINE_BRANCH(GATE_COIL + 3, G3, G4)
-    `REELINE_BRANCH(GATE_COIL + 4, G4, GATE_END)
-    `REELINE_BRANCH(DRAIN_COIL + 0, DRAIN_END, D1)
-    `REELINE_BRANCH(DRAIN_COIL + 1, D1, D2)
-    `REELINE_BRANCH(DRAIN_COIL + 2, D2, D3)
-    `REELINE_BRANCH(DRAIN_COIL + 3, D3, D4)
-    `REELINE_BRANCH(DRAIN_COIL + 4, D4, OUT)
-    `REELINE_BRANCH(GATE_PAD + 1, G1, GROUND)
-    `REELINE_BRANCH(GATE_PAD + 2, G2, GROUND)
-    `REELINE_BRANCH(GATE_PAD + 3, G3, GROUND)
-    `REELINE_BRANCH(GATE_PAD + 4, G4, GROUND)
-    `REELINE_BRANCH(DRAIN_PAD + 1, D1, GROUND)
-    `REELINE_BRANCH(DRAIN_PAD + 2, D2, GROUND)
-    `REELINE_BRANCH(DRAIN_PAD + 3, D3, GROUND)
-    `REELINE_BRANCH(DRAIN_PAD + 4, D4, GROUND)
-    `REELINE_BRANCH(CELL_INPUT_RC + 1, G1, GROUND)
-    `REELINE_BRANCH(CELL_INPUT_RC + 2, G2, GROUND)
-    `REELINE_BRANCH(CELL_INPUT_RC + 3, G3, GROUND)
-    `REELINE_BRANCH(CELL_INPUT_RC + 4, G4, GROUND)
-    `REELINE_BRANCH(CELL_OUTPUT_C + 1, D1, GROUND)
-    `REELINE_BRANCH(CELL_OUTPUT_C + 2, D2, GROUND)
-    `REELINE_BRANCH(CELL_OUTPUT_C + 3, D3, GROUND)
-    `REELINE_BRANCH(CELL_OUTPUT_C + 4, D4, GROUND)
-    `REELINE_BRANCH(CELL_BRIDGE + 1, G1, D1)
-    `REELINE_BRANCH(CELL_BRIDGE + 2, G2, D2)
-    `REELINE_BRANCH(CELL_BRIDGE + 3, G3, D3)
-    `REELINE_BRANCH(CELL_BRIDGE + 4, G4, D4)
-    `REELINE_BRANCH(GATE_BYPASS, VGB_BYPASS, GROUND)
-    `REELINE_BRANCH(DRAIN_BYPASS, BACK_END, GROUND)
+    // Advance every history, and each cell's limit
+    for (integer t = 0; t < first_count; t = t + 1)
+      first_state[t] = first_k[t] * (y[first_control_pos[t]] - y[first_control_neg[t]]) - first_a[t] * first_state[t];
+    for (integer t = 0; t < higher_count; t = t + 1) begin
+      element = higher_element[t];
+      control = y[higher_control_pos[t]] - y[higher_control_neg[t]];
+      current = g[element] * control + state[element][0];
+      case (order[element])
+        1: state[element][0] = num_z[element][1] * control - den_z[element][1] * current;
+        2: begin
+          state[element][0] = num_z[element][1] * control - den_z[element][1] * current + state[element][1];
+          state[element][1] = num_z[element][2] * control - den_z[element][2] * current;
+        end
+        3: begin
+          state[element][0] = num_z[element][1] * control - den_z[element][1] * current + state[element][1];
+          state[element][1] = num_z[element][2] * control - den_z[element][2] * current + state[element][2];
+          state[element][2] = num_z[element][3] * control - den_z[element][3] * current;
+        end
+        default: ;
+      endcase
+      stage = stage_of[element];
+      if (stage > 0)
+        residual[stage] = isat[stage] * $tanh(current / isat[stage]) - current;
+    end
 
     steps = steps + 1;
-    out_v = in_bad_stretch ? not_a_number : v[OUT];
+    out_v = in_bad_stretch ? not_a_number : y[out_slot];
   endtask
-
-  `undef REELINE_BRANCH
-  `undef REELINE_GM
 
   // Frequency at which the trapezoidal step gives the response at frequency
   function automatic real prewarped(input real frequency);
@@ -622,17 +719,28 @@ module reeline_model #(
       d_re = t;
     end
     magnitude = d_re * d_re + d_im * d_im;
+    if (magnitude == 0.0)
+      $fatal(1, "reeline_model: element %0d has a pole at %g rad/s", e, x_imag * scale[e]);
     re = (n_re * d_re + n_im * d_im) / magnitude;
     im = (n_im * d_re - n_re * d_im) / magnitude;
   endtask
 
-  // Complex nodal solve at one frequency with each port driven in turn by a unit incident wave
+  task automatic stamp_frequency(input integer row, input integer column, input real re, input real im);
+    if (row != GROUND && column != GROUND) begin
+      y_re[position[row]][position[column]] = y_re[position[row]][position[column]] + re;
+      y_im[position[row]][position[column]] = y_im[position[row]][position[column]] + im;
+    end
+  endtask
+
+  // Complex nodal solve at one frequency with each port driven in turn by a unit incident wave,
+  // leaving each node's voltage in node_re and node_im
   task automatic solve_frequency(input real frequency);
     real g_re, g_im, magnitude, factor_re, factor_im, t, re, im;
-    integer best, e, last_row, last_column;
+    integer best, n;
     build;
-    for (integer i = 0; i <= NODES; i = i + 1) begin
-      for (integer j = 0; j <= NODES; j = j + 1) begin
+    n = nodes;
+    for (integer i = 0; i < n; i = i + 1) begin
+      for (integer j = 0; j < n; j = j + 1) begin
         y_re[i][j] = 0.0;
         y_im[i][j] = 0.0;
       end
@@ -641,33 +749,27 @@ module reeline_model #(
         x_im[i][port] = 0.0;
       end
     end
-    x_re[IN][0] = 2.0 / PORT_R;
-    x_re[OUT][1] = 2.0 / PORT_R;
+    x_re[position[IN]][0] = 2.0 / PORT_R;
+    x_re[position[OUT]][1] = 2.0 / PORT_R;
 
     // Stamp every element
-    for (e = 0; e < ELEMENTS; e = e + 1) begin
+    for (integer e = 0; e < elements; e = e + 1) begin
       element_admittance(e, 2.0 * PI * frequency / scale[e], g_re, g_im);
-      y_re[pos[e]][control_pos[e]] = y_re[pos[e]][control_pos[e]] + g_re;
-      y_im[pos[e]][control_pos[e]] = y_im[pos[e]][control_pos[e]] + g_im;
-      y_re[pos[e]][control_neg[e]] = y_re[pos[e]][control_neg[e]] - g_re;
-      y_im[pos[e]][control_neg[e]] = y_im[pos[e]][control_neg[e]] - g_im;
-      y_re[neg[e]][control_pos[e]] = y_re[neg[e]][control_pos[e]] - g_re;
-      y_im[neg[e]][control_pos[e]] = y_im[neg[e]][control_pos[e]] - g_im;
-      y_re[neg[e]][control_neg[e]] = y_re[neg[e]][control_neg[e]] + g_re;
-      y_im[neg[e]][control_neg[e]] = y_im[neg[e]][control_neg[e]] + g_im;
+      stamp_frequency(pos[e], control_pos[e], g_re, g_im);
+      stamp_frequency(pos[e], control_neg[e], -g_re, -g_im);
+      stamp_frequency(neg[e], control_pos[e], -g_re, -g_im);
+      stamp_frequency(neg[e], control_neg[e], g_re, g_im);
     end
 
-    // Eliminate with partial pivoting inside the band, where the fill of a band matrix stays
-    for (integer c = 0; c < NODES; c = c + 1) begin
-      last_row = c + BAND < NODES ? c + BAND : NODES - 1;
-      last_column = c + 2 * BAND < NODES ? c + 2 * BAND : NODES - 1;
+    // Eliminate with partial pivoting, skipping the rows that have nothing to eliminate
+    for (integer c = 0; c < n; c = c + 1) begin
       best = c;
-      for (integer i = c + 1; i <= last_row; i = i + 1)
+      for (integer i = c + 1; i < n; i = i + 1)
         if (y_re[i][c] * y_re[i][c] + y_im[i][c] * y_im[i][c]
             > y_re[best][c] * y_re[best][c] + y_im[best][c] * y_im[best][c])
           best = i;
       if (best != c) begin
-        for (integer j = c; j <= last_column; j = j + 1) begin
+        for (integer j = c; j < n; j = j + 1) begin
           t = y_re[c][j]; y_re[c][j] = y_re[best][j]; y_re[best][j] = t;
           t = y_im[c][j]; y_im[c][j] = y_im[best][j]; y_im[best][j] = t;
         end
@@ -679,15 +781,16 @@ module reeline_model #(
       magnitude = y_re[c][c] * y_re[c][c] + y_im[c][c] * y_im[c][c];
       if (magnitude == 0.0)
         $fatal(1, "reeline_model: the nodal matrix is singular at %g Hz", frequency);
-      for (integer i = c + 1; i <= last_row; i = i + 1)
+      for (integer i = c + 1; i < n; i = i + 1)
         if (y_re[i][c] != 0.0 || y_im[i][c] != 0.0) begin
           factor_re = (y_re[i][c] * y_re[c][c] + y_im[i][c] * y_im[c][c]) / magnitude;
           factor_im = (y_im[i][c] * y_re[c][c] - y_re[i][c] * y_im[c][c]) / magnitude;
-          for (integer j = c; j <= last_column; j = j + 1) begin
-            t = y_re[i][j] - (factor_re * y_re[c][j] - factor_im * y_im[c][j]);
-            y_im[i][j] = y_im[i][j] - (factor_re * y_im[c][j] + factor_im * y_re[c][j]);
-            y_re[i][j] = t;
-          end
+          for (integer j = c; j < n; j = j + 1)
+            if (y_re[c][j] != 0.0 || y_im[c][j] != 0.0) begin
+              t = y_re[i][j] - (factor_re * y_re[c][j] - factor_im * y_im[c][j]);
+              y_im[i][j] = y_im[i][j] - (factor_re * y_im[c][j] + factor_im * y_re[c][j]);
+              y_re[i][j] = t;
+            end
           for (integer port = 0; port < 2; port = port + 1) begin
             t = x_re[i][port] - (factor_re * x_re[c][port] - factor_im * x_im[c][port]);
             x_im[i][port] = x_im[i][port] - (factor_re * x_im[c][port] + factor_im * x_re[c][port]);
@@ -696,21 +799,26 @@ module reeline_model #(
         end
     end
 
-    // Substitute back
-    for (integer i = NODES - 1; i >= 0; i = i - 1) begin
-      last_column = i + 2 * BAND < NODES ? i + 2 * BAND : NODES - 1;
+    // Substitute back and put each node's voltage in its place
+    for (integer i = n - 1; i >= 0; i = i - 1) begin
       magnitude = y_re[i][i] * y_re[i][i] + y_im[i][i] * y_im[i][i];
       for (integer port = 0; port < 2; port = port + 1) begin
         re = x_re[i][port];
         im = x_im[i][port];
-        for (integer j = i + 1; j <= last_column; j = j + 1) begin
-          re = re - (y_re[i][j] * x_re[j][port] - y_im[i][j] * x_im[j][port]);
-          im = im - (y_re[i][j] * x_im[j][port] + y_im[i][j] * x_re[j][port]);
-        end
+        for (integer j = i + 1; j < n; j = j + 1)
+          if (y_re[i][j] != 0.0 || y_im[i][j] != 0.0) begin
+            re = re - (y_re[i][j] * x_re[j][port] - y_im[i][j] * x_im[j][port]);
+            im = im - (y_re[i][j] * x_im[j][port] + y_im[i][j] * x_re[j][port]);
+          end
         x_re[i][port] = (re * y_re[i][i] + im * y_im[i][i]) / magnitude;
         x_im[i][port] = (im * y_re[i][i] - re * y_im[i][i]) / magnitude;
       end
     end
+    for (integer i = 1; i <= n; i = i + 1)
+      for (integer port = 0; port < 2; port = port + 1) begin
+        node_re[i][port] = x_re[position[i]][port];
+        node_im[i][port] = x_im[position[i]][port];
+      end
   endtask
 
   // S-parameters at one frequency, PORT_R reference
@@ -719,18 +827,18 @@ module reeline_model #(
                               output real s11_re, output real s11_im,
                               output real s22_re, output real s22_im);
     solve_frequency(frequency);
-    s21_re = x_re[OUT][0];
-    s21_im = x_im[OUT][0];
-    s11_re = x_re[IN][0] - 1.0;
-    s11_im = x_im[IN][0];
-    s22_re = x_re[OUT][1] - 1.0;
-    s22_im = x_im[OUT][1];
+    s21_re = node_re[OUT][0];
+    s21_im = node_im[OUT][0];
+    s11_re = node_re[IN][0] - 1.0;
+    s11_im = node_im[IN][0];
+    s22_re = node_re[OUT][1] - 1.0;
+    s22_im = node_im[OUT][1];
   endtask
 
   task automatic s21(input real frequency, output real re, output real im);
     solve_frequency(frequency);
-    re = x_re[OUT][0];
-    im = x_im[OUT][0];
+    re = node_re[OUT][0];
+    im = node_im[OUT][0];
   endtask
 
   // Group delay from the turn of S21's phase across spacing, centred on frequency

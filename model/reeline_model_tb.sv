@@ -18,15 +18,9 @@ module reeline_model_tb;
   localparam real IDEAL_Z0 = 50.0;
   localparam real LOW_END_R = 33.0;
 
+  // Cells of the ideal ladder: constant Gm and nothing else, lines added by the testbench
   `define REELINE_TB_IDEAL \
-    .PORT_R(50.0), \
-    .GATE_L0(IDEAL_L / 2), .GATE_L1(IDEAL_L), .GATE_L2(IDEAL_L), .GATE_L3(IDEAL_L), .GATE_L4(IDEAL_L / 2), \
-    .GATE_R0(0.0), .GATE_R1(0.0), .GATE_R2(0.0), .GATE_R3(0.0), .GATE_R4(0.0), \
-    .DRAIN_L0(IDEAL_L / 2), .DRAIN_L1(IDEAL_L), .DRAIN_L2(IDEAL_L), .DRAIN_L3(IDEAL_L), .DRAIN_L4(IDEAL_L / 2), \
-    .DRAIN_R0(0.0), .DRAIN_R1(0.0), .DRAIN_R2(0.0), .DRAIN_R3(0.0), .DRAIN_R4(0.0), \
-    .GATE_PAD_C1(IDEAL_C), .GATE_PAD_C2(IDEAL_C), .GATE_PAD_C3(IDEAL_C), .GATE_PAD_C4(IDEAL_C), \
-    .DRAIN_PAD_C1(IDEAL_C), .DRAIN_PAD_C2(IDEAL_C), .DRAIN_PAD_C3(IDEAL_C), .DRAIN_PAD_C4(IDEAL_C), \
-    .GATE_BYPASS_C(IDEAL_BYPASS_C), .GATE_FEED_R(IDEAL_FEED_R), .DRAIN_TERM_C(IDEAL_BYPASS_C), \
+    .PORT_R(50.0), .PACKAGE_LINES(0), \
     .CELL1_GIN(0.0), .CELL1_CIN(0.0), .CELL1_RIN(0.0), .CELL1_GOUT(0.0), .CELL1_COUT(0.0), .CELL1_CGD(0.0), \
     .CELL2_GIN(0.0), .CELL2_CIN(0.0), .CELL2_RIN(0.0), .CELL2_GOUT(0.0), .CELL2_COUT(0.0), .CELL2_CGD(0.0), \
     .CELL3_GIN(0.0), .CELL3_CIN(0.0), .CELL3_RIN(0.0), .CELL3_GOUT(0.0), .CELL3_COUT(0.0), .CELL3_CGD(0.0), \
@@ -40,19 +34,50 @@ module reeline_model_tb;
     .CELL3_GM_A1(0.0), .CELL3_GM_A2(0.0), .CELL3_GM_A3(0.0), \
     .CELL4_GM_B0(IDEAL_GM), .CELL4_GM_B1(0.0), .CELL4_GM_B2(0.0), .CELL4_GM_B3(0.0), \
     .CELL4_GM_A1(0.0), .CELL4_GM_A2(0.0), .CELL4_GM_A3(0.0), \
-    .CELL1_ISAT(1.0), .CELL2_ISAT(1.0), .CELL3_ISAT(1.0), .CELL4_ISAT(1.0), \
-    .TIME_DOMAIN(0)
+    .CELL1_ISAT(1.0), .CELL2_ISAT(1.0), .CELL3_ISAT(1.0), .CELL4_ISAT(1.0)
+
+  // Ideal ladder's lines, one centre-tapped coil of two uncoupled halves at each cell
+  // Nodes 11 to 13 are the gate line's joints, 14 its end and 15 the bypass, 16 the drain line's
+  // end, 17 to 19 its joints and 20 the termination's bypass.
+  `define REELINE_TB_LINES(ladder, end_r) \
+    ladder.add_coupled_coil(1, 3, 11, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_coupled_coil(11, 4, 12, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_coupled_coil(12, 5, 13, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_coupled_coil(13, 6, 14, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_resistor(14, 15, end_r); \
+    ladder.add_capacitor(15, 0, IDEAL_BYPASS_C); \
+    ladder.add_resistor(15, 0, IDEAL_FEED_R); \
+    ladder.add_coupled_coil(16, 7, 17, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_coupled_coil(17, 8, 18, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_coupled_coil(18, 9, 19, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_coupled_coil(19, 10, 2, IDEAL_L / 2, IDEAL_L / 2, 0.0, 0.0, 0.0); \
+    ladder.add_resistor(20, 16, end_r); \
+    ladder.add_capacitor(20, 0, IDEAL_BYPASS_C); \
+    for (integer node = 3; node <= 10; node = node + 1) \
+      ladder.add_capacitor(node, 0, IDEAL_C); \
+    ladder.build;
+
+  // Coupled coil of unequal halves from IN to OUT, its tap on a pad at g1
+  localparam real COUPLED_L1 = 2e-9;
+  localparam real COUPLED_L2 = 3e-9;
+  localparam real COUPLED_K = 0.4;
+  localparam real COUPLED_R1 = 1.0;
+  localparam real COUPLED_R2 = 2.0;
+  localparam real COUPLED_C = 1e-12;
 
   real in_v = 0.0;
   real out_v;
   real idle = 0.0;
+  real coupled_in = 0.0;
+  real coupled_out;
 
-  // Model at the package's values, and the ideal ladder with matched and with 33 ohm ends
+  // Model at the package's values, the ideal ladder with matched and with 33 ohm ends, and the
+  // coupled coil with no cells
   reeline_model dut (.in_v(in_v), .out_v(out_v));
-  reeline_model #(`REELINE_TB_IDEAL, .GATE_TERM_R(IDEAL_Z0), .DRAIN_TERM_R(IDEAL_Z0))
-    matched (.in_v(idle), .out_v());
-  reeline_model #(`REELINE_TB_IDEAL, .GATE_TERM_R(LOW_END_R), .DRAIN_TERM_R(LOW_END_R))
-    low_ends (.in_v(idle), .out_v());
+  reeline_model #(`REELINE_TB_IDEAL, .TIME_DOMAIN(0)) matched (.in_v(idle), .out_v());
+  reeline_model #(`REELINE_TB_IDEAL, .TIME_DOMAIN(0)) low_ends (.in_v(idle), .out_v());
+  reeline_model #(`REELINE_TB_IDEAL, .CELL1_GM_B0(0.0), .CELL2_GM_B0(0.0), .CELL3_GM_B0(0.0), .CELL4_GM_B0(0.0))
+    coupled (.in_v(coupled_in), .out_v(coupled_out));
 
   `undef REELINE_TB_IDEAL
 
@@ -304,6 +329,25 @@ module reeline_model_tb;
     end
   endtask
 
+  // Hand T equivalent of the coupled coil between 50 ohm ports: arms l1 + m and l2 + m, and -m
+  // from their joint to the tap, whose pad goes to ground
+  task automatic hand_coupled(input real frequency, input real m, output real s21_re, output real s21_im);
+    real omega, arm_re, arm_im, load_re, load_im, shunt_im, sum_re, sum_im, product_re, product_im;
+    real joint_re, joint_im, t_re, t_im;
+    omega = 2.0 * PI * frequency;
+    arm_re = COUPLED_R1;
+    arm_im = omega * (COUPLED_L1 + m);
+    load_re = COUPLED_R2 + 50.0;
+    load_im = omega * (COUPLED_L2 + m);
+    shunt_im = -omega * m - 1.0 / (omega * COUPLED_C);
+
+    // Shunt beside the loaded arm, then the divider from the 2 V source
+    complex_multiply(0.0, shunt_im, load_re, load_im, product_re, product_im);
+    complex_divide(product_re, product_im, load_re, load_im + shunt_im, joint_re, joint_im);
+    complex_divide(2.0 * joint_re, 2.0 * joint_im, 50.0 + arm_re + joint_re, arm_im + joint_im, t_re, t_im);
+    complex_divide(50.0 * t_re, 50.0 * t_im, load_re, load_im, s21_re, s21_im);
+  endtask
+
   // Change that the 33 ohm ends make to S21, from the hand ladder
   task automatic hand_change(input real frequency, input real z_scale, input reg drain_swapped,
                              output real change_db, output real change_deg);
@@ -354,7 +398,7 @@ module reeline_model_tb;
   real match_re, match_im, low_re, low_im, ratio_re, ratio_im;
   real s21_model_db, gd_ripple_ps, op1db_model_dbm;
   real delays [0:400];
-  real amplitude, previous, envelope, delay, mean, turned, turn, frequency, largest;
+  real amplitude, previous, envelope, delay, mean, turned, turn, frequency, largest, mutual;
   real frequencies [0:1];
   reg ok, out_ok, stayed_zero, stayed_nan;
   integer levels, count, bad_before, stretches_before, file, points;
@@ -363,6 +407,16 @@ module reeline_model_tb;
 
   initial begin
     $display("model testbench: corner %s, %0.1f C, step %0.3g s", dut.CORNER, dut.TEMPERATURE, dut.STEP);
+
+    // Add the test networks' lines
+    `REELINE_TB_LINES(matched, IDEAL_Z0)
+    `REELINE_TB_LINES(low_ends, LOW_END_R)
+    coupled.add_coupled_coil(1, 3, 2, COUPLED_L1, COUPLED_L2, COUPLED_K * $sqrt(COUPLED_L1 * COUPLED_L2),
+                             COUPLED_R1, COUPLED_R2);
+    coupled.add_capacitor(3, 0, COUPLED_C);
+    for (integer node = 4; node <= 10; node = node + 1)
+      coupled.add_resistor(node, 0, 50.0);
+    coupled.build;
 
     // 1. Single-bin DFT on synthetic tones with an offset and a third harmonic
     $display("== 1. single-bin DFT");
@@ -437,8 +491,61 @@ module reeline_model_tb;
       check_slip($sformatf("swapped drain ends would be caught at %.0f GHz", frequency / 1e9));
     end
 
-    // 4. Time domain against frequency domain, at the frequency that the trapezoidal step maps to
-    $display("== 4. time domain against frequency domain");
+    // 4. Coupled coil against its T equivalent
+    // The tolerances of section 3 hold here too, and the hand solve with the coupling's sign turned
+    // or with the mutual inductance doubled must land five tolerances or more away.
+    $display("== 4. coupled coil against its T equivalent");
+    mutual = COUPLED_K * $sqrt(COUPLED_L1 * COUPLED_L2);
+    frequencies[0] = 2e9;
+    frequencies[1] = 5e9;
+    for (integer point = 0; point < 2; point = point + 1) begin
+      frequency = frequencies[point];
+      coupled.s21(frequency, re, im);
+      hand_coupled(frequency, mutual, match_re, match_im);
+      complex_divide(re, im, match_re, match_im, ratio_re, ratio_im);
+      check(absolute(decibels(ratio_re, ratio_im)) <= tolerance_db && absolute(degrees(ratio_re, ratio_im)) <= tolerance_deg,
+            $sformatf("coupled coil at %.0f GHz", frequency / 1e9),
+            $sformatf("model %.4f dB %.3f deg, T equivalent %.4f dB %.3f deg", decibels(re, im), degrees(re, im),
+                      decibels(match_re, match_im), degrees(match_re, match_im)));
+      hand_coupled(frequency, -mutual, low_re, low_im);
+      complex_divide(re, im, low_re, low_im, ratio_re, ratio_im);
+      check(absolute(decibels(ratio_re, ratio_im)) >= 5.0 * tolerance_db
+            || absolute(degrees(ratio_re, ratio_im)) >= 5.0 * tolerance_deg,
+            $sformatf("the coupling's sign turned would be caught at %.0f GHz", frequency / 1e9),
+            $sformatf("%.4f dB %.3f deg off", decibels(ratio_re, ratio_im), degrees(ratio_re, ratio_im)));
+      hand_coupled(frequency, 2.0 * mutual, low_re, low_im);
+      complex_divide(re, im, low_re, low_im, ratio_re, ratio_im);
+      check(absolute(decibels(ratio_re, ratio_im)) >= 5.0 * tolerance_db
+            || absolute(degrees(ratio_re, ratio_im)) >= 5.0 * tolerance_deg,
+            $sformatf("the mutual inductance doubled would be caught at %.0f GHz", frequency / 1e9),
+            $sformatf("%.4f dB %.3f deg off", decibels(ratio_re, ratio_im), degrees(ratio_re, ratio_im)));
+    end
+
+    // Step the coupled coil in time with a 2 GHz tone, the amplifier paused meanwhile
+    frequency = 2e9;
+    dut.paused = 1;
+    fill_tone(frequency, 1e-3, 2000, 16000);
+    coupled.restart;
+    for (integer k = 0; k < 16000; k = k + 1) begin
+      coupled_in = input_samples[k];
+      #1;
+      output_samples[k] = coupled_out;
+    end
+    coupled_in = 0.0;
+    coupled.paused = 1;
+    dut.paused = 0;
+    phasor(INPUT_WAVE, frequency, 6000, 20, re, im, ok);
+    phasor(OUTPUT_WAVE, frequency, 6000, 20, out_re, out_im, out_ok);
+    complex_divide(out_re, out_im, re, im, ratio_re, ratio_im);
+    coupled.s21(coupled.prewarped(frequency), fd_re, fd_im);
+    error_db = decibels(ratio_re, ratio_im) - decibels(fd_re, fd_im);
+    error_deg = wrapped(degrees(ratio_re, ratio_im) - degrees(fd_re, fd_im));
+    check(ok && out_ok && absolute(error_db) <= 0.02 && absolute(error_deg) <= 0.5, "coupled coil stepped in time at 2 GHz",
+          $sformatf("time domain %.5f dB %.4f deg, frequency domain %.5f dB %.4f deg",
+                    decibels(ratio_re, ratio_im), degrees(ratio_re, ratio_im), decibels(fd_re, fd_im), degrees(fd_re, fd_im)));
+
+    // 5. Time domain against frequency domain, at the frequency that the trapezoidal step maps to
+    $display("== 5. time domain against frequency domain");
     frequencies[0] = 1e9;
     frequencies[1] = 4e9;
     for (integer point = 0; point < 2; point = point + 1) begin
@@ -456,8 +563,8 @@ module reeline_model_tb;
         s21_model_db = decibels(re, im);
     end
 
-    // 5. A zero input stays exactly zero
-    $display("== 5. zero input");
+    // 6. A zero input stays exactly zero
+    $display("== 6. zero input");
     for (integer k = 0; k < 5000; k = k + 1)
       input_samples[k] = 0.0;
     play(5000);
@@ -467,8 +574,8 @@ module reeline_model_tb;
         stayed_zero = 0;
     check(stayed_zero, "zero in, zero out", "5000 steps, every output exactly 0");
 
-    // 6. NaN and infinity are reported, counted and not passed on as numbers
-    $display("== 6. samples that are not numbers (two errors are expected below)");
+    // 7. NaN and infinity are reported, counted and not passed on as numbers
+    $display("== 7. samples that are not numbers (two errors are expected below)");
     fill_tone(1e9, 1e-3, 200, 3000);
     for (integer k = 1000; k < 1005; k = k + 1)
       input_samples[k] = $bitstoreal(64'h7ff8_0000_0000_0000);
@@ -490,8 +597,32 @@ module reeline_model_tb;
           && output_samples[999] == output_samples[999], "output is a number again afterwards",
           $sformatf("%g at sample 1005, %g at 2999", output_samples[1005], output_samples[2999]));
 
-    // 7. The corner's figures
-    $display("== 7. figures of corner %s", dut.CORNER);
+    // 8. A level held from the start gives its DC output at once and keeps it
+    $display("== 8. level held from the start");
+    dut.s21(0.0, re, im);
+    dut.restart_at(1e-4);
+    in_v = 1e-4;
+    largest = 0.0;
+    for (integer k = 0; k < 3000; k = k + 1) begin
+      #1;
+      largest = absolute(out_v - 1e-4 * re) > largest ? absolute(out_v - 1e-4 * re) : largest;
+    end
+    in_v = 0.0;
+    check(largest <= 1e-5 * absolute(1e-4 * re) && re != 0.0, "0.1 mV held from the start",
+          $sformatf("DC output %.6g V, the output strays %.3g V from it over 3000 steps", 1e-4 * re, largest));
+    dut.restart;
+    largest = 0.0;
+    in_v = 1e-4;
+    for (integer k = 0; k < 3000; k = k + 1) begin
+      #1;
+      largest = absolute(out_v - 1e-4 * re) > largest ? absolute(out_v - 1e-4 * re) : largest;
+    end
+    in_v = 0.0;
+    check(largest > 1e-2 * absolute(1e-4 * re), "0.1 mV stepped from rest strays",
+          $sformatf("the output strays %.3g V from its DC level", largest));
+
+    // 9. The corner's figures
+    $display("== 9. figures of corner %s", dut.CORNER);
 
     // Group delay over 0.1 to 4 GHz at 10 MHz steps, each step's delay from the turn of S21 across it,
     // and their mean from the whole turn

@@ -6,7 +6,6 @@ module reeline_prbs_tb;
   localparam real PI = 3.14159265358979;
   localparam integer BIT_STEPS = 125;
   localparam integer PATTERN = 127;
-  localparam integer REPEATS = 8;
 
   // Each edge is a raised cosine over 30 ps, about 18 ps from 10% to 90%
   localparam integer EDGE_STEPS = 30;
@@ -15,43 +14,64 @@ module reeline_prbs_tb;
   real out_v;
   reeline_model dut (.in_v(in_v), .out_v(out_v));
 
-  integer swing_mv, file, state, bit_value, previous;
+  integer swing_mv, patterns, file, state, bit_value, ones;
   string record;
-  real from_v, to_v, half;
+  real from_v, to_v, half, mean;
+
+  // Step the x^7 + x^6 + 1 sequence once
+  task automatic next_bit;
+    bit_value = ((state >> 6) ^ (state >> 5)) & 1;
+    state = ((state << 1) | bit_value) & 7'h7f;
+  endtask
 
   initial begin
     if (!$value$plusargs("swing_mv=%d", swing_mv) || swing_mv <= 0)
       $fatal(1, "give the input swing as +swing_mv=N, N > 0");
     if (!$value$plusargs("record=%s", record))
       $fatal(1, "give the output file as +record=FILE");
+    if (!$value$plusargs("patterns=%d", patterns))
+      patterns = 3;
+    if (patterns <= 0)
+      $fatal(1, "+patterns=%0d must be positive", patterns);
     file = $fopen(record, "w");
     if (file == 0)
       $fatal(1, "cannot write %s", record);
     $display("prbs: corner %s, 2^7-1 at 8 Gb/s, %0d mVpp incident, %0d patterns", dut.CORNER, swing_mv,
-             REPEATS);
+             patterns);
     $fdisplay(file, " %-16s %-16s %-16s", "time", "in_v", "out_v");
 
-    // Step the x^7 + x^6 + 1 sequence and shape each bit's edge
+    // Find the pattern's mean, 64 ones and 63 zeros
     half = 0.5e-3 * swing_mv;
     state = 7'h7f;
-    previous = 0;
-    for (integer bit_index = 0; bit_index < PATTERN * REPEATS; bit_index = bit_index + 1) begin
-      bit_value = ((state >> 6) ^ (state >> 5)) & 1;
-      state = ((state << 1) | bit_value) & 7'h7f;
-      from_v = previous ? half : -half;
+    ones = 0;
+    for (integer bit_index = 0; bit_index < PATTERN; bit_index = bit_index + 1) begin
+      next_bit;
+      ones = ones + bit_value;
+    end
+    mean = half * (2.0 * ones - PATTERN) / PATTERN;
+
+    // Hold the input at the mean from before time 0, so that no coupling is stepped
+    dut.restart_at(mean);
+    in_v = mean;
+    from_v = mean;
+
+    // Shape each bit's edge from the level before
+    state = 7'h7f;
+    for (integer bit_index = 0; bit_index < PATTERN * patterns; bit_index = bit_index + 1) begin
+      next_bit;
       to_v = bit_value ? half : -half;
       for (integer k = 0; k < BIT_STEPS; k = k + 1) begin
         in_v = k < EDGE_STEPS ? from_v + (to_v - from_v) * (0.5 - 0.5 * $cos(PI * k / EDGE_STEPS)) : to_v;
         #1;
         $fdisplay(file, " %-16.9e %-16.9e %-16.9e", (bit_index * BIT_STEPS + k + 1) * 1e-12, in_v, out_v);
       end
-      previous = bit_value;
+      from_v = to_v;
     end
     $fclose(file);
 
     if (dut.bad_samples != 0)
       $fatal(1, "the model counted %0d samples that are not numbers", dut.bad_samples);
-    $display("prbs: wrote %0d bits into %s", PATTERN * REPEATS, record);
+    $display("prbs: wrote %0d bits into %s, held at %.4f mV before them", PATTERN * patterns, record, mean * 1e3);
     $finish_and_return(0);
   end
 
