@@ -77,7 +77,7 @@ PLOT_INPUTS := $(CONFIG) signoff/reeline.limits.toml build/extracted/reeline_cor
 	$(wildcard netlist/*.spice) bench/fixture.spice
 plot_runs = $(foreach corner,$(2),build/plots/$(1)-$(corner)/spec/values.csv)
 
-plots: doc/reeline_core.png doc/reeline_cells.png $(PLOTS:%=doc/reeline_%.png)
+plots: doc/reeline_core.png doc/reeline_cells.png $(PLOTS:%=doc/reeline_%.png) doc/reeline_eye.png
 
 # Install Debian's gnuplot-nox when no gnuplot is on the path
 gnuplot: | build
@@ -96,7 +96,8 @@ build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_I
 
 # The model bench at one corner, named model-CORNER
 MODEL_SOURCES := model/bench.tcl model/cells.tcl model/params.tcl model/reeline_model.sv \
-	model/reeline_model_tb.sv bench/cells.sp bench/passives.sp bench/sparam.sp bench/p1db.sp
+	model/reeline_model_tb.sv model/reeline_prbs_tb.sv bench/cells.sp bench/passives.sp bench/sparam.sp \
+	bench/p1db.sp meas/agreement.tcl meas/eye.tcl
 
 build/plots/model-%/spec/values.csv: $(MODEL_SOURCES) $(PLOT_INPUTS)
 	@mkdir -p build/plots
@@ -109,6 +110,14 @@ $(PLOTS:%=doc/reeline_%.png): doc/reeline_%.png: $$(call plot_runs,$$*,$$($$*_co
 		doc/$$*.gp | gnuplot
 	@tclsh doc/plots.tcl $* build/plots build/plots/$*.dat $($*_corners)
 	@gnuplot -e "data='build/plots/$*.dat'; corners='$($*_corners)'; output='$@'" doc/$*.gp
+	@echo "plots: wrote $@"
+
+# The model's eye, from the PRBS of the model bench
+eye_corners := typical fast
+
+doc/reeline_eye.png: $(eye_corners:%=build/plots/model-%/spec/values.csv) doc/plots.tcl doc/eye.gp | gnuplot
+	@tclsh doc/plots.tcl eye build/plots build/plots/eye.dat $(eye_corners)
+	@gnuplot -e "data='build/plots/eye.dat'; corners='$(eye_corners)'; output='$@'" doc/eye.gp
 	@echo "plots: wrote $@"
 
 doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py
@@ -139,11 +148,20 @@ datasheet: | build extract
 
 # Records outside CI, each written into doc/ by its generator
 RECORD_CORNERS := typical slow fast slow_cold
+PRBS_CORNERS := typical slow fast
 SWINGS := 100 250
 
-# Dense sweeps and PRBS eyes from the model, and each corner's parameter package for the chip's
-# simulations
-records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) model/reeline_prbs_tb.sv \
+# PRBS through the extracted amplifier at one corner, named prbs-CORNER
+build/records/prbs-%/spec/values.csv: bench/prbs.sp bench/prbs_source.spice bench/records.toml $(PLOT_INPUTS)
+	@mkdir -p build/records
+	@echo "records: transistor PRBS at $*"
+	@signoff sim bench/records.toml prbs --corner $* --samples 0 --out build/records/prbs-$* \
+	  > build/records/prbs-$*.log 2>&1 || { cat build/records/prbs-$*.log; exit 1; }
+
+# Dense sweeps and PRBS eyes from the model, the transistors' eyes beside them, and each corner's
+# parameter package for the chip's simulations
+records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) \
+		$(PRBS_CORNERS:%=build/records/prbs-%/spec/values.csv) model/reeline_prbs_tb.sv \
 		model/reeline_delay_tb.sv doc/records.tcl
 	@mkdir -p build/records model/params
 	@for corner in $(RECORD_CORNERS); do \
@@ -152,9 +170,10 @@ records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) model/reeline_p
 	  iverilog -g2012 -o build/records/prbs-$$corner.vvp $$package model/reeline_model.sv \
 	    model/reeline_prbs_tb.sv || exit 1; \
 	  for swing in $(SWINGS); do \
-	    echo "records: PRBS at $$corner, $$swing mVpp"; \
-	    vvp -n build/records/prbs-$$corner.vvp +swing_mv=$$swing +record=build/records/prbs-$$corner-$$swing.dat \
-	      > build/records/prbs-$$corner-$$swing.log 2>&1 || { cat build/records/prbs-$$corner-$$swing.log; exit 1; }; \
+	    echo "records: model PRBS at $$corner, $$swing mVpp"; \
+	    vvp -n build/records/prbs-$$corner.vvp +swing_mv=$$swing +patterns=3 \
+	      +record=build/records/prbs-$$corner-$$swing.dat > build/records/prbs-$$corner-$$swing.log 2>&1 \
+	      || { cat build/records/prbs-$$corner-$$swing.log; exit 1; }; \
 	  done; \
 	  iverilog -g2012 -o build/records/delay-$$corner.vvp $$package model/reeline_model.sv \
 	    model/reeline_delay_tb.sv || exit 1; \
@@ -162,7 +181,7 @@ records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) model/reeline_p
 	    > build/records/delay-$$corner.log 2>&1 || { cat build/records/delay-$$corner.log; exit 1; }; \
 	  sed '1a // Copied into model/params by make records' $$package > model/params/reeline_params_$$corner.sv; \
 	done
-	tclsh doc/records.tcl build/plots build/records doc/records.rst $(RECORD_CORNERS)
+	tclsh doc/records.tcl build/plots build/records doc/records.rst $(RECORD_CORNERS) -- $(PRBS_CORNERS)
 
 mismatch: | build extract
 	signoff sim bench/mismatch.toml sparam --corner slow --samples 100 --out build/mismatch \

@@ -1,7 +1,7 @@
 # Plot data
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
-report::use numeric wrdata twoport response tone record
+report::use numeric wrdata twoport response tone record eye
 
 # Write blocks of rows for gnuplot, two blank lines between blocks
 proc write_blocks {path blocks} {
@@ -81,15 +81,39 @@ proc model {folder} {
     }
 }
 
+# The model's PRBS output after its first pattern, folded into two bits centred on the eye, in ps
+# and mV, a blank row between traces
+proc eye {folder} {
+    set bit 125e-12
+    set table [report::load [file join $folder prbs_model.dat]]
+    set ts [wrdata::scale $table time]
+    set xs [wrdata::real $table out_v]
+    lassign [eye::measure $ts $xs $bit [expr {127 * $bit}] "model PRBS"] height phase
+    set rows {}
+    set previous ""
+    foreach t $ts x $xs {
+        if {$t < 127 * $bit} {
+            continue
+        }
+        set folded [expr {fmod($t - $phase + $bit, 2 * $bit)}]
+        if {$previous ne "" && $folded < $previous} {
+            lappend rows {}
+        }
+        lappend rows [list [expr {$folded * 1e12}] [expr {$x * 1e3}]]
+        set previous $folded
+    }
+    return $rows
+}
+
 if {$argc < 4} {
-    puts stderr "usage: tclsh doc/plots.tcl sparam|noise|p1db|gm|model RUNS OUTPUT CORNER ..."
+    puts stderr "usage: tclsh doc/plots.tcl sparam|noise|p1db|gm|model|eye RUNS OUTPUT CORNER ..."
     exit 1
 }
 set corners [lassign $argv kind runs output]
 set report::script plots
 
 if {[catch {
-    if {$kind ni {sparam noise p1db gm model}} {
+    if {$kind ni {sparam noise p1db gm model eye}} {
         error "no plot of kind '$kind'"
     }
 
@@ -98,7 +122,7 @@ if {[catch {
     set marks {}
     set folders {}
     foreach corner $corners {
-        set folder [record::run_folder $runs $kind $corner]
+        set folder [record::run_folder $runs [expr {$kind eq "eye" ? "model" : $kind}] $corner]
         lappend folders $folder
         set data [$kind $folder]
         if {$kind in {p1db gm}} {

@@ -4,10 +4,16 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 report::use numeric wrdata response eye record
 
 if {$argc < 4} {
-    puts stderr "usage: tclsh doc/records.tcl MODEL_RUNS PRBS_FOLDER OUTPUT CORNER ?CORNER ...?"
+    puts stderr "usage: tclsh doc/records.tcl MODEL_RUNS PRBS_FOLDER OUTPUT CORNER ?CORNER ...? ?-- PRBS_CORNER ...?"
     exit 1
 }
 set corners [lassign $argv runs prbs output]
+set transistor_corners {}
+set split [lsearch -exact $corners --]
+if {$split >= 0} {
+    set transistor_corners [lrange $corners $split+1 end]
+    set corners [lrange $corners 0 $split-1]
+}
 set report::script records
 set swings {100 250}
 set bit 125e-12
@@ -27,6 +33,7 @@ proc deviation {f values} {
 if {[catch {
     set lines {}
     set eyes {}
+    set model_eyes [dict create]
     set causes {}
     set folders {}
     foreach corner $corners {
@@ -54,18 +61,41 @@ if {[catch {
         set cf [record::column $changed 0]
         lappend causes [list $corner {*}[lmap index {1 2 3} {deviation $cf [record::column $changed $index]}]]
 
-        # Eyes after two patterns, once the terminations' coupling has settled
+        # Eyes after the first pattern
         foreach swing $swings {
             set path [file join $prbs prbs-$corner-$swing.dat]
             set table [report::load $path]
             set ts [wrdata::scale $table time]
-            lassign [eye::measure $ts [wrdata::real $table out_v] $bit [expr {2 * $pattern}] "$corner at $swing mVpp"] \
+            lassign [eye::measure $ts [wrdata::real $table out_v] $bit $pattern "$corner at $swing mVpp"] \
                 height phase jitter outer
+            dict set model_eyes $corner $swing [list $height $jitter $outer]
             lappend eyes [list $corner $swing [format %.0f [expr {$outer * 1e3}]] [format %.0f [expr {$height * 1e3}]] \
                 [format %.2f [expr {$height / $outer}]] [format %.1f [expr {$jitter * 1e12}]]]
         }
     }
     set netlist [record::netlist $folders]
+
+    # Transistors' eyes at 100 mVpp beside the model's
+    set compared {}
+    set transistor_folders {}
+    foreach corner $transistor_corners {
+        set folder [record::run_folder $prbs prbs $corner]
+        lappend transistor_folders $folder
+        set table [report::load [file join $folder prbs.dat]]
+        lassign [eye::measure [wrdata::scale $table time] [wrdata::real $table v(p2)] $bit $pattern \
+            "transistors at $corner"] height phase jitter outer
+        if {![dict exists $model_eyes $corner 100]} {
+            error "no model eye at $corner and 100 mVpp to set beside the transistors'"
+        }
+        lassign [dict get $model_eyes $corner 100] model_height model_jitter model_outer
+        lappend compared [list $corner [format %.0f [expr {$model_outer * 1e3}]] [format %.0f [expr {$outer * 1e3}]] \
+            [format %.2f [expr {$model_height / $model_outer}]] [format %.2f [expr {$height / $outer}]] \
+            [format %.1f [expr {$model_jitter * 1e12}]] [format %.1f [expr {$jitter * 1e12}]]]
+        puts "records: transistor eye at $corner read"
+    }
+    if {[llength $transistor_folders] > 0} {
+        set transistor_netlist [record::netlist $transistor_folders]
+    }
     set conditions [lmap folder $folders corner $corners {format "%s (%s)" $corner [record::corner $folder]}]
 } message]} {
     puts stderr "records: $message"
@@ -81,7 +111,7 @@ model bench on $netlist. They are too long for the sign-off run, so ``make recor
 .. code-block:: none
 
    signoff sim signoff/reeline.toml model --corner CORNER --samples 0 --out build/plots/model-CORNER
-   vvp build/records/prbs-CORNER.vvp +swing_mv=SWING +record=build/records/prbs-CORNER-SWING.dat
+   vvp build/records/prbs-CORNER.vvp +swing_mv=SWING +patterns=3 +record=build/records/prbs-CORNER-SWING.dat
    vvp build/records/delay-CORNER.vvp +record=build/records/delay-CORNER.txt
    tclsh doc/records.tcl $runs $prbs doc/records.rst [join $corners]
 
@@ -111,16 +141,33 @@ no termination removes.
 Eyes at 8 Gb/s
 --------------
 
-A 2^7-1 PRBS (x^7 + x^6 + 1) at 8 Gb/s, eight patterns long with raised-cosine edges of 30 ps,
-drives the model as the incident wave of a 50 ohm source. The eye is read on the output after two
-patterns. The swing is peak to peak at the input and at the output (outer), the height is the widest
-vertical opening about the decision level, and the jitter is the peak-to-peak spread of the
-crossings, all of it deterministic because the model has no noise. The larger swing is near the
-input 1 dB point at 1 GHz. The soft limit is fitted at 1 GHz, where each cell sees about 25 ohm of
-drain line, while long runs of equal bits see up to 50 ohm as the terminations' coupling opens, and
-the model holds no drain headroom. Its outer swing at the larger input is therefore optimistic.
+A 2^7-1 PRBS (x^7 + x^6 + 1) at 8 Gb/s, three patterns long with raised-cosine edges of 30 ps,
+drives the model as the incident wave of a 50 ohm source. The input is held at the pattern's mean
+before the first edge, so that the terminations' couplings start settled. The eye is read on the
+output after the first pattern. The swing is peak to peak at the input and at the output (outer),
+the height is the widest vertical opening about the decision level, and the jitter is the
+peak-to-peak spread of the crossings, all of it deterministic because the model has no noise. The
+larger swing is near the input 1 dB point at 1 GHz. The soft limit is fitted at 1 GHz, where each
+cell sees about 25 ohm of drain line, while long runs of equal bits see up to 50 ohm as the
+terminations' coupling opens, and the model holds no drain headroom. Its outer swing at the larger
+input is therefore optimistic.
 
 [record::list_table {Corner {Input (mVpp)} {Output outer (mVpp)} {Eye height (mV)} {Eye fraction} {Jitter (ps pp)}} $eyes]
+
+Model against transistors
+-------------------------
+
+The same pattern at 100 mVpp, as a PWL source with the same edges sampled every 5 ps
+(bench/prbs_source.spice), drives the whole amplifier on $transistor_netlist through the bench's
+50 ohm source, DC block and bias tee. The source holds the pattern's mean in the operating point.
+Each run takes about $transistor_minutes min of ngspice on one thread:
+
+.. code-block:: none
+
+   signoff sim bench/records.toml prbs --corner CORNER --samples 0 --out build/records/prbs-CORNER
+
+[record::list_table {Corner {Model outer (mVpp)} {Transistors outer (mVpp)} {Model eye fraction} \
+    {Transistors eye fraction} {Model jitter (ps pp)} {Transistors jitter (ps pp)}} $compared]
 "
 
 record::write $output doc/records.tcl "$runs and $prbs (make records)" $text

@@ -1,12 +1,54 @@
 # Reeline model against the transistors
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
-report::use numeric wrdata tone
+report::use numeric wrdata tone twoport agreement eye
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 source [file join [file dirname [file normalize [info script]]] testbench.tcl]
 
 namespace eval bench {
     variable root $cells::root
+
+    # Band of the S21 comparison, and the PRBS whose eye the bench reads
+    variable band {0.1e9 5e9}
+    variable bit 125e-12
+    variable pattern_bits 127
+    variable patterns 3
+    variable swing_mv 100
+}
+
+# Largest |S21| difference between the model's sweep and the transistors' over the band
+proc bench::band_error {folder} {
+    variable band
+    set matrix [twoport::matrix [report::load [file join $folder sparam_fwd.dat]] \
+        [report::load [file join $folder sparam_rev.dat]]]
+    set f [dict get $matrix frequency]
+    set transistor_db [lmap z [dict get $matrix s21] {numeric::db20 [cx::abs $z] "transistor S21"}]
+    set rows [record::rows [file join $folder model_sweep.txt] 4 100]
+    agreement::band $f $transistor_db [record::column $rows 0] [record::column $rows 1] {*}$band
+}
+
+# Run the PRBS through the model and read its eye after the first pattern
+proc bench::model_eye {folder package} {
+    variable root
+    variable bit
+    variable pattern_bits
+    variable patterns
+    variable swing_mv
+    set image [file join $folder prbs.vvp]
+    set record [file join $folder prbs_model.dat]
+    if {[catch {exec iverilog -g2012 -o $image $package [file join $root model reeline_model.sv] \
+            [file join $root model reeline_prbs_tb.sv] 2>@1} message]} {
+        error "iverilog failed on the PRBS testbench: $message"
+    }
+    set start [clock milliseconds]
+    if {[catch {exec vvp -n $image +swing_mv=$swing_mv +patterns=$patterns +record=$record \
+            > [file join $folder prbs_model.log] 2>@1} message]} {
+        error "the PRBS testbench failed ($message), see [file join $folder prbs_model.log]"
+    }
+    cells::note [format "model PRBS ran in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set table [report::load $record]
+    eye::measure [wrdata::scale $table time] [wrdata::real $table out_v] $bit [expr {$pattern_bits * $bit}] \
+        "model PRBS at $swing_mv mVpp"
 }
 
 # Copy the top netlist into the run folder without its core, which comes from the sign-off netlist
@@ -99,8 +141,16 @@ proc bench::main {} {
         }
     }
 
+    # Compare the sweeps and read the model's eye
+    lassign [band_error $folder] band_error band_at
+    report::note [format "largest S21 difference %.3f dB at %.3f GHz" $band_error [expr {$band_at / 1e9}]]
+    lassign [model_eye $folder $package] height phase jitter outer
+    report::note [format "model eye %.1f mV of %.1f mV outer swing" [expr {$height * 1e3}] [expr {$outer * 1e3}]]
+
     list s21_model_db [dict get $model s21_model_db] s21_transistor_db $transistor_db \
         s21_error_db [expr {abs([dict get $model s21_model_db] - $transistor_db)}] \
+        s21_error_band_db [expr {abs($band_error)}] \
+        eye_fraction [expr {$height / $outer}] eye_jitter_ps [expr {$jitter * 1e12}] \
         gd_ripple_ps [dict get $model gd_ripple_ps] \
         op1db_model_dbm [dict get $model op1db_model_dbm] op1db_transistor_dbm $transistor_op1db \
         isat_factor $factor

@@ -82,15 +82,102 @@ test params-1.2 {the shunts and the bridge of each cell come back within 1%} -bo
     return $result
 } -result {}
 
-test params-1.3 {each passive lands on its own parameter, and the feed adds the bias to XRvgb} -body {
+test params-1.3 {each line element lands in the table with its nodes, halves, coupling and loss} -body {
     lassign [extract [run_folder onepole]] values
-    lmap {name expected} {
-        GATE_TERM_R 35 GATE_BYPASS_C 100e-12 GATE_FEED_R 700 DRAIN_TERM_R 36 DRAIN_TERM_C 101e-12
-        GATE_PAD_C1 0.561e-12 GATE_PAD_C4 0.564e-12 DRAIN_PAD_C1 0.821e-12 DRAIN_PAD_C4 0.824e-12
-        GATE_L0 1.25e-9 GATE_L1 2.51e-9 GATE_L4 1.24e-9 GATE_R0 3.1 GATE_R4 3.2
-        DRAIN_L0 1.26e-9 DRAIN_L4 1.27e-9 DRAIN_R1 6.24 DRAIN_R4 3.4
-    } {near [dict get $values $name] $expected 1e-6}
-} -result [lrepeat 18 ok]
+    set rows [dict get $values LINE_ROWS]
+    set result {}
+    foreach {name code nodes fields} {
+        Xgate1 4 {1 3 11} {1.21e-9 1.31e-9 0.2 3.1 3.3}
+        Xgate2 4 {11 4 12} {1.22e-9 1.32e-9 -0.3 3.2 3.4}
+        Xdrain4 4 {20 10 2} {1.28e-9 1.38e-9 -0.5 3.8 4.0}
+        XCg4 2 {6 0 0} {0.564e-12}
+        XRvgb 1 {16 15 0} {500.0}
+        XRtd 1 {17 21 0} {36.0}
+    } {
+        set row [lsearch -inline -exact -index 0 $rows $name]
+        lassign $fields l1 l2 k r1 r2
+        if {$code == 4} {
+            set fields [list $l1 $l2 [expr {$k * sqrt($l1 * $l2)}] $r1 $r2]
+        }
+        lappend result [lindex $row 1] [expr {[lindex $row 2] eq $nodes}] \
+            {*}[lmap value [lindex $row 3] expected $fields {near $value $expected 1e-6}]
+    }
+    lappend result [dict get $values LINE_NODES] [dict get $values LINE_ELEMENTS] [dict get $values DRAIN_TERM_ELEMENT]
+} -result {4 1 ok ok ok ok ok 4 1 ok ok ok ok ok 4 1 ok ok ok ok ok 2 1 ok 1 1 ok 1 1 ok 21 22 19}
+
+test params-1.7 {the bias at VGB is a resistor to ground at the node that XRvgb reaches} -body {
+    lassign [extract [run_folder onepole]] values
+    lassign [lindex [dict get $values LINE_ROWS] end] name code nodes fields
+    list $name $code $nodes [near [lindex $fields 0] 200.0 1e-3]
+} -result {bias 1 {16 0 0} ok}
+
+# Write a passives table of one centre-tapped coil from its impedance matrix
+proc coupled_table {name z11 z12 z21 z22} {
+    set determinant [cx::sub [cx::mul $z11 $z22] [cx::mul $z12 $z21]]
+    set y11 [cx::div $z22 $determinant]
+    set y22 [cx::div $z11 $determinant]
+    set y12 [cx::div [cx::scale $z12 -1.0] $determinant]
+    set y21 [cx::div [cx::scale $z21 -1.0] $determinant]
+    set path [file join $::scratch $name.dat]
+    wrdata::write $path frequency {1e9} i(vx_1a) [list [cx::scale $y11 -1.0]] i(vx_1b) [list $y21] \
+        i(vx_2a) [list $y12] i(vx_2b) [list [cx::scale $y22 -1.0]]
+    wrdata::load $path 1
+}
+
+test params-1.8 {a coupled coil of known halves reads back, in either sign of coupling} -body {
+    set omega [expr {2.0 * acos(-1.0) * 1e9}]
+    lmap m {0.4e-9 -0.4e-9} {
+        set z12 [list 0.0 [expr {$omega * $m}]]
+        set values [params::coupled [coupled_table known [list 2.0 [expr {$omega * 1e-9}]] $z12 $z12 \
+            [list 3.0 [expr {$omega * 2e-9}]]] x $omega X]
+        list [near [dict get $values l1] 1e-9 1e-9] [near [dict get $values l2] 2e-9 1e-9] \
+            [near [dict get $values m] $m 1e-9] [near [dict get $values r1] 2.0 1e-9] [near [dict get $values r2] 3.0 1e-9]
+    }
+} -result {{ok ok ok ok ok} {ok ok ok ok ok}}
+
+test params-1.9 {a mutual impedance with a real part fails} -body {
+    set omega [expr {2.0 * acos(-1.0) * 1e9}]
+    set z12 [list 1.0 [expr {$omega * 0.4e-9}]]
+    params::coupled [coupled_table lossy [list 2.0 [expr {$omega * 1e-9}]] $z12 $z12 \
+        [list 3.0 [expr {$omega * 2e-9}]]] x $omega X
+} -returnCodes error -match glob -result {X does not read as a coupled coil, its mutual impedance is 1+2.51327j and 1+2.51327j ohm}
+
+test params-1.10 {a coupling of 1 or more fails} -body {
+    set omega [expr {2.0 * acos(-1.0) * 1e9}]
+    set z12 [list 0.0 [expr {$omega * 1.5e-9}]]
+    params::coupled [coupled_table tight [list 2.0 [expr {$omega * 1e-9}]] $z12 $z12 \
+        [list 3.0 [expr {$omega * 2e-9}]]] x $omega X
+} -returnCodes error -match glob -result {X reads as a coupling of 1.06066, which is not below 1}
+
+test params-1.11 {a missing drive of a coupled coil fails} -body {
+    set path [file join $scratch half.dat]
+    wrdata::write $path frequency {1e9} i(vx_1a) {{1.0 0.0}} i(vx_1b) {{0.0 0.0}}
+    params::coupled [wrdata::load $path 1] x 1.0 X
+} -returnCodes error -match glob -result {*i(vx_2a)*}
+
+# Drain line's DC drops
+
+test params-1.12 {each drain's drop per ampere of each cell follows the halves' resistance} -body {
+    set lines {{Xd1 coupled drain_end d1 m1} {Xd2 coupled m1 d2 m2} {Xd3 coupled m2 d3 m3} {Xd4 coupled m3 d4 out}
+        {Xt resistor drain_end back_end} {Xc capacitor back_end vss}}
+    set values [dict create Xt {r 35.0} Xc {c 1e-10}]
+    foreach {name r1 r2} {Xd1 1.0 2.0 Xd2 3.0 4.0 Xd3 5.0 6.0 Xd4 7.0 8.0} {
+        dict set values $name [dict create r1 $r1 r2 $r2]
+    }
+    set drops [params::drain_drops $lines $values]
+    lmap {k j expected} {4 4 8.0 4 1 8.0 3 3 21.0 3 4 8.0 1 1 35.0 1 2 30.0 2 1 30.0} {
+        near [lindex $drops $k-1 $j-1] $expected 1e-9
+    }
+} -result {ok ok ok ok ok ok ok}
+
+test params-1.13 {a drain line with a DC path to ground fails} -body {
+    set lines {{Xd1 coil d1 d2} {Xd2 coil d2 d3} {Xd3 coil d3 d4} {Xd4 coil d4 out} {Xleak resistor d2 vss}}
+    set values [dict create Xleak {r 1e3}]
+    foreach name {Xd1 Xd2 Xd3 Xd4} {
+        dict set values $name {l 1e-9 r 1.0}
+    }
+    params::drain_drops $lines $values
+} -returnCodes error -result {the drain line reaches ground at DC from OUT}
 
 test params-1.4 {each cell's reference ISAT is its drain current in amperes} -body {
     lassign [extract [run_folder onepole]] values
@@ -111,7 +198,7 @@ test params-1.5 {the package names its generator and run, and holds every parame
         [lsearch -inline -glob $lines "*GM_ORDER*"] [lsearch -inline -glob $lines "*CELL3_GM_B2 *"] \
         [lsearch -inline -glob $lines "*CORNER *"] [regexp -line {^gm_order = 1$} $text]
 } -result [list 0 {// Reeline model parameters at the typical corner} 1 {package reeline_params;} endpackage \
-    94 94 {  localparam int    GM_ORDER         = 1;} {  localparam real   CELL3_GM_B2      = 0.000000000e+00;} \
+    67 67 {  localparam int    GM_ORDER         = 1;} {  localparam real   CELL3_GM_B2      = 0.000000000e+00;} \
     {  localparam string CORNER           = "typical";} 1]
 
 test params-1.6 {a factor on ISAT scales every cell's soft limit} -body {
@@ -209,12 +296,15 @@ test params-4.4 {steps whose input power falls fail} -body {
 
 # Netlist reading of the runner
 
-test params-5.1 {every passive of the top netlist sits between its probe and ground, sizes untouched} -body {
+test params-5.1 {every passive of the top netlist sits between its probes and ground, sizes untouched} -body {
     set path [file join $root netlist reeline.spice]
-    lassign [cells::passive_lines [cells::instances $path reeline_body] $path] lines probes
-    list [llength [split $lines \n]] [llength $probes] \
-        [lsearch -inline -glob [split $lines \n] "XCvgb *"] [lsearch -inline -glob [split $lines \n] "Xdrain4 *"]
-} -result {46 23 {XCvgb xcvgb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56} {Xdrain4 xdrain4 0 coil l=1.25n}}
+    set elements [cells::instances $path reeline_body]
+    set lines [cells::line_elements $elements $path]
+    lassign [cells::passive_lines $elements $lines $path] deck probes
+    list [llength $lines] [llength [split $deck \n]] [llength $probes] \
+        [lsearch -inline -glob [split $deck \n] "XCvgb *"] [lsearch -inline -glob [split $deck \n] "Xdrain4_2 *"] \
+        [lsearch -inline -index 0 $lines Xdrain4]
+} -result {21 74 45 {XCvgb xcvgb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56} {Xdrain4_2 xdrain4_2a 0 xdrain4_2b centre_tapped_coil l1=1.25n l2=1.25n k=0} {Xdrain4 coupled drain_mid3 d4 out}}
 
 test params-5.2 {the cell wiring joins the core's continued line and splits the VGB load from the bias} -body {
     set path [file join $root netlist reeline.spice]
@@ -228,10 +318,35 @@ test params-5.3 {a continued instance line with a comment reads as one} -body {
     dict get [cells::instances $path reeline_body] xgate1
 } -result {Xgate1 g1 g2 coil l=2.5n}
 
-test params-5.4 {a top netlist without a line element fails} -body {
+# Copy the top netlist with one more line in reeline_body
+proc top_with {name line} {
+    set text [record::read_text [file join $::root netlist reeline.spice]]
+    set path [file join $::scratch $name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list "\n.ends reeline_body" "\n$line\n.ends reeline_body"] $text]
+    close $channel
+    return $path
+}
+
+test params-5.4 {an end capacitor added to the netlist becomes a line element} -body {
+    set path [top_with end_capacitor "XCend gate_end vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10"]
+    lsearch -inline -index 0 [cells::line_elements [cells::instances $path reeline_body] $path] XCend
+} -result {XCend capacitor gate_end vss}
+
+test params-5.5 {a line element of a subcircuit the model does not know fails} -body {
+    set path [top_with unknown "Xshunt gate_end vss series_lc l=1n c=1p"]
+    cells::line_elements [cells::instances $path reeline_body] $path
+} -returnCodes error -match glob -result {*unknown.spice: Xshunt is a series_lc, which the model does not know as a line element}
+
+test params-5.6 {a primitive element in the lines fails} -body {
+    set path [top_with primitive "Cend gate_end vss 1p"]
+    cells::line_elements [cells::instances $path reeline_body] $path
+} -returnCodes error -match glob -result {*primitive.spice: Cend is a primitive element, which the model does not know (use a coil or a kit device)}
+
+test params-5.7 {a top netlist without the cells' parts fails} -body {
     set path [file join $cases top_without_termination.spice]
-    cells::passive_lines [cells::instances $path reeline_body] $path
-} -returnCodes error -match glob -result {*top_without_termination.spice: no instance XRtd in reeline_body}
+    cells::line_elements [cells::instances $path reeline_body] $path
+} -returnCodes error -match glob -result {*top_without_termination.spice: no instance Xpeak1 in reeline_body}
 
 file delete -force $scratch
 cleanupTests

@@ -76,25 +76,56 @@ set channel [open [file join $folder corner.txt] w]
 puts $channel "corner typical\ntemperature 27"
 close $channel
 
-# Passives at 1 GHz, each probe current -1 / Z
+# Line elements and their passives at 1 GHz, each probe current -1 / Z
+# A centre-tapped coil reads through its two drives: i(v..._1a) = -Y11, i(v..._1b) = Y21,
+# i(v..._2a) = Y12 and i(v..._2b) = -Y22, with Y the inverse of Z = [r1 + j w l1, j w m; j w m, r2 + j w l2].
 set omega [expr {2.0 * $pi * 1e9}]
 set names {}
-set currents {}
+set lines {}
 proc resistor {r} {list [expr {-1.0 / $r}] 0.0}
 proc capacitor {c} {list 0.0 [expr {-$::omega * $c}]}
-proc coil {l r} {cx::div {-1.0 0.0} [list $r [expr {$::omega * $l}]]}
-foreach {name current} [list \
-        XRtg [resistor 35.0] XCvgb [capacitor 100e-12] XRvgb [resistor 500.0] \
-        XRtd [resistor 36.0] XCtd [capacitor 101e-12] \
-        XCg1 [capacitor 0.561e-12] XCg2 [capacitor 0.562e-12] XCg3 [capacitor 0.563e-12] XCg4 [capacitor 0.564e-12] \
-        XCd1 [capacitor 0.821e-12] XCd2 [capacitor 0.822e-12] XCd3 [capacitor 0.823e-12] XCd4 [capacitor 0.824e-12] \
-        Xgate0 [coil 1.25e-9 3.1] Xgate1 [coil 2.51e-9 6.21] Xgate2 [coil 2.52e-9 6.22] Xgate3 [coil 2.53e-9 6.23] \
-        Xgate4 [coil 1.24e-9 3.2] \
-        Xdrain0 [coil 1.26e-9 3.3] Xdrain1 [coil 2.54e-9 6.24] Xdrain2 [coil 2.55e-9 6.25] Xdrain3 [coil 2.56e-9 6.26] \
-        Xdrain4 [coil 1.27e-9 3.4]] {
-    lappend names i(v[string tolower $name]) [list $current]
+proc coupled {l1 l2 k r1 r2} {
+    set m [expr {$k * sqrt($l1 * $l2)}]
+    set z11 [list $r1 [expr {$::omega * $l1}]]
+    set z22 [list $r2 [expr {$::omega * $l2}]]
+    set z12 [list 0.0 [expr {$::omega * $m}]]
+    set determinant [cx::sub [cx::mul $z11 $z22] [cx::mul $z12 $z12]]
+    set y11 [cx::div $z22 $determinant]
+    set y22 [cx::div $z11 $determinant]
+    set y12 [cx::div [cx::scale $z12 -1.0] $determinant]
+    list [cx::scale $y11 -1.0] $y12 $y12 [cx::scale $y22 -1.0]
+}
+foreach {name kind nodes values} {
+    Xgate1 coupled {in g1 gate_mid1} {1.21e-9 1.31e-9 0.2 3.1 3.3}
+    Xgate2 coupled {gate_mid1 g2 gate_mid2} {1.22e-9 1.32e-9 -0.3 3.2 3.4}
+    Xgate3 coupled {gate_mid2 g3 gate_mid3} {1.23e-9 1.33e-9 0.0 3.3 3.5}
+    Xgate4 coupled {gate_mid3 g4 gate_end} {1.24e-9 1.34e-9 0.4 3.4 3.6}
+    XCg1 capacitor {g1 vss} 0.561e-12 XCg2 capacitor {g2 vss} 0.562e-12
+    XCg3 capacitor {g3 vss} 0.563e-12 XCg4 capacitor {g4 vss} 0.564e-12
+    XRtg resistor {gate_end vgb_bypass} 35.0 XCvgb capacitor {vgb_bypass vss} 100e-12
+    XRvgb resistor {vgb vgb_bypass} 500.0
+    Xdrain1 coupled {drain_end d1 drain_mid1} {1.25e-9 1.35e-9 0.1 3.5 3.7}
+    Xdrain2 coupled {drain_mid1 d2 drain_mid2} {1.26e-9 1.36e-9 0.1 3.6 3.8}
+    Xdrain3 coupled {drain_mid2 d3 drain_mid3} {1.27e-9 1.37e-9 0.1 3.7 3.9}
+    Xdrain4 coupled {drain_mid3 d4 out} {1.28e-9 1.38e-9 -0.5 3.8 4.0}
+    XCd1 capacitor {d1 vss} 0.821e-12 XCd2 capacitor {d2 vss} 0.822e-12
+    XCd3 capacitor {d3 vss} 0.823e-12 XCd4 capacitor {d4 vss} 0.824e-12
+    XRtd resistor {drain_end back_end} 36.0 XCtd capacitor {back_end vss} 101e-12
+} {
+    lappend lines [join [list $name $kind {*}$nodes]]
+    set probe [string tolower $name]
+    if {$kind eq "coupled"} {
+        foreach suffix {_1a _1b _2a _2b} current [coupled {*}$values] {
+            lappend names i(v$probe$suffix) [list $current]
+        }
+    } else {
+        lappend names i(v$probe) [list [$kind $values]]
+    }
 }
 wrdata::write [file join $folder passives.dat] frequency {1e9} {*}$names
+set channel [open [file join $folder lines.txt] w]
+puts $channel [join $lines \n]
+close $channel
 
 # Settled bias, one row
 wrdata::write [file join $folder cells_bias.dat] vdd {1.8} \
