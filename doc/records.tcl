@@ -160,7 +160,7 @@ Model against transistors
 The same pattern at 100 mVpp, as a PWL source with the same edges sampled every 5 ps
 (bench/prbs_source.spice), drives the whole amplifier on $transistor_netlist through the bench's
 50 ohm source, DC block and bias tee. The source holds the pattern's mean in the operating point.
-Each run takes about $transistor_minutes min of ngspice on one thread:
+Each run takes about 15 s of ngspice on one thread:
 
 .. code-block:: none
 
