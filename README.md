@@ -74,8 +74,10 @@ A fourth record, `make records`, comes from the model (`doc/records.rst`). It sw
 group delay from 10 MHz to 20 GHz and runs a 2^7-1 PRBS at 8 Gb/s at every corner. The delay
 holds within 10 ps of its own mean only from 3.4 to 3.7 GHz up to 4 GHz, because the 100 pF
 termination coupling pulls it down below 0.2 GHz and the lines' cut-off lifts it above 3 GHz.
-At 100 mVpp in, the eye opens to 24 to 33% of the output's outer swing, with 25 to 47 ps of
-deterministic jitter. The datasheet is `doc/datasheet.rst`.
+At 100 mVpp in, the model's eye opens to 23 to 32% of the output's outer swing, with 25 to 48 ps
+of deterministic jitter. The same pattern through the extracted amplifier at typical, slow and fast
+opens to 23 to 30%, with 32 to 50 ps, and its outer swing is within 2% of the model's. The
+datasheet is `doc/datasheet.rst`.
 
 ## Layout
 
