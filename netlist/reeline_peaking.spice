@@ -2,17 +2,21 @@
 
 .subckt reeline_peaking xa xb cg vcas vss
 
-* interstage coil (50 pH) damped by 25 ohm
-* The plain cascode's own Gm pole is near 27 GHz at the slow corner, so Lp only has to stretch
-* that. A coil of 1 nH or more narrows Gm below 12 GHz and drives the drain's real part negative.
-Xlp xa xb coil l=50p
-XRp xa xb sky130_fd_pr__res_generic_po w=4 l=2.05
+* interstage coil (70 pH) damped by 80 ohm
+* The shunt resistor sets the Gm peak at the fast corner, where the cascode source is least damped
+* (0.76 dB at 27 GHz with 80 ohm, about 1.3 dB with 150 ohm). A resistor in series with Lp would
+* carry the cell current and cost more bandwidth at slow for the same peak.
+Xlp xa xb coil l=70p
+XRp xa xb sky130_fd_pr__res_generic_po w=4 l=6.64
 
-* cascode gate coil (30 pH), series damping (5 ohm) and local bypass (5.1 pF)
-* Above about 50 pH the drain's real part goes negative near 20 GHz at the fast corner.
-Xlg cg damp coil l=30p
-XRg damp bypass sky130_fd_pr__res_generic_po w=10 l=1.03
-XCb bypass vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=3
+* cascode gate coil (20 pH), series damping (1 ohm) and local bypass (3.4 pF)
+* The drawn gate's 3.8 ohm already damps this loop. Every ohm added here raises the cascode's
+* source impedance and lowers the Gm edge at slow, so Rg is kept at 1 ohm.
+* A 5.1 pF bypass left the drain's real part at 0.02 ohm near 7 GHz at slow and 6.8 pF drove it
+* negative, so the bypass is two units.
+Xlg cg damp coil l=20p
+XRg damp bypass sky130_fd_pr__res_generic_po w=20 l=0.415
+XCb bypass vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=2
 
 * feed from VCAS (1 kohm)
 XRf vcas bypass sky130_fd_pr__res_generic_po w=1 l=19.6
