@@ -22,8 +22,8 @@ Block diagram
    Rtd 35 + 102 pF -+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+-- OUT
 
    cell k:  M1 (250 um / 0.15 um) gate on the gate line, M2 drain on the drain line,
-            Lp (50 pH, 25 ohm across) from M1 drain to M2 source,
-            Lg (30 pH, 5 ohm in series) from M2 gate to a 5 pF bypass, fed from VCAS through 1 k
+            Lp (70 pH, 80 ohm across) from M1 drain to M2 source,
+            Lg (20 pH, 1 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
 
    bias:    constant-gm core and start-up -> vbp mirrors -> replica (M1r, M2r) -> VGB
             OTA: replica internal node against VDD/5 -> VCAS
@@ -276,20 +276,19 @@ for a Q of 10 at 4 GHz, held flat in frequency, with the metal-5 temperature coe
      - 3.1 ohm
      - the line from IN or OUT to the first pad, and from the last pad to its termination
    * - Lp, each cell
-     - 50 pH, 25 ohm across
-     - 0.13 ohm
+     - 70 pH, 80 ohm across
+     - 0.18 ohm
      - the whole loop from M1's drain to M2's source: the routes inside the core to the xa and xb pins
        (estimated at 22 and 11 pH) and the strap between the pins
    * - Lg, each cell
-     - 30 pH, 5 ohm in series
-     - 0.08 ohm
-     - the loop from M2's gate through the cg pin to the 5 pF bypass, of which the route inside the
+     - 20 pH, 1 ohm in series
+     - 0.05 ohm
+     - the loop from M2's gate through the cg pin to the 3.4 pF bypass, of which the route inside the
        core is estimated at 0.9 pH
 
 When you place the coils, keep the loops within their values: the strap between the xa and xb pins
-under about 17 pH (about 35 um of 9 um metal), and the run from each cg pin to its bypass under
-about 29 pH. Above about 60 pH on Lp or 50 pH on Lg, the drain's real part or the cell's input
-conductance breaks its bound at the fast corner. The design notes give the estimate behind each route
+under about 37 pH (about 60 um of 9 um metal), and the run from each cg pin to its bypass under
+about 19 pH. Above about 30 pH on Lg, the peaked Gm rises more than 1 dB at the fast corner. The design notes give the estimate behind each route
 (Peaking loops as drawn).
 
 Start-up, mismatch and crossings

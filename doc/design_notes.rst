@@ -229,8 +229,8 @@ brings them to 32.0 and 24.8 GHz, 1.29 (``signoff sim signoff/reeline.toml gm --
 --schematic``), because it damps the peak that carried the peaked edge. On the extracted core they
 are 24.8 and 19.1 GHz, 1.30 (``gm`` in ``signoff run signoff/reeline_core.toml``). The stretch row
 of 1.5 is therefore missed at every corner, from 1.01 at fast to 1.29, while the peaked cell keeps
-0.98 of its Gm at 4 GHz at slow against the binding 0.9. The coils were not re-tuned for the drawn
-core.
+0.98 of its Gm at 4 GHz at slow against the binding 0.9. The coils have since been re-tuned for
+the drawn core (see Peaking re-tuned on the extracted core).
 
 The extracted core made the transients fifteen times slower
 -----------------------------------------------------------
@@ -314,7 +314,7 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
    * - xa, M1 drain to its pin
      - 28.9 um by 9 um plate, then a 22.2 um by 9 um column
      - 22 pH
-     - Lp, 50 pH across 25 ohm
+     - Lp, 70 pH across 80 ohm
    * - xb, M2 source to its pin
      - 19.5 um by 9 um plate, then a 12.8 um by 9 um column
      - 11 pH
@@ -322,12 +322,151 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
    * - cg, M2 gate to its pin
      - 3.4 um by 2 um column
      - 0.9 pH
-     - Lg, 30 pH behind 5 ohm
+     - Lg, 20 pH behind 1 ohm
    * - g, M1 gate to its pin
      - 10.1 um by 4 um column
      - 3.9 pH
      - gate-line half section, 1.25 nH
 
 The xa and xb routes add to 33 pH, an upper bound because their opposite currents run side by side,
-so the strap between the xa and xb pins must stay under about 17 pH (about 35 um of 9 um metal),
-and the run from cg to its bypass under about 29 pH.
+so the strap between the xa and xb pins must stay under about 37 pH (about 60 um of 9 um metal),
+and the run from cg to its bypass under about 19 pH.
+
+Peaking re-tuned on the extracted core
+--------------------------------------
+
+The first cut's peaking (Lp 50 pH across 25 ohm, Lg 30 pH behind 5 ohm, 5.1 pF bypass) was sized
+on the schematic without the drawn gate resistance, and on the extracted core it gave a Gm bandwidth
+of only 1.01 to 1.29 times the plain cascode's. The network is now Lp 70 pH across 80 ohm, Lg 20 pH
+behind 1 ohm and a 3.4 pF bypass. The values came from sweeps of Lp, its shunt and series
+resistors, Lg, its series and shunt resistors and the bypass in a scratch copy of the ``gm`` deck,
+run through ``signoff sim`` at every corner on the extracted core. That deck also drove the cascode
+source and the drain of cell 1 with a current to read their impedances.
+
+Each attempt was then run with ``signoff sim signoff/reeline.toml gm`` and ``sparam`` at each
+corner, ``--samples 0``, on the extracted core. The first cut's figures come from the same runs
+before any change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Network
+     - Outcome
+   * - First cut
+     - Lp 50 pH across 25 ohm, Lg 30 pH behind 5 ohm, 5.1 pF
+     - The 25 ohm across Lp takes almost all of its peaking.
+   * - 1
+     - Lp 70 pH across 100 ohm, Lg unchanged
+     - 1.47 at slow. The Gm peak at fast is already 0.98 dB at 26.8 GHz, so Lp cannot grow further.
+   * - 2
+     - Lp 90 pH with 2 ohm in series, 150 ohm across, Lg unchanged
+     - 1.41 at slow with a 0.97 dB peak at fast. The series resistor adds to the cascode source's
+       own 5 to 7 ohm in band, and it carries the cell current, which costs 0.13 to 0.26 dB of S21.
+   * - 3
+     - Lp 70 pH across 80 ohm, Lg 20 pH behind 1 ohm, 5.1 pF
+     - Meets 1.5 at typical, slow and slow_cold. The drain's real part only reaches 0.02 ohm near
+       7 GHz at slow.
+   * - 4 (kept)
+     - As attempt 3 with a 3.4 pF bypass
+     - Meets 1.5 at typical, slow and slow_cold, with the drain's real part at least 1.3 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - gm.bw_ratio, typical / slow / fast / slow_cold
+     - ratio_4g, same order
+     - yin_re_min_ms, same order
+     - k_min, same order
+   * - First cut
+     - 1.29 / 1.24 / 1.01 / 1.28
+     - 0.992 / 0.982 / 1.000 / 0.985
+     - 0.0001 / 0.0003 / -0.0001 / 0.0002
+     - 3.25 / 6.75 / 1.62 / 2.94
+   * - 1
+     - 1.52 / 1.47 / 1.06 / 1.57
+     - 0.995 / 0.985 / 1.003 / 0.988
+     - 0.0000 / 0.0002 / -0.0001 / 0.0002
+     - 3.12 / 6.55 / 1.53 / 2.82
+   * - 2
+     - 1.44 / 1.41 / 0.98 / 1.50
+     - 0.996 / 0.985 / 1.004 / 0.989
+     - 0.0000 / 0.0003 / -0.0001 / 0.0002
+     - 3.36 / 7.05 / 1.70 / 3.02
+   * - 3
+     - 1.72 / 1.73 / 1.14 / 1.83
+     - 0.994 / 0.983 / 1.003 / 0.987
+     - 0.0000 / 0.0002 / -0.0001 / 0.0002
+     - 3.71 / 7.99 / 1.84 / 3.51
+   * - 4 (kept)
+     - 1.71 / 1.70 / 1.14 / 1.81
+     - 0.993 / 0.983 / 1.002 / 0.986
+     - -0.0002 / 0.0000 / -0.0004 / -0.0001
+     - 3.60 / 7.76 / 1.79 / 3.43
+
+Every least Re(Yin) lies at 0.1 GHz, far above the bound of -0.5 mS. With the kept network, S21 at
+1 GHz is 0.03 to 0.08 dB lower than in the first cut (13.79 dB at typical, 12.45 dB at slow), the
+upper edge moves by at most 0.02 GHz and the worse match by at most 0.12 dB. The peaked Gm rises
+0.76 dB above its 100 MHz value at 26.8 GHz at fast and does not rise at the other corners. The
+noise figure at slow stays at 5.55 dB, the replica loop keeps 87.3 degrees at fast and start-up
+settles in 13.97 us at slow_cold (``noise``, ``replica`` and ``startup`` through ``signoff sim``,
+extracted core).
+
+The scratch deck gives these real parts from 0.1 to 20 GHz, extracted core. The cascode source
+stays at 5.0 ohm or more at every corner in every attempt. The drain is the one that moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Least Re(Z) at the drain, typical / slow / fast / slow_cold
+   * - Plain cascode (no coils, 15 pF on the cascode gate)
+     - 0.96 / -2.19 / 1.39 / -1.00 ohm
+   * - First cut
+     - 1.29 / -2.15 / 1.57 / -1.02 ohm
+   * - Attempt 3
+     - 2.24 / 0.02 / 2.83 / 0.85 ohm
+   * - Kept
+     - 2.85 / 1.29 / 3.65 / 1.90 ohm
+
+Note that the first cut and the plain cascode already broke the drain's bound at slow near 7 GHz.
+The dip comes from the cascode gate's impedance. More series resistance or a larger bypass deepens
+it, so the kept network has 1 ohm behind Lg and two bypass units.
+
+The stability bench (``signoff sim signoff/reeline.toml stability``, extracted core) was run before
+and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ring_mvpp, first cut
+     - ring_mvpp, kept
+     - Slowest decay, first cut
+     - Slowest decay, kept
+   * - fast
+     - 0.0022
+     - 0.0021
+     - 920 ps at 6.15 GHz (xb1)
+     - 870 ps at 6.12 GHz (xb1)
+   * - slow_cold
+     - 0.0017
+     - 0.0016
+     - 1041 ps at 5.66 GHz (xb1)
+     - 887 ps at 5.63 GHz (cg1)
+
+The stretch row of 1.5 is met at typical, slow and slow_cold, and it cannot be met at fast with
+the ``gm`` bench as it stands. There the plain cascode's edge is already at 41.3 GHz and the sweep
+ends at 50 GHz, so the largest ratio that the bench can report is 50 / 41.3 = 1.21, and a peaked
+edge beyond the sweep leaves the ratio unmeasured. The plain cascode rolls off slowly at fast
+(-2.9 dB at 40 GHz), while the peaked cell's resonance, least damped at fast where the cascode
+source is lowest (5.1 ohm), puts a peak near 27 GHz and a steep fall above it. Any network in the
+sweeps that lifted the slow edge by more than about 1.9 times lifted the fast peak above 1 dB.
+Lg above about 30 pH also lifts it past 1 dB (1.27 dB at 40 pH), while Lp from 70 to 100 pH moves
+it only from 0.75 to 0.95 dB but lowers the typical ratio from 1.71 to 1.52. The best figure at
+fast is therefore 1.14.
+
+The planted fault now writes Lg as 20 nH, and k_min falls to -0.22, -0.51, -1.73 and -44.5 at
+typical, slow, fast and slow_cold (``sparam`` through ``signoff sim`` with the fault applied,
+extracted core).

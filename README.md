@@ -17,8 +17,8 @@ driving the cascode gates (VCAS).
  Rtd 35 + 102 pF -+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+-- OUT
 
  cell k:  M1 gate on the gate line, M2 drain on the drain line,
-          Lp (50 pH, 25 ohm across) from M1 drain to M2 source,
-          Lg (30 pH, 5 ohm in series) from M2 gate to a 5 pF bypass, fed from VCAS through 1 k
+          Lp (70 pH, 80 ohm across) from M1 drain to M2 source,
+          Lg (20 pH, 1 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
 ```
 
 The coils are lumped models with a Q of 10 at 4 GHz outside the core. Coil loss is modelled, not
@@ -33,15 +33,19 @@ least favourable corner of typical, slow, fast and slow_cold. The schematic colu
 `signoff sim signoff/reeline.toml` with every bench at the same four corners, `--schematic` and no
 mismatch samples, on the core's schematic without wiring. The limits are the specification's.
 
+The sparam and gm rows were rerun with `signoff sim` at each corner, no mismatch samples, after the
+peaking network was re-tuned (see the design notes), and the other rows still come from the run
+before it.
+
 | Figure | Limit | Schematic, worst | Extracted, typical | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| S21 at 1 GHz | at least 8 dB | 12.69 dB, slow | 13.84 dB | 12.49 dB, slow | sparam |
+| S21 at 1 GHz | at least 8 dB | 12.66 dB, slow | 13.79 dB | 12.45 dB, slow | sparam |
 | S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | | 11.98 dB, sample 6 | sparam |
-| Upper -3 dB edge | at least 4 GHz | 5.94 GHz, slow | 6.10 GHz | 5.77 GHz, slow | sparam |
-| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -12.4 dB, fast | -15.9 dB | -13.4 dB, slow | sparam |
-| Least Rollett k, 0.1 to 20 GHz | above 1 | 2.39, fast | 3.25 | 1.62, fast | sparam |
-| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow | | 0.982, slow | gm |
-| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | edges beyond the sweep | 1.29, missed | 1.01, fast, missed | gm |
+| Upper -3 dB edge | at least 4 GHz | 5.93 GHz, slow | 6.08 GHz | 5.75 GHz, slow | sparam |
+| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -12.5 dB, fast | -15.9 dB | -13.4 dB, slow | sparam |
+| Least Rollett k, 0.1 to 20 GHz | above 1 | 2.38, fast | 3.60 | 1.79, fast | sparam |
+| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow | | 0.983, slow | gm |
+| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | 1.73, slow_cold, with typical and fast beyond the sweep | 1.71 | 1.14, fast, missed | gm |
 | Noise figure at 1 GHz | at most 6 dB | 5.55 dB, slow | 4.86 dB | 5.55 dB, slow | noise |
 | Output 1 dB compression at 1.62 V | at least -3 dBm | 4.59 dBm, slow | 5.78 dBm | 4.47 dBm, slow | p1db |
 | Supply power | at most 63 mW at typical | 54.0 mW | 54.0 mW | | power |
@@ -55,7 +59,7 @@ mismatch samples, on the core's schematic without wiring. The limits are the spe
 
 In the same run the power bench gives 7.2 to 7.3 mA for each cell at the typical corner, with VGB
 at 0.876 V and VCAS at 1.275 V. The slowest ring after a kick is the lines' mode near their
-cut-off, 1.04 ns at 5.66 GHz (Q 18.5) at slow_cold. The core's own configuration,
+cut-off, 0.89 ns at 5.63 GHz (Q 15.7) at slow_cold with the re-tuned peaking. The core's own configuration,
 `signoff run signoff/reeline_core.toml`, finds no DRC error in the kit's KLayout deck or in Magic's
 full rules, matches the schematic in LVS, and gives 0.988 for the peaked cell's Gm at 4 GHz over
 100 MHz at slow on Magic's own extracted netlist. The model bench fits the real-number model to
