@@ -128,15 +128,15 @@ mean up to 4 GHz.
 [record::list_table {Corner {S21 10 MHz (dB)} {S21 100 MHz (dB)} {S21 1 GHz (dB)} {S21 4 GHz (dB)} \
     {Edge (GHz)} {Delay 0.1-4 GHz (ps)} {Deviation (ps)} {Floor (GHz)} {Delay above floor (ps)}} $lines]
 
-To show what sets the delay, the model is also solved at each corner with both termination
-bypasses made 1 uF, and then with 50 ohm terminations as well (model/reeline_delay_tb.sv). Each
-cell gives the least and greatest delay over 0.1 to 4 GHz and, in parentheses, the largest deviation
-from its mean, all in ps.
+To show what sets the delay, the model is also solved at each corner with the gate termination's
+102 pF bypass made 1 uF, and then with the drain termination's 102 pF coupling made 1 uF as well
+(model/reeline_delay_tb.sv). Each cell gives the least and greatest delay over 0.1 to 4 GHz and, in
+parentheses, the largest deviation from its mean, all in ps.
 
-[record::list_table {Corner {As fitted} {Bypasses 1 uF} {Bypasses 1 uF, 50 ohm terminations}} $causes]
+[record::list_table {Corner {As fitted} {Gate bypass 1 uF} {Gate bypass and drain coupling 1 uF}} $causes]
 
-The 100 pF coupling sets the low end. The rest is the lines' own rise toward their cut-off, which
-no termination removes.
+The drain termination's coupling, which the specification sets at 100 pF, holds the low end down on
+its own. With both made 1 uF, what is left is the lines' own rise toward their cut-off.
 
 Eyes at 8 Gb/s
 --------------
