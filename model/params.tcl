@@ -45,6 +45,7 @@ namespace eval params {
 
 source [file join $params::root meas report.tcl]
 report::use numeric wrdata record
+source [file join $params::root model step.tcl]
 
 proc params::note {text} {
     puts "params: $text"
@@ -993,6 +994,7 @@ proc params::main {arguments} {
     set channel [open $output w]
     puts $channel [package $values $command $folder]
     close $channel
+    step::write $output
     note "wrote $output"
     return $report
 }

@@ -167,6 +167,12 @@ module reeline_model #(
   integer drain_slot [1:4];
   integer gate_slot [1:4];
 
+  // The package can carry this network's step as straight-line statements, which run about ten times
+  // faster in a simulator than the loops over the lists. They are used only when the plan they were
+  // written from matches this network's lists exactly.
+  string plan;
+  reg planned = 0;
+
   // Complex nodal matrix in elimination order, with a right-hand side for each driven port
   real y_re [0:MAX_NODES-1][0:MAX_NODES-1];
   real y_im [0:MAX_NODES-1][0:MAX_NODES-1];
@@ -609,6 +615,116 @@ module reeline_model #(
     end
   endtask
 
+  // Write the lists as the plan of a straight-line step
+  task automatic plan_step;
+    plan = $sformatf("nodes %0d in %0d out %0d drains %0d %0d %0d %0d first", nodes, in_slot, out_slot,
+                     drain_slot[1], drain_slot[2], drain_slot[3], drain_slot[4]);
+    for (integer t = 0; t < first_count; t = t + 1)
+      plan = {plan, $sformatf(" %0d:%0d:%0d:%0d", first_pos[t], first_neg[t], first_control_pos[t],
+                              first_control_neg[t])};
+    plan = {plan, " higher"};
+    for (integer t = 0; t < higher_count; t = t + 1)
+      plan = {plan, $sformatf(" %0d:%0d:%0d:%0d:%0d:%0d:%0d", higher_element[t], order[higher_element[t]],
+                              stage_of[higher_element[t]], higher_pos[t], higher_neg[t], higher_control_pos[t],
+                              higher_control_neg[t])};
+    plan = {plan, " lower"};
+    for (integer t = 0; t < lower_count; t = t + 1)
+      plan = {plan, $sformatf(" %0d:%0d", lower_row[t], lower_column[t])};
+    plan = {plan, " upper"};
+    for (integer t = 0; t < upper_count; t = t + 1)
+      plan = {plan, $sformatf(" %0d:%0d", upper_row[t], upper_column[t])};
+`ifdef REELINE_STEP_PLAN
+    planned = plan == `REELINE_STEP_PLAN;
+    if (!planned && PACKAGE_LINES != 0)
+      $display("reeline_model: %m differs from the network that the package's step was written for, so it steps by its lists");
+`endif
+  endtask
+
+  // Voltage across a pair of slots, dropping a ground at the negative end
+  function automatic string across(input integer a, input integer b);
+    if (b == ground_slot)
+      return $sformatf("y[%0d]", a);
+    return $sformatf("(y[%0d] - y[%0d])", a, b);
+  endfunction
+
+  // Statements of the straight-line step while it is written
+  string statements [$];
+
+  // Write the step of this network as a straight-line macro for the parameter package
+  // Each statement does exactly the arithmetic of step_by_lists in the same order, so that both give
+  // the same numbers. Dropping a ground of 0.0 from a difference changes nothing.
+  task automatic write_step(input integer file);
+    string line;
+    integer t, e;
+    statements.delete();
+
+    // Sum the source and the history currents at each slot
+    for (integer p = 0; p < ground_slot; p = p + 1) begin
+      line = p == in_slot ? "2.0 * sample / PORT_R" : "0.0";
+      for (t = 0; t < first_count; t = t + 1) begin
+        if (first_pos[t] == p)
+          line = {line, $sformatf(" - first_state[%0d]", t)};
+        if (first_neg[t] == p)
+          line = {line, $sformatf(" + first_state[%0d]", t)};
+      end
+      for (t = 0; t < higher_count; t = t + 1) begin
+        if (higher_pos[t] == p)
+          line = {line, $sformatf(" - state[%0d][0]", higher_element[t])};
+        if (higher_neg[t] == p)
+          line = {line, $sformatf(" + state[%0d][0]", higher_element[t])};
+      end
+      for (integer s = 1; s <= 4; s = s + 1)
+        if (drain_slot[s] == p)
+          line = {line, $sformatf(" - residual[%0d]", s)};
+      statements.push_back($sformatf("y[%0d] = %s;", p, line));
+    end
+
+    // Substitute through L row by row
+    t = 0;
+    while (t < lower_count) begin
+      line = $sformatf("y[%0d] = y[%0d]", lower_row[t], lower_row[t]);
+      for (integer row = lower_row[t]; t < lower_count && lower_row[t] == row; t = t + 1)
+        line = {line, $sformatf(" - lower_value[%0d] * y[%0d]", t, lower_column[t])};
+      statements.push_back({line, ";"});
+    end
+
+    // Scale by each pivot and substitute through U, last row first
+    t = 0;
+    for (integer p = ground_slot - 1; p >= 0; p = p - 1) begin
+      line = $sformatf("y[%0d] = y[%0d] * inverse_pivot[%0d]", p, p, p);
+      for (; t < upper_count && upper_row[t] == p; t = t + 1)
+        line = {line, $sformatf(" - upper_value[%0d] * y[%0d]", t, upper_column[t])};
+      statements.push_back({line, ";"});
+    end
+
+    // Advance every history, and each cell's limit
+    for (t = 0; t < first_count; t = t + 1)
+      statements.push_back($sformatf("first_state[%0d] = first_k[%0d] * %s - first_a[%0d] * first_state[%0d];", t, t,
+                                     across(first_control_pos[t], first_control_neg[t]), t, t));
+    for (t = 0; t < higher_count; t = t + 1) begin
+      e = higher_element[t];
+      statements.push_back($sformatf("control = %s;", across(higher_control_pos[t], higher_control_neg[t])));
+      statements.push_back($sformatf("current = g[%0d] * control + state[%0d][0];", e, e));
+      for (integer j = 0; j < order[e]; j = j + 1) begin
+        line = $sformatf("state[%0d][%0d] = num_z[%0d][%0d] * control - den_z[%0d][%0d] * current", e, j, e, j + 1,
+                         e, j + 1);
+        if (j + 1 < order[e])
+          line = {line, $sformatf(" + state[%0d][%0d]", e, j + 1)};
+        statements.push_back({line, ";"});
+      end
+      if (stage_of[e] > 0)
+        statements.push_back($sformatf("residual[%0d] = isat[%0d] * $tanh(current / isat[%0d]) - current;",
+                                       stage_of[e], stage_of[e], stage_of[e]));
+    end
+
+    // Write the plan and the statements, the macro's lines joined by backslashes
+    $fdisplay(file, "`define REELINE_STEP_PLAN \"%s\"", plan);
+    $fdisplay(file, "`define REELINE_STEP \\");
+    for (integer k = 0; k + 1 < statements.size(); k = k + 1)
+      $fdisplay(file, "  %s \\", statements[k]);
+    $fdisplay(file, "  %s", statements[statements.size() - 1]);
+  endtask
+
   task automatic build;
     if (!built) begin
       describe;
@@ -616,30 +732,16 @@ module reeline_model #(
       discretise;
       factor;
       list_histories;
+      plan_step;
       built = 1;
       restart;
     end
   endtask
 
-  // One time step
+  // Step the network by its lists
   real sample, control, current;
   integer stage, element;
-  task advance;
-    // Check the sample, NaN and infinity giving NaN when taken from themselves
-    sample = in_v;
-    if (sample - sample != 0.0) begin
-      bad_samples = bad_samples + 1;
-      if (!in_bad_stretch) begin
-        bad_stretches = bad_stretches + 1;
-        $error("reeline_model: input sample %g at %0t ps is not a number, so the output is NaN until it is",
-               sample, $time);
-      end
-      in_bad_stretch = 1;
-      sample = 0.0;
-    end else begin
-      in_bad_stretch = 0;
-    end
-
+  task step_by_lists;
     // Sum the source and the history currents at each slot
     // A stage's limit enters as a current beside its Gm, one step late, so that the step stays a
     // single substitution. It is zero at small signal.
@@ -692,6 +794,33 @@ module reeline_model #(
       stage = stage_of[element];
       if (stage > 0)
         residual[stage] = isat[stage] * $tanh(current / isat[stage]) - current;
+    end
+  endtask
+
+  // One time step
+  task advance;
+    // Check the sample, NaN and infinity giving NaN when taken from themselves
+    sample = in_v;
+    if (sample - sample != 0.0) begin
+      bad_samples = bad_samples + 1;
+      if (!in_bad_stretch) begin
+        bad_stretches = bad_stretches + 1;
+        $error("reeline_model: input sample %g at %0t ps is not a number, so the output is NaN until it is",
+               sample, $time);
+      end
+      in_bad_stretch = 1;
+      sample = 0.0;
+    end else begin
+      in_bad_stretch = 0;
+    end
+
+    // Take the package's straight-line step when it was written for this network
+    if (planned) begin
+`ifdef REELINE_STEP
+      `REELINE_STEP
+`endif
+    end else begin
+      step_by_lists;
     end
 
     steps = steps + 1;
