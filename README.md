@@ -155,7 +155,13 @@ own with `PACKAGE_LINES(0)` and the `add_` tasks. The packages in `model/params/
 iverilog -g2012 model/params/reeline_params_slow.sv model/reeline_model.sv your_testbench.sv
 ```
 
-The time loop runs at a fixed step of 1 ps, about 0.25 ms of Icarus time a step. Every element is
+The time loop runs at a fixed step of 1 ps. Each package carries its network's step as
+straight-line statements, which `model/params.tcl` writes through `model/step.tcl`, and the model
+takes them when its own network matches the one they were written for. A step then costs about
+20 us of Icarus time. Any other network, such as one that a testbench adds with the `add_` tasks,
+is stepped by loops over the same lists at about 0.25 ms a step, and an instance built from the
+package's lines prints a note when that happens. If you edit a package by hand, run
+`tclsh model/step.tcl PACKAGE` to rewrite its step. Every element is
 mapped by the trapezoidal rule, so the time-domain response equals the frequency-domain one at the
 prewarped frequency tan(pi f T) / (pi T). The limit's correction enters one step late, and it
 vanishes at small signal. A sample that is not a number raises an `$error`, is counted in
