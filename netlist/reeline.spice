@@ -28,12 +28,15 @@ XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
-* gate termination (37 ohm) and VGB bypass (102 pF)
-* The termination sits below 50 ohm by about half the gate coils' resistance, so that the gain
-* below 1 GHz, where the line acts as a divider, meets the gain above it at the typical corner.
+* gate termination (48 ohm) and VGB bypass (448 pF)
+* Both are sized for the eye at the slicer rather than the flattest S21. Below about 40 MHz the
+* bypass opens and the gate line's gain rises toward twice, which a 2^7-1 pattern at 8 Gb/s sees
+* as baseline wander, so the bypass is 4.4 times the 102 pF that the match needs. The termination
+* sits 30% above the value that flattens S21 at typical, which lifts the fast corner's low end,
+* where its 18% low poly made the gain climb through the band.
 * Large capacitors are arrayed with m. The kit's mult parameter only scales mismatch in ngspice.
-XRtg gate_end vgb_bypass sky130_fd_pr__res_generic_po w=10 l=7.65
-XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+XRtg gate_end vgb_bypass sky130_fd_pr__res_generic_po w=10 l=9.9
+XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=246
 * The VGB feed is about 470 ohm, so the gate line and the 1 nF input block of the bench charge
 * with a time constant near 0.7 us at power-up.
 XRvgb vgb vgb_bypass sky130_fd_pr__res_generic_po w=1 l=9.8
@@ -53,9 +56,10 @@ XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
 
-* drain termination (49 ohm), AC-coupled by 102 pF
-* Drawn higher than the gate's because the short end half puts it straight onto the end tap.
-XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=10.2
+* drain termination (54 ohm), AC-coupled by 102 pF
+* Drawn above the gate's because the short end half puts it straight onto the end tap, and 10%
+* above the flattest value for the fast corner's eye. More would cost S22 at 0.1 GHz at slow.
+XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=11.2
 XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 
 * cell peaking
