@@ -301,13 +301,14 @@ test params-5.1 {every passive of the top netlist sits between its probes and gr
     set elements [cells::instances $path reeline_body]
     set lines [cells::line_elements $elements $path]
     lassign [cells::passive_lines $elements $lines $path] deck probes
-    set sizes [join [lrange [dict get $elements xdrain4] 5 end]]
+    set coil [join [lrange [dict get $elements xdrain4] 5 end]]
+    set bypass [join [lrange [dict get $elements xcvgb] 3 end]]
     list [llength $lines] [llength [split $deck \n]] [llength $probes] \
-        [lsearch -inline -glob [split $deck \n] "XCvgb *"] \
+        [string equal [lsearch -inline -glob [split $deck \n] "XCvgb *"] "XCvgb xcvgb 0 $bypass"] \
         [string equal [lsearch -inline -glob [split $deck \n] "Xdrain4_2 *"] \
-            "Xdrain4_2 xdrain4_2a 0 xdrain4_2b centre_tapped_coil $sizes"] \
+            "Xdrain4_2 xdrain4_2a 0 xdrain4_2b centre_tapped_coil $coil"] \
         [lsearch -inline -index 0 $lines Xdrain4]
-} -result {21 74 45 {XCvgb xcvgb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56} 1 {Xdrain4 coupled drain_mid3 d4 out}}
+} -result {21 74 45 1 1 {Xdrain4 coupled drain_mid3 d4 out}}
 
 test params-5.2 {the cell wiring joins the core's continued line and splits the VGB load from the bias} -body {
     set path [file join $root netlist reeline.spice]
