@@ -87,12 +87,19 @@ gnuplot: | build
 	    || { cat build/gnuplot-install.log; echo "plots: gnuplot is missing and gnuplot-nox did not install"; exit 1; }; \
 	  command -v gnuplot > /dev/null || { echo "plots: gnuplot-nox installed no gnuplot"; exit 1; }; }
 
+# Accept a run whose rows were all measured, met or missed, because a plot or a record shows a
+# missed row too
+# signoff sim exits 1 on a missed row, so the log is read instead. A row not measured, or a log
+# with no row at all, stops the target.
+measured = grep -q '^row ' $(1) && ! grep -q '^row [^,]*, not measured' $(1) || { cat $(1); \
+	echo "a row of $(1) was not measured"; exit 1; }
+
 # One bench at one corner on the extracted core, named BENCH-CORNER
 build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_INPUTS)
 	@mkdir -p build/plots
 	@echo "plots: $(firstword $(subst -, ,$*)) at $(lastword $(subst -, ,$*))"
 	@signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 \
-	  --out build/plots/$* > build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
+	  --out build/plots/$* > build/plots/$*.log 2>&1 || { $(call measured,build/plots/$*.log); }
 
 # The model bench at one corner, named model-CORNER
 MODEL_SOURCES := model/bench.tcl model/cells.tcl model/params.tcl model/step.tcl model/reeline_model.sv \
@@ -103,7 +110,7 @@ build/plots/model-%/spec/values.csv: $(MODEL_SOURCES) $(PLOT_INPUTS)
 	@mkdir -p build/plots
 	@echo "plots: model at $*"
 	@signoff sim $(CONFIG) model --corner $* --samples 0 --out build/plots/model-$* \
-	  > build/plots/model-$*.log 2>&1 || { cat build/plots/model-$*.log; exit 1; }
+	  > build/plots/model-$*.log 2>&1 || { $(call measured,build/plots/model-$*.log); }
 
 # Each plot's runs, then its data and its picture
 $(PLOTS:%=doc/reeline_%.png): doc/reeline_%.png: $$(call plot_runs,$$*,$$($$*_corners)) doc/plots.tcl \
@@ -189,7 +196,7 @@ records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) \
 
 mismatch: | build extract
 	signoff sim bench/mismatch.toml sparam --corner slow --samples 100 --out build/mismatch \
-	  > build/mismatch.log 2>&1 || { cat build/mismatch.log; exit 1; }
+	  > build/mismatch.log 2>&1 || { $(call measured,build/mismatch.log); }
 	@tail -n 3 build/mismatch.log
 	tclsh doc/mismatch.tcl build/mismatch doc/mismatch.rst
 

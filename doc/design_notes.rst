@@ -329,8 +329,8 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
      - gate-line half section, 1.25 nH
 
 The xa and xb routes add to 33 pH, an upper bound because their opposite currents run side by side,
-so the strap between the xa and xb pins must stay under about 17 pH (about 35 um of 9 um metal),
-and the run from cg to its bypass under about 29 pH.
+so the strap between the xa and xb pins must stay under about 37 pH (about 60 um of 9 um metal),
+and the run from cg to its bypass under about 19 pH.
 
 Current density of the drawn core
 ---------------------------------
@@ -345,24 +345,6 @@ met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2 or via3. The geome
 layout script's own, and the cut counts were read from the written GDS. A strip or bus drawn on
 two layers of equal sheet resistance is taken to share its current equally, and one of m2 and m3
 in the ratio of their sheets (0.125 and 0.047 ohm/sq).
-
-so the strap between the xa and xb pins must stay under about 37 pH (about 60 um of 9 um metal),
-and the run from cg to its bypass under about 19 pH.
-
-Peaking re-tuned on the extracted core
---------------------------------------
-
-The first cut's peaking (Lp 50 pH across 25 ohm, Lg 30 pH behind 5 ohm, 5.1 pF bypass) was sized
-on the schematic without the drawn gate resistance, and on the extracted core it gave a Gm bandwidth
-of only 1.01 to 1.29 times the plain cascode's. The network is now Lp 70 pH across 80 ohm, Lg 20 pH
-behind 1 ohm and a 3.4 pF bypass. The values came from sweeps of Lp, its shunt and series
-resistors, Lg, its series and shunt resistors and the bypass in a scratch copy of the ``gm`` deck,
-run through ``signoff sim`` at every corner on the extracted core. That deck also drove the cascode
-source and the drain of cell 1 with a current to read their impedances.
-
-Each attempt was then run with ``signoff sim signoff/reeline.toml gm`` and ``sparam`` at each
-corner, ``--samples 0``, on the extracted core. The first cut's figures come from the same runs
-before any change.
 
 .. list-table::
    :header-rows: 1
@@ -545,6 +527,24 @@ The drain termination is now close to one square, so a swap of its width and len
 only 4% and no row catches it. The planted termination fault writes its length as 1.02 um where
 10.2 um is meant, which the match row catches (-5.12 dB at the slow corner on a patched copy).
 
+Peaking re-tuned on the extracted core
+--------------------------------------
+
+The first cut's peaking (Lp 50 pH across 25 ohm, Lg 30 pH behind 5 ohm, 5.1 pF bypass) was sized
+on the schematic without the drawn gate resistance, and on the extracted core it gave a Gm bandwidth
+of only 1.01 to 1.29 times the plain cascode's. The network is now Lp 70 pH across 80 ohm, Lg 20 pH
+behind 1 ohm and a 3.4 pF bypass. The values came from sweeps of Lp, its shunt and series
+resistors, Lg, its series and shunt resistors and the bypass in a scratch copy of the ``gm`` deck,
+run through ``signoff sim`` at every corner on the extracted core. That deck also drove the cascode
+source and the drain of cell 1 with a current to read their impedances.
+
+Each attempt was then run with ``signoff sim signoff/reeline.toml gm`` and ``sparam`` at each
+corner, ``--samples 0``, on the extracted core. The first cut's figures come from the same runs
+before any change.
+
+.. list-table::
+   :header-rows: 1
+
    * - Attempt
      - Network
      - Outcome
@@ -665,3 +665,138 @@ fast is therefore 1.14.
 The planted fault now writes Lg as 20 nH, and k_min falls to -0.22, -0.51, -1.73 and -44.5 at
 typical, slow, fast and slow_cold (``sparam`` through ``signoff sim`` with the fault applied,
 extracted core).
+
+The transient with coupled coils lost the operating point
+---------------------------------------------------------
+
+With the coils' halves coupled by K elements, the ``p1db`` transients left the operating point at
+the larger steps. The gain scattered from step to step between 14.2 and -9.4 dB, M2's Vds fell to
+0.2 V, and the output 1 dB point read -8.07 dBm at typical against +6 to +7 dBm expected
+(``signoff sim signoff/reeline.toml p1db --corner typical``, extracted core). Two-coil decks with
+unequal DC currents in the halves stepped cleanly, so the cause lies in ngspice's handling of K in
+the larger network and was not pinned further. The centre-tapped coil now writes its coupling as
+the exact T equivalent: arms of l1 + M and l2 + M and an arm of -M from the tap. ngspice takes the
+negative inductor, and an arm of 0 H at k = 0, in every analysis. The S-parameters at fast are
+unchanged to five digits, and the same compression run reads +6.27 dBm with the gain falling
+smoothly from 14.15 dB.
+
+The terminations drawn for the eye at the slicer
+------------------------------------------------
+
+The lines drawn for flat gain left the model's eye (2^7-1 PRBS at 8 Gb/s, 100 mVpp) at 0.41 of the
+outer swing at fast, against 0.55 at typical, 0.56 at slow and 0.52 at slow_cold (``signoff sim
+signoff/reeline.toml model`` at each corner, model fitted on the extracted core). Two things close
+it at fast. The gain climbs 2.6 dB from 0.3 to 2 GHz, and below about 40 MHz both termination
+capacitors open, so S21 rises from 14.7 dB at 0.1 GHz to 25.7 dB at 10 MHz (model sweep at fast).
+The pattern repeats at 63 MHz, so its lowest lines fall on that step and the baseline wanders.
+
+The model was then solved with each part changed alone, with the PRBS testbench run on the fast
+corner's parameter package and the values overridden by defparam. Making the gate bypass 1 uF
+raised the eye to 0.50, making the drain coupling 1 uF as well raised it to 0.54, and drawing the
+fast corner's terminations at their typical values raised it to 0.49. The drain coupling is the
+specification's 100 pF and stays. A grid of 60 designs (gate termination 1.0 to 1.4 times, drain
+termination 0.9 to 1.2 times and gate bypass 1 to 3 times their values of that cut) at the four
+corners showed that every design whose worst eye reached 0.52 spanned 3.4 to 4.1 dB at slow, and
+its S21 from the model's own sweep agreed with the transistors' within 0.1 dB in spread. A drain
+termination 20% up left S22 at -10.16 dB at slow (scratch copy, ``sparam``), so it is 10% up.
+
+The gate termination is now 48 ohm drawn (30% up), the drain termination 54 ohm (10% up) and the
+gate bypass 448 pF (4.4 times). In the sign-off run (``signoff run signoff/reeline.toml``,
+extracted core) the eye is 0.62, 0.56, 0.54 and 0.54 at typical, slow, fast and slow_cold, the
+worse match is -10.88 dB at slow, the noise figure at slow falls to 4.95 dB because the larger gate
+termination makes less noise, and start-up at slow_cold takes 15.79 us because the larger bypass
+charges from VGB. The price is flatness at slow, where the hot coils and the high poly lift the
+low end.
+
+.. list-table:: Flatness and peaking attempts, ``signoff sim signoff/reeline.toml sparam`` at each corner on the extracted core with the re-tuned peaking, except the last row, which is the sign-off run
+   :header-rows: 1
+
+   * - Attempt
+     - Lines
+     - flat_db, typical / slow / fast / slow_cold
+     - peak_db, same order
+     - Why it fell short
+   * - 0
+     - Uncoupled halves of 1.25 nH, 35 ohm terminations, the first cut's pads
+     - 1.86 / 1.52 / 4.80 / 1.47
+     - 1.97 / 0.71 / 4.80 / 2.82
+     - The fast corner's low terminations and its peak at the cut-off
+   * - 1
+     - As 0 with the terminations drawn 8.78 um (42 ohm)
+     - 0.65 / 2.86 / 3.22 / 1.25
+     - 1.68 / 1.60 / 4.52 / 2.75
+     - The peak at the cut-off stays
+   * - 2
+     - Halves of 1.04 nH coupled at k = 0.2, 35 ohm terminations
+     - 1.35 / 2.67 / 4.12 / 0.89
+     - 0.44 / 0.82 / 1.85 / 0.14
+     - The fast corner's low end stays low
+   * - 3
+     - As 2 with 48.5 ohm terminations
+     - 2.54 / 5.05 / 1.21 / 3.26
+     - 1.06 / 2.32 / 0.96 / 1.58
+     - The slow corner tilts the other way, and its match is -10.53 dB
+   * - 4
+     - Coupled inner taps (k = 0.08 gate, 0.16 drain), short end halves, smaller end pads, 37 and
+       49 ohm terminations
+     - 0.70 / 2.56 / 2.62 / 1.12
+     - 0.29 / 1.26 / 1.29 / 0.60
+     - The eye at fast is 0.41
+   * - 5 (kept)
+     - As 4 with 48 and 54 ohm terminations and a 448 pF gate bypass
+     - 1.58 / 3.69 / 1.10 / 2.26
+     - 0.78 / 1.89 / 0.61 / 1.27
+     - Drawn for the eye, which is 0.54 or more at every corner
+
+Attempt 4 was run before the peaking was re-tuned, and its figures come from that cut. The rows
+hold the project's own limits of 2 dB and 1 dB at every corner, and no attempt met both at every
+corner. Below 0.5 GHz the gain follows each termination with half its line's coil resistance
+against the 50 ohm port, and above 2 GHz the lines' impedance. The poly's corners (18% low at fast,
+22% high at slow) and the coils' tempco (23% low cold, 20% high hot) move the drawn terminations
+against the wanted ones by about 1.5 times between the fast and slow corners, and the match at
+0.1 GHz bounds how high they may be drawn. No element of the lines moves against both.
+
+Group delay attempts
+--------------------
+
+The stretch row holds the model's group delay within 10 ps of its mean from 0.1 to 4 GHz.
+
+.. list-table:: Group delay deviation from its mean over 0.1 to 4 GHz, model fitted on the extracted core
+   :header-rows: 1
+
+   * - Attempt
+     - Lines
+     - typical / slow / fast / slow_cold (ps)
+     - Run
+   * - 1
+     - Uncoupled halves, 35 ohm terminations, 102 pF gate bypass
+     - 512 / 346 / 690 / not recorded
+     - the sign-off run of that cut
+   * - 2
+     - Attempt 4 above
+     - 400 / 255 / 562 / 337
+     - ``signoff sim signoff/reeline.toml model`` at each corner
+   * - 3 (kept)
+     - Attempt 5 above
+     - 180 / 86 / 291 / 134
+     - the sign-off run
+
+Over 0.5 to 4 GHz the transistors' delay now holds within 18 to 36 ps of its mean (``gd_dev_ps``
+in the sign-off run), against 107 ps at fast before, so the lines themselves are close to flat in
+delay. Below 0.5 GHz the drain termination's 100 pF coupling turns the delay toward zero on its
+own. At typical, with the gate bypass made 1 uF in the model the delay at 0.1 GHz is still -1 ps
+against a mean near 194 ps, and with the coupling made 1 uF as well the delay stays between 189 and
+219 ps over the band, where the rest is the lines' rise toward their cut-off. The records give the
+same split at every corner. The coupling is the specification's, so the row stays pending with
+its best figure, 291 ps at fast.
+
+The netlist-driven model ran twenty times slower
+------------------------------------------------
+
+Once the model read its lines from the netlist, its time loop indexed its node lists at run time,
+and Icarus took about 0.25 ms a 1 ps step. The model's testbench took 70.6 s and the 8 Gb/s PRBS
+of three patterns 12.5 s, against about 5 s and 0.6 s before. Each parameter package now carries
+the step of its network as straight-line statements, written by ``model/step.tcl`` from the lists
+that the model builds and checked against them when the model starts. The testbench takes 10 s and
+the PRBS 0.93 s, with records identical to those of the loop, and a package without its step or
+with a step of another network still runs through the loop.
