@@ -697,7 +697,7 @@ fast corner's terminations at their typical values raised it to 0.49. The drain 
 specification's 100 pF and stays. A grid of 60 designs (gate termination 1.0 to 1.4 times, drain
 termination 0.9 to 1.2 times and gate bypass 1 to 3 times their values of that cut) at the four
 corners showed that every design whose worst eye reached 0.52 spanned 3.4 to 4.1 dB at slow, and
-its S21 from the model's own sweep agreed with the transistors' within 0.1 dB in spread. A drain
+its spread from the model's own S21 agreed with the transistors' within 0.13 dB. A drain
 termination 20% up left S22 at -10.16 dB at slow (scratch copy, ``sparam``), so it is 10% up.
 
 The gate termination is now 48 ohm drawn (30% up), the drain termination 54 ohm (10% up) and the
@@ -770,7 +770,7 @@ The stretch row holds the model's group delay within 10 ps of its mean from 0.1 
      - Run
    * - 1
      - Uncoupled halves, 35 ohm terminations, 102 pF gate bypass
-     - 512 / 346 / 690 / not recorded
+     - 512 / 346 / 690 / 453
      - the sign-off run of that cut
    * - 2
      - Attempt 4 above
