@@ -236,3 +236,31 @@ core unless a row says otherwise. No limit of the specification was eased by any
        gives that power at each corner at 1.62 and 1.98 V against the range of the SkyWater SKY130
        PDK documentation, Device Details, 1.8V NMOS FET.
      - ``p1db`` at every corner at 1.62 V, and at 1.98 V in ``make datasheet``.
+   * - DR-18
+     - The signal handed to the slicer. S21 over 0.1 to 4 GHz spanned 1.9 dB at typical and 4.8 dB at
+       fast and peaked 5.3 dB above its 1 GHz value near 6.0 GHz at fast. The group delay spanned
+       113 to 265 ps over 0.5 to 4 GHz at fast, and the model's 8 Gb/s PRBS7 eye opened to 24 to 36%
+       of the outer swing.
+     - serious
+     - Each line is four centre-tapped coils with coupled halves (k = 0.08 on the gate line, 0.16 on
+       the drain line), short outer halves and smaller pads at the end taps. The terminations and the
+       gate bypass are drawn for the eye (48 ohm, 54 ohm, 448 pF). The sign-off run gives an eye of
+       0.54 to 0.62 of the outer swing, a delay within 18 to 36 ps of its mean over 0.5 to 4 GHz, and
+       a peak of 0.61 to 1.89 dB. The spread of 1.10 to 3.69 dB misses the project's 2 dB at slow and
+       slow_cold and stays pending with its analysis (design notes).
+     - ``sparam`` at every corner (``flat_db``, ``peak_db``, ``gd_dev_ps``, with the project's rows
+       flatness and peaking), ``model`` at every corner (``eye_fraction``, ``eye_jitter_ps``,
+       ``s21_error_band_db``, with the project's row eye), and the transistors' PRBS eyes of
+       ``make records``.
+   * - DR-19
+     - The peaking coils were sized on the schematic and not re-tuned on the drawn core. The peaked
+       cell's Gm bandwidth was 1.01 (fast) to 1.29 (typical) times the plain cascode's against the
+       stretch row's 1.5.
+     - moderate
+     - Lp is 70 pH across 80 ohm, Lg 20 pH behind 1 ohm and the cascode-gate bypass 3.4 pF. The
+       ratio is 1.70 to 1.81 at typical, slow and slow_cold and 1.14 at fast, where the peaked Gm
+       already rises 0.76 dB above its 100 MHz value. Four attempts are recorded in the design notes.
+       The re-tune also lifted the drain's least real part, which was negative near 7 GHz at slow in
+       the first cut, to 1.29 ohm.
+     - ``gm`` at every corner (``bw_ratio``, the stretch row gm_bandwidth), ``sparam`` (``k_min``) and
+       ``stability`` at every corner.
