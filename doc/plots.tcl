@@ -24,8 +24,11 @@ proc sparam {folder} {
         [report::load [file join $folder sparam_rev.dat]]]
     set f [dict get $matrix frequency]
     set levels [lmap port {s21 s11 s22} {twoport::levels [dict get $matrix $port] $port $f}]
+    lassign [twoport::delays $matrix [lindex $f 0] [lindex $f end]] middles delays
     lmap x $f s21 [lindex $levels 0] s11 [lindex $levels 1] s22 [lindex $levels 2] {
-        list [expr {$x / 1e9}] $s21 $s11 $s22
+        set delay [expr {1e12 * [numeric::interpolate $middles $delays \
+            [expr {min(max($x, [lindex $middles 0]), [lindex $middles end])}] "group delay"]}]
+        list [expr {$x / 1e9}] $s21 $s11 $s22 $delay
     }
 }
 

@@ -152,18 +152,18 @@ proc twoport::impedances {matrix frequency} {
     list [impedance $s11 S11] [impedance $s22 S22]
 }
 
-# Measure the group delay of S21 over a band as its mean and largest deviation, in seconds
-proc twoport::delay {matrix lo hi} {
+# Differentiate the phase of S21 between neighbouring swept points in a band, each step taken as
+# the principal angle, and return the geometric middle of each step with its delay in seconds
+proc twoport::delays {matrix lo hi} {
     set pi [expr {acos(-1.0)}]
     set f [dict get $matrix frequency]
     set s21 [dict get $matrix s21]
 
     # Keep to the swept points, because the phase of an interpolated edge point is too coarse to differentiate
     lassign [numeric::span $f $lo $hi "group delay"] first last
-
-    # Differentiate the phase between neighbours, each step taken as the principal angle
+    set middles {}
     set delays {}
-    set turned 0.0
+    set widths {}
     for {set i $first} {$i < $last} {incr i} {
         set a [lindex $s21 $i]
         set b [lindex $s21 $i+1]
@@ -172,12 +172,25 @@ proc twoport::delay {matrix lo hi} {
         }
         set step [cx::arg [cx::mul $b [cx::conj $a]]]
         set width [expr {[lindex $f $i+1] - [lindex $f $i]}]
+        lappend middles [expr {sqrt([lindex $f $i] * [lindex $f $i+1])}]
         lappend delays [expr {-$step / (2.0 * $pi * $width)}]
-        set turned [expr {$turned + $step}]
+        lappend widths $width
     }
+    list $middles $delays $widths
+}
+
+# Measure the group delay of S21 over a band as its mean and largest deviation, in seconds
+proc twoport::delay {matrix lo hi} {
+    lassign [delays $matrix $lo $hi] middles delays widths
 
     # Weight the mean by frequency, so that a log sweep does not favour its low end
-    set mean [expr {-$turned / (2.0 * $pi * ([lindex $f $last] - [lindex $f $first]))}]
+    set area 0.0
+    set span 0.0
+    foreach delay $delays width $widths {
+        set area [expr {$area + $delay * $width}]
+        set span [expr {$span + $width}]
+    }
+    set mean [expr {$area / $span}]
     set ripple 0.0
     foreach delay $delays {
         set ripple [expr {max($ripple, abs($delay - $mean))}]
