@@ -84,7 +84,7 @@ proc model {folder} {
     }
 }
 
-# The model's PRBS output after its first pattern, folded into two bits centred on the eye, in ps
+# The model's PRBS output over its second pattern, folded into two bits centred on the eye, in ps
 # and mV, a blank row between traces
 proc eye {folder} {
     set bit 125e-12
@@ -95,7 +95,7 @@ proc eye {folder} {
     set rows {}
     set previous ""
     foreach t $ts x $xs {
-        if {$t < 127 * $bit} {
+        if {$t < 127 * $bit || $t >= 2 * 127 * $bit} {
             continue
         }
         set folded [expr {fmod($t - $phase + $bit, 2 * $bit)}]
