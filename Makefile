@@ -207,12 +207,12 @@ startup: | build extract
 	  -j $(JOBS) --out build/startup/ramps > build/startup-ramps.log 2>&1 || { cat build/startup-ramps.log; exit 1; }
 	tclsh doc/startup.tcl build/startup doc/startup.rst
 
-# A crossing may miss a row that the specification holds at one corner only, so a miss does not
-# stop the target. The generator fails on a run that left no table.
+# A crossing may miss a row that the specification holds at one corner only, or one of the design's
+# own rows, so a miss does not stop the target. The generator fails on a run that left no table.
 crossings: | build extract
 	@for corner in $(CROSSINGS); do \
 	  echo "crossing $$corner"; \
-	  signoff sim bench/crossings.toml $(BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	  signoff sim bench/crossings.toml $(BENCHES) model --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$corner > build/crossings-$$corner.log 2>&1 \
 	    || echo "crossing $$corner: a row missed or failed, see build/crossings-$$corner.log"; \
 	done

@@ -54,6 +54,9 @@ if {[catch {
     foreach about $repeated {
         dict unset names $about
     }
+
+    # Name the specification's rows, so that the design's own rows read as such
+    set specified [lmap row [record::entries $limits spec] {dict get $row name}]
     set keys {}
     set cells [dict create]
     set conditions {}
@@ -125,12 +128,13 @@ of them on $netlist, outside CI, with ``make crossings``. Each column comes from
 
 .. code-block:: none
 
-   signoff sim bench/crossings.toml sparam gm noise p1db power function stability startup replica --corner CORNER --samples 0
+   signoff sim bench/crossings.toml sparam gm noise p1db power function stability startup replica model --corner CORNER --samples 0
 
 with CORNER the column's name. A figure that misses its limit is marked. A row that the
 specification holds at named corners only is printed for information, and its limit does not
 apply at a crossing. The mismatch row is left out, because it stands at the slow corner only. The
-bias headroom row is the design's own, held in ``bench/crossings.toml``.
+flatness, peaking and eye rows are the design's own, held in ``signoff/reeline.toml``, and the bias
+headroom row is the design's own, held in ``bench/crossings.toml``.
 
 "
 append text [record::list_table {Corner Conditions} $conditions]
@@ -150,6 +154,8 @@ if {[llength $misses] == 0} {
             set binding "The specification holds this row at [join [dict get $only $key] {, }] only."
         } elseif {$key in $stretch} {
             set binding "This is a stretch row, which gates nothing."
+        } elseif {$key ni $specified} {
+            set binding "This is the design's own row, not the specification's, and it stands in signoff/pending."
         } else {
             set binding "This is a binding miss."
         }

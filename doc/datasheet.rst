@@ -14,13 +14,17 @@ Block diagram
 
 .. code-block:: none
 
-             you: DC block                                   you: bias tee to VDD, 50 ohm load
-   IN --||--+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+--Rtg 35--+-- 470 -- VGB
-                    |        |        |        |                  |
-                  cell1    cell2    cell3    cell4              102 pF
-                    |        |        |        |
-   Rtd 35 + 102 pF -+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+-- OUT
+             you: DC block                                         you: bias tee to VDD, 50 ohm load
+   IN --||--+--T1--+--T2--+--T3--+--T4--+--Rtg 48--+-- 470 -- VGB
+                   |      |      |      |          |
+                 cell1  cell2  cell3  cell4      448 pF
+                   |      |      |      |
+   Rtd 54 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
 
+   Tk:      one centre-tapped coil a cell, its tap on the cell's gate or drain node, its halves
+            coupled (gate line 0.92 + 1.30 nH at the end taps and 1.30 + 1.30 nH with k = 0.08
+            inside; drain line 0.35 + 1.07 nH at the end taps and 1.07 + 1.07 nH inside, all at
+            k = 0.16), with a MIM pad at each tap
    cell k:  M1 (250 um / 0.15 um) gate on the gate line, M2 drain on the drain line,
             Lp (70 pH, 80 ohm across) from M1 drain to M2 source,
             Lg (20 pH, 1 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
@@ -114,10 +118,14 @@ Frequency response
    ``signoff sim signoff/reeline.toml sparam --corner CORNER --samples 0``, one run for each corner
    (``make plots``). S11 is drawn solid and S22 dashed.
 
-Below the lines' cut-off near 6 GHz S21 rises toward the band edge before it falls, most at the
-fast corner, where it peaks at 20.0 dB near 6.0 GHz, 5.3 dB above its 1 GHz value, in the same
-runs. The match is worst at 0.1 GHz at the slow corner, where the hot coils' resistance adds to
-the terminations.
+The coupled halves of the line coils take the gain peak at the lines' cut-off out of the band, so
+S21 falls from the band edge without rising first. What is left is a tilt across the band that
+follows the corner. At the fast corner the low poly and the cold coils leave the terminations low,
+and S21 rises about 1 dB toward 2 GHz. At the slow corner the high poly and the hot coils lift the
+low end, and S21 falls about 3.7 dB from 0.1 to 4 GHz. The middle panel gives the group delay,
+which the terminations' couplings pull down below about 0.5 GHz and which rises at the lines'
+cut-off near 6.5 GHz. The match is worst at 0.1 GHz at the slow corner (S22, -10.9 dB), where the
+hot coils' resistance adds to the terminations.
 
 Noise
 ~~~~~
@@ -126,11 +134,13 @@ Noise
 
    Noise figure against frequency at the four corners, on the extracted core, from
    ``signoff sim signoff/reeline.toml noise --corner CORNER --samples 0``, one run for each corner
-   (``make plots``). The source resistor is at 290 K and the 50 ohm load is noiseless.
+   (``make plots``). The figure is that of a 50 ohm source at 290 K: the bench's source resistor
+   is noiseless, and the measurement adds the source's own 4 k 290 K x 50 ohm. The 50 ohm load is
+   noiseless.
 
-The specification holds the noise figure at 1 GHz. Note that it rises above 6 dB below about
-0.65 GHz at the slow corner (0.3 GHz at typical) and above about 4.9 GHz at the slow corner, in the
-same runs.
+The specification holds the noise figure at 1 GHz. In the same runs it stays below 6 dB from 0.1
+to 5.7 GHz at every corner, and reaches 5.7 to 6.0 dB at 0.1 GHz, where the gate termination's
+bypass no longer grounds its noise.
 
 Compression
 ~~~~~~~~~~~
@@ -142,6 +152,27 @@ Compression
    one run for each corner (``make plots``). The compression row runs every corner at 1.62 V, so
    typical and fast are drawn at 1.62 V too. Each circle marks the output 1 dB compression point
    that the p1db bench reads from its 13 steps.
+
+Safe input power
+~~~~~~~~~~~~~~~~
+
+The drain line swings above the supply by the output amplitude, so under overdrive M2's drain can
+pass the range of the 1.8 V device, 1.95 V for Vds and Vgs (SkyWater SKY130 PDK documentation,
+Device Details, 1.8V NMOS FET). The p1db bench prints each M2's peak Vds and Vdg at the first step
+past the 1 dB point and at its top step, +6 dBm available, and the available input power at which
+the largest of them reaches 1.95 V. The last cell's M2 is always the one that reaches it first. The
+rows at 1.62 V come from the sign-off run and those at 1.98 V from
+``signoff sim signoff/reeline.toml p1db --corner CORNER --at vdd=1.98 --samples 0`` (``make
+datasheet``), both on the extracted core.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin stress
+   :end-before: .. end stress
+
+Keep the available input power below the least safe figure of the table, -8.4 dBm, which is set by
+the fast corner at 1.98 V. There M2's Vds reaches 2.00 V at the step past the 1 dB point and falls
+again to 1.90 V at +6 dBm as the cells compress. At 1.62 V no corner reaches the range within the
+steps, and at 1.98 V only the fast corner does.
 
 Real-number model
 -----------------
@@ -158,9 +189,10 @@ the package of the corner you want:
 
    iverilog -g2012 model/params/reeline_params_slow.sv model/reeline_model.sv your_testbench.sv
 
-The model solves the gate and drain lines as ladders of lumped sections between their real ends
-(the ports, Rtg with its 102 pF bypass and the VGB feed, Rtd with its 102 pF), with each coil's
-series resistance at the corner's temperature. Each cell is the pi model of its Y-parameters: an
+The model holds the gate and drain lines element by element as the top netlist draws them, between
+their real ends (the ports, Rtg with its 448 pF bypass and the VGB feed, Rtd with its 102 pF), with
+each coil's series resistance at the corner's temperature. A centre-tapped coil is stamped as the
+exact admittance of its two coupled halves. Each cell is the pi model of its Y-parameters: an
 input shunt, an output shunt, the bridge through Cgd and a Gm(f) that drives the drain line. Each
 cell's drain current passes a soft limit, ISAT tanh(i / ISAT). A sample that is not a number is
 reported with ``$error`` and holds the output at NaN until numbers return, so an unknown on your
@@ -169,24 +201,29 @@ side never passes as a signal.
 Every value comes from benches at the same corner and on the same netlist as the sign-off run, and
 none is typed in. The model bench (``model`` in ``signoff/reeline.toml``) measures each line element
 of ``netlist/reeline.spice`` at the corner, biases the four cells as in the amplifier (each drain
-sits below VDD by the DC drop of the drain coils, 49 to 375 mV in the sign-off run), measures each cell's Y-parameters
+sits below VDD by the DC drop of the drain coils, 17 to 308 mV in the sign-off run), measures each
+cell's Y-parameters
 from 0.1 to 20 GHz, and fits them. One pole holds each cell's Gm within 1% and 1 degree from 0.1 to
 8 GHz at every corner. The soft limit is fitted to the p1db bench's compression at the same corner,
-and the model's own 1 dB point is printed beside the transistors'. ``make records`` copies each
-corner's package into ``model/params/``.
+and the model's own 1 dB point is printed beside the transistors'. Each package also carries the
+time step of its network as straight-line statements, written by ``model/step.tcl``, which run
+about ten times faster in Icarus than the model's general loop. A package edited by hand needs
+``tclsh model/step.tcl PACKAGE`` again, and without a matching step the model falls back to the
+loop with the same results. ``make records`` copies each corner's package into ``model/params/``.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin model
    :end-before: .. end model
 
-The model's S21 at 1 GHz is within 0.03 dB of the transistors' at every corner, against the 0.5 dB
-that the specification allows. Its output 1 dB point reads 0.25 to 0.85 dB below the transistors',
+The model's S21 at 1 GHz is within 0.014 dB of the transistors' at every corner, against the 0.5 dB
+that the specification allows. Its output 1 dB point reads 0.27 to 0.86 dB below the transistors',
 because a symmetric tanh compresses more softly than the cells do. The soft limit is fitted at
 1 GHz, and the model holds no drain headroom, so a long run of equal bits, which sees the drain
 line's 50 ohm as the terminations' coupling opens, can swing further in the model than on silicon.
-The model has no noise. Two of its cell fits are loose over 0.1 to 8 GHz. The bridge s Cgd (2.8 to
-4.8 fF, model/params) leaves out the real part of the cell's reverse admittance and misses it by 54 to 76% at its
-worst point, and the output shunt G + sC misses by 4 to 9% (``cellK_bridge_error_pct`` and
+The model has no noise. Two of its cell fits are loose over 0.1 to 8 GHz. The bridge s Cgd (3.2 to
+5.1 fF in the packages of model/params) leaves out the real part of the cell's reverse admittance
+and misses it by 31 to 63% at its worst point, and the output shunt G + sC misses by 8 to 19%
+(``cellK_bridge_error_pct`` and
 ``cellK_yout_error_pct``, printed by the model bench in the sign-off run). The difference at 1 GHz
 in the table above includes both.
 
@@ -198,25 +235,46 @@ in the table above includes both.
    (``make plots``). Both come from the same run: the transistors' S21 from the sparam deck and the
    model's from its frequency solve.
 
-In the same runs, the model stays within 0.18 dB of the transistors below 4 GHz, and within
-0.36 dB up to 5 GHz.
-Near the lines' cut-off it is up to 2.0 dB off (fast, 6.1 GHz), so do not rely on its edge to
-better than about 0.1 GHz.
+In the same runs, the model stays within 0.10 dB of the transistors below 4 GHz. The sign-off run's
+model bench prints the largest difference from 0.1 to 5 GHz, 0.09 to 0.21 dB over the corners
+(``s21_error_band_db``). Near the lines' cut-off it is up to 0.42 dB off (slow_cold, 6.0 GHz).
 
-Group delay and eyes
+What the slicer sees
 --------------------
 
-The group delay of the model is 193 to 233 ps on average over 0.1 to 4 GHz, but it does not
-hold within 10 ps over that band. The specification's 100 pF termination coupling pulls it down to
--334 ps at 0.1 GHz at typical, and the lines' approach to their cut-off lifts it toward 274 ps at
-4 GHz. It holds within 10 ps of its own mean only from 3.4 to 3.7 GHz up to 4 GHz, depending on the
-corner. The group delay row is a stretch row and is missed at every corner (see Open items). The
-same coupling lifts the gain below 0.2 GHz, to 22.4 to 25.8 dB at 10 MHz.
+Reeline drives the slicer, so what matters is the eye of a pattern at its output, more than any
+one figure of S21. The lines and their terminations are drawn for that eye. The table gives, at
+each corner of the sign-off run, the spread of S21 from 0.1 to 4 GHz, its largest value from 0.1
+to 20 GHz over its value at 1 GHz, the group delay's largest deviation from its mean over 0.5 to
+4 GHz (all three from the transistors' sparam bench), and from the model bench the model's largest
+S21 difference from the transistors over 0.1 to 5 GHz and the eye of a 2^7-1 PRBS at 8 Gb/s and
+100 mVpp, read after one pattern with the input held at the pattern's mean before it starts.
 
-At 8 Gb/s with a 2^7-1 PRBS of 100 mVpp, the model's output eye opens to 24 to 33% of its outer
-swing, with 25 to 47 ps of deterministic jitter. You should plan on equalising after Reeline at this
-rate. `Model records <records.rst>`_ (``make records``) gives the dense sweeps, the eyes and a
-version of the delay with the terminations changed at every corner.
+.. include:: datasheet_figures.rst
+   :start-after: .. begin slicer
+   :end-before: .. end slicer
+
+.. figure:: reeline_eye.png
+
+   The model's output over the second pattern of the PRBS at typical and fast, folded into two
+   bits, from the model bench's run in
+   ``signoff sim signoff/reeline.toml model --corner CORNER --samples 0`` (``make plots``).
+
+The eye opens to 0.54 to 0.62 of the outer swing, with 9 to 25 ps of deterministic jitter. The
+transistors agree: the same pattern through the whole amplifier on the extracted core, in
+`Model records <records.rst>`_ (``make records``), opens to 0.62, 0.57 and 0.54 at typical, slow
+and fast. Two things limit it. Below about 40 MHz both termination capacitors open and the gain
+rises to 19 to 22 dB at 10 MHz, which a long pattern sees as baseline wander, and the gain
+tilts across the band with the corner (see Frequency response). The project holds the eye at 0.5
+of the outer swing at every corner, and holds the spread at 2 dB and the peak at 1 dB. The spread
+and the peak miss at slow and slow_cold, because the terminations are drawn for the eye at the fast
+corner, and both stand in the open items with their analysis.
+
+The group delay over 0.5 to 4 GHz holds within 18 to 36 ps of its mean. Below 0.5 GHz the drain
+termination's 100 pF coupling, which the specification sets, pulls it toward zero, so the model's
+delay over 0.1 to 4 GHz deviates by 86 to 291 ps from its mean against the stretch row's 10 ps.
+With that coupling made 1 uF in the model the deviation would fall to 17 to 51 ps (Model records).
+A receiver that needs a flatter low end needs its own offset and baseline control after Reeline.
 
 Peaking
 -------
@@ -248,33 +306,45 @@ The edges are where the magnitude of Gm falls to 1/sqrt(2) of its 100 MHz value.
    :end-before: .. end peaking
 
 An edge beyond the bench's 50 GHz sweep is not measured, and neither is the ratio then.
-The stretch row asks for 1.5 times the plain cascode's Gm bandwidth and is missed at every corner.
-The coils were sized on the schematic without gate resistance, and the drawn gates' resistance
-damps the peak that carried the peaked edge. The coils were not re-tuned for the drawn core.
+The stretch row asks for 1.5 times the plain cascode's Gm bandwidth. With Lp, Lg and their damping
+re-tuned on the extracted core it is met at typical, slow and slow_cold (1.70 to 1.81) and missed
+at fast (1.14), where the plain cascode's own edge lies at 41 GHz and any further peaking lifts the
+peaked Gm more than 1 dB above its 100 MHz value. The design notes give the four attempts.
 
 Coils
 -----
 
 Coil loss is modelled, not extracted. The extraction gives capacitance only, and there is no EM
-solver, so every coil is the lumped subcircuit ``coil``: an inductor in series with a resistor set
-for a Q of 10 at 4 GHz, held flat in frequency, with the metal-5 temperature coefficient (tc1 =
-3.5e-3). The flat resistance is pessimistic below 4 GHz.
+solver, so every coil is a lumped subcircuit with a resistor set for a Q of 10 at 4 GHz, held flat
+in frequency, with the metal-5 temperature coefficient (tc1 = 3.5e-3). The flat resistance is
+pessimistic below 4 GHz. Each line coil is the subcircuit ``centre_tapped_coil``: two halves with
+their tap on a cell's node and a coupling k between them, written as the exact T equivalent (arms
+of l1 + M and l2 + M, and -M from the tap). Each half's resistance counts its share of M, so the
+whole coil keeps a Q of 10 at 4 GHz end to end.
 
 .. list-table::
    :header-rows: 1
 
    * - Coil
-     - Value
+     - Halves and coupling
      - Series resistance at 27 C
      - What it stands for
-   * - Gate and drain line sections
-     - 2.5 nH
-     - 6.3 ohm
-     - the line between two cells' pads, with the routes from the pads to the core's g and d pins
-   * - Line end half sections
-     - 1.25 nH
-     - 3.1 ohm
-     - the line from IN or OUT to the first pad, and from the last pad to its termination
+   * - Gate line, cells 2 and 3
+     - 1.30 + 1.30 nH, k = 0.08
+     - 3.5 ohm a half
+     - the line between two cells' pads, with the routes from the pads to the core's g pins
+   * - Gate line, cells 1 and 4
+     - 0.92 nH outside, 1.30 nH inside, k = 0
+     - 2.3 and 3.3 ohm
+     - the line from IN, or to the termination, and on to the next pad
+   * - Drain line, cells 2 and 3
+     - 1.07 + 1.07 nH, k = 0.16
+     - 3.1 ohm a half
+     - the line between two cells' pads, with the routes from the pads to the core's d pins
+   * - Drain line, cells 1 and 4
+     - 0.35 nH outside, 1.07 nH inside, k = 0.16
+     - 1.1 and 2.9 ohm
+     - the line from OUT, or to the termination, and on to the next pad
    * - Lp, each cell
      - 70 pH, 80 ohm across
      - 0.18 ohm
@@ -296,14 +366,15 @@ Start-up, mismatch and crossings
 
 Three more records are made outside CI on the extracted core, each written by its generator.
 
-`Start-up <startup.rst>`_ (``make startup``). The bias settles within 5% by 13.96 us from the start
+`Start-up <startup.rst>`_ (``make startup``). The bias settles within 5% by 15.79 us from the start
 of a 10 us supply ramp at slow_cold, the slowest of the corners and crossings, against 20 us. The
-cell current overshoots its final value by at most 5.6%, at the fast crossing with hot, high
-passives. From a 100 ns ramp it settles within 6 us, and a 1 ms ramp is slow enough for the bias to
-follow the supply.
+448 pF gate bypass charges from VGB on the way, and the start at slow_cold is 1.8 us longer than
+with the 102 pF bypass of the earlier lines (13.96 us). The cell current
+never passes its final value after a 10 us ramp. From a 100 ns ramp it settles within 8 us, and a
+1 ms ramp is slow enough for the bias to follow the supply.
 
 `Bias mismatch <mismatch.rst>`_ (``make mismatch``). Over 100 mismatch samples at the slow corner the
-total cell current has a sigma of 4.2% of its mean, and the worst S21 at 1 GHz is 11.98 dB. The
+total cell current has a sigma of 4.2% of its mean, and the worst S21 at 1 GHz is 13.21 dB. The
 current sets your output compression, so allow for that spread.
 
 `Crossings <crossings.rst>`_ (``make crossings``). Every bench was run once at the six crossings of

@@ -9,17 +9,24 @@ current through a replica, and a folded-cascode OTA holds the replica's internal
 driving the cascode gates (VCAS).
 
 ```
-          DC block 1 nF (bench)                                 bias tee (bench): 10 uH to VDD, 1 nF, 50 ohm
- IN --||--+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+--Rtg 35--+-- 470 -- VGB
-                  |        |        |        |                  |
-                cell1    cell2    cell3    cell4              102 pF
-                  |        |        |        |
- Rtd 35 + 102 pF -+-1.25n-+--2.5n--+--2.5n--+--2.5n--+-1.25n-+-- OUT
+          DC block 1 nF (bench)                          bias tee (bench): 10 uH to VDD, 1 nF, 50 ohm
+ IN --||--+--T1--+--T2--+--T3--+--T4--+--Rtg 48--+-- 470 -- VGB
+                 |      |      |      |          |
+               cell1  cell2  cell3  cell4      448 pF
+                 |      |      |      |
+ Rtd 54 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
 
+ Tk:      a centre-tapped coil, its tap on cell k's node and its halves coupled, with a MIM pad
+          gate line: 0.92 + 1.30 nH (k = 0) at the end cells, 1.30 + 1.30 nH (k = 0.08) inside
+          drain line: 0.35 + 1.07 nH at the end cells, 1.07 + 1.07 nH inside, all at k = 0.16
  cell k:  M1 gate on the gate line, M2 drain on the drain line,
           Lp (70 pH, 80 ohm across) from M1 drain to M2 source,
           Lg (20 pH, 1 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
 ```
+
+The lines' coupled halves take the gain peak at their cut-off out of the band, and the end cells'
+short outer halves and smaller pads hold the match up to the cut-off. The terminations and the
+gate bypass are drawn for the eye that the slicer sees rather than for the flattest S21.
 
 The coils are lumped models with a Q of 10 at 4 GHz outside the core. Coil loss is modelled, not
 extracted. Every other resistor and capacitor is a kit device. The core (the four cells and the
@@ -31,57 +38,56 @@ The extracted columns come from `signoff run signoff/reeline.toml`, the run that
 extracted core with each device's fingers merged (see the design notes). The worst column gives the
 least favourable corner of typical, slow, fast and slow_cold. The schematic column comes from
 `signoff sim signoff/reeline.toml` with every bench at the same four corners, `--schematic` and no
-mismatch samples, on the core's schematic without wiring. The limits are the specification's.
-
-The sparam and gm rows were rerun with `signoff sim` at each corner, no mismatch samples, after the
-peaking network was re-tuned (see the design notes), and the other rows still come from the run
-before it.
+mismatch samples, on the core's schematic without wiring (`make datasheet`). The limits above the
+line are the specification's, and those below it are the project's own, held in
+`signoff/reeline.toml`.
 
 | Figure | Limit | Schematic, worst | Extracted, typical | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| S21 at 1 GHz | at least 8 dB | 12.66 dB, slow | 13.79 dB | 12.45 dB, slow | sparam |
-| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | | 11.98 dB, sample 6 | sparam |
-| Upper -3 dB edge | at least 4 GHz | 5.93 GHz, slow | 6.08 GHz | 5.75 GHz, slow | sparam |
-| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -12.5 dB, fast | -15.9 dB | -13.4 dB, slow | sparam |
-| Least Rollett k, 0.1 to 20 GHz | above 1 | 2.38, fast | 3.60 | 1.79, fast | sparam |
+| S21 at 1 GHz | at least 8 dB | 14.00 dB, slow | 14.97 dB | 13.72 dB, slow | sparam |
+| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | | 13.21 dB, sample 6 | sparam |
+| Upper -3 dB edge | at least 4 GHz | 5.90 GHz, slow | 6.14 GHz | 5.61 GHz, slow | sparam |
+| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -10.85 dB, slow | -13.78 dB | -10.88 dB, slow | sparam |
+| Least Rollett k, 0.1 to 20 GHz | above 1 | 4.59, fast | 6.21 | 3.80, fast | sparam |
 | Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow | | 0.983, slow | gm |
-| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | 1.73, slow_cold, with typical and fast beyond the sweep | 1.71 | 1.14, fast, missed | gm |
-| Noise figure at 1 GHz | at most 6 dB | 5.55 dB, slow | 4.86 dB | 5.55 dB, slow | noise |
-| Output 1 dB compression at 1.62 V | at least -3 dBm | 4.59 dBm, slow | 5.78 dBm | 4.47 dBm, slow | p1db |
-| Supply power | at most 63 mW at typical | 54.0 mW | 54.0 mW | | power |
+| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | edges beyond the sweep | 1.71 | 1.14, fast, missed | gm |
+| Noise figure at 1 GHz | at most 6 dB | 4.93 dB, slow | 4.24 dB | 4.95 dB, slow | noise |
+| Output 1 dB compression at 1.62 V | at least -3 dBm | 5.37 dBm, slow | 6.41 dBm | 5.19 dBm, slow | p1db |
+| Supply power | at most 63 mW at typical | 54.1 mW | 54.1 mW | | power |
 | Bias branches | at most 1.5 mA | 1.09 mA, fast | 0.96 mA | 1.09 mA, fast | power |
-| 1 GHz tone gain from power-up | at least 8 dB | 12.69 dB, slow | 13.84 dB | 12.49 dB, slow | function |
-| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0021 mVpp, fast | 0.0018 mVpp | 0.0022 mVpp, fast | stability |
-| Start-up from a 10 us ramp | settled by 20 us | 13.86 us, slow_cold | 10.80 us | 13.96 us, slow_cold | startup |
-| Replica loop phase margin | at least 45 deg | 88.7 deg, fast | 89.5 deg | 88.2 deg, fast | replica |
-| Model S21 at 1 GHz against the transistors | at most 0.5 dB | 0.003 dB, slow | 0.017 dB | 0.020 dB, slow | model |
-| Group delay deviation, 0.1 to 4 GHz, from the model (stretch) | at most 10 ps | 691 ps, fast, missed | 512 ps, missed | 690 ps, fast, missed | model |
+| 1 GHz tone gain from power-up | at least 8 dB | 14.00 dB, slow | 14.97 dB | 13.72 dB, slow | function |
+| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0015 mVpp, fast | 0.0012 mVpp | 0.0015 mVpp, fast | stability |
+| Start-up from a 10 us ramp | settled by 20 us | 15.70 us, slow_cold | 12.19 us | 15.79 us, slow_cold | startup |
+| Replica loop phase margin | at least 45 deg | 87.8 deg, fast | 89.0 deg | 87.3 deg, fast | replica |
+| Model S21 at 1 GHz against the transistors | at most 0.5 dB | 0.011 dB, fast | 0.010 dB | 0.014 dB, slow | model |
+| Group delay deviation, 0.1 to 4 GHz, from the model (stretch) | at most 10 ps | 296 ps, fast, missed | 180 ps, missed | 291 ps, fast, missed | model |
+| S21 spread, 0.1 to 4 GHz | at most 2 dB | 3.36 dB, slow, missed | 1.58 dB | 3.69 dB, slow, missed | sparam |
+| S21 peak over its 1 GHz value, 0.1 to 20 GHz | at most 1 dB | 1.63 dB, slow, missed | 0.78 dB | 1.89 dB, slow, missed | sparam |
+| Eye height over outer swing, PRBS7 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.52, fast | 0.62 | 0.54, fast | model |
 
-In the same run the power bench gives 7.2 to 7.3 mA for each cell at the typical corner, with VGB
-at 0.876 V and VCAS at 1.275 V. The slowest ring after a kick is the lines' mode near their
-cut-off, 0.89 ns at 5.63 GHz (Q 15.7) at slow_cold with the re-tuned peaking. The core's own configuration,
+In the same run the power bench gives 7.24 to 7.30 mA for each cell at the typical corner, with VGB
+at 0.876 V and VCAS at 1.275 V. The group delay of the transistors holds within 18 to 36 ps of its
+mean over 0.5 to 4 GHz (`gd_dev_ps`), the model's eye has 9 to 25 ps of deterministic jitter, and
+the model stays within 0.09 to 0.21 dB of the transistors' S21 from 0.1 to 5 GHz
+(`s21_error_band_db`). The slowest decay after a kick is the lines' mode near their cut-off,
+450 ps at 6.73 GHz (Q 9.5) at slow_cold, against 1.04 ns before the lines were coupled. Each M2's
+peak Vds and Vdg stays below the 1.8 V device's 1.95 V at every step at 1.62 V, and at 1.98 V the
+fast corner reaches it at -8.4 dBm available (`make datasheet`). The core's own configuration,
 `signoff run signoff/reeline_core.toml`, finds no DRC error in the kit's KLayout deck or in Magic's
 full rules, matches the schematic in LVS, and gives 0.988 for the peaked cell's Gm at 4 GHz over
-100 MHz at slow on Magic's own extracted netlist. The model bench fits the real-number model to
-cell benches on the same netlist at each corner and prints its output 1 dB point beside the
-transistors' (0.25 to 0.85 dB below them). Every row that is not met is listed in `signoff/pending`.
+100 MHz at slow on Magic's own extracted netlist. Every row that is not met is listed in
+`signoff/pending`: the spread and the peak miss at slow and slow_cold because the terminations
+are drawn for the eye at the fast corner (see the design notes).
 
-Three records are made outside CI on the extracted core, each written into `doc/` by its
+Four records are made outside CI on the extracted core, each written into `doc/` by its
 generator. Over 100 mismatch samples at slow the total cell current has a sigma of 4.2% of its
-mean and the worst S21 is 11.98 dB (`doc/mismatch.rst`). Start-up takes at most 13.96 us from a
-10 us ramp at every corner and crossing, with the cell current at most 5.6% above its final value,
-and settles within 6 us of a 100 ns ramp (`doc/startup.rst`). Every binding row is met at the six
-crossings, where the thinnest is the noise figure, 5.85 dB at ff, 1.62 V, 85 C with passives low
-(`doc/crossings.rst`).
-
-A fourth record, `make records`, comes from the model (`doc/records.rst`). It sweeps S21 and the
-group delay from 10 MHz to 20 GHz and runs a 2^7-1 PRBS at 8 Gb/s at every corner. The delay
-holds within 10 ps of its own mean only from 3.4 to 3.7 GHz up to 4 GHz, because the 100 pF
-termination coupling pulls it down below 0.2 GHz and the lines' cut-off lifts it above 3 GHz.
-At 100 mVpp in, the model's eye opens to 23 to 32% of the output's outer swing, with 25 to 48 ps
-of deterministic jitter. The same pattern through the extracted amplifier at typical, slow and fast
-opens to 23 to 30%, with 32 to 50 ps, and its outer swing is within 2% of the model's. The
-datasheet is `doc/datasheet.rst`.
+mean and the worst S21 is 13.21 dB (`doc/mismatch.rst`). Start-up takes at most 15.79 us from a
+10 us ramp at every corner and crossing (`doc/startup.rst`). Every specification row is met at the
+six crossings (`doc/crossings.rst`). `make records` (`doc/records.rst`) sweeps the model's S21
+and group delay from 10 MHz to 20 GHz, runs the 8 Gb/s PRBS through the model at every corner, and
+runs the same pattern through the whole amplifier on the extracted core at typical, slow and fast,
+whose eyes open to 0.62, 0.57 and 0.54 of the outer swing against the model's 0.62, 0.56 and 0.54.
+The datasheet is `doc/datasheet.rst`.
 
 ## Layout
 
