@@ -214,10 +214,8 @@ before its first edge. It prints these figures:
 | `op1db_model_dbm`, `op1db_transistor_dbm` | output 1 dB compression at 1 GHz |
 | `eye_fraction`, `eye_jitter_ps` | the model's eye height over its outer swing, and its crossing spread, after the first of three patterns |
 
-The bench takes about 3.5 min a corner, of which each of the two runs of the model's testbench
-takes 1.3 min and the PRBS 15 s. With coupled halves (k other than 0) each coil carries four
-second-order elements in place of two first-order ones, and a run of the testbench takes about
-2.3 min.
+The bench took about 53 s a corner in the sign-off run, of which the transistors' p1db deck takes
+about 17 s, each of the two runs of the model's testbench about 10 s and the model's PRBS 1.5 s.
 
 The model's eye at typical and fast below comes from the PRBS of the model bench on the extracted
 core (`make plots`).
@@ -235,21 +233,21 @@ core (`make plots`).
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make check` | runs `make test`, `make layout` and `make signoff`, which is the test command of CI |
 | `make plots` | draws the layout pictures from the GDS, and runs sparam, noise, p1db, gm and the model bench on the extracted core for the datasheet's plots (gnuplot), the model's eye at typical and fast among them |
-| `make datasheet` | runs every bench on the schematic and writes the datasheet's tables from it and from the last `make signoff` |
+| `make datasheet` | runs every bench on the schematic and p1db at 1.98 V on the extracted core, and writes the datasheet's tables from them and from the last `make signoff` |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
-| `make crossings` | runs every bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
+| `make crossings` | runs every bench and the model bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
 | `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: `coil`, `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking` and the top `reeline` |
+| `netlist/` | one subcircuit a file: `coil` (with `centre_tapped_coil`, the lines' coupled coils), `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking` and the top `reeline` |
 | `layout/` | the Magic scripts of the cell row, the bias and the core, the finger merge of the extracted core, and the picture script |
-| `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, the model bench's cell and passives decks, and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`) |
-| `meas/` | Tcl that turns the benches' wrdata files into figures |
-| `model/` | the real-number model `reeline_model.sv`, its testbench, the PRBS and delay testbenches of the records, the Tcl of the model bench and its parameter fits, and one generated parameter package a corner in `params/` |
+| `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, the model bench's cell and passives decks, the transistors' PRBS deck with its generated source (`prbs.sp`, `prbs_source.spice` from `prbs_source.tcl`), and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`, `records.toml`) |
+| `meas/` | Tcl that turns the benches' wrdata files into figures, and the table of `make` |
+| `model/` | the real-number model `reeline_model.sv`, its testbench, the PRBS and delay testbenches of the records, the Tcl of the model bench and its parameter fits, the step writer (`step.tcl`, `reeline_step_writer.sv`), and one generated parameter package a corner in `params/` |
 | `signoff/` | `reeline.toml` (kind models, the whole amplifier) and `reeline_core.toml` (kind analog, the drawn core), each with the locked limits it includes, and `pending` |
 | `tests/` | tcltest cases for `meas/` and `model/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots and their scripts, the design review table, the design notes, and the generated records with their Tcl generators |
@@ -258,10 +256,10 @@ core (`make plots`).
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| sparam | DC, then two AC sweeps from 0.1 to 20 GHz, one a driven port | S21 at 1 GHz, -3 dB edge, worst match with its frequency and port, port impedances at 0.1 GHz, least k and mu, group delay |
+| sparam | DC, then two AC sweeps from 0.1 to 20 GHz, one a driven port | S21 at 1 GHz, -3 dB edge, worst match with its frequency and port, port impedances at 0.1 GHz, least k and mu, group delay, spread of S21 over 0.1 to 4 GHz (`flat_db`), its peak over its 1 GHz value (`peak_db`), the delay's deviation over 0.5 to 4 GHz (`gd_dev_ps`) |
 | gm | AC on the core alone, one cell driven through 50 ohm, peaked and plain | Gm at 4 GHz over 100 MHz, Gm edges and their ratio, least Re(Yin) to 20 GHz |
-| noise | .noise from 0.1 to 6 GHz, source resistor at 290 K, load noiseless | noise figure at 1 GHz |
-| p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points |
+| noise | .noise from 0.1 to 6 GHz, source resistor and load noiseless | noise figure at 1 GHz, with the 50 ohm source's noise at 290 K added |
+| p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points, each M2's peak Vds and Vdg past the 1 dB point and at the top step, the input power at which they reach 1.95 V |
 | power | transient from a 10 us supply ramp | supply power, bias current, each cell's current from its drain coils, VGB, VCAS |
 | function | transient from a 10 us supply ramp, then a -30 dBm tone at 25 us | tone gain |
 | stability | transient from power-up, then 2 fC into each cascode source, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT and every d, xb and cg, and each xb and cg node's decay time constant and Q from 0.2 to 2 ns after the kick into its own cell |
