@@ -92,10 +92,10 @@ The cell current comes through OUT and is counted in the supply power.
 Performance
 -----------
 
-Every figure in this section comes from one of two runs. The sign-off run is the one that CI makes,
-on the extracted core with each device's fingers merged. The schematic run simulates every bench at
-the same corners on the core's schematic, with no mismatch samples. Run ``make signoff`` and then
-``make datasheet`` to remake both and the tables below.
+Every figure in this section comes from one of two runs unless its paragraph names another. The
+sign-off run is the one that CI makes, on the extracted core with each device's fingers merged. The
+schematic run simulates every bench at the same corners on the core's schematic, with no mismatch
+samples. Run ``make signoff`` and then ``make datasheet`` to remake both and the tables below.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin runs
