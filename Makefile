@@ -30,7 +30,7 @@ sim: $(addprefix sim-,$(BENCHES))
 
 $(addprefix sim-,$(BENCHES)): sim-%:
 	@echo "bench $* at $(CORNER)"
-	@signoff sim $(CONFIG) $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
+	@signoff sim $(CONFIG) $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { $(call measured,build/sim-$*.log); }
 	@cat build/sim-$*.log
 
 $(addprefix sim-,$(BENCHES)): | build extract
