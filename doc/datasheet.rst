@@ -377,11 +377,14 @@ never passes its final value after a 10 us ramp. From a 100 ns ramp it settles w
 total cell current has a sigma of 4.2% of its mean, and the worst S21 at 1 GHz is 13.21 dB. The
 current sets your output compression, so allow for that spread.
 
-`Crossings <crossings.rst>`_ (``make crossings``). Every bench was run once at the six crossings of
-the specification's ranges that the corners leave out. Every binding row is met at every crossing.
-The thinnest is the noise figure, 5.85 dB at ff, 1.62 V, 85 C with passives low, where the supply
-power is 66.3 mW against a limit that the specification holds at typical only. The bias branches
-draw at most 1.31 mA there.
+`Crossings <crossings.rst>`_ (``make crossings``). Every bench and the model bench were run once at
+the six crossings of the specification's ranges that the corners leave out. Every row of the
+specification is met at every crossing. The thinnest are the match, -11.07 dB at ff, 1.98 V, 85 C
+with passives high, and the noise figure, 5.14 dB at ff, 1.62 V, 85 C with passives low, where the
+supply power is 66.8 mW against a limit that the specification holds at typical only. The bias
+branches draw at most 1.31 mA there. The model's eye is 0.54 to 0.68 of the outer swing. The
+spread and the peak of S21 miss the project's own limits at the crossings with passives high, as at
+slow and slow_cold.
 
 Open items
 ----------

@@ -83,7 +83,8 @@ Four records are made outside CI on the extracted core, each written into `doc/`
 generator. Over 100 mismatch samples at slow the total cell current has a sigma of 4.2% of its
 mean and the worst S21 is 13.21 dB (`doc/mismatch.rst`). Start-up takes at most 15.79 us from a
 10 us ramp at every corner and crossing (`doc/startup.rst`). Every specification row is met at the
-six crossings (`doc/crossings.rst`). `make records` (`doc/records.rst`) sweeps the model's S21
+six crossings, and the model's eye opens to 0.54 of the outer swing or more there
+(`doc/crossings.rst`). `make records` (`doc/records.rst`) sweeps the model's S21
 and group delay from 10 MHz to 20 GHz, runs the 8 Gb/s PRBS through the model at every corner, and
 runs the same pattern through the whole amplifier on the extracted core at typical, slow and fast,
 whose eyes open to 0.62, 0.57 and 0.54 of the outer swing against the model's 0.62, 0.56 and 0.54.
