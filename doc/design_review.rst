@@ -234,7 +234,8 @@ core unless a row says otherwise. No limit of the specification was eased by any
      - The compression bench prints each M2's peak Vds and Vdg at the step past the 1 dB point and at
        the top step, and the input power at which the largest of them reaches 1.95 V. The datasheet
        gives that power at each corner at 1.62 and 1.98 V against the range of the SkyWater SKY130
-       PDK documentation, Device Details, 1.8V NMOS FET.
+       PDK documentation, Device Details, 1.8V NMOS FET. With the lines drawn for the eye, only the
+       fast corner at 1.98 V reaches it, at -8.4 dBm available.
      - ``p1db`` at every corner at 1.62 V, and at 1.98 V in ``make datasheet``.
    * - DR-18
      - The signal handed to the slicer. S21 over 0.1 to 4 GHz spanned 1.9 dB at typical and 4.8 dB at
