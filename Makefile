@@ -87,10 +87,9 @@ gnuplot: | build
 	    || { cat build/gnuplot-install.log; echo "plots: gnuplot is missing and gnuplot-nox did not install"; exit 1; }; \
 	  command -v gnuplot > /dev/null || { echo "plots: gnuplot-nox installed no gnuplot"; exit 1; }; }
 
-# Accept a run whose rows were all measured, met or missed, because a plot or a record shows a
-# missed row too
-# signoff sim exits 1 on a missed row, so the log is read instead. A row not measured, or a log
-# with no row at all, stops the target.
+# Check that a run measured every row
+# A plot or a record shows a missed row too, and signoff sim exits 1 on one, so its log is read
+# instead. A row not measured, or a log with no row at all, stops the target.
 measured = grep -q '^row ' $(1) && ! grep -q '^row [^,]*, not measured' $(1) || { cat $(1); \
 	echo "a row of $(1) was not measured"; exit 1; }
 
