@@ -119,7 +119,7 @@ Frequency response
    (``make plots``). S11 is drawn solid and S22 dashed.
 
 The coupled halves of the line coils take the gain peak at the lines' cut-off out of the band, so
-S21 falls from the band edge without rising first. What is left is a tilt across the band that
+in the same runs S21 falls from the band edge without rising first. What is left is a tilt across the band that
 follows the corner. At the fast corner the low poly and the cold coils leave the terminations low,
 and S21 rises about 1 dB toward 2 GHz. At the slow corner the high poly and the hot coils lift the
 low end, and S21 falls about 3.7 dB from 0.1 to 4 GHz. The middle panel gives the group delay,

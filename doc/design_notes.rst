@@ -666,6 +666,17 @@ The planted fault now writes Lg as 20 nH, and k_min falls to -0.22, -0.51, -1.73
 typical, slow, fast and slow_cold (``sparam`` through ``signoff sim`` with the fault applied,
 extracted core).
 
+The noise figure read high by 317/290
+-------------------------------------
+
+The noise bench's 50 ohm source was written with temp=16.85 to sit at 290 K, but a one-resistor
+``.noise`` deck in ngspice reads that resistor at 317 K at -40, 27 and 85 C alike, so every noise
+figure was overstated. The source resistor is now noiseless and the measurement adds the 290 K
+source's own noise, F = 1 + (input-referred noise)^2 / (4 k 290 K x 50 ohm). The noise figure at
+slow fell from 5.55 to 5.44 dB (``signoff sim signoff/reeline.toml noise --corner slow``,
+extracted core, before the lines were re-tuned). The tests read matched pads of 6 and 10 dB at
+their loss.
+
 The transient with coupled coils lost the operating point
 ---------------------------------------------------------
 
@@ -795,7 +806,8 @@ The netlist-driven model ran twenty times slower
 
 Once the model read its lines from the netlist, its time loop indexed its node lists at run time,
 and Icarus took about 0.25 ms a 1 ps step. The model's testbench took 70.6 s and the 8 Gb/s PRBS
-of three patterns 12.5 s, against about 5 s and 0.6 s before. Each parameter package now carries
+of three patterns 12.5 s (``vvp -n`` on the typical corner's package), against about 5 s and 0.6 s
+before. Each parameter package now carries
 the step of its network as straight-line statements, written by ``model/step.tcl`` from the lists
 that the model builds and checked against them when the model starts. The testbench takes 10 s and
 the PRBS 0.93 s, with records identical to those of the loop, and a package without its step or

@@ -22,7 +22,7 @@ proc bench::band_error {folder} {
     set matrix [twoport::matrix [report::load [file join $folder sparam_fwd.dat]] \
         [report::load [file join $folder sparam_rev.dat]]]
     set f [dict get $matrix frequency]
-    set transistor_db [lmap z [dict get $matrix s21] {numeric::db20 [cx::abs $z] "transistor S21"}]
+    set transistor_db [twoport::levels [dict get $matrix s21] "transistor S21" $f]
     set rows [record::rows [file join $folder model_sweep.txt] 4 100]
     agreement::band $f $transistor_db [record::column $rows 0] [record::column $rows 1] {*}$band
 }
