@@ -3,6 +3,7 @@ Reeline cell Y-parameters at the amplifier's bias
 .include $SIGNOFF_NETLIST
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/gate_resistance.spice
+.include $ROOT/netlist/poly_resistor.spice
 .include $ROOT/netlist/reeline_peaking.spice
 
 * The runner writes the cells' wiring from the top netlist's own lines, and the drain line's DC

@@ -1,6 +1,7 @@
 Reeline cell Gm
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/gate_resistance.spice
+.include $ROOT/netlist/poly_resistor.spice
 .include $ROOT/netlist/reeline_peaking.spice
 .include $ROOT/netlist/reeline_core.spice
 
@@ -36,13 +37,13 @@ XRpl_cascode pl_vcas pl_cg gate_resistance
 Vpk_source pk_source 0 dc 0 ac 1
 Rpk_source pk_source pk_port 50
 Cpk_block pk_port pk_feed 1n
-XRpk_feed pk_vgb pk_feed sky130_fd_pr__res_generic_po w=1 l=19.6
+XRpk_feed pk_vgb pk_feed poly_resistor w=1 l=19.6 contacts=2
 Vpk_gate pk_feed pk_gate 0
 
 Vpl_source pl_source 0 dc 0 ac 1
 Rpl_source pl_source pl_port 50
 Cpl_block pl_port pl_feed 1n
-XRpl_feed pl_vgb pl_feed sky130_fd_pr__res_generic_po w=1 l=19.6
+XRpl_feed pl_vgb pl_feed poly_resistor w=1 l=19.6 contacts=2
 Vpl_gate pl_feed pl_gate 0
 
 .control

@@ -1,6 +1,7 @@
 Reeline line passives at the corner
 .include $SIGNOFF_HEADER
 .include $ROOT/netlist/coil.spice
+.include $ROOT/netlist/poly_resistor.spice
 
 * The runner copies each element from the top netlist between its probe node and ground.
 .include passives_elements.spice

@@ -23,6 +23,7 @@ namespace eval cells {
     variable kinds {
         centre_tapped_coil coupled
         coil coil
+        poly_resistor resistor
         sky130_fd_pr__res_generic_* resistor
         sky130_fd_pr__res_high_po* resistor
         sky130_fd_pr__cap_mim_m3_* capacitor

@@ -2,6 +2,7 @@
 
 .include coil.spice
 .include gate_resistance.spice
+.include poly_resistor.spice
 .include reeline_peaking.spice
 .include reeline_core.spice
 
@@ -35,11 +36,11 @@ XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 * sits 30% above the value that flattens S21 at typical, which lifts the fast corner's low end,
 * where its 18% low poly made the gain climb through the band.
 * Large capacitors are arrayed with m. The kit's mult parameter only scales mismatch in ngspice.
-XRtg gate_end vgb_bypass sky130_fd_pr__res_generic_po w=10 l=9.9
+XRtg gate_end vgb_bypass poly_resistor w=10 l=9.9 contacts=29
 XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=246
 * The VGB feed is about 470 ohm, so the gate line and the 1 nF input block of the bench charge
 * with a time constant near 0.7 us at power-up.
-XRvgb vgb vgb_bypass sky130_fd_pr__res_generic_po w=1 l=9.8
+XRvgb vgb vgb_bypass poly_resistor w=1 l=9.8 contacts=2
 
 * drain line, one centre-tapped coil at each cell, DC from OUT to the cells
 * Every tap has k = 0.16 and 2.48 nH end to end, which with 0.94 pF a node gives 51 ohm. The
@@ -59,7 +60,7 @@ XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
 * drain termination (54 ohm), AC-coupled by 102 pF
 * Drawn above the gate's because the short end half puts it straight onto the end tap, and 10%
 * above the flattest value for the fast corner's eye. More would cost S22 at 0.1 GHz at slow.
-XRtd drain_end back_end sky130_fd_pr__res_generic_po w=10 l=11.2
+XRtd drain_end back_end poly_resistor w=10 l=11.2 contacts=29
 XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 
 * cell peaking
