@@ -91,7 +91,7 @@ proc eye {folder} {
     set table [report::load [file join $folder prbs_model.dat]]
     set ts [wrdata::scale $table time]
     set xs [wrdata::real $table out_v]
-    lassign [eye::measure $ts $xs $bit [expr {127 * $bit}] "model PRBS"] height phase
+    lassign [eye::measure $ts $xs $bit [expr {127 * $bit}] "model PRBS" [eye::prbs 7] 0 inverting] height phase
     set rows {}
     set previous ""
     foreach t $ts x $xs {

@@ -18,6 +18,7 @@ set report::script records
 set swings {100 250}
 set bit 125e-12
 set pattern [expr {127 * $bit}]
+set sent [eye::prbs 7]
 
 # Least and greatest of a delay, its mean over frequency and its largest deviation from that mean
 proc spread {f values} {
@@ -66,8 +67,8 @@ if {[catch {
             set path [file join $prbs prbs-$corner-$swing.dat]
             set table [report::load $path]
             set ts [wrdata::scale $table time]
-            lassign [eye::measure $ts [wrdata::real $table out_v] $bit $pattern "$corner at $swing mVpp"] \
-                height phase jitter outer
+            lassign [eye::measure $ts [wrdata::real $table out_v] $bit $pattern "$corner at $swing mVpp" \
+                $sent 0 inverting] height phase jitter outer
             dict set model_eyes $corner $swing [list $height $jitter $outer]
             lappend eyes [list $corner $swing [format %.0f [expr {$outer * 1e3}]] [format %.0f [expr {$height * 1e3}]] \
                 [format %.2f [expr {$height / $outer}]] [format %.1f [expr {$jitter * 1e12}]]]
@@ -83,7 +84,7 @@ if {[catch {
         lappend transistor_folders $folder
         set table [report::load [file join $folder prbs.dat]]
         lassign [eye::measure [wrdata::scale $table time] [wrdata::real $table v(p2)] $bit $pattern \
-            "transistors at $corner"] height phase jitter outer
+            "transistors at $corner" $sent 0 inverting] height phase jitter outer
         if {![dict exists $model_eyes $corner 100]} {
             error "no model eye at $corner and 100 mVpp to set beside the transistors'"
         }
@@ -144,9 +145,10 @@ Eyes at 8 Gb/s
 A 2^7-1 PRBS (x^7 + x^6 + 1) at 8 Gb/s, three patterns long with raised-cosine edges of 30 ps,
 drives the model as the incident wave of a 50 ohm source. The input is held at the pattern's mean
 before the first edge, so that the terminations' couplings start settled. The eye is read on the
-output after the first pattern. The swing is peak to peak at the input and at the output (outer),
-the height is the widest vertical opening about the decision level, and the jitter is the
-peak-to-peak spread of the crossings, all of it deterministic because the model has no noise. The
+output after the first pattern. The swing is peak to peak at the input and at the output (outer).
+The output is aligned to the sent bits by correlation, and the height is the least sent one less
+the highest sent zero at the best sampling phase, with the amplifier's inversion taken into
+account, so a closed eye reads negative. The jitter is the peak-to-peak spread of the crossings, all of it deterministic because the model has no noise. The
 larger swing is near the input 1 dB point at 1 GHz. The soft limit is fitted at 1 GHz, where each
 cell sees about 25 ohm of drain line, while long runs of equal bits see up to 50 ohm as the
 terminations' coupling opens, and the model holds no drain headroom. Its outer swing at the larger

@@ -48,7 +48,7 @@ proc bench::model_eye {folder package} {
     cells::note [format "model PRBS ran in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
     set table [report::load $record]
     eye::measure [wrdata::scale $table time] [wrdata::real $table out_v] $bit [expr {$pattern_bits * $bit}] \
-        "model PRBS at $swing_mv mVpp"
+        "model PRBS at $swing_mv mVpp" [eye::prbs 7] 0 inverting
 }
 
 # Copy the top netlist into the run folder without its core, which comes from the sign-off netlist
