@@ -103,7 +103,7 @@ build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_I
 # The model bench at one corner, named model-CORNER
 MODEL_SOURCES := model/bench.tcl model/cells.tcl model/params.tcl model/step.tcl model/reeline_model.sv \
 	model/reeline_model_tb.sv model/reeline_prbs_tb.sv model/reeline_step_writer.sv bench/cells.sp \
-	bench/passives.sp bench/sparam.sp bench/p1db.sp meas/agreement.tcl meas/eye.tcl
+	bench/passives.sp bench/follower.sp bench/sparam.sp bench/p1db.sp meas/agreement.tcl meas/eye.tcl
 
 build/plots/model-%/spec/values.csv: $(MODEL_SOURCES) $(PLOT_INPUTS)
 	@mkdir -p build/plots

@@ -51,30 +51,6 @@ proc bench::model_eye {folder package} {
         "model PRBS at $swing_mv mVpp" [eye::prbs 7] 0 inverting
 }
 
-# Copy the top netlist into the run folder without its core, which comes from the sign-off netlist
-proc bench::top {folder} {
-    variable root
-    set lines {}
-    set dropped 0
-    foreach line [split [record::read_text [file join $root netlist reeline.spice]] \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> name]} {
-            if {[file tail $name] eq "reeline_core.spice"} {
-                lappend lines "* reeline_core comes from the sign-off netlist"
-                incr dropped
-                continue
-            }
-            if {[file pathtype $name] eq "relative"} {
-                set line ".include [file join $root netlist $name]"
-            }
-        }
-        lappend lines $line
-    }
-    if {$dropped != 1} {
-        error "netlist/reeline.spice includes reeline_core.spice $dropped times, where once is expected"
-    }
-    cells::write [file join $folder reeline_top.spice] [join $lines \n]
-}
-
 # Write a whole-amplifier bench deck that reads the corner's header and the sign-off netlist
 proc bench::deck {folder name header netlist} {
     variable root
@@ -111,7 +87,7 @@ proc bench::main {} {
     file rename -force $package [file join $folder reeline_params_reference.sv]
 
     # Run the whole amplifier on transistors
-    top $folder
+    cells::top $folder
     deck $folder sparam $header $netlist
     cells::simulate $folder sparam.sp {sparam_fwd.dat sparam_rev.dat}
     set sparam [measure sparam [file join $folder sparam_fwd.dat] [file join $folder sparam_rev.dat]]

@@ -21,6 +21,7 @@ namespace eval cells {
 
     # Subcircuits that a line element may be, by pattern, and what the model makes of each
     variable kinds {
+        reeline_return follower
         centre_tapped_coil coupled
         coil coil
         poly_resistor resistor
@@ -143,9 +144,14 @@ proc cells::line_elements {elements path} {
         if {$kind eq ""} {
             error "$path: $instance is a $model, which the model does not know as a line element"
         }
-        set count [expr {$kind eq "coupled" ? 3 : 2}]
+        set count [expr {$kind eq "coupled" ? 3 : $kind eq "follower" ? 5 : 2}]
         if {[llength $nodes] != $count} {
             error "$path: $instance joins [llength $nodes] nodes, where a $kind has $count"
+        }
+
+        # A follower is an element from in to out, its vgb, vdd and vss being bias
+        if {$kind eq "follower"} {
+            set nodes [lrange $nodes 0 1]
         }
         lappend lines [list $instance $kind {*}[lmap node $nodes {string tolower $node}]]
     }
@@ -160,6 +166,9 @@ proc cells::passive_lines {elements lines path} {
     set probes {}
     foreach line $lines {
         lassign $line name kind
+        if {$kind eq "follower"} {
+            continue
+        }
         lassign [parts [element $elements $name $path]] instance nodes model parameters
         set probe [string tolower $name]
         if {$kind eq "coupled"} {
@@ -179,6 +188,46 @@ proc cells::passive_lines {elements lines path} {
         lappend probes "i(v$probe)"
     }
     list [join $deck \n] [join $probes]
+}
+
+# Place a follower twice, once driven at its input with its output open and once driven at its
+# output, each copy's input held by the kit passives that reach it in the top netlist
+# Their far ends are AC ground: vss at 0, vdd and vgb on their own supplies, and every other node on
+# quiet, which the deck holds at VGB, the gate line's own DC level.
+proc cells::follower_lines {elements lines name path} {
+    lassign [parts [element $elements $name $path]] instance nodes model parameters
+    lassign $nodes input output
+    set deck {}
+    foreach copy {gain zout} {
+        set map [list [string tolower $input] ${copy}_in [string tolower $output] ${copy}_out vss 0 vdd vdd vgb vgb]
+        set mapped [lmap node $nodes {
+            set node [string tolower $node]
+            expr {[dict exists $map $node] ? [dict get $map $node] : "quiet"}
+        }]
+        lappend deck "* $instance with its input's passives, [expr {$copy eq "gain" ? "driven at its input" : "driven at its output"}]"
+        lappend deck [join [list ${instance}_$copy {*}$mapped $model {*}$parameters]]
+        set held 0
+        foreach line $lines {
+            lassign $line other kind
+            if {$kind eq "follower" || [string tolower $input] ni [lrange $line 2 end]} {
+                continue
+            }
+            if {$kind ni {resistor capacitor}} {
+                error "$path: $other reaches the input of $instance and is a $kind, where the follower bench takes kit resistors and capacitors"
+            }
+            lassign [parts [element $elements $other $path]] element_name element_nodes element_model element_parameters
+            set mapped [lmap node $element_nodes {
+                set node [string tolower $node]
+                expr {[dict exists $map $node] ? [dict get $map $node] : "quiet"}
+            }]
+            lappend deck [join [list ${element_name}_$copy {*}$mapped $element_model {*}$element_parameters]]
+            incr held
+        }
+        if {$held == 0} {
+            error "$path: no kit passive reaches the input of $instance, so nothing holds it"
+        }
+    }
+    join $deck \n
 }
 
 # Wrap the cells' lines in a subcircuit, the VGB load split from the bias by a probe
@@ -295,6 +344,23 @@ proc cells::main {} {
     }
     simulate $folder cells.sp $outputs
 
+    # Measure each follower at the bias's VGB
+    set followers [lsearch -all -inline -exact -index 1 $lines follower]
+    if {[llength $followers] > 0} {
+        top $folder
+        set vgb [lindex [wrdata::real [wrdata::load [file join $folder cells_bias.dat] 1] vgb_v] 0]
+    }
+    foreach line $followers {
+        set probe [string tolower [lindex $line 0]]
+        write [file join $folder follower_$probe.spice] \
+            "* [lindex $line 0] from netlist/reeline.spice\n[follower_lines $elements $lines [lindex $line 0] $top]\n"
+        complete [file join $root bench follower.sp] [file join $folder follower_$probe.sp] [list \
+            \$SIGNOFF_HEADER $header \$SIGNOFF_NETLIST $netlist \$TOP [file join $folder reeline_top.spice] \
+            \$FOLLOWER_ELEMENTS follower_$probe.spice \$FOLLOWER_OUTPUT follower_$probe.dat \
+            \$VGB [format %.6f $vgb]]
+        simulate $folder follower_$probe.sp [list follower_$probe.dat]
+    }
+
     # Fit the model's parameters, naming the run from the project's root
     cd $root
     set run [relative $folder]
@@ -307,6 +373,30 @@ proc cells::main {} {
     if {![file isfile $output]} {
         error "params.tcl wrote no $output"
     }
+}
+
+# Copy the top netlist into the run folder without its core, which comes from the sign-off netlist
+proc cells::top {folder} {
+    variable root
+    set lines {}
+    set dropped 0
+    foreach line [split [record::read_text [file join $root netlist reeline.spice]] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> name]} {
+            if {[file tail $name] eq "reeline_core.spice"} {
+                lappend lines "* reeline_core comes from the sign-off netlist"
+                incr dropped
+                continue
+            }
+            if {[file pathtype $name] eq "relative"} {
+                set line ".include [file join $root netlist $name]"
+            }
+        }
+        lappend lines $line
+    }
+    if {$dropped != 1} {
+        error "netlist/reeline.spice includes reeline_core.spice $dropped times, where once is expected"
+    }
+    write [file join $folder reeline_top.spice] [join $lines \n]
 }
 
 proc cells::relative {path} {

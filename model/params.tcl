@@ -29,7 +29,11 @@ namespace eval params {
     variable first_free_node 11
 
     # Kind codes of the line table, and the values that each kind carries
-    variable kinds {resistor {1 r} capacitor {2 c} coil {3 {l r}} coupled {4 {l1 l2 m r1 r2}}}
+    variable kinds {resistor {1 r} capacitor {2 c} coil {3 {l r}} coupled {4 {l1 l2 m r1 r2}} follower {5 {g0 g1 a1 r l}}}
+
+    # Bounds that a follower's gain and output impedance fits must hold over its whole sweep
+    variable follower_gain_bound {1.0 1.0}
+    variable follower_impedance_bound 2.0
 
     # Terminations that a testbench may change, by instance
     variable terminations {
@@ -432,6 +436,9 @@ proc params::passives {table lines} {
     foreach line $lines {
         lassign $line name kind
         set probe [string tolower $name]
+        if {$kind eq "follower"} {
+            continue
+        }
         if {$kind eq "coupled"} {
             dict set values $name [coupled $table $probe $omega $name]
             continue
@@ -465,6 +472,95 @@ proc params::passives {table lines} {
         }
     }
     return $values
+}
+
+# Fit a follower's open-circuit gain as (g0 + g1 s) / (1 + a1 s) and its output impedance as
+# r + s l beside a capacitance c from its bench's sweep
+proc params::follower {table name} {
+    variable gm_omega
+    variable follower_gain_bound
+    variable follower_impedance_bound
+    set f [wrdata::scale $table frequency]
+    set inputs [wrdata::complex $table gain_in]
+    set gains [lmap input $inputs output [wrdata::complex $table gain_out] {
+        if {[cx::abs $input] == 0.0} {
+            error "[dict get $table path]: the input of $name does not move"
+        }
+        cx::div $output $input
+    }]
+    set impedances [wrdata::complex $table zout_out]
+
+    # Gain at first order, its x scaled as the cells' Gm
+    set fit [fit_gm $f $gains 1]
+    lassign $follower_gain_bound magnitude_bound phase_bound
+    if {![dict get $fit stable] || abs([dict get $fit magnitude]) > $magnitude_bound
+            || abs([dict get $fit phase]) > $phase_bound} {
+        error "$name gain does not hold at first order ([describe $fit]), over $magnitude_bound% and $phase_bound deg"
+    }
+    lassign [dict get $fit b] g0 b1
+    set g1 [expr {$b1 / $gm_omega}]
+    set a1 [expr {[lindex [dict get $fit a] 0] / $gm_omega}]
+
+    # Output impedance as r + s l beside a capacitance c to ground
+    # For a given c, r and l are a straight fit to what is left beside it, so c alone is searched:
+    # first over decades from none, then by golden section about the best
+    set omegas [omegas $f]
+    set candidates [list 0.0]
+    for {set exponent -18.0} {$exponent <= -10.0} {set exponent [expr {$exponent + 0.25}]} {
+        lappend candidates [expr {10.0 ** $exponent}]
+    }
+    set errors [lmap c $candidates {lindex [output_fit $omegas $impedances $c] 2}]
+    set best [numeric::least $errors]
+    set c [lindex $candidates $best]
+    if {$c > 0.0} {
+        set low [expr {$c / 10.0 ** 0.25}]
+        set high [expr {$c * 10.0 ** 0.25}]
+        set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+        for {set i 0} {$i < 60} {incr i} {
+            set left [expr {$high - $golden * ($high - $low)}]
+            set right [expr {$low + $golden * ($high - $low)}]
+            if {[lindex [output_fit $omegas $impedances $left] 2] <= [lindex [output_fit $omegas $impedances $right] 2]} {
+                set high $right
+            } else {
+                set low $left
+            }
+        }
+        set c [expr {($low + $high) / 2.0}]
+        if {[lindex [output_fit $omegas $impedances $c] 2] > [lindex $errors 0]} {
+            set c 0.0
+        }
+    }
+    lassign [output_fit $omegas $impedances $c] r l
+    set model [lmap w $omegas {
+        cx::div {1.0 0.0} [cx::add [cx::div {1.0 0.0} [list $r [expr {$w * $l}]]] [list 0.0 [expr {$w * $c}]]]
+    }]
+    lassign [admittance_error $f $impedances $model] impedance_error impedance_at
+    if {$r <= 0.0 || $l < 0.0 || $impedance_error > $follower_impedance_bound} {
+        error [format "%s output impedance fits as %g ohm and %g H beside %g F, %.3f%% off at %.4g Hz, where %g%% is allowed" \
+            $name $r $l $c $impedance_error $impedance_at $follower_impedance_bound]
+    }
+    note [format "%s gain %.5g, pole %.4g GHz, zero %s, worst %.3f%% and %.3f deg; output %.4g ohm and %.4g nH beside %.4g fF, worst %.3f%% at %.4g MHz" \
+        $name $g0 [expr {1.0 / (2.0 * acos(-1.0) * $a1 * 1e9)}] \
+        [expr {$g1 == 0.0 ? "none" : [format "%.4g GHz" [expr {$g0 / (2.0 * acos(-1.0) * $g1 * 1e9)}]]}] \
+        [dict get $fit magnitude] [dict get $fit phase] $r [expr {$l * 1e9}] [expr {$c * 1e15}] $impedance_error \
+        [expr {$impedance_at / 1e6}]]
+    dict create g0 $g0 g1 $g1 a1 $a1 r $r l $l c $c
+}
+
+# Fit r + s l to an impedance less a capacitance c beside it, giving r, l and the RMS relative error
+proc params::output_fit {omegas impedances c} {
+    set series [lmap z $impedances w $omegas {
+        cx::div {1.0 0.0} [cx::sub [cx::div {1.0 0.0} $z] [list 0.0 [expr {$w * $c}]]]
+    }]
+    set terms [lmap w $omegas {list {1.0 0.0} [list 0.0 $w]}]
+    set weights [lmap z $series {expr {1.0 / [cx::abs $z]}}]
+    lassign [least_squares {*}[real_rows $terms $series $weights]] r l
+    set sum 0.0
+    foreach w $omegas z $impedances {
+        set model [cx::div {1.0 0.0} [cx::add [cx::div {1.0 0.0} [list $r [expr {$w * $l}]]] [list 0.0 [expr {$w * $c}]]]]
+        set sum [expr {$sum + ([cx::abs [cx::sub $model $z]] / [cx::abs $z]) ** 2}]
+    }
+    list $r $l [expr {sqrt($sum / [llength $omegas])}]
 }
 
 # Read a centre-tapped coil's halves and coupling from its two drives
@@ -613,6 +709,14 @@ proc params::line_table {lines values bias_r} {
         lappend rows [list $name $code [lrange [concat $numbers_of 0 0] 0 2] \
             [lmap field $fields {dict get $element $field}] [join $nodes]]
     }
+    # A follower's output capacitance is a capacitor of its own
+    foreach line $lines {
+        lassign $line name kind input output
+        if {$kind eq "follower" && [dict get $values $name c] > 0.0} {
+            lappend rows [list "$name output" 2 [list [dict get $numbers $output] 0 0] [list [dict get $values $name c]] \
+                "$output to ground"]
+        }
+    }
     lappend rows [list "bias" 1 [list [dict get $numbers $bias_node] 0 0] [list $bias_r] "$bias_node to ground"]
     set names [lsort -integer -stride 2 -index 1 [dict filter $numbers script {node number} {expr {$number >= $first_free_node}}]]
     list [expr {$next - 1}] $rows $names
@@ -680,6 +784,12 @@ proc params::extract {folder} {
     variable terminations
     set lines [lines $folder]
     set passive [passives [load $folder passives.dat 1] $lines]
+    foreach line $lines {
+        lassign $line name kind
+        if {$kind eq "follower"} {
+            dict set passive $name [follower [load $folder follower_[string tolower $name].dat] $name]
+        }
+    }
     foreach line $lines {
         set name [lindex $line 0]
         set element [dict get $passive $name]
@@ -819,7 +929,13 @@ proc params::package {values command folder} {
     # Line table, one row an element
     lappend lines "" \
         "  // Line elements of the top netlist: kind, three nodes and up to five values in SI units" \
-        "  // Kinds: 1 resistor (R), 2 capacitor (C), 3 coil (L, R), 4 centre-tapped coil (L1, L2, M, R1, R2)" \
+        "  // Kinds: 1 resistor (R), 2 capacitor (C), 3 coil (L, R), 4 centre-tapped coil (L1, L2, M, R1, R2)"
+    if {[lsearch -exact -index 1 [dict get $values LINE_ROWS] 5] >= 0} {
+        lset lines end "[lindex $lines end],"
+        lappend lines "  // 5 follower from the first node to the second (gain (G0 + G1 s) / (1 + A1 s) behind R + s L)," \
+            "  // its output capacitance a capacitor row of its own"
+    }
+    lappend lines \
         "  // Nodes: 0 ground, 1 in, 2 out, 3 to 6 g1 to g4, 7 to 10 d1 to d4, then [line_node_names [dict get $values LINE_NAMES]]"
     lappend lines "  function automatic real line_field(input integer field, input real kind, input real a, input real b," \
         "                                     input real c, input real v0, input real v1, input real v2," \

@@ -102,6 +102,7 @@ module reeline_model #(
   localparam integer CAPACITOR = 2;
   localparam integer COIL = 3;
   localparam integer COUPLED_COIL = 4;
+  localparam integer FOLLOWER = 5;
 
   // An element carries a current from pos to neg of Y(x) times the voltage from control_pos to
   // control_neg, with Y(x) = (b0 + b1 x + ...) / (a0 + a1 x + ...) and x = s / scale. A branch is
@@ -302,6 +303,19 @@ module reeline_model #(
     end
   endtask
 
+  // Follower from a to b: open-circuit gain (g0 + g1 s) / (1 + a1 s) behind r + s l, drawing no
+  // input current
+  // It is stamped as its Norton form, the output impedance from b to ground beside a current of
+  // gain / impedance times v(a) into b.
+  task automatic add_follower(input integer a, input integer b, input real g0, input real g1, input real a1,
+                              input real r, input real l);
+    if (r <= 0.0 || l < 0.0 || a1 < 0.0)
+      $fatal(1, "reeline_model: a follower of %g ohm, %g H and a pole of %g s is not passive at its output",
+             r, l, a1);
+    add_coil(b, GROUND, l, r);
+    add_element(b, GROUND, a, GROUND, 1.0, 0, -g0, -g1, 0.0, 0.0, r, r * a1 + l, l * a1, 0.0);
+  endtask
+
   // Cell as its pi model: input and output shunts, bridge, and Gm sinking current at d
   task automatic add_cell(input integer stage, input real gin, input real cin, input real rin,
                           input real gout, input real cout, input real cgd,
@@ -353,6 +367,8 @@ module reeline_model #(
         COIL: add_coil(a, b, line_value(element, 4), line_value(element, 5));
         COUPLED_COIL: add_coupled_coil(a, b, c, line_value(element, 4), line_value(element, 5),
                                        line_value(element, 6), line_value(element, 7), line_value(element, 8));
+        FOLLOWER: add_follower(a, b, line_value(element, 4), line_value(element, 5), line_value(element, 6),
+                               line_value(element, 7), line_value(element, 8));
         default: $fatal(1, "reeline_model: line element %0d is of kind %0d, which the model does not know",
                         element, kind);
       endcase

@@ -65,11 +65,22 @@ module reeline_model_tb;
   localparam real COUPLED_R2 = 2.0;
   localparam real COUPLED_C = 1e-12;
 
+  // Follower from IN, matched by 50 ohm, to a node behind 30 ohm to OUT: gain 0.9 with a pole at
+  // 2 GHz and a zero at 10 GHz, behind 20 ohm and 1 nH
+  localparam real FOLLOWER_G0 = 0.9;
+  localparam real FOLLOWER_POLE = 2e9;
+  localparam real FOLLOWER_ZERO = 10e9;
+  localparam real FOLLOWER_R = 20.0;
+  localparam real FOLLOWER_L = 1e-9;
+  localparam real FOLLOWER_SERIES_R = 30.0;
+
   real in_v = 0.0;
   real out_v;
   real idle = 0.0;
   real coupled_in = 0.0;
   real coupled_out;
+  real follower_in = 0.0;
+  real follower_out;
 
   // Model at the package's values, the ideal ladder with matched and with 33 ohm ends, and the
   // coupled coil with no cells
@@ -78,6 +89,8 @@ module reeline_model_tb;
   reeline_model #(`REELINE_TB_IDEAL, .TIME_DOMAIN(0)) low_ends (.in_v(idle), .out_v());
   reeline_model #(`REELINE_TB_IDEAL, .CELL1_GM_B0(0.0), .CELL2_GM_B0(0.0), .CELL3_GM_B0(0.0), .CELL4_GM_B0(0.0))
     coupled (.in_v(coupled_in), .out_v(coupled_out));
+  reeline_model #(`REELINE_TB_IDEAL, .CELL1_GM_B0(0.0), .CELL2_GM_B0(0.0), .CELL3_GM_B0(0.0), .CELL4_GM_B0(0.0))
+    follower (.in_v(follower_in), .out_v(follower_out));
 
   `undef REELINE_TB_IDEAL
 
@@ -393,6 +406,29 @@ module reeline_model_tb;
                     absolute(wrapped(slip_deg - model_change_deg)) / tolerance_deg));
   endtask
 
+  // Hand solve of the follower network: IN, matched by 50 ohm beside the follower that draws
+  // nothing, sits at the incident wave, and OUT takes the follower's open-circuit voltage through
+  // its impedance and 30 ohm into the 50 ohm port
+  task automatic hand_follower(input real frequency, input real pole, input real zero, input real r, input real l,
+                               output real s21_re, output real s21_im);
+    real omega, gain_re, gain_im;
+    omega = 2.0 * PI * frequency;
+    complex_divide(FOLLOWER_G0, FOLLOWER_G0 * omega / (2.0 * PI * zero), 1.0, omega / (2.0 * PI * pole),
+                   gain_re, gain_im);
+    complex_divide(50.0 * gain_re, 50.0 * gain_im, 50.0 + FOLLOWER_SERIES_R + r, omega * l, s21_re, s21_im);
+  endtask
+
+  // A hand solve with one value off must land five tolerances or more from the model
+  task automatic check_follower_slip(input string name, input real re, input real im, input real frequency,
+                                     input real pole, input real zero, input real r, input real l);
+    real hand_re, hand_im, ratio_re, ratio_im;
+    hand_follower(frequency, pole, zero, r, l, hand_re, hand_im);
+    complex_divide(re, im, hand_re, hand_im, ratio_re, ratio_im);
+    check(absolute(decibels(ratio_re, ratio_im)) >= 5.0 * tolerance_db
+          || absolute(degrees(ratio_re, ratio_im)) >= 5.0 * tolerance_deg, name,
+          $sformatf("%.4f dB %.3f deg off", decibels(ratio_re, ratio_im), degrees(ratio_re, ratio_im)));
+  endtask
+
   real re, im, previous_re, previous_im, s11_re, s11_im, s22_re, s22_im, fd_re, fd_im, out_re, out_im;
   real gain_db, error_db, error_deg;
   real match_re, match_im, low_re, low_im, ratio_re, ratio_im;
@@ -417,6 +453,14 @@ module reeline_model_tb;
     for (integer node = 4; node <= 10; node = node + 1)
       coupled.add_resistor(node, 0, 50.0);
     coupled.build;
+    follower.add_follower(1, 11, FOLLOWER_G0, FOLLOWER_G0 / (2.0 * PI * FOLLOWER_ZERO), 1.0 / (2.0 * PI * FOLLOWER_POLE),
+                          FOLLOWER_R, FOLLOWER_L);
+    follower.add_resistor(11, 2, FOLLOWER_SERIES_R);
+    follower.add_resistor(1, 0, 50.0);
+    for (integer node = 3; node <= 10; node = node + 1)
+      follower.add_resistor(node, 0, 50.0);
+    follower.build;
+    follower.paused = 1;
 
     // 1. Single-bin DFT on synthetic tones with an offset and a third harmonic
     $display("== 1. single-bin DFT");
@@ -544,8 +588,70 @@ module reeline_model_tb;
           $sformatf("time domain %.5f dB %.4f deg, frequency domain %.5f dB %.4f deg",
                     decibels(ratio_re, ratio_im), degrees(ratio_re, ratio_im), decibels(fd_re, fd_im), degrees(fd_re, fd_im)));
 
-    // 5. Time domain against frequency domain, at the frequency that the trapezoidal step maps to
-    $display("== 5. time domain against frequency domain");
+    // 5. Follower against its hand solve
+    // The tolerances of section 3 hold here too. A hand solve with the pole, the output resistance
+    // or the output inductance doubled must land five tolerances or more away.
+    $display("== 5. follower against its hand solve");
+    frequencies[0] = 1e9;
+    frequencies[1] = 3e9;
+    for (integer point = 0; point < 2; point = point + 1) begin
+      frequency = frequencies[point];
+      follower.s21(frequency, re, im);
+      hand_follower(frequency, FOLLOWER_POLE, FOLLOWER_ZERO, FOLLOWER_R, FOLLOWER_L, match_re, match_im);
+      complex_divide(re, im, match_re, match_im, ratio_re, ratio_im);
+      check(absolute(decibels(ratio_re, ratio_im)) <= tolerance_db && absolute(degrees(ratio_re, ratio_im)) <= tolerance_deg,
+            $sformatf("follower at %.0f GHz", frequency / 1e9),
+            $sformatf("model %.4f dB %.3f deg, hand solve %.4f dB %.3f deg", decibels(re, im), degrees(re, im),
+                      decibels(match_re, match_im), degrees(match_re, match_im)));
+      check_follower_slip($sformatf("the pole doubled would be caught at %.0f GHz", frequency / 1e9), re, im, frequency,
+                          2.0 * FOLLOWER_POLE, FOLLOWER_ZERO, FOLLOWER_R, FOLLOWER_L);
+      check_follower_slip($sformatf("the output resistance doubled would be caught at %.0f GHz", frequency / 1e9), re, im,
+                          frequency, FOLLOWER_POLE, FOLLOWER_ZERO, 2.0 * FOLLOWER_R, FOLLOWER_L);
+      check_follower_slip($sformatf("the output inductance doubled would be caught at %.0f GHz", frequency / 1e9), re,
+                          im, frequency, FOLLOWER_POLE, FOLLOWER_ZERO, FOLLOWER_R, 2.0 * FOLLOWER_L);
+    end
+
+    // Hold a level: the follower's DC gain into the divider, at once and for good
+    follower.s21(0.0, re, im);
+    check(absolute(re - FOLLOWER_G0 * 50.0 / (50.0 + FOLLOWER_SERIES_R + FOLLOWER_R)) <= 1e-9 && absolute(im) <= 1e-12,
+          "follower at DC", $sformatf("S21 %.6f, %.6f by hand", re,
+                                      FOLLOWER_G0 * 50.0 / (50.0 + FOLLOWER_SERIES_R + FOLLOWER_R)));
+    dut.paused = 1;
+    follower.paused = 0;
+    follower.restart_at(1e-3);
+    follower_in = 1e-3;
+    largest = 0.0;
+    for (integer k = 0; k < 2000; k = k + 1) begin
+      #1;
+      largest = absolute(follower_out - 1e-3 * re) > largest ? absolute(follower_out - 1e-3 * re) : largest;
+    end
+    check(largest <= 1e-9, "follower holds 1 mV from the start",
+          $sformatf("the output strays %.3g V from %.6g V over 2000 steps", largest, 1e-3 * re));
+
+    // Step the follower in time with a 2 GHz tone
+    frequency = 2e9;
+    fill_tone(frequency, 1e-3, 2000, 16000);
+    follower.restart;
+    for (integer k = 0; k < 16000; k = k + 1) begin
+      follower_in = input_samples[k];
+      #1;
+      output_samples[k] = follower_out;
+    end
+    follower_in = 0.0;
+    follower.paused = 1;
+    dut.paused = 0;
+    phasor(INPUT_WAVE, frequency, 6000, 20, re, im, ok);
+    phasor(OUTPUT_WAVE, frequency, 6000, 20, out_re, out_im, out_ok);
+    complex_divide(out_re, out_im, re, im, ratio_re, ratio_im);
+    follower.s21(follower.prewarped(frequency), fd_re, fd_im);
+    error_db = decibels(ratio_re, ratio_im) - decibels(fd_re, fd_im);
+    error_deg = wrapped(degrees(ratio_re, ratio_im) - degrees(fd_re, fd_im));
+    check(ok && out_ok && absolute(error_db) <= 0.02 && absolute(error_deg) <= 0.5, "follower stepped in time at 2 GHz",
+          $sformatf("time domain %.5f dB %.4f deg, frequency domain %.5f dB %.4f deg",
+                    decibels(ratio_re, ratio_im), degrees(ratio_re, ratio_im), decibels(fd_re, fd_im), degrees(fd_re, fd_im)));
+
+    // 6. Time domain against frequency domain, at the frequency that the trapezoidal step maps to
+    $display("== 6. time domain against frequency domain");
     frequencies[0] = 1e9;
     frequencies[1] = 4e9;
     for (integer point = 0; point < 2; point = point + 1) begin
@@ -563,8 +669,8 @@ module reeline_model_tb;
         s21_model_db = decibels(re, im);
     end
 
-    // 6. A zero input stays exactly zero
-    $display("== 6. zero input");
+    // 7. A zero input stays exactly zero
+    $display("== 7. zero input");
     for (integer k = 0; k < 5000; k = k + 1)
       input_samples[k] = 0.0;
     play(5000);
@@ -574,8 +680,8 @@ module reeline_model_tb;
         stayed_zero = 0;
     check(stayed_zero, "zero in, zero out", "5000 steps, every output exactly 0");
 
-    // 7. NaN and infinity are reported, counted and not passed on as numbers
-    $display("== 7. samples that are not numbers (two errors are expected below)");
+    // 8. NaN and infinity are reported, counted and not passed on as numbers
+    $display("== 8. samples that are not numbers (two errors are expected below)");
     fill_tone(1e9, 1e-3, 200, 3000);
     for (integer k = 1000; k < 1005; k = k + 1)
       input_samples[k] = $bitstoreal(64'h7ff8_0000_0000_0000);
@@ -597,8 +703,8 @@ module reeline_model_tb;
           && output_samples[999] == output_samples[999], "output is a number again afterwards",
           $sformatf("%g at sample 1005, %g at 2999", output_samples[1005], output_samples[2999]));
 
-    // 8. A level held from the start gives its DC output at once and keeps it
-    $display("== 8. level held from the start");
+    // 9. A level held from the start gives its DC output at once and keeps it
+    $display("== 9. level held from the start");
     dut.s21(0.0, re, im);
     dut.restart_at(1e-4);
     in_v = 1e-4;
@@ -621,8 +727,8 @@ module reeline_model_tb;
     check(largest > 1e-2 * absolute(1e-4 * re), "0.1 mV stepped from rest strays",
           $sformatf("the output strays %.3g V from its DC level", largest));
 
-    // 9. The corner's figures
-    $display("== 9. figures of corner %s", dut.CORNER);
+    // 10. The corner's figures
+    $display("== 10. figures of corner %s", dut.CORNER);
 
     // Group delay over 0.1 to 4 GHz at 10 MHz steps, each step's delay from the turn of S21 across it,
     // and their mean from the whole turn

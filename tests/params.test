@@ -315,7 +315,7 @@ test params-5.2 {the cell wiring joins the core's continued line and splits the 
     set lines [split [cells::wiring_lines [cells::instances $path reeline_body] $path] \n]
     list [llength $lines] [lsearch -inline -glob $lines "XRvgb *"] \
         [lrange [regexp -all -inline {\S+} [lsearch -inline -glob $lines "Xcore *"]] end-6 end]
-} -result {17 {XRvgb vgb_load vgb_bypass sky130_fd_pr__res_generic_po w=1 l=9.8} {vgb vcas xr sense vdd vss reeline_core}}
+} -result {17 {XRvgb vgb_load vgb_bypass poly_resistor w=1 l=9.8 contacts=2} {vgb vcas xr sense vdd vss reeline_core}}
 
 test params-5.3 {a continued instance line with a comment reads as one} -body {
     set path [file join $cases top_without_termination.spice]
@@ -351,6 +351,110 @@ test params-5.7 {a top netlist without the cells' parts fails} -body {
     set path [file join $cases top_without_termination.spice]
     cells::line_elements [cells::instances $path reeline_body] $path
 } -returnCodes error -match glob -result {*top_without_termination.spice: no instance Xpeak1 in reeline_body}
+
+# Followers
+
+# Top netlist with a follower driving the gate termination's return, its input held at VGB
+# through a resistor and fed from OUT through a capacitor
+proc top_with_follower {name input_part} {
+    set text [record::read_text [file join $::root netlist reeline.spice]]
+    set lines [join [list "Xreturn return_in vgb_bypass vgb vdd vss reeline_return" \
+        "XRreturn return_in vgb poly_resistor w=1 l=40 contacts=2" \
+        "XCreturn return_in out sky130_fd_pr__cap_mim_m3_1 w=10 l=10" $input_part] \n]
+    set path [file join $::scratch $name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list "\n.ends reeline_body" "\n$lines\n.ends reeline_body"] $text]
+    close $channel
+    return $path
+}
+
+test params-6.1 {a follower becomes an element from its input to its output, its bias left out} -body {
+    set path [top_with_follower follower "XCshunt return_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
+    set elements [cells::instances $path reeline_body]
+    set lines [cells::line_elements $elements $path]
+    lassign [cells::passive_lines $elements $lines $path] deck probes
+    list [lsearch -inline -index 0 $lines Xreturn] [llength $lines] [llength $probes]
+} -result {{Xreturn follower return_in vgb_bypass} 25 48}
+
+test params-6.2 {the follower bench places two copies, each input held by its own passives} -body {
+    set path [top_with_follower follower "XCshunt return_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
+    set elements [cells::instances $path reeline_body]
+    set deck [split [cells::follower_lines $elements [cells::line_elements $elements $path] Xreturn $path] \n]
+    list [lsearch -inline -glob $deck "Xreturn_gain *"] [lsearch -inline -glob $deck "XRreturn_gain *"] \
+        [lsearch -inline -glob $deck "XCreturn_zout *"] [lsearch -inline -glob $deck "XCshunt_zout *"]
+} -result {{Xreturn_gain gain_in gain_out vgb vdd 0 reeline_return} {XRreturn_gain gain_in vgb poly_resistor w=1 l=40 contacts=2} {XCreturn_zout zout_in quiet sky130_fd_pr__cap_mim_m3_1 w=10 l=10} {XCshunt_zout zout_in 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5}}
+
+test params-6.3 {a coil at the follower's input fails} -body {
+    set path [top_with_follower coil_input "Xchoke return_in vss coil l=1n"]
+    set elements [cells::instances $path reeline_body]
+    cells::follower_lines $elements [cells::line_elements $elements $path] Xreturn $path
+} -returnCodes error -match glob -result {*Xchoke reaches the input of Xreturn and is a coil*}
+
+# Write a follower bench's sweep: gain g0 (1 + s / zero) / (1 + s / pole) over a second pole, and
+# an output impedance r + s l beside c
+proc follower_table {name g0 pole zero second r l c} {
+    set pi [expr {acos(-1.0)}]
+    set f {}
+    set inputs {}
+    set outputs {}
+    set impedances {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set x [expr {1e5 * 10 ** ($i / 20.0)}]
+        set input [list 1000.0 [expr {-1e3 * $x / 1e9}]]
+        set gain [cx::div [list $g0 [expr {$g0 * $x / $zero}]] [list 1.0 [expr {$x / $pole}]]]
+        set gain [cx::div $gain [list 1.0 [expr {$x / $second}]]]
+        set w [expr {2.0 * $pi * $x}]
+        lappend f $x
+        lappend inputs $input
+        lappend outputs [cx::mul $gain $input]
+        lappend impedances [cx::div {1.0 0.0} [cx::add [cx::div {1.0 0.0} [list $r [expr {$w * $l}]]] [list 0.0 [expr {$w * $c}]]]]
+    }
+    set path [file join $::scratch $name.dat]
+    wrdata::write $path frequency $f gain_in $inputs gain_out $outputs zout_out $impedances
+    wrdata::load $path
+}
+
+test params-6.4 {a follower of known gain, pole, zero and output impedance reads back within 0.1%} -body {
+    set pi [expr {acos(-1.0)}]
+    set values [params::follower [follower_table known 0.85 2e9 12e9 1e15 12.0 0.6e-9 0.0] Xreturn]
+    list [near [dict get $values g0] 0.85 1e-3] [near [dict get $values a1] [expr {1.0 / (2 * $pi * 2e9)}] 1e-3] \
+        [near [dict get $values g1] [expr {0.85 / (2 * $pi * 12e9)}] 1e-3] [near [dict get $values r] 12.0 1e-3] \
+        [near [dict get $values l] 0.6e-9 1e-3] [expr {[dict get $values c] < 1e-18}]
+} -result {ok ok ok ok ok 1}
+
+test params-6.7 {a follower's output capacitance reads back beside its resistance and inductance} -body {
+    set values [params::follower [follower_table loaded 0.85 2e9 12e9 1e15 60.0 0.3e-9 80e-15] Xreturn]
+    list [near [dict get $values r] 60.0 1e-3] [near [dict get $values l] 0.3e-9 1e-3] [near [dict get $values c] 80e-15 1e-3]
+} -result {ok ok ok}
+
+test params-6.8 {a follower's output capacitance becomes a capacitor row at its output} -body {
+    set path [top_with_follower follower "XCshunt return_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
+    set lines [cells::line_elements [cells::instances $path reeline_body] $path]
+    set values [dict create]
+    foreach line $lines {
+        lassign $line name kind
+        dict set values $name [dict get {
+            resistor {r 50.0} capacitor {c 1e-12} coupled {l1 1e-9 l2 1e-9 m 0.1e-9 r1 1.0 r2 1.0}
+            follower {g0 0.9 g1 0.0 a1 1e-10 r 20.0 l 1e-9 c 50e-15}
+        } $kind]
+    }
+    lassign [params::line_table $lines $values 200.0] count rows
+    set numbers [dict create {*}[lindex [params::line_table $lines $values 200.0] 2]]
+    list [lrange [lsearch -inline -index 0 $rows Xreturn] 1 3] [lrange [lsearch -inline -index 0 $rows "Xreturn output"] 1 4] \
+        [dict get $numbers vgb_bypass]
+} -result {{5 {22 15 0} {0.9 0.0 1e-10 20.0 1e-9}} {2 {15 0 0} 50e-15 {vgb_bypass to ground}} 15}
+
+test params-6.5 {a follower gain with a second pole in the sweep fails} -body {
+    params::follower [follower_table second 0.85 2e9 12e9 5e9 12.0 0.6e-9 0.0] Xreturn
+} -returnCodes error -match glob -result {Xreturn gain does not hold at first order*}
+
+test params-6.6 {a follower sweep without its output impedance fails} -body {
+    set table [follower_table known 0.85 2e9 12e9 1e15 12.0 0.6e-9 0.0]
+    set path [file join $scratch cut.dat]
+    wrdata::write $path frequency [wrdata::scale $table frequency] gain_in [wrdata::complex $table gain_in] \
+        gain_out [wrdata::complex $table gain_out]
+    params::follower [wrdata::load $path] Xreturn
+} -returnCodes error -match glob -result {*zout_out*}
 
 file delete -force $scratch
 cleanupTests
