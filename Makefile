@@ -159,6 +159,7 @@ datasheet: | build extract
 # Records outside CI, each written into doc/ by its generator
 RECORD_CORNERS := typical slow fast slow_cold
 PRBS_CORNERS := typical slow fast
+HOLD_CORNERS := typical slow
 SWINGS := 100 250
 
 # PRBS through the extracted amplifier at one corner, named prbs-CORNER
@@ -168,11 +169,19 @@ build/records/prbs-%/spec/values.csv: bench/prbs.sp bench/prbs_source.spice benc
 	@signoff sim bench/records.toml prbs --corner $* --samples 0 --out build/records/prbs-$* \
 	  > build/records/prbs-$*.log 2>&1 || { cat build/records/prbs-$*.log; exit 1; }
 
+# Step held 2 us through the extracted amplifier at one corner, named hold-CORNER
+build/records/hold-%/spec/values.csv: bench/hold.sp meas/hold.tcl bench/records.toml $(PLOT_INPUTS)
+	@mkdir -p build/records
+	@echo "records: transistor step held at $*"
+	@signoff sim bench/records.toml hold --corner $* --samples 0 --out build/records/hold-$* \
+	  > build/records/hold-$*.log 2>&1 || { cat build/records/hold-$*.log; exit 1; }
+
 # Dense sweeps and PRBS eyes from the model, the transistors' eyes beside them, and each corner's
 # parameter package for the chip's simulations
 records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) \
-		$(PRBS_CORNERS:%=build/records/prbs-%/spec/values.csv) model/reeline_prbs_tb.sv \
-		model/reeline_delay_tb.sv doc/records.tcl
+		$(PRBS_CORNERS:%=build/records/prbs-%/spec/values.csv) \
+		$(HOLD_CORNERS:%=build/records/hold-%/spec/values.csv) model/reeline_prbs_tb.sv \
+		model/reeline_delay_tb.sv model/reeline_hold_tb.sv doc/records.tcl
 	@mkdir -p build/records model/params
 	@for corner in $(RECORD_CORNERS); do \
 	  package=$$(echo build/plots/model-$$corner/spec/model/*/reeline_params.sv); \
@@ -191,7 +200,16 @@ records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) \
 	    > build/records/delay-$$corner.log 2>&1 || { cat build/records/delay-$$corner.log; exit 1; }; \
 	  sed '1a // Copied into model/params by make records' $$package > model/params/reeline_params_$$corner.sv; \
 	done
-	tclsh doc/records.tcl build/plots build/records doc/records.rst $(RECORD_CORNERS) -- $(PRBS_CORNERS)
+	@for corner in $(HOLD_CORNERS); do \
+	  package=$$(echo build/plots/model-$$corner/spec/model/*/reeline_params.sv); \
+	  echo "records: model step held at $$corner"; \
+	  iverilog -g2012 -o build/records/hold-model-$$corner.vvp $$package model/reeline_model.sv \
+	    model/reeline_hold_tb.sv || exit 1; \
+	  vvp -n build/records/hold-model-$$corner.vvp +record=build/records/hold-model-$$corner.dat \
+	    > build/records/hold-model-$$corner.log 2>&1 || { cat build/records/hold-model-$$corner.log; exit 1; }; \
+	done
+	tclsh doc/records.tcl build/plots build/records doc/records.rst $(RECORD_CORNERS) -- $(PRBS_CORNERS) \
+	  -- $(HOLD_CORNERS)
 
 mismatch: | build extract
 	signoff sim bench/mismatch.toml sparam --corner slow --samples 100 --out build/mismatch \

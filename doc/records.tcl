@@ -4,21 +4,44 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 report::use numeric wrdata response eye record
 
 if {$argc < 4} {
-    puts stderr "usage: tclsh doc/records.tcl MODEL_RUNS PRBS_FOLDER OUTPUT CORNER ?CORNER ...? ?-- PRBS_CORNER ...?"
+    puts stderr "usage: tclsh doc/records.tcl MODEL_RUNS PRBS_FOLDER OUTPUT CORNER ?CORNER ...? ?-- PRBS_CORNER ...? ?-- HOLD_CORNER ...?"
     exit 1
 }
 set corners [lassign $argv runs prbs output]
-set transistor_corners {}
-set split [lsearch -exact $corners --]
-if {$split >= 0} {
-    set transistor_corners [lrange $corners $split+1 end]
-    set corners [lrange $corners 0 $split-1]
+set groups [list {}]
+foreach word $corners {
+    if {$word eq "--"} {
+        lappend groups {}
+    } else {
+        lset groups end [concat [lindex $groups end] [list $word]]
+    }
 }
+if {[llength $groups] > 3} {
+    puts stderr "records: more than three groups of corners"
+    exit 1
+}
+lassign $groups corners transistor_corners hold_corners
 set report::script records
 set swings {100 250}
 set bit 125e-12
 set pattern [expr {127 * $bit}]
 set sent [eye::prbs 7]
+
+# Times after the step at which the held step is listed, and the step's own time
+set hold_times {0.5e-9 1e-9 2e-9 5e-9 10e-9 20e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6}
+set hold_step 1e-9
+
+# Change of a held step's output from its level just before the step, at each listed time
+proc hold_changes {path name what} {
+    global hold_times hold_step
+    set table [report::load $path]
+    set ts [wrdata::scale $table time]
+    set xs [wrdata::real $table $name]
+    set before [numeric::interpolate $ts $xs [expr {$hold_step - 0.1e-9}] "$what before the step"]
+    lmap after $hold_times {
+        expr {[numeric::interpolate $ts $xs [expr {$hold_step + $after}] "$what after the step"] - $before}
+    }
+}
 
 # Least and greatest of a delay, its mean over frequency and its largest deviation from that mean
 proc spread {f values} {
@@ -97,6 +120,36 @@ if {[catch {
     if {[llength $transistor_folders] > 0} {
         set transistor_netlist [record::netlist $transistor_folders]
     }
+
+    # Steps held 2 us, the model's and the transistors' at each corner
+    set hold_header [list {After the step (ns)}]
+    set hold_columns {}
+    set lifts {}
+    set hold_folders {}
+    foreach corner $hold_corners {
+        if {$corner ni $corners} {
+            error "no model run at $corner for its held step"
+        }
+        set folder [record::run_folder $prbs hold $corner]
+        lappend hold_folders $folder
+        set model [hold_changes [file join $prbs hold-model-$corner.dat] out_v "model step at $corner"]
+        set transistors [hold_changes [file join $folder hold.dat] v(p2) "transistor step at $corner"]
+        lappend hold_header "Model, $corner (mV)" "Transistors, $corner (mV)"
+        lappend hold_columns $model $transistors
+        lappend lifts [list $corner {*}[lmap changes [list $model $transistors] {
+            format %.2f [expr {20.0 * log10([lindex $changes end] / [lindex $changes 1])}]
+        }]]
+        puts "records: held steps at $corner read"
+    }
+    set hold_rows {}
+    for {set index 0} {$index < [llength $hold_times]} {incr index} {
+        lappend hold_rows [list [format %g [expr {[lindex $hold_times $index] * 1e9}]] {*}[lmap column $hold_columns {
+            format %.2f [expr {[lindex $column $index] * 1e3}]
+        }]]
+    }
+    if {[llength $hold_folders] > 0} {
+        set hold_netlist [record::netlist $hold_folders]
+    }
     set conditions [lmap folder $folders corner $corners {format "%s (%s)" $corner [record::corner $folder]}]
 } message]} {
     puts stderr "records: $message"
@@ -171,6 +224,31 @@ Each run takes about 15 s of ngspice on one thread:
 [record::list_table {Corner {Model outer (mVpp)} {Transistors outer (mVpp)} {Model eye fraction} \
     {Transistors eye fraction} {Model jitter (ps pp)} {Transistors jitter (ps pp)}} $compared]
 "
+
+if {[llength $hold_corners] > 0} {
+    append text "
+Step held 2 us
+--------------
+
+The incident wave steps from -5 to +5 mV through the 50 ohm source, with the same raised-cosine
+edge of 30 ps, and is held for 2 us. The step is small, because the gain rises toward 25 at the low
+end and a larger output step would take the drains out of their headroom. The model starts at the
+lower level held for ever (model/reeline_hold_tb.sv). The transistors' deck (bench/hold.sp) runs
+the whole amplifier on $hold_netlist with coupling parts of 100 uF and 100 mH, which droop by under
+0.1% over the 2 us, so that the amplifier alone sets the low end. Each entry is the output's change
+from its level just before the step, and the lift compares the change at 2 us with that at 1 ns.
+The transistor run takes about a minute of ngspice and the model about 3.5 minutes of Icarus:
+
+.. code-block:: none
+
+   signoff sim bench/records.toml hold --corner CORNER --samples 0 --out build/records/hold-CORNER
+   vvp build/records/hold-model-CORNER.vvp +record=build/records/hold-model-CORNER.dat
+
+[record::list_table $hold_header $hold_rows]
+
+[record::list_table {Corner {Model lift, 1 ns to 2 us (dB)} {Transistors lift, 1 ns to 2 us (dB)}} $lifts]
+"
+}
 
 record::write $output doc/records.tcl "$runs and $prbs (make records)" $text
 puts "records: wrote $output"
