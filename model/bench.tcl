@@ -11,9 +11,15 @@ namespace eval bench {
     # Band of the S21 comparison, and the PRBS whose eye the bench reads
     variable band {0.1e9 5e9}
     variable bit 125e-12
-    variable pattern_bits 127
+    variable order 7
     variable patterns 3
     variable swing_mv 100
+
+    # Long pattern, one whole period after the hold at its mean and a few bits more for the delay
+    # It is recorded every 5 ps, which keeps its record near 40 MB.
+    variable long_order 15
+    variable long_extra_bits 40
+    variable long_stride 5
 }
 
 # Largest |S21| difference between the model's sweep and the transistors' over the band
@@ -27,28 +33,36 @@ proc bench::band_error {folder} {
     agreement::band $f $transistor_db [record::column $rows 0] [record::column $rows 1] {*}$band
 }
 
-# Run the PRBS through the model and read its eye after the first pattern
-proc bench::model_eye {folder package} {
+# Compile the PRBS testbench against the corner's package
+proc bench::prbs_image {folder package} {
     variable root
-    variable bit
-    variable pattern_bits
-    variable patterns
-    variable swing_mv
     set image [file join $folder prbs.vvp]
-    set record [file join $folder prbs_model.dat]
     if {[catch {exec iverilog -g2012 -o $image $package [file join $root model reeline_model.sv] \
             [file join $root model reeline_prbs_tb.sv] 2>@1} message]} {
         error "iverilog failed on the PRBS testbench: $message"
     }
+    return $image
+}
+
+# Run a PRBS through the model and read its eye from t0 on
+proc bench::model_eye {folder image order tag t0 args} {
+    variable bit
+    variable swing_mv
+    set record [file join $folder $tag.dat]
+    set log [file join $folder $tag.log]
     set start [clock milliseconds]
-    if {[catch {exec vvp -n $image +swing_mv=$swing_mv +patterns=$patterns +record=$record \
-            > [file join $folder prbs_model.log] 2>@1} message]} {
-        error "the PRBS testbench failed ($message), see [file join $folder prbs_model.log]"
+    if {[catch {exec vvp -n $image +swing_mv=$swing_mv +order=$order +record=$record {*}$args \
+            > $log 2>@1} message]} {
+        error "the PRBS testbench failed ($message), see $log"
     }
-    cells::note [format "model PRBS ran in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    cells::note [format "model PRBS 2^%d-1 ran in %.1f s" $order [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set start [clock milliseconds]
     set table [report::load $record]
-    eye::measure [wrdata::scale $table time] [wrdata::real $table out_v] $bit [expr {$pattern_bits * $bit}] \
-        "model PRBS at $swing_mv mVpp" [eye::prbs 7] 0 inverting
+    set eye [eye::measure [wrdata::scale $table time] [wrdata::real $table out_v] $bit $t0 \
+        "model PRBS 2^$order-1 at $swing_mv mVpp" [eye::prbs $order] 0 inverting]
+    cells::note [format "its eye was read in %.1f s over %d bits" [expr {([clock milliseconds] - $start) / 1000.0}] \
+        [lindex $eye 7]]
+    return $eye
 }
 
 # Write a whole-amplifier bench deck that reads the corner's header and the sign-off netlist
@@ -77,6 +91,12 @@ proc bench::measure {name args} {
 
 proc bench::main {} {
     variable root
+    variable bit
+    variable order
+    variable patterns
+    variable long_order
+    variable long_extra_bits
+    variable long_stride
     set folder [cells::environment SIGNOFF_DIR]
     set header [cells::environment SIGNOFF_HEADER]
     set netlist [cells::environment SIGNOFF_NETLIST]
@@ -120,13 +140,27 @@ proc bench::main {} {
     # Compare the sweeps and read the model's eye
     lassign [band_error $folder] band_error band_at
     report::note [format "largest S21 difference %.3f dB at %.3f GHz" $band_error [expr {$band_at / 1e9}]]
-    lassign [model_eye $folder $package] height phase jitter outer
+    set image [prbs_image $folder $package]
+    lassign [model_eye $folder $image $order prbs_model [expr {((1 << $order) - 1) * $bit}] \
+        +patterns=$patterns] height phase jitter outer
     report::note [format "model eye %.1f mV of %.1f mV outer swing" [expr {$height * 1e3}] [expr {$outer * 1e3}]]
+
+    # Read the long pattern's eye over one whole period
+    set long_bits [expr {(1 << $long_order) - 1}]
+    lassign [model_eye $folder $image $long_order prbs_long_model [expr {$long_stride * 1e-12}] \
+        +bits=[expr {$long_bits + $long_extra_bits}] \
+        +stride=$long_stride] long_height long_phase long_jitter long_outer - - - long_count
+    if {$long_count < $long_bits} {
+        error "the long pattern's eye holds $long_count bits, short of its period of $long_bits"
+    }
+    report::note [format "model long-pattern eye %.1f mV of %.1f mV outer swing" [expr {$long_height * 1e3}] \
+        [expr {$long_outer * 1e3}]]
 
     list s21_model_db [dict get $model s21_model_db] s21_transistor_db $transistor_db \
         s21_error_db [expr {abs([dict get $model s21_model_db] - $transistor_db)}] \
         s21_error_band_db [expr {abs($band_error)}] \
         eye_fraction [expr {$height / $outer}] eye_jitter_ps [expr {$jitter * 1e12}] \
+        eye_long_fraction [expr {$long_height / $long_outer}] eye_long_jitter_ps [expr {$long_jitter * 1e12}] \
         gd_ripple_ps [dict get $model gd_ripple_ps] \
         op1db_model_dbm [dict get $model op1db_model_dbm] op1db_transistor_dbm $transistor_op1db \
         isat_factor $factor
