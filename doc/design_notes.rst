@@ -812,3 +812,57 @@ the step of its network as straight-line statements, written by ``model/step.tcl
 that the model builds and checked against them when the model starts. The testbench takes 10 s and
 the PRBS 0.93 s, with records identical to those of the loop, and a package without its step or
 with a step of another network still runs through the loop.
+
+The eye measure could not read a closed eye
+-------------------------------------------
+
+The first eye measure sorted each sample by its level against the decision threshold, so its
+height was the gap around the threshold: never negative, and blind to a bit received wrong. The
+measure now regenerates the sent pattern from its polynomial and seed, finds the delay through the
+amplifier by correlation, and takes the least sent one less the highest sent zero. The caller names
+the path's polarity, inverting for Reeline, and a record read with the wrong polarity reads closed.
+
+Two attempts at the sampling phase failed on the tests' records. Taking the best height over the
+whole bit read a record with a one and a zero swapped as -5 mV instead of about -200 mV, because at
+the crossing phase every transition sits near the threshold and a closed eye reads near zero there.
+The phase is now searched only where the means of the sent ones and zeros lie at least 3/4 as far
+apart as they do at most. The first delay search started at zero delay and took the first of equal
+correlations, which cut a flat eye's scan short and moved its centre by 20 ps. The search now
+starts half a bit early and takes the middle of the delays that correlate within 1% of the best.
+
+On open eyes the two measures agree. On the model's 2^7-1 record of the model bench at typical
+(extracted core) both give 0.6045 of the outer swing. On the 2^15-1 record of the same run the new
+measure gives 0.227, where the old one read 0.146 around a threshold that long runs of
+equal bits had moved.
+
+The long pattern costs most of the model bench
+----------------------------------------------
+
+The 2^15-1 pattern is 32767 bits, 4.1 us at 1 ps steps. It runs once, with the input held at the
+pattern's mean before its first edge and 40 bits more so that the last bits reach the output, and
+it is recorded every 5 ps (42 MB). With the package's straight-line step, Icarus took 398 s for it in
+the model bench at typical, about 97 us a step, against the 20 us a step measured when the step was
+written. The 2^7-1 pattern of three patterns took 4.8 s in the same run, so the whole machine was
+that much slower. Reading the long eye took another 49 s of Tcl, and the bench took 10.5 minutes
+at typical.
+
+A step of 100 mV compressed the transistors at the low end
+-----------------------------------------------------------
+
+The first held step stepped the incident wave from -50 to +50 mV. The transistors' output had
+changed by 1.25 V at 2 us against 2.04 V in the model (``signoff sim bench/records.toml hold`` at
+typical, extracted core, against the model's package in ``model/params``), because the gain near 23
+at the low end swings the drains by more than their headroom, which the model does not hold. The
+step is now 10 mV, from -5 to +5 mV, and both stay linear.
+
+The stand-in follower's output impedance is not R + sL
+-------------------------------------------------------
+
+The gate termination's return is to be driven by a follower, and the model holds one as an element
+of its own. Its bench was run on a stand-in source follower drawn outside the project (two
+nfet_01v8, the current set from VGB, the input held at VGB through about 150 ohm and coupled to
+OUT). Its output impedance read 67 ohm at 0.1 MHz, rose to 70 ohm near 1 GHz and fell to
+63 - j22 ohm at 10 GHz. R + sL did not hold it within 2%, so the fit now places a capacitance
+beside R + sL, which the package carries as a capacitor of its own at the follower's output. The
+stand-in still misses by 3.3%, with a negative L, and the fit refuses it. A real follower with its
+input source impedance near its own 1/gm has to be checked on its own bench when it is drawn.

@@ -77,7 +77,11 @@ fast corner reaches it at -8.4 dBm available (`make datasheet`). The core's own 
 full rules, matches the schematic in LVS, and gives 0.988 for the peaked cell's Gm at 4 GHz over
 100 MHz at slow on Magic's own extracted netlist. Every row that is not met is listed in
 `signoff/pending`: the spread and the peak miss at slow and slow_cold because the terminations
-are drawn for the eye at the fast corner (see the design notes).
+are drawn for the eye at the fast corner (see the design notes). The long-pattern eye
+(`eye_long`, a 2^15-1 PRBS through the model, at least 0.5) opens to 0.227 at typical and 0.142
+at slow (`signoff sim signoff/reeline.toml model` on the extracted core), because the gain rises
+about 9 dB below 10 MHz, and stands in `signoff/pending` until the gate termination's return is
+driven.
 
 Four records are made outside CI on the extracted core, each written into `doc/` by its
 generator. Over 100 mismatch samples at slow the total cell current has a sigma of 4.2% of its
@@ -88,6 +92,9 @@ six crossings, and the model's eye opens to 0.54 of the outer swing or more ther
 and group delay from 10 MHz to 20 GHz, runs the 8 Gb/s PRBS through the model at every corner, and
 runs the same pattern through the whole amplifier on the extracted core at typical, slow and fast,
 whose eyes open to 0.62, 0.57 and 0.54 of the outer swing against the model's 0.62, 0.56 and 0.54.
+It also holds a 10 mV step for 2 us through the model and through the extracted amplifier at
+typical and slow (`bench/hold.sp`, with coupling parts of 100 uF and 100 mH), which checks the
+model's low end against the transistors.
 The datasheet is `doc/datasheet.rst`.
 
 ## Layout
@@ -195,16 +202,28 @@ vvp -n build/model/reeline_model_tb.vvp +sweep=build/model/sweep.txt +gain_steps
 The model bench, `model` in `signoff/reeline.toml`, makes a package at each corner of the sign-off
 run from the same netlist as the other benches. `model/cells.tcl` takes every instance of
 `reeline_body` that is not part of a cell as a line element and refuses one that it does not know
-(a primitive, or a subcircuit other than `coil`, `centre_tapped_coil` and the kit's poly resistors
-and MIM capacitors). `bench/passives.sp` measures each element at the corner at 1 GHz, a
+(a primitive, or a subcircuit other than `coil`, `centre_tapped_coil`, `reeline_return` and the
+kit's poly resistors and MIM capacitors). An instance of `reeline_return` is a follower from its
+`in` to its `out`, with `vgb`, `vdd` and `vss` as bias. `bench/follower.sp` measures each follower at
+the corner with VGB from the cell bench, twice, each copy's input held by the kit passives that
+reach it in the top netlist: the open-circuit gain from `in` to `out`, and the output impedance,
+from 0.1 MHz to 10 GHz. `model/params.tcl` fits the gain as (G0 + G1 s) / (1 + A1 s) within 1% and
+1 degree, and the output impedance as R + sL beside a capacitance within 2%, and refuses a
+follower that does not hold. The model stamps the follower as its output impedance beside a current
+of its gain over that impedance times its input voltage, and steps it by the trapezoidal rule like
+every other element. Today's netlist has no follower. `bench/passives.sp` measures each element at the corner at 1 GHz, a
 centre-tapped coil twice with its tap grounded, once driven from each end, which gives L1, L2, M,
 R1 and R2. `bench/cells.sp` biases the four cells as in the amplifier (each drain below VDD by the
 drain line's DC drop) and measures each cell's Y-parameters at its gate-line and drain-line nodes.
 `model/params.tcl` fits them (Gm with as few poles as hold within 1% and 1 degree from 0.1 to
 8 GHz) and writes the package. `model/bench.tcl` then runs the p1db and sparam decks on the
 transistors, fits the soft limit to the transistors' compression, runs the model's testbench on the
-final package and a 2^7-1 PRBS at 8 Gb/s and 100 mVpp through the model, held at the pattern's mean
-before its first edge. It prints these figures:
+final package, and runs a 2^7-1 PRBS (three patterns) and a 2^15-1 PRBS (one pattern and 40 bits)
+at 8 Gb/s and 100 mVpp through the model, each held at its pattern's mean before its first edge.
+Each eye is read against the sent bits: the pattern is regenerated from its polynomial and seed,
+the delay is found by correlation, and the height is the least sent one less the highest sent zero
+at the best sampling phase, with the amplifier's inversion taken into account, so a closed eye
+reads negative. The bench prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -213,10 +232,14 @@ before its first edge. It prints these figures:
 | `s21_error_band_db` | the largest difference of \|S21\| in dB over 0.1 to 5 GHz |
 | `gd_ripple_ps` | the model's group delay deviation over 0.1 to 4 GHz |
 | `op1db_model_dbm`, `op1db_transistor_dbm` | output 1 dB compression at 1 GHz |
-| `eye_fraction`, `eye_jitter_ps` | the model's eye height over its outer swing, and its crossing spread, after the first of three patterns |
+| `eye_fraction`, `eye_jitter_ps` | the model's 2^7-1 eye height over its outer swing, and its crossing spread, after the first of three patterns |
+| `eye_long_fraction`, `eye_long_jitter_ps` | the same for the 2^15-1 pattern, over one whole pattern |
 
-The bench took about 53 s a corner in the sign-off run, of which the transistors' p1db deck takes
-about 17 s, each of the two runs of the model's testbench about 10 s and the model's PRBS 1.5 s.
+The bench took about 53 s a corner in the sign-off run before the long pattern was added, of which
+the transistors' p1db deck takes about 17 s, each of the two runs of the model's testbench about
+10 s and the model's PRBS 1.5 s. The long pattern is 4.1 million steps: in `signoff sim` at typical
+it took 398 s of Icarus and 49 s to read, and the bench 10.5 minutes, on a machine where the short
+PRBS took 4.8 s.
 
 The model's eye at typical and fast below comes from the PRBS of the model bench on the extracted
 core (`make plots`).
@@ -238,7 +261,7 @@ core (`make plots`).
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
 | `make crossings` | runs every bench and the model bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
-| `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` |
+| `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, holds a step through both at typical and slow, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` |
 
 ## Files
 
@@ -246,9 +269,9 @@ core (`make plots`).
 |---|---|
 | `netlist/` | one subcircuit a file: `coil` (with `centre_tapped_coil`, the lines' coupled coils), `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking` and the top `reeline` |
 | `layout/` | the Magic scripts of the cell row, the bias and the core, the finger merge of the extracted core, and the picture script |
-| `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, the model bench's cell and passives decks, the transistors' PRBS deck with its generated source (`prbs.sp`, `prbs_source.spice` from `prbs_source.tcl`), and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`, `records.toml`) |
+| `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, the model bench's cell and passives decks, the follower deck of the model bench (`follower.sp`), the transistors' PRBS deck with its generated source (`prbs.sp`, `prbs_source.spice` from `prbs_source.tcl`), the transistors' held step (`hold.sp`), and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`, `records.toml`) |
 | `meas/` | Tcl that turns the benches' wrdata files into figures, and the table of `make` |
-| `model/` | the real-number model `reeline_model.sv`, its testbench, the PRBS and delay testbenches of the records, the Tcl of the model bench and its parameter fits, the step writer (`step.tcl`, `reeline_step_writer.sv`), and one generated parameter package a corner in `params/` |
+| `model/` | the real-number model `reeline_model.sv`, its testbench, the PRBS, delay and held-step testbenches of the records, the Tcl of the model bench and its parameter fits, the step writer (`step.tcl`, `reeline_step_writer.sv`), and one generated parameter package a corner in `params/` |
 | `signoff/` | `reeline.toml` (kind models, the whole amplifier) and `reeline_core.toml` (kind analog, the drawn core), each with the locked limits it includes, and `pending` |
 | `tests/` | tcltest cases for `meas/` and `model/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots and their scripts, the design review table, the design notes, and the generated records with their Tcl generators |
