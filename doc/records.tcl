@@ -201,11 +201,11 @@ before the first edge, so that the terminations' couplings start settled. The ey
 output after the first pattern. The swing is peak to peak at the input and at the output (outer).
 The output is aligned to the sent bits by correlation, and the height is the least sent one less
 the highest sent zero at the best sampling phase, with the amplifier's inversion taken into
-account, so a closed eye reads negative. The jitter is the peak-to-peak spread of the crossings, all of it deterministic because the model has no noise. The
-larger swing is near the input 1 dB point at 1 GHz. The soft limit is fitted at 1 GHz, where each
-cell sees about 25 ohm of drain line, while long runs of equal bits see up to 50 ohm as the
-terminations' coupling opens, and the model holds no drain headroom. Its outer swing at the larger
-input is therefore optimistic.
+account, so a closed eye reads negative. The jitter is the peak-to-peak spread of the crossings,
+all of it deterministic because the model has no noise. The larger swing is near the input 1 dB
+point at 1 GHz. The soft limit is fitted at 1 GHz, where each cell sees about 25 ohm of drain line,
+while long runs of equal bits see up to 50 ohm as the terminations' coupling opens, and the model
+holds no drain headroom. Its outer swing at the larger input is therefore optimistic.
 
 [record::list_table {Corner {Input (mVpp)} {Output outer (mVpp)} {Eye height (mV)} {Eye fraction} {Jitter (ps pp)}} $eyes]
 
@@ -234,8 +234,8 @@ The incident wave steps from -5 to +5 mV through the 50 ohm source, with the sam
 edge of 30 ps, and is held for 2 us. The step is small, because the gain rises toward 25 at the low
 end and a larger output step would take the drains out of their headroom. The model starts at the
 lower level held for ever (model/reeline_hold_tb.sv). The transistors' deck (bench/hold.sp) runs
-the whole amplifier on $hold_netlist with coupling parts of 100 uF and 100 mH, which droop by under
-0.1% over the 2 us, so that the amplifier alone sets the low end. Each entry is the output's change
+the whole amplifier on $hold_netlist with coupling parts of 100 uF and 100 mH,
+which droop by under 0.1% over the 2 us, so that the amplifier alone sets the low end. Each entry is the output's change
 from its level just before the step, and the lift compares the change at 2 us with that at 1 ns.
 The transistor run takes about a minute of ngspice and the model about 3.5 minutes of Icarus:
 
