@@ -854,10 +854,10 @@ changed by 1.25 V at 2 us against 2.04 V in the model (``signoff sim bench/recor
 typical, extracted core, against the model's package in ``model/params``), because the gain near 23
 at the low end swings the drains by more than their headroom, which the model does not hold. The
 step is now 10 mV, from -5 to +5 mV, and both stay linear. The model then follows the transistors
-within 2% up to 1 ns and 3% up to 10 ns, and settles 0.5 dB low from 500 ns on: 219.5 mV against
-232.7 mV at typical and 192.7 mV against 202.6 mV at slow, 2 us after the step (``hold`` of
-``bench/records.toml`` on the extracted core, against the model's packages from the model bench at
-the same corners).
+within 2.2% up to 1 ns and 3% up to 10 ns, and settles 0.4 to 0.5 dB low from 500 ns on, with 219.5
+mV against 232.7 mV at typical and 192.7 mV against 202.6 mV at slow, 2 us after the step (``hold``
+of ``bench/records.toml`` on the extracted core, against the model's packages from the model bench
+at the same corners).
 
 The stand-in follower's output impedance is not R + sL
 -------------------------------------------------------
