@@ -314,7 +314,7 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
    * - xa, M1 drain to its pin
      - 28.9 um by 9 um plate, then a 22.2 um by 9 um column
      - 22 pH
-     - Lp, 70 pH across 80 ohm
+     - Lp, 70 pH across 108 ohm with its heads
    * - xb, M2 source to its pin
      - 19.5 um by 9 um plate, then a 12.8 um by 9 um column
      - 11 pH
@@ -322,7 +322,7 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
    * - cg, M2 gate to its pin
      - 3.4 um by 2 um column
      - 0.9 pH
-     - Lg, 20 pH behind 1 ohm
+     - Lg, 20 pH behind 1.8 ohm with its heads
    * - g, M1 gate to its pin
      - 10.1 um by 4 um column
      - 3.9 pH
@@ -812,3 +812,133 @@ the step of its network as straight-line statements, written by ``model/step.tcl
 that the model builds and checked against them when the model starts. The testbench takes 10 s and
 the PRBS 0.93 s, with records identical to those of the loop, and a package without its step or
 with a step of another network still runs through the loop.
+
+The contact heads cost the peaking its bandwidth
+------------------------------------------------
+
+Each poly resistor outside the core now carries its contact heads, the kit's rcp1 (145.28 ohm at
+typical, 213.88 at res high, 61.28 at res low, tc1 1.249e-3) over the contacts that the kit's
+generator draws across each end, max(1, floor((w - 0.14) / 0.34)). On the peaking network as it
+was drawn, Rp (4 um by 6.64 um, 11 contacts) gained 26 to 39 ohm and Rg (20 um by 0.415 um,
+58 contacts) 5 to 7 ohm, and the peaked cell's Gm bandwidth fell to 1.47, 1.32, 1.10 and 1.42
+times the plain cascode's at typical, slow, fast and slow_cold, against 1.71, 1.70, 1.14 and 1.81
+before. Rg's heads are the cause, because every ohm there raises the cascode's source impedance.
+Note also that Rg's 0.415 um lies under the kit generator's least length for res_generic_po,
+1.65 um, so it could not have been drawn as written.
+
+Each attempt below was a scratch copy of the ``gm`` deck with its own peaking network, run through
+``signoff sim`` at the four corners on the extracted core. The resistances are those of the
+corner, heads included, from a plain ngspice deck of each resistor with the kit's corner
+libraries. The Gm peak is the largest magnitude of Gm over its 100 MHz value at the fast corner,
+read from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rp, w by l (contacts), ohm at typical / slow / fast
+     - Rg, w by l (contacts), ohm at typical / slow / fast
+     - gm.bw_ratio, typical / slow / fast / slow_cold
+     - Gm peak at fast
+   * - 0, as drawn
+     - 4 by 6.64 um (11), 107 / 136 / 79
+     - 20 by 0.415 um (58), 6.0 / 8.9 / 2.7
+     - 1.47 / 1.32 / 1.10 / 1.42
+     - 0.78 dB
+   * - 1
+     - 4 by 4.45 um (11), 80 at typical
+     - as 0
+     - 1.43 / 1.30 / 1.06 / 1.39
+     - 0.55 dB
+   * - 2
+     - as 1
+     - 100 by 1.65 um (293), 1.8 / 2.5 / 1.1
+     - 1.66 / 1.60 / 1.11 / 1.72
+     - 0.59 dB
+   * - 3
+     - as 0
+     - 60 by 1.65 um (176), 3.0 at typical
+     - 1.64 / 1.53 / 1.13 / 1.66
+     - 0.83 dB
+   * - 4
+     - as 0
+     - as 2
+     - 1.72 / 1.65 / 1.15 / 1.79
+     - 0.86 dB
+   * - 5
+     - as 0
+     - 150 by 1.65 um (440), 1.2 at typical
+     - 1.77 / 1.74 / 1.16 / 1.87
+     - 0.88 dB
+   * - 6
+     - 8 by 13.3 um (23), 93 at typical
+     - as 2
+     - 1.69 / 1.62 / 1.14 / 1.75
+     - 0.80 dB
+   * - 7
+     - 1.5 by 1.65 um (4), 126 at typical
+     - as 2
+     - 1.75 / 1.70 / 1.14 / 1.84
+     - 0.81 dB
+   * - 8 (kept)
+     - 2 by 2 um (5), 108 / 149 / 64
+     - as 2
+     - 1.72 / 1.67 / 1.13 / 1.80
+     - 0.69 dB
+
+Attempt 1 shows that cutting Rp back to 80 ohm at typical costs bandwidth, and attempt 2 that Rg
+drawn wide recovers most of it. Rg is now 100 um by 1.65 um, the generator's least length, where
+293 contacts an end leave 1.0 ohm of heads at typical, 1.8 ohm in all. At 60 um (attempt 3) the
+slow corner kept only 1.53, and 150 um (attempt 5) gains 0.09 at slow for half as much width again.
+Attempts 3 to 5 also show that a larger Rp lifts the slow edge and the fast peak together. A narrow
+Rp splits them, because its heads make up most of its value and the contacts' own spread (61 to
+214 ohm) is wider than the poly's. Drawn 2 um wide, Rp reads 149 ohm at slow and 64 ohm at fast,
+so the slow edge rises while the fast peak falls to 0.69 dB. At 1.5 um (attempt 7) it cannot
+come down to about 107 ohm without going under the least length, and its fast peak rises to
+0.81 dB. Rf is 1 um by 16.7 um, 998 ohm with its two 73 ohm heads at typical. The attempts drew
+it 17.7 um long, and the kept row above and the table below come from its final length.
+
+The kept network was run with ``signoff sim signoff/reeline.toml gm``, ``sparam`` and
+``stability`` at each corner, ``--samples 0``, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow_cold
+   * - Peaked Gm at 4 GHz over 100 MHz (``ratio_4g``)
+     - 0.993
+     - 0.983
+     - 1.002
+     - 0.987
+   * - Gm bandwidth over the plain cascode's (``bw_ratio``)
+     - 1.72
+     - 1.67
+     - 1.13
+     - 1.80
+   * - Least Rollett k, 0.1 to 20 GHz
+     - 5.89
+     - 9.54
+     - 3.74
+     - 5.66
+   * - Ring 5 to 10 ns after the kick (mVpp)
+     - 0.0010
+     - 0.0008
+     - 0.0014
+     - 0.0008
+   * - Slowest decay
+     - 239 ps at 6.73 GHz (Q 5.1, cg4)
+     - 454 ps at 6.78 GHz (Q 9.7, cg1)
+     - 226 ps at 6.83 GHz (Q 4.9, cg4)
+     - 415 ps at 6.73 GHz (Q 8.8, cg1)
+
+The core's own configuration, ``signoff run signoff/reeline_core.toml``, gives 0.989 for the peaked
+cell's Gm at 4 GHz at slow on Magic's own extracted netlist. The fast corner still misses the
+stretch row of 1.5 for the reason given in the note on the re-tuned peaking. The slowest decay is
+the lines' mode near their cut-off, seen at the first cell's cascode gate. With the network as
+drawn before and its heads added, Rg's 8.9 ohm damped it to 361 ps (Q 7.6) at slow and 400 ps
+(Q 8.4) at slow_cold (a scratch copy of the ``stability`` deck through ``signoff sim``, extracted
+core), and the sign-off run before the heads gave 450 ps (Q 9.5) at slow_cold.

@@ -20,8 +20,8 @@ driving the cascode gates (VCAS).
           gate line: 0.92 + 1.30 nH (k = 0) at the end cells, 1.30 + 1.30 nH (k = 0.08) inside
           drain line: 0.35 + 1.07 nH at the end cells, 1.07 + 1.07 nH inside, all at k = 0.16
  cell k:  M1 gate on the gate line, M2 drain on the drain line,
-          Lp (70 pH, 80 ohm across) from M1 drain to M2 source,
-          Lg (20 pH, 1 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
+          Lp (70 pH, 108 ohm across) from M1 drain to M2 source,
+          Lg (20 pH, 1.8 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
 ```
 
 The lines' coupled halves take the gain peak at their cut-off out of the band, and the end cells'
