@@ -942,3 +942,63 @@ the lines' mode near their cut-off, seen at the first cell's cascode gate. With 
 drawn before and its heads added, Rg's 8.9 ohm damped it to 361 ps (Q 7.6) at slow and 400 ps
 (Q 8.4) at slow_cold (a scratch copy of the ``stability`` deck through ``signoff sim``, extracted
 core), and the sign-off run before the heads gave 450 ps (Q 9.5) at slow_cold.
+
+Rb's and Rcp's heads lower the cell current by up to 3%
+-------------------------------------------------------
+
+Inside the drawn core, Rb (4 um by 110 um) and Rcp (0.5 um by 130 um) are res_generic_po without
+heads in the schematic and in the extraction, and LVS compares them as drawn. Their heads are left
+out of both on purpose, so their effect is given here. The kit's generator draws 11 contacts across
+each end of Rb and one across each end of Rcp. The bodies below come from a plain ngspice deck of
+each resistor with the kit's corner libraries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rb's body
+     - Its heads
+     - Cell current from 1 / (mobility x Rb^2)
+     - Cells without and with the heads
+     - Bias branches without and with the heads
+   * - typical
+     - 1341 ohm
+     - 26.4 ohm (2.0%)
+     - -3.8%
+     - 29.06 to 28.35 mA (-2.5%)
+     - 0.964 to 0.940 mA
+   * - slow
+     - 1581 ohm
+     - 40.8 ohm (2.6%)
+     - -5.0%
+     - 24.87 to 24.13 mA (-3.0%)
+     - 0.832 to 0.807 mA
+   * - fast
+     - 1147 ohm
+     - 9.9 ohm (0.9%)
+     - -1.7%
+     - 34.82 to 34.41 mA (-1.2%)
+     - 1.088 to 1.076 mA
+   * - slow_cold
+     - 1416 ohm
+     - 34.5 ohm (2.4%)
+     - -4.7%
+     - 20.19 to 19.60 mA (-2.9%)
+     - 0.674 to 0.654 mA
+   * - ff, 1.98 V, 85 C, passives low
+     - 1281 ohm
+     - 11.7 ohm (0.9%)
+     - -1.8%
+     - 43.37 to 42.83 mA (-1.2%)
+     - 1.386 to 1.368 mA
+
+The currents come from the ``power`` bench through ``signoff sim`` on the extracted core, once as
+extracted and once on a scratch copy of the merged extracted netlist with each head added in series
+as a resistor of the corner's rcp1 over its contacts (a scratch configuration outside
+``signoff/``). The cells lose about 60% of what the square law predicts, because the 1:32 pair
+runs in moderate inversion, where the current follows Rb to a power of about 1.3 rather than 2.
+The heads of Rcp (291 ohm at typical, 2.1% of its 14.1 kohm) leave its drop within 1 mV, because
+the mirror current through it falls with the core's current. In a schematic copy of the bias with
+both resistors' heads, XMpb's Vds - Vdsat moves from 29.9 to 32.4 mV at ss, 1.62 V, 85 C with
+passives low, its least case, and from 254 to 258 mV at typical. The heads therefore lower the
+gain slightly at the slow corners and need no change to the core.
