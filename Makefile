@@ -5,8 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam gm noise p1db power function stability startup replica
 CORNER ?= typical
 PDK_ROOT ?= /opt/pdk
-CROSSINGS := slow_cold fast_hot_low_supply slow_passives_low_cold slow_passives_low_hot \
-	fast_passives_high_cold fast_passives_high_hot
+CROSSINGS := slow_cold fast_hot_low_supply fast_hot_high_supply slow_passives_low_cold \
+	slow_passives_low_hot fast_passives_high_cold fast_passives_high_hot
+HOTTEST := fast_hot_high_supply
 RAMPS := slow_cold_ramp_100ns fast_ramp_100ns slow_cold_ramp_1ms fast_ramp_1ms
 JOBS ?= 3
 MODEL_PARAMS ?= model/params/reeline_params_typical.sv
@@ -215,6 +216,10 @@ crossings: | build extract
 	    --out build/crossings/$$corner > build/crossings-$$corner.log 2>&1 \
 	    || echo "crossing $$corner: a row missed or failed, see build/crossings-$$corner.log"; \
 	done
+	@echo "crossing $(HOTTEST): power over 20 mismatch samples"
+	@signoff sim bench/crossings.toml power --corner $(HOTTEST) --samples 20 -j $(JOBS) \
+	  --out build/crossings/power_samples > build/crossings-power-samples.log 2>&1 \
+	  || { $(call measured,build/crossings-power-samples.log); }
 	tclsh doc/crossings.tcl build/crossings doc/crossings.rst $(CROSSINGS)
 
 clean:

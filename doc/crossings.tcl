@@ -94,6 +94,51 @@ if {[catch {
         puts "crossings: $corner read"
     }
     set netlist [record::netlist $every]
+
+    # Read the power bench's mismatch samples at the hottest crossing
+    set runs [glob -nocomplain -type d -directory [file join $folder power_samples spec power] *_sample_*]
+    if {[llength $runs] == 0} {
+        error "[file join $folder power_samples] holds no mismatch sample of the power bench"
+    }
+    set hottest {}
+    set bias {}
+    set totals {}
+    foreach run $runs {
+        if {![regexp {^(.+)_sample_(\d+)$} [file tail $run] -> corner sample]} {
+            error "$run: not a sample's run folder"
+        }
+        if {$hottest ne "" && $corner ne $hottest} {
+            error "[file join $folder power_samples] holds samples at $hottest and at $corner"
+        }
+        set hottest $corner
+        set figures [record::figures [file join $run run.log]]
+        foreach name {bias_ma cell1_ma cell2_ma cell3_ma cell4_ma} {
+            if {![dict exists $figures $name]} {
+                error "$run: the power bench printed no $name"
+            }
+        }
+        lappend bias [list $sample [dict get $figures bias_ma]]
+        lappend totals [list $sample [expr {[dict get $figures cell1_ma] + [dict get $figures cell2_ma]
+                                            + [dict get $figures cell3_ma] + [dict get $figures cell4_ma]}]]
+    }
+    set bias_about ""
+    foreach row [record::entries $limits spec] {
+        if {[dict get $row name] eq "bias_current"} {
+            set bias_about [dict get $row about]
+        }
+    }
+    set bias_limit ""
+    foreach row [record::table [file join $folder power_samples spec table.md]] {
+        if {$bias_about ne "" && [dict get $row Row] eq $bias_about} {
+            set bias_limit [string trim "[dict get $row Limit] [dict get $row Unit]"]
+        }
+    }
+    if {$bias_limit eq ""} {
+        error "[file join $folder power_samples] has no bias current row"
+    }
+    lassign [record::extremes $bias] bias_low - bias_high bias_sample
+    lassign [record::extremes $totals] cells_low - cells_high cells_sample
+    puts "crossings: [llength $runs] power samples at $hottest read"
 } message]} {
     puts stderr "crossings: $message"
     exit 1
@@ -123,7 +168,8 @@ set text "Crossings
 =========
 
 The locked corners leave out the crossings that the specification's ranges allow: slow and cold,
-fast and hot at the low supply, and passives against transistors. Every bench was run once at each
+fast and hot at either supply, and passives against transistors. Fast and hot at the high supply
+with passives low draws the most current. Every bench was run once at each
 of them on $netlist, outside CI, with ``make crossings``. Each column comes from one command,
 
 .. code-block:: none
@@ -139,6 +185,11 @@ headroom row is the design's own, held in ``bench/crossings.toml``.
 "
 append text [record::list_table {Corner Conditions} $conditions]
 append text "\n\n"
+append text [format "The power bench was also run over %d mismatch samples at %s, outside CI\
+with ``make crossings``. The bias branches draw %s to %s mA (sample %s) against %s, and the\
+four cells %s to %s mA (sample %s).\n\n" [llength $runs] $hottest [record::format_number $bias_low] \
+    [record::format_number $bias_high] $bias_sample $bias_limit [record::format_number $cells_low] \
+    [record::format_number $cells_high] $cells_sample]
 append text [record::list_table [concat Figure Limit $corners] $rows]
 append text \n
 

@@ -237,7 +237,7 @@ core (`make plots`).
 | `make datasheet` | runs every bench on the schematic and p1db at 1.98 V on the extracted core, and writes the datasheet's tables from them and from the last `make signoff` |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
-| `make crossings` | runs every bench and the model bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
+| `make crossings` | runs every bench and the model bench at the seven crossings, and the power bench over 20 mismatch samples at the hottest, and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
 | `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` |
 
 ## Files
