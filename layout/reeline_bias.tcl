@@ -96,9 +96,10 @@ namespace eval reeline::bias {
     variable pins {vgb xr sense vss vdd vcas}
 
     # Risers of the nets that carry more than one via's current out of a group
-    # A via2 or via3 cut takes 0.48 mA in the kit's tech LEF. The mirror group sources about
-    # 1.07 mA into VDD and 0.70 mA into VGB at the fast corner.
-    variable riser_counts {mirror {vdd 3 vgb 2}}
+    # A via2 or via3 cut takes 0.48 mA in the kit's tech LEF, and each riser is held under
+    # 0.4 mA. The mirror group sources about 1.3 mA into VDD and 0.82 mA into VGB at ff,
+    # 1.98 V, 85 C with passives low.
+    variable riser_counts {mirror {vdd 4 vgb 3}}
 
     # wiring pitches and spaces (um)
     variable height 32.74

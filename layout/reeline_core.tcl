@@ -55,9 +55,11 @@ proc core_build {here} {
     set vcas_x2 [expr {$vcas_x1 + 0.6}]
     set gap_west [expr {$row_width + 0.4}]
 
-    # bring VGB down on m3 and over on m4
+    # Bring VGB down on m3 and over on m4. The via3 is four cuts, because the replica's
+    # 0.82 mA at the highest current would pass 0.4 mA a cut in two.
     reeline::rect metal3 $vgb_x1 $vgb_low $vgb_x2 10.0
-    reeline::rect via3 [expr {$vgb_x1 + 0.1}] [expr {$vgb_low + 0.05}] [expr {$vgb_x2 - 0.1}] [expr {$vgb_high - 0.05}]
+    reeline::rect via3 [expr {$vgb_x1 + 0.1}] [expr {$vgb_low + 0.05}] [expr {$vgb_x2 - 0.1}] [expr {$vgb_high + 0.35}]
+    reeline::rect metal4 $vgb_x1 $vgb_low $vgb_x2 [expr {$vgb_high + 0.4}]
     reeline::rect metal4 $vgb_x1 $vgb_low [expr {$gap_west + 0.5}] $vgb_high
     lassign [dict get $bias vgb] low high
     reeline::rect metal4 $gap_west $low [expr {$gap_west + 0.5}] $vgb_high
