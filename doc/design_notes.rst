@@ -336,15 +336,18 @@ Current density of the drawn core
 ---------------------------------
 
 Every strip, via array, column and bus that carries DC current in the core is listed below at the
-fast corner's currents, which are the largest: 8.75 mA in cell 4, 35.0 mA in the four cells and
-1.09 mA in the bias (``power`` in ``signoff sim signoff/reeline.toml power --corner fast``, on the
-extracted core). The replica carries 4/50 of a cell, 0.70 mA. The limits are the average DC
-figures at Tj 90 C of the technology LEF of the kit's sky130_fd_sc_hd library (nominal corner),
-layer entries met1 to met4 and mcon to via3: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and
-met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2 or via3. The geometry is the
-layout script's own, and the cut counts were read from the written GDS. A strip or bus drawn on
-two layers of equal sheet resistance is taken to share its current equally, and one of m2 and m3
-in the ratio of their sheets (0.125 and 0.047 ohm/sq).
+currents of the hottest, highest-current crossing, ff at 1.98 V and 85 C with passives low: 11.01 mA
+in cell 4, 43.4 mA in the four cells and 1.39 mA in the bias (``signoff sim bench/crossings.toml
+power --corner fast_hot_high_supply``, on the extracted core). The mirror group's device currents
+come from a schematic copy of the bias at the same crossing: 1.29 mA from VDD, of which XMpr
+sends 0.82 mA into VGB. The limits are the average DC figures at Tj 90 C of the technology LEF of
+the kit's sky130_fd_sc_hd library (nominal corner), layer entries met1 to met4 and mcon to via3:
+2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for
+mcon, via and via2 or via3. The geometry is the layout script's own, and the cut counts were read
+from the written GDS. A strip or bus drawn on two layers of equal sheet resistance is taken to
+share its current equally, and one of m2 and m3 in the ratio of their sheets (0.125 and
+0.047 ohm/sq). The ground bus's current is split between its two taps as worked out in the note
+on the ground bus below.
 
 .. list-table::
    :header-rows: 1
@@ -356,77 +359,83 @@ in the ratio of their sheets (0.125 and 0.047 ohm/sq).
      - Limit
    * - M1 source strip to the ground bus (26 a cell, two fingers each)
      - m1 and m2, 0.30 um, then m2 0.40 um
-     - 0.35 mA
-     - 0.58 mA/um a layer, 0.88 mA/um in the m2 exit
+     - 0.44 mA
+     - 0.73 mA/um a layer, 1.10 mA/um in the m2 exit
      - 2.8 mA/um
-   * - Cell row ground bus, all four cells and the bias to one end
+   * - Cell row ground bus, into the nearer of its two taps
      - m2 9.0 um over m1 8.86 um, via1 along its length
-     - 36.1 mA
-     - 2.02 mA/um a layer
+     - 23.7 mA
+     - 1.33 mA/um a layer
      - 2.8 mA/um
+   * - Ground bus taps, one at each end of the row
+     - m3, 11.8 um by 8.74 um, 588 via2 cuts
+     - 23.7 mA
+     - 2.0 mA/um, 0.040 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
    * - M1 drain strip up to the lower plate (25 a cell)
      - m1 0.26 um, four via and via2 stacks
-     - 0.35 mA
-     - 1.35 mA/um, 0.088 mA a cut
+     - 0.44 mA
+     - 1.69 mA/um, 0.11 mA a cut
      - 2.8 mA/um, 0.29 and 0.48 mA a cut
    * - Interstage plates and the xa and xb columns
      - m3, 9.0 um
-     - 8.75 mA
-     - 0.97 mA/um
+     - 11.0 mA
+     - 1.22 mA/um
      - 6.8 mA/um
    * - M2 source strip down from the upper plate (26 a cell)
      - m1 0.26 um, four via and via2 stacks
-     - 0.35 mA
-     - 1.35 mA/um, 0.088 mA a cut
+     - 0.44 mA
+     - 1.69 mA/um, 0.11 mA a cut
      - 2.8 mA/um, 0.29 and 0.48 mA a cut
    * - M2 drain strip to the drain bus (25 a cell)
      - m1 and m2, 0.30 um, then m2 0.40 um
-     - 0.35 mA
-     - 0.58 mA/um a layer, 0.88 mA/um in the m2 exit
+     - 0.44 mA
+     - 0.73 mA/um a layer, 1.10 mA/um in the m2 exit
      - 2.8 mA/um
    * - Drain bus, half the cell to its pin's far end
      - m3 over m2, 2.0 um, via2 along its length
-     - 4.38 mA
-     - 1.60 mA/um in m3, 0.59 mA/um in m2
+     - 5.51 mA
+     - 2.00 mA/um in m3, 0.75 mA/um in m2
      - 6.8 and 2.8 mA/um
    * - Strip contacts, li to m1 (about 13 mcon a strip)
      - mcon
-     - 0.35 mA
-     - 0.027 mA a cut
+     - 0.44 mA
+     - 0.034 mA a cut
      - 0.36 mA a cut
    * - Bias supply bus to the vdd pin
      - m4, 1.0 um
-     - 1.09 mA
-     - 1.09 mA/um
+     - 1.39 mA
+     - 1.39 mA/um
      - 6.8 mA/um
    * - Mirror group supply risers (XMp1, XMp2, XMpr, XMt, XMb1)
-     - three m3 risers of 0.4 um, one via3 and a via2 a track each
-     - 1.11 mA
-     - 0.93 mA/um, 0.37 mA a cut
+     - four m3 risers of 0.4 um, one via3 and a via2 a track each
+     - 1.29 mA
+     - 0.81 mA/um, 0.32 mA a cut
      - 6.8 mA/um, 0.48 mA a cut
    * - Mirror group VGB risers (XMpr's drain)
-     - two m3 risers of 0.4 um, one via3 and a via2 a track each
-     - 0.70 mA
-     - 0.88 mA/um, 0.35 mA a cut
+     - three m3 risers of 0.4 um, one via3 and a via2 a track each
+     - 0.82 mA
+     - 0.68 mA/um, 0.27 mA a cut
      - 6.8 mA/um, 0.48 mA a cut
    * - VGB bus to the replica pair
-     - m4, 0.5 um, two via3 cuts at the replica
-     - 0.70 mA
-     - 1.40 mA/um, 0.35 mA a cut
+     - m4, 0.5 um, four via3 cuts at the replica
+     - 0.82 mA
+     - 1.64 mA/um, 0.20 mA a cut
      - 6.8 mA/um, 0.48 mA a cut
    * - Bias device tracks, XMpr's source in each of its two rows
      - m2, 0.4 um
-     - 0.35 mA
-     - 0.88 mA/um
+     - 0.41 mA
+     - 1.02 mA/um
      - 2.8 mA/um
 
-Before this account the mirror group reached its supply bus through one via3 and one via2 a track
-on a single riser, and its VGB bus the same way, so at the fast corner 1.11 mA and 0.70 mA ran
-through cuts rated for 0.48 mA. The bias layout now gives VDD three risers and VGB two in that
-group (``riser_counts`` in the bias script), and ``signoff run signoff/reeline_core.toml`` still
-finds the core clean in DRC and matched in LVS. Every other path is within its limit as drawn.
-Note that the ground bus stays within its limit only while m1 and m2 share the current, so you
-must tap it along its length or at both ends, not through a narrow m2 stub at one end.
+Each riser and via array in the table is held under 0.4 mA a cut. At the fast corner (35.0 mA in
+the cells, 1.09 mA in the bias) the mirror group's cuts carried 0.37 mA on three VDD risers and
+0.35 mA on two VGB risers, and at this crossing those would have come to 0.43 and 0.41 mA, so VDD
+now has four risers and VGB three (``riser_counts`` in the bias script). The via3 where VGB leaves
+the replica went from two cuts at 0.41 mA each to four. Over the 20 mismatch samples at this
+crossing the cells reach 46.1 mA and the bias 1.46 mA, 6% above the figures in the table, and every
+path stays within its limit. With one tap the ground bus carried 45.6 mA to its end at 2.55 mA/um
+a layer.
 
 The lines' gain rose across the band at the fast corner
 -------------------------------------------------------
@@ -1002,3 +1011,64 @@ the mirror current through it falls with the core's current. In a schematic copy
 both resistors' heads, XMpb's Vds - Vdsat moves from 29.9 to 32.4 mV at ss, 1.62 V, 85 C with
 passives low, its least case, and from 254 to 258 mV at typical. The heads therefore lower the
 gain slightly at the slow corners and need no change to the core.
+
+The ground bus lifted the far cells' sources
+--------------------------------------------
+
+The extraction holds capacitance only, so no run sees the resistance of the cell row's ground bus,
+and every bench gives the four cells the same source voltage. The bus is 200.5 um of m2 (9.0 um
+wide) over m1 (8.86 um), joined by via1 along its length. Both sheets are 0.125 ohm/sq, so the
+bus has 0.125 / (9.0 + 8.86) = 7.0 mohm a micron, 1.40 ohm end to end. Each cell's current enters
+it through the M1 source strips across the middle 24 um of the cell, centred at x = 14.2, 62.1,
+138.4 and 186.3 um, the replica's at 100.3 um, and the bias's at the east end through the bypass
+bank's bottom plate.
+
+At the hottest crossing (ff, 1.98 V, 85 C, passives low) the cells carry 10.71, 10.77, 10.88 and
+11.01 mA, the replica 0.87 mA and the bias 1.39 mA, 45.6 mA in all (``signoff sim
+bench/crossings.toml power --corner fast_hot_high_supply``, extracted core). Taking each cell's
+current at its centre, a tap at the west end alone puts the sources at
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Bus current on the way to it
+     - Rise over the segment
+     - Voltage above the tap
+   * - cell 1, 14.2 um from the tap
+     - 45.6 mA
+     - 7.0 mohm/um x 45.6 mA x 14.2 um = 4.5 mV
+     - 4.5 mV
+   * - cell 2, 47.9 um further
+     - 34.9 mA
+     - 11.7 mV
+     - 16.3 mV
+   * - cell 3, 76.3 um further
+     - 24.2 mA, then 23.3 mA past the replica
+     - 12.7 mV
+     - 28.9 mV
+   * - cell 4, 47.9 um further
+     - 12.4 mA
+     - 4.2 mV
+     - 33.1 mV
+
+so the sources differ by 28.5 mV. With gm/Id near 10 /V in the cells, that would move the far
+cells' currents by more than 20% against the near ones, which no bench shows. At the typical
+corner the same sum gives 2.8 to 21.9 mV.
+
+With a tap at each end the west tap takes each current times its distance from the east end,
+over the bus's length: (10.71 x 186.3 + 10.77 x 138.4 + 0.87 x 100.3 + 10.88 x 62.1 + 11.01 x
+14.2) / 200.5 = 22.0 mA. The east tap takes the other 23.7 mA, the bias's 1.39 mA among them.
+The sources then sit 2.2, 6.0, 6.0 and 2.2 mV above ground (cell 2 at 7.0 mohm/um x 22.0 mA x
+14.2 um + 7.0 mohm/um x 11.3 mA x 47.9 um = 6.0 mV), so the cells differ by 3.8 mV at most.
+Spreading each cell's current over its 26 strips gives 1.9, 5.7, 5.7 and 1.9 mV, the same
+difference. The worst of the 20 mismatch samples at that crossing draws 46.1 mA in the cells, and
+the difference scales to 4.0 mV, so the inner cells carry about 4% less than the outer ones.
+
+The core now taps the bus at both ends (``layout/reeline_core.tcl``), each tap an m3 plate of
+11.8 um by 8.74 um between the core's edge and the g1 or g4 column, tied to the bus by 588 via2
+cuts and labelled vss. The chip's ground must join both taps. With one tap the bus would have to
+be about six times as wide to hold the difference under 5 mV. ``make layout`` finds the core clean
+in Magic's full DRC, and ``signoff run signoff/reeline_core.toml`` finds no error in the kit's
+KLayout deck, matches the schematic in LVS with the two vss pins and still catches the planted VGB
+via fault.

@@ -34,10 +34,15 @@ proc core_build {here} {
         erase labels
     }
 
-    # Label ground along the row's bus on the bottom edge, so that the cells' 28 mA returns
-    # straight into the chip's ground and not along the bias's narrow wires.
-    reeline::pin vss metal2 0 0 $row_width 1.0
-    puts [format "core: pin vss   m2 bottom edge, x 0 to %.2f um" $row_width]
+    # Tap the row's ground bus at both ends on m3, between the core's edges and the g1 and g4
+    # columns. The bus is 1.4 ohm end to end, and one tap left the far cells' sources up to
+    # 28 mV above the near ones at the highest current, against 3.8 mV with two.
+    set tap [expr {[lindex [dict get $row g1] 1] - 0.4}]
+    foreach {x1 x2} [list 0 $tap [expr {$row_width - $tap}] $row_width] {
+        reeline::rect via2 [expr {$x1 + 0.2}] 0.2 [expr {$x2 - 0.2}] 8.54
+        reeline::pin vss metal3 $x1 0 $x2 8.74
+        puts [format "core: pin vss   m3 bus tap, x %.2f to %.2f um" $x1 $x2]
+    }
 
     # run the ground bus on into the bottom plate
     lassign [dict get $bias vss] x1 y1 x2 y2

@@ -109,11 +109,12 @@ core is 1020.9 um by 32.7 um.
 | d1 to d4 | met3 | top, facing the drain line | x 14.2, 62.1, 138.4, 186.3 |
 | xa1 to xa4, xb1 to xb4 | met3 | top, side by side for Lp | xa x 43.1, 91.0, 109.5, 157.4; xb x 33.7, 81.6, 118.9, 166.8 |
 | cg1 to cg4 | met3 | top, beside xb for Lg | x 27.8, 75.7, 124.8, 172.7 |
-| vss | met2 | bottom, the cell row's ground bus | x 0 to 200.5 |
+| vss | met3 | bottom, a tap at each end of the cell row's ground bus | x 0 to 11.8 and 188.7 to 200.5 |
 | vgb, xr, sense, vdd, vcas | met4 | east | y 0.45, 1.85, 2.65, 5.0, 17.5 |
 
-Positions are the centres of the pins. The top netlist ties xr to sense, which closes the replica
-loop outside the core so that a testbench can break it there.
+Positions are the centres of the pins, and the spans for vss. The chip's ground must join both vss
+taps, because the 1.4 ohm bus between them carries the cells' current. The top netlist ties xr to
+sense, which closes the replica loop outside the core so that a testbench can break it there.
 
 ## Setting up
 
