@@ -336,18 +336,18 @@ Current density of the drawn core
 ---------------------------------
 
 Every strip, via array, column and bus that carries DC current in the core is listed below at the
-currents of the hottest, highest-current crossing, ff at 1.98 V and 85 C with passives low: 11.01 mA
-in cell 4, 43.4 mA in the four cells and 1.39 mA in the bias (``signoff sim bench/crossings.toml
-power --corner fast_hot_high_supply``, on the extracted core). The mirror group's device currents
-come from a schematic copy of the bias at the same crossing: 1.29 mA from VDD, of which XMpr
-sends 0.82 mA into VGB. The limits are the average DC figures at Tj 90 C of the technology LEF of
-the kit's sky130_fd_sc_hd library (nominal corner), layer entries met1 to met4 and mcon to via3:
-2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for
-mcon, via and via2 or via3. The geometry is the layout script's own, and the cut counts were read
-from the written GDS. A strip or bus drawn on two layers of equal sheet resistance is taken to
-share its current equally, and one of m2 and m3 in the ratio of their sheets (0.125 and
-0.047 ohm/sq). The ground bus's current is split between its two taps as worked out in the note
-on the ground bus below.
+currents of the hottest, highest-current crossing, ff at 1.98 V and 85 C with passives low:
+11.01 mA in cell 4, 43.4 mA in the four cells and 1.39 mA in the bias (``signoff sim
+bench/crossings.toml power --corner fast_hot_high_supply``, on the extracted core). The mirror
+group's device currents come from a scratch deck of the bias alone at the same crossing, through
+``signoff sim`` on the schematic: 1.29 mA from VDD, of which XMpr sends 0.82 mA into VGB. The
+limits are the average DC figures at Tj 90 C of the technology LEF of the kit's sky130_fd_sc_hd
+library (nominal corner), layer entries met1 to met4 and mcon to via3: 2.8 mA/um on met1 and met2,
+6.8 mA/um on met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2 or via3. The
+geometry is the layout script's own, and the cut counts were read from the written GDS. A strip
+or bus drawn on two layers of equal sheet resistance is taken to share its current equally, and
+one of m2 and m3 in the ratio of their sheets (0.125 and 0.047 ohm/sq). The ground bus's current
+is split between its two taps as worked out in the note on the ground bus below.
 
 .. list-table::
    :header-rows: 1
