@@ -1019,9 +1019,9 @@ The extraction holds capacitance only, so no run sees the resistance of the cell
 and every bench gives the four cells the same source voltage. The bus is 200.5 um of m2 (9.0 um
 wide) over m1 (8.86 um), joined by via1 along its length. Both sheets are 0.125 ohm/sq, so the
 bus has 0.125 / (9.0 + 8.86) = 7.0 mohm a micron, 1.40 ohm end to end. Each cell's current enters
-it through the M1 source strips across the middle 24 um of the cell, centred at x = 14.2, 62.1,
-138.4 and 186.3 um, the replica's at 100.3 um, and the bias's at the east end through the bypass
-bank's bottom plate.
+it through its 26 M1 source strips, spread over 24 um and centred at x = 14.2, 62.1, 138.4 and
+186.3 um, the replica's at 100.3 um, and the bias's at the east end through the bypass bank's
+bottom plate.
 
 At the hottest crossing (ff, 1.98 V, 85 C, passives low) the cells carry 10.71, 10.77, 10.88 and
 11.01 mA, the replica 0.87 mA and the bias 1.39 mA, 45.6 mA in all (``signoff sim
