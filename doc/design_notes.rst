@@ -957,9 +957,9 @@ Rb's and Rcp's heads lower the cell current by up to 3%
 
 Inside the drawn core, Rb (4 um by 110 um) and Rcp (0.5 um by 130 um) are res_generic_po without
 heads in the schematic and in the extraction, and LVS compares them as drawn. The core's
-schematic stays as it is, and the heads' effect is given here. The kit's generator draws 11 contacts across
-each end of Rb and one across each end of Rcp. The bodies below come from a plain ngspice deck of
-each resistor with the kit's corner libraries.
+schematic stays as it is, and the heads' effect is given here. The kit's generator draws 11
+contacts across each end of Rb and one across each end of Rcp. The bodies below come from a plain
+ngspice deck of each resistor with the kit's corner libraries.
 
 .. list-table::
    :header-rows: 1
