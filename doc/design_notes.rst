@@ -950,7 +950,9 @@ stretch row of 1.5 for the reason given in the note on the re-tuned peaking. The
 the lines' mode near their cut-off, seen at the first cell's cascode gate. With the network as
 drawn before and its heads added, Rg's 8.9 ohm damped it to 361 ps (Q 7.6) at slow and 400 ps
 (Q 8.4) at slow_cold (a scratch copy of the ``stability`` deck through ``signoff sim``, extracted
-core), and the sign-off run before the heads gave 450 ps (Q 9.5) at slow_cold.
+core), and the sign-off run before the heads gave 450 ps (Q 9.5) at slow_cold. With the planted
+fault, which writes Lg as 20 nH, k_min falls to -0.85, -1.10, -0.84 and -10.2 at typical, slow,
+fast and slow_cold (``sparam`` on a patched scratch copy, extracted core).
 
 Rb's and Rcp's heads lower the cell current by up to 3%
 -------------------------------------------------------
