@@ -865,47 +865,80 @@ read from the same runs.
      - 1.66 / 1.60 / 1.11 / 1.72
      - 0.59 dB
    * - 3
+     - 8 by 11.2 um (23), 80 at typical
+     - as 2
+     - 1.66 / 1.59 / 1.12 / 1.71
+     - 0.67 dB
+   * - 4
      - as 0
      - 60 by 1.65 um (176), 3.0 at typical
      - 1.64 / 1.53 / 1.13 / 1.66
      - 0.83 dB
-   * - 4
+   * - 5
      - as 0
      - as 2
      - 1.72 / 1.65 / 1.15 / 1.79
      - 0.86 dB
-   * - 5
+   * - 6
      - as 0
      - 150 by 1.65 um (440), 1.2 at typical
      - 1.77 / 1.74 / 1.16 / 1.87
      - 0.88 dB
-   * - 6
+   * - 7
+     - 4 by 5.5 um (11), 93 at typical
+     - as 2
+     - 1.69 / 1.63 / 1.13 / 1.76
+     - 0.73 dB
+   * - 8
      - 8 by 13.3 um (23), 93 at typical
      - as 2
      - 1.69 / 1.62 / 1.14 / 1.75
      - 0.80 dB
-   * - 7
-     - 1.5 by 1.65 um (4), 126 at typical
+   * - 9
+     - 3 by 3.8 um (8), 97 at typical
      - as 2
-     - 1.75 / 1.70 / 1.14 / 1.84
-     - 0.81 dB
-   * - 8 (kept)
+     - 1.70 / 1.64 / 1.13 / 1.78
+     - 0.72 dB
+   * - 10
+     - 2 by 1.65 um (5), 98 at typical
+     - as 2
+     - 1.70 / 1.65 / 1.11 / 1.79
+     - 0.60 dB
+   * - 11 (kept)
      - 2 by 2 um (5), 108 / 149 / 64
      - as 2
      - 1.72 / 1.67 / 1.13 / 1.80
      - 0.69 dB
+   * - 12
+     - 2 by 2.5 um (5), 118 at typical
+     - as 2
+     - 1.74 / 1.68 / 1.14 / 1.83
+     - 0.82 dB
+   * - 13
+     - 1.5 by 1.65 um (4), 126 at typical
+     - as 2
+     - 1.75 / 1.70 / 1.14 / 1.84
+     - 0.81 dB
+   * - 14
+     - as 11
+     - as 6
+     - 1.77 / 1.76 / 1.14 / 1.89
+     - 0.71 dB
 
 Attempt 1 shows that cutting Rp back to 80 ohm at typical costs bandwidth, and attempt 2 that Rg
 drawn wide recovers most of it. Rg is now 100 um by 1.65 um, the generator's least length, where
-293 contacts an end leave 1.0 ohm of heads at typical, 1.8 ohm in all. At 60 um (attempt 3) the
-slow corner kept only 1.53, and 150 um (attempt 5) gains 0.09 at slow for half as much width again.
-Attempts 3 to 5 also show that a larger Rp lifts the slow edge and the fast peak together. A narrow
-Rp splits them, because its heads make up most of its value and the contacts' own spread (61 to
-214 ohm) is wider than the poly's. Drawn 2 um wide, Rp reads 149 ohm at slow and 64 ohm at fast,
-so the slow edge rises while the fast peak falls to 0.69 dB. At 1.5 um (attempt 7) it cannot
-come down to about 107 ohm without going under the least length, and its fast peak rises to
-0.81 dB. Rf is 1 um by 16.7 um, 998 ohm with its two 73 ohm heads at typical. The attempts drew
-it 17.7 um long, and the kept row above and the table below come from its final length.
+293 contacts an end leave 1.0 ohm of heads at typical, 1.8 ohm in all. At 60 um (attempt 4) the
+slow corner kept only 1.53, and 150 um (attempts 6 and 14) gains 0.09 at slow for half as much
+width again. Attempts 3, 5, 7 and 8 show that a larger Rp lifts the slow edge and the fast peak
+together, and that a wide Rp, whose heads are a small part of it, does no better than a narrow one
+of the same value at typical. A narrow Rp splits the two, because its heads make up most of its
+value and the contacts' own spread (61 to 214 ohm) is wider than the poly's. Drawn 2 um wide, Rp
+reads 149 ohm at slow and 64 ohm at fast, so the slow edge rises while the fast peak falls to
+0.69 dB. From there, a shorter Rp (attempt 10) lowers both the fast peak and the slow edge, and a
+longer one or one 1.5 um wide (attempts 12 and 13) raises both, the fast peak past 0.8 dB. At 3 um
+(attempt 9) Rp falls between the 4 um and 2 um drawings. Rf is 1 um by 16.7 um, 998 ohm with its
+two 73 ohm heads at typical. The attempts drew it 17.7 um long, and the kept row above and the
+table below come from its final length.
 
 The kept network was run with ``signoff sim signoff/reeline.toml gm``, ``sparam`` and
 ``stability`` at each corner, ``--samples 0``, on the extracted core.
