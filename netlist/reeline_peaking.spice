@@ -2,9 +2,9 @@
 
 .subckt reeline_peaking xa xb cg vcas vss
 
-* interstage coil (70 pH) damped by 106 ohm with its heads
+* interstage coil (70 pH) damped by 108 ohm with its heads
 * The shunt resistor sets the Gm peak at the fast corner, where the cascode source is least damped.
-* It is drawn narrow, so that its heads (58 of its 106 ohm at typical) carry the contacts' wide
+* It is drawn narrow, so that its heads (58 of its 108 ohm at typical) carry the contacts' wide
 * corner spread: 149 ohm at the slow corner lifts its Gm edge, and 64 ohm at the fast corner
 * holds its Gm peak near 0.7 dB. A resistor in series with Lp would carry the cell current and
 * cost more bandwidth at slow for the same peak.
