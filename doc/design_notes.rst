@@ -314,7 +314,7 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
    * - xa, M1 drain to its pin
      - 28.9 um by 9 um plate, then a 22.2 um by 9 um column
      - 22 pH
-     - Lp, 70 pH across 80 ohm
+     - Lp, 70 pH across 108 ohm with its heads
    * - xb, M2 source to its pin
      - 19.5 um by 9 um plate, then a 12.8 um by 9 um column
      - 11 pH
@@ -322,7 +322,7 @@ The routes inside the core are estimated with 0.2 l [ln(2l/(w+t)) + 0.5] nH, l i
    * - cg, M2 gate to its pin
      - 3.4 um by 2 um column
      - 0.9 pH
-     - Lg, 20 pH behind 1 ohm
+     - Lg, 20 pH behind 1.8 ohm with its heads
    * - g, M1 gate to its pin
      - 10.1 um by 4 um column
      - 3.9 pH
@@ -336,15 +336,18 @@ Current density of the drawn core
 ---------------------------------
 
 Every strip, via array, column and bus that carries DC current in the core is listed below at the
-fast corner's currents, which are the largest: 8.75 mA in cell 4, 35.0 mA in the four cells and
-1.09 mA in the bias (``power`` in ``signoff sim signoff/reeline.toml power --corner fast``, on the
-extracted core). The replica carries 4/50 of a cell, 0.70 mA. The limits are the average DC
-figures at Tj 90 C of the technology LEF of the kit's sky130_fd_sc_hd library (nominal corner),
-layer entries met1 to met4 and mcon to via3: 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and
-met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2 or via3. The geometry is the
-layout script's own, and the cut counts were read from the written GDS. A strip or bus drawn on
-two layers of equal sheet resistance is taken to share its current equally, and one of m2 and m3
-in the ratio of their sheets (0.125 and 0.047 ohm/sq).
+currents of the hottest, highest-current crossing, ff at 1.98 V and 85 C with passives low:
+11.01 mA in cell 4, 43.4 mA in the four cells and 1.39 mA in the bias (``signoff sim
+bench/crossings.toml power --corner fast_hot_high_supply``, on the extracted core). The mirror
+group's device currents come from a scratch deck of the bias alone at the same crossing, through
+``signoff sim`` on the schematic: 1.29 mA from VDD, of which XMpr sends 0.82 mA into VGB. The
+limits are the average DC figures at Tj 90 C of the technology LEF of the kit's sky130_fd_sc_hd
+library (nominal corner), layer entries met1 to met4 and mcon to via3: 2.8 mA/um on met1 and met2,
+6.8 mA/um on met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2 or via3. The
+geometry is the layout script's own, and the cut counts were read from the written GDS. A strip
+or bus drawn on two layers of equal sheet resistance is taken to share its current equally, and
+one of m2 and m3 in the ratio of their sheets (0.125 and 0.047 ohm/sq). The ground bus's current
+is split between its two taps as worked out in the note on the ground bus below.
 
 .. list-table::
    :header-rows: 1
@@ -356,77 +359,83 @@ in the ratio of their sheets (0.125 and 0.047 ohm/sq).
      - Limit
    * - M1 source strip to the ground bus (26 a cell, two fingers each)
      - m1 and m2, 0.30 um, then m2 0.40 um
-     - 0.35 mA
-     - 0.58 mA/um a layer, 0.88 mA/um in the m2 exit
+     - 0.44 mA
+     - 0.73 mA/um a layer, 1.10 mA/um in the m2 exit
      - 2.8 mA/um
-   * - Cell row ground bus, all four cells and the bias to one end
+   * - Cell row ground bus, into the nearer of its two taps
      - m2 9.0 um over m1 8.86 um, via1 along its length
-     - 36.1 mA
-     - 2.02 mA/um a layer
+     - 23.7 mA
+     - 1.33 mA/um a layer
      - 2.8 mA/um
+   * - Ground bus taps, one at each end of the row
+     - m3, 11.8 um by 8.74 um, 588 via2 cuts
+     - 23.7 mA
+     - 2.0 mA/um, 0.040 mA a cut
+     - 6.8 mA/um, 0.48 mA a cut
    * - M1 drain strip up to the lower plate (25 a cell)
      - m1 0.26 um, four via and via2 stacks
-     - 0.35 mA
-     - 1.35 mA/um, 0.088 mA a cut
+     - 0.44 mA
+     - 1.69 mA/um, 0.11 mA a cut
      - 2.8 mA/um, 0.29 and 0.48 mA a cut
    * - Interstage plates and the xa and xb columns
      - m3, 9.0 um
-     - 8.75 mA
-     - 0.97 mA/um
+     - 11.0 mA
+     - 1.22 mA/um
      - 6.8 mA/um
    * - M2 source strip down from the upper plate (26 a cell)
      - m1 0.26 um, four via and via2 stacks
-     - 0.35 mA
-     - 1.35 mA/um, 0.088 mA a cut
+     - 0.44 mA
+     - 1.69 mA/um, 0.11 mA a cut
      - 2.8 mA/um, 0.29 and 0.48 mA a cut
    * - M2 drain strip to the drain bus (25 a cell)
      - m1 and m2, 0.30 um, then m2 0.40 um
-     - 0.35 mA
-     - 0.58 mA/um a layer, 0.88 mA/um in the m2 exit
+     - 0.44 mA
+     - 0.73 mA/um a layer, 1.10 mA/um in the m2 exit
      - 2.8 mA/um
    * - Drain bus, half the cell to its pin's far end
      - m3 over m2, 2.0 um, via2 along its length
-     - 4.38 mA
-     - 1.60 mA/um in m3, 0.59 mA/um in m2
+     - 5.51 mA
+     - 2.00 mA/um in m3, 0.75 mA/um in m2
      - 6.8 and 2.8 mA/um
    * - Strip contacts, li to m1 (about 13 mcon a strip)
      - mcon
-     - 0.35 mA
-     - 0.027 mA a cut
+     - 0.44 mA
+     - 0.034 mA a cut
      - 0.36 mA a cut
    * - Bias supply bus to the vdd pin
      - m4, 1.0 um
-     - 1.09 mA
-     - 1.09 mA/um
+     - 1.39 mA
+     - 1.39 mA/um
      - 6.8 mA/um
    * - Mirror group supply risers (XMp1, XMp2, XMpr, XMt, XMb1)
-     - three m3 risers of 0.4 um, one via3 and a via2 a track each
-     - 1.11 mA
-     - 0.93 mA/um, 0.37 mA a cut
+     - four m3 risers of 0.4 um, one via3 and a via2 a track each
+     - 1.29 mA
+     - 0.81 mA/um, 0.32 mA a cut
      - 6.8 mA/um, 0.48 mA a cut
    * - Mirror group VGB risers (XMpr's drain)
-     - two m3 risers of 0.4 um, one via3 and a via2 a track each
-     - 0.70 mA
-     - 0.88 mA/um, 0.35 mA a cut
+     - three m3 risers of 0.4 um, one via3 and a via2 a track each
+     - 0.82 mA
+     - 0.68 mA/um, 0.27 mA a cut
      - 6.8 mA/um, 0.48 mA a cut
    * - VGB bus to the replica pair
-     - m4, 0.5 um, two via3 cuts at the replica
-     - 0.70 mA
-     - 1.40 mA/um, 0.35 mA a cut
+     - m4, 0.5 um, four via3 cuts at the replica
+     - 0.82 mA
+     - 1.64 mA/um, 0.20 mA a cut
      - 6.8 mA/um, 0.48 mA a cut
    * - Bias device tracks, XMpr's source in each of its two rows
      - m2, 0.4 um
-     - 0.35 mA
-     - 0.88 mA/um
+     - 0.41 mA
+     - 1.02 mA/um
      - 2.8 mA/um
 
-Before this account the mirror group reached its supply bus through one via3 and one via2 a track
-on a single riser, and its VGB bus the same way, so at the fast corner 1.11 mA and 0.70 mA ran
-through cuts rated for 0.48 mA. The bias layout now gives VDD three risers and VGB two in that
-group (``riser_counts`` in the bias script), and ``signoff run signoff/reeline_core.toml`` still
-finds the core clean in DRC and matched in LVS. Every other path is within its limit as drawn.
-Note that the ground bus stays within its limit only while m1 and m2 share the current, so you
-must tap it along its length or at both ends, not through a narrow m2 stub at one end.
+Each riser and via array in the table is held under 0.4 mA a cut. At the fast corner (35.0 mA in
+the cells, 1.09 mA in the bias) the mirror group's cuts carried 0.37 mA on three VDD risers and
+0.35 mA on two VGB risers, and at this crossing those would have come to 0.43 and 0.41 mA, so VDD
+now has four risers and VGB three (``riser_counts`` in the bias script). The via3 where VGB leaves
+the replica went from two cuts at 0.41 mA each to four. Over the 20 mismatch samples at this
+crossing the cells reach 46.1 mA and the bias 1.46 mA, 6% above the figures in the table, and every
+path stays within its limit. With one tap the ground bus carried 45.6 mA to its end at 2.55 mA/um
+a layer.
 
 The lines' gain rose across the band at the fast corner
 -------------------------------------------------------
@@ -870,3 +879,289 @@ OUT). Its output impedance read 67 ohm at 0.1 MHz, rose to 70 ohm near 1 GHz and
 beside R + sL, which the package carries as a capacitor of its own at the follower's output. The
 stand-in still misses by 3.3%, with a negative L, and the fit refuses it. A real follower with its
 input source impedance near its own 1/gm has to be checked on its own bench when it is drawn.
+
+The contact heads cost the peaking its bandwidth
+------------------------------------------------
+
+Each poly resistor outside the core now carries its contact heads, the kit's rcp1 (145.28 ohm at
+typical, 213.88 at res high, 61.28 at res low, tc1 1.249e-3) over the contacts that the kit's
+generator draws across each end, max(1, floor((w - 0.14) / 0.34)). On the peaking network as it
+was drawn, Rp (4 um by 6.64 um, 11 contacts) gained 26 to 39 ohm and Rg (20 um by 0.415 um,
+58 contacts) 5 to 7 ohm, and the peaked cell's Gm bandwidth fell to 1.47, 1.32, 1.10 and 1.42
+times the plain cascode's at typical, slow, fast and slow_cold, against 1.71, 1.70, 1.14 and 1.81
+before. Rg's heads are the cause, because every ohm there raises the cascode's source impedance.
+Note also that Rg's 0.415 um lies under the kit generator's least length for res_generic_po,
+1.65 um, so it could not have been drawn as written.
+
+Each attempt below was a scratch copy of the ``gm`` deck with its own peaking network, run through
+``signoff sim`` at the four corners on the extracted core. The resistances are those of the
+corner, heads included, from a plain ngspice deck of each resistor with the kit's corner
+libraries. The Gm peak is the largest magnitude of Gm over its 100 MHz value at the fast corner,
+read from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rp, w by l (contacts), ohm at typical / slow / fast
+     - Rg, w by l (contacts), ohm at typical / slow / fast
+     - gm.bw_ratio, typical / slow / fast / slow_cold
+     - Gm peak at fast
+   * - 0, as drawn
+     - 4 by 6.64 um (11), 107 / 136 / 79
+     - 20 by 0.415 um (58), 6.0 / 8.9 / 2.7
+     - 1.47 / 1.32 / 1.10 / 1.42
+     - 0.78 dB
+   * - 1
+     - 4 by 4.45 um (11), 80 at typical
+     - as 0
+     - 1.43 / 1.30 / 1.06 / 1.39
+     - 0.55 dB
+   * - 2
+     - as 1
+     - 100 by 1.65 um (293), 1.8 / 2.5 / 1.1
+     - 1.66 / 1.60 / 1.11 / 1.72
+     - 0.59 dB
+   * - 3
+     - 8 by 11.2 um (23), 80 at typical
+     - as 2
+     - 1.66 / 1.59 / 1.12 / 1.71
+     - 0.67 dB
+   * - 4
+     - as 0
+     - 60 by 1.65 um (176), 3.0 at typical
+     - 1.64 / 1.53 / 1.13 / 1.66
+     - 0.83 dB
+   * - 5
+     - as 0
+     - as 2
+     - 1.72 / 1.65 / 1.15 / 1.79
+     - 0.86 dB
+   * - 6
+     - as 0
+     - 150 by 1.65 um (440), 1.2 at typical
+     - 1.77 / 1.74 / 1.16 / 1.87
+     - 0.88 dB
+   * - 7
+     - 4 by 5.5 um (11), 93 at typical
+     - as 2
+     - 1.69 / 1.63 / 1.13 / 1.76
+     - 0.73 dB
+   * - 8
+     - 8 by 13.3 um (23), 93 at typical
+     - as 2
+     - 1.69 / 1.62 / 1.14 / 1.75
+     - 0.80 dB
+   * - 9
+     - 3 by 3.8 um (8), 97 at typical
+     - as 2
+     - 1.70 / 1.64 / 1.13 / 1.78
+     - 0.72 dB
+   * - 10
+     - 2 by 1.65 um (5), 98 at typical
+     - as 2
+     - 1.70 / 1.65 / 1.11 / 1.79
+     - 0.60 dB
+   * - 11 (kept)
+     - 2 by 2 um (5), 108 / 149 / 64
+     - as 2
+     - 1.72 / 1.67 / 1.13 / 1.80
+     - 0.69 dB
+   * - 12
+     - 2 by 2.5 um (5), 118 at typical
+     - as 2
+     - 1.74 / 1.68 / 1.14 / 1.83
+     - 0.82 dB
+   * - 13
+     - 1.5 by 1.65 um (4), 126 at typical
+     - as 2
+     - 1.75 / 1.70 / 1.14 / 1.84
+     - 0.81 dB
+   * - 14
+     - as 11
+     - as 6
+     - 1.77 / 1.76 / 1.14 / 1.89
+     - 0.71 dB
+
+Attempt 1 shows that cutting Rp back to 80 ohm at typical costs bandwidth, and attempt 2 that Rg
+drawn wide recovers most of it. Rg is now 100 um by 1.65 um, the generator's least length, where
+293 contacts an end leave 1.0 ohm of heads at typical, 1.8 ohm in all. At 60 um (attempt 4) the
+slow corner kept only 1.53, and 150 um (attempts 6 and 14) gains 0.09 at slow for half as much
+width again. Attempts 3, 5, 7 and 8 show that a larger Rp lifts the slow edge and the fast peak
+together, and that a wide Rp, whose heads are a small part of it, does no better than a narrow one
+of the same value at typical. A narrow Rp splits the two, because its heads make up most of its
+value and the contacts' own spread (61 to 214 ohm) is wider than the poly's. Drawn 2 um wide, Rp
+reads 149 ohm at slow and 64 ohm at fast, so the slow edge rises while the fast peak falls to
+0.69 dB. From there, a shorter Rp (attempt 10) lowers both the fast peak and the slow edge, and a
+longer one or one 1.5 um wide (attempts 12 and 13) raises both, the fast peak past 0.8 dB. At 3 um
+(attempt 9) Rp falls between the 4 um and 2 um drawings. Rf is 1 um by 16.7 um, 998 ohm with its
+two 73 ohm heads at typical. The attempts drew it 17.7 um long, and the kept row above and the
+table below come from its final length.
+
+The kept network was run with ``signoff sim signoff/reeline.toml gm``, ``sparam`` and
+``stability`` at each corner, ``--samples 0``, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow_cold
+   * - Peaked Gm at 4 GHz over 100 MHz (``ratio_4g``)
+     - 0.993
+     - 0.983
+     - 1.002
+     - 0.987
+   * - Gm bandwidth over the plain cascode's (``bw_ratio``)
+     - 1.72
+     - 1.67
+     - 1.13
+     - 1.80
+   * - Least Rollett k, 0.1 to 20 GHz
+     - 5.89
+     - 9.54
+     - 3.74
+     - 5.66
+   * - Ring 5 to 10 ns after the kick (mVpp)
+     - 0.0010
+     - 0.0008
+     - 0.0014
+     - 0.0008
+   * - Slowest decay
+     - 239 ps at 6.73 GHz (Q 5.1, cg4)
+     - 454 ps at 6.78 GHz (Q 9.7, cg1)
+     - 226 ps at 6.83 GHz (Q 4.9, cg4)
+     - 415 ps at 6.73 GHz (Q 8.8, cg1)
+
+The core's own configuration, ``signoff run signoff/reeline_core.toml``, gives 0.989 for the peaked
+cell's Gm at 4 GHz at slow on Magic's own extracted netlist. The fast corner still misses the
+stretch row of 1.5 for the reason given in the note on the re-tuned peaking. The slowest decay is
+the lines' mode near their cut-off, seen at the first cell's cascode gate. With the network as
+drawn before and its heads added, Rg's 8.9 ohm damped it to 361 ps (Q 7.6) at slow and 400 ps
+(Q 8.4) at slow_cold (a scratch copy of the ``stability`` deck through ``signoff sim``, extracted
+core), and the sign-off run before the heads gave 450 ps (Q 9.5) at slow_cold. With the planted
+fault, which writes Lg as 20 nH, k_min falls to -0.85, -1.10, -0.84 and -10.2 at typical, slow,
+fast and slow_cold (``sparam`` on a patched scratch copy, extracted core).
+
+Rb's and Rcp's heads lower the cell current by up to 3%
+-------------------------------------------------------
+
+Inside the drawn core, Rb (4 um by 110 um) and Rcp (0.5 um by 130 um) are res_generic_po without
+heads in the schematic and in the extraction, and LVS compares them as drawn. The core's
+schematic stays as it is, and the heads' effect is given here. The kit's generator draws 11
+contacts across each end of Rb and one across each end of Rcp. The bodies below come from a plain
+ngspice deck of each resistor with the kit's corner libraries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rb's body
+     - Its heads
+     - Cell current from 1 / (mobility x Rb^2)
+     - Cells without and with the heads
+     - Bias branches without and with the heads
+   * - typical
+     - 1341 ohm
+     - 26.4 ohm (2.0%)
+     - -3.8%
+     - 29.06 to 28.35 mA (-2.5%)
+     - 0.964 to 0.940 mA
+   * - slow
+     - 1581 ohm
+     - 40.8 ohm (2.6%)
+     - -5.0%
+     - 24.87 to 24.13 mA (-3.0%)
+     - 0.832 to 0.807 mA
+   * - fast
+     - 1147 ohm
+     - 9.9 ohm (0.9%)
+     - -1.7%
+     - 34.82 to 34.41 mA (-1.2%)
+     - 1.088 to 1.076 mA
+   * - slow_cold
+     - 1416 ohm
+     - 34.5 ohm (2.4%)
+     - -4.7%
+     - 20.19 to 19.60 mA (-2.9%)
+     - 0.674 to 0.654 mA
+   * - ff, 1.98 V, 85 C, passives low
+     - 1281 ohm
+     - 11.7 ohm (0.9%)
+     - -1.8%
+     - 43.37 to 42.83 mA (-1.2%)
+     - 1.386 to 1.368 mA
+
+The currents come from the ``power`` bench through ``signoff sim`` on the extracted core, once as
+extracted and once on a scratch copy of the merged extracted netlist with each head added in series
+as a resistor of the corner's rcp1 over its contacts (a scratch configuration outside
+``signoff/``). The cells lose about 60% of what the square law predicts, because the 1:32 pair
+runs in moderate inversion, where the current follows Rb to a power of about 1.3 rather than 2.
+The heads of Rcp (291 ohm at typical, 2.1% of its 14.1 kohm) leave its drop within 1 mV, because
+the mirror current through it falls with the core's current. In a schematic copy of the bias with
+both resistors' heads, XMpb's Vds - Vdsat moves from 29.9 to 32.4 mV at ss, 1.62 V, 85 C with
+passives low, its least case, and from 254 to 258 mV at typical. The heads therefore lower the
+gain slightly at the slow corners and need no change to the core.
+
+The ground bus lifted the far cells' sources
+--------------------------------------------
+
+The extraction holds capacitance only, so no run sees the resistance of the cell row's ground bus,
+and every bench gives the four cells the same source voltage. The bus is 200.5 um of m2 (9.0 um
+wide) over m1 (8.86 um), joined by via1 along its length. Both sheets are 0.125 ohm/sq, so the
+bus has 0.125 / (9.0 + 8.86) = 7.0 mohm a micron, 1.40 ohm end to end. Each cell's current enters
+it through its 26 M1 source strips, spread over 24 um and centred at x = 14.2, 62.1, 138.4 and
+186.3 um, the replica's at 100.3 um, and the bias's at the east end through the bypass bank's
+bottom plate.
+
+At the hottest crossing (ff, 1.98 V, 85 C, passives low) the cells carry 10.71, 10.77, 10.88 and
+11.01 mA, the replica 0.87 mA and the bias 1.39 mA, 45.6 mA in all (``signoff sim
+bench/crossings.toml power --corner fast_hot_high_supply``, extracted core). Taking each cell's
+current at its centre, a tap at the west end alone puts the sources at
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Bus current on the way to it
+     - Rise over the segment
+     - Voltage above the tap
+   * - cell 1, 14.2 um from the tap
+     - 45.6 mA
+     - 7.0 mohm/um x 45.6 mA x 14.2 um = 4.5 mV
+     - 4.5 mV
+   * - cell 2, 47.9 um further
+     - 34.9 mA
+     - 11.7 mV
+     - 16.3 mV
+   * - cell 3, 76.3 um further
+     - 24.2 mA, then 23.3 mA past the replica
+     - 12.7 mV
+     - 28.9 mV
+   * - cell 4, 47.9 um further
+     - 12.4 mA
+     - 4.2 mV
+     - 33.1 mV
+
+so the sources differ by 28.5 mV. With gm/Id near 10 /V in the cells, that would move the far
+cells' currents by more than 20% against the near ones, which no bench shows. At the typical
+corner the same sum gives 2.8 to 21.9 mV.
+
+With a tap at each end the west tap takes each current times its distance from the east end,
+over the bus's length: (10.71 x 186.3 + 10.77 x 138.4 + 0.87 x 100.3 + 10.88 x 62.1 + 11.01 x
+14.2) / 200.5 = 22.0 mA. The east tap takes the other 23.7 mA, the bias's 1.39 mA among them.
+The sources then sit 2.2, 6.0, 6.0 and 2.2 mV above ground (cell 2 at 7.0 mohm/um x 22.0 mA x
+14.2 um + 7.0 mohm/um x 11.3 mA x 47.9 um = 6.0 mV), so the cells differ by 3.8 mV at most.
+Spreading each cell's current over its 26 strips gives 1.9, 5.7, 5.7 and 1.9 mV, the same
+difference. The worst of the 20 mismatch samples at that crossing draws 46.1 mA in the cells, and
+the difference scales to 4.0 mV, so the inner cells carry about 4% less than the outer ones.
+
+The core now taps the bus at both ends (``layout/reeline_core.tcl``), each tap an m3 plate of
+11.8 um by 8.74 um between the core's edge and the g1 or g4 column, tied to the bus by 588 via2
+cuts and labelled vss. The chip's ground must join both taps. With one tap the bus would have to
+be about six times as wide to hold the difference under 5 mV. ``make layout`` finds the core clean
+in Magic's full DRC, and ``signoff run signoff/reeline_core.toml`` finds no error in the kit's
+KLayout deck, matches the schematic in LVS with the two vss pins and still catches the planted VGB
+via fault.

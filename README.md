@@ -20,8 +20,8 @@ driving the cascode gates (VCAS).
           gate line: 0.92 + 1.30 nH (k = 0) at the end cells, 1.30 + 1.30 nH (k = 0.08) inside
           drain line: 0.35 + 1.07 nH at the end cells, 1.07 + 1.07 nH inside, all at k = 0.16
  cell k:  M1 gate on the gate line, M2 drain on the drain line,
-          Lp (70 pH, 80 ohm across) from M1 drain to M2 source,
-          Lg (20 pH, 1 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
+          Lp (70 pH, 108 ohm across) from M1 drain to M2 source,
+          Lg (20 pH, 1.8 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
 ```
 
 The lines' coupled halves take the gain peak at their cut-off out of the band, and the end cells'
@@ -116,11 +116,12 @@ core is 1020.9 um by 32.7 um.
 | d1 to d4 | met3 | top, facing the drain line | x 14.2, 62.1, 138.4, 186.3 |
 | xa1 to xa4, xb1 to xb4 | met3 | top, side by side for Lp | xa x 43.1, 91.0, 109.5, 157.4; xb x 33.7, 81.6, 118.9, 166.8 |
 | cg1 to cg4 | met3 | top, beside xb for Lg | x 27.8, 75.7, 124.8, 172.7 |
-| vss | met2 | bottom, the cell row's ground bus | x 0 to 200.5 |
+| vss | met3 | bottom, a tap at each end of the cell row's ground bus | x 0 to 11.8 and 188.7 to 200.5 |
 | vgb, xr, sense, vdd, vcas | met4 | east | y 0.45, 1.85, 2.65, 5.0, 17.5 |
 
-Positions are the centres of the pins. The top netlist ties xr to sense, which closes the replica
-loop outside the core so that a testbench can break it there.
+Positions are the centres of the pins, and the spans for vss. The chip's ground must join both vss
+taps, because the 1.4 ohm bus between them carries the cells' current. The top netlist ties xr to
+sense, which closes the replica loop outside the core so that a testbench can break it there.
 
 ## Setting up
 
@@ -260,7 +261,7 @@ core (`make plots`).
 | `make datasheet` | runs every bench on the schematic and p1db at 1.98 V on the extracted core, and writes the datasheet's tables from them and from the last `make signoff` |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
-| `make crossings` | runs every bench and the model bench at the six crossings and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
+| `make crossings` | runs every bench and the model bench at the seven crossings, and the power bench over 20 mismatch samples at the hottest, and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
 | `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, holds a step through both at typical and slow, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` |
 
 ## Files
