@@ -2,7 +2,7 @@
 
 CONFIG := signoff/reeline.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam gm noise p1db power function stability startup replica
+BENCHES := sparam gm noise p1db power function stability startup replica lowend
 CORNER ?= typical
 PDK_ROOT ?= /opt/pdk
 CROSSINGS := slow_cold fast_hot_low_supply slow_passives_low_cold slow_passives_low_hot \
