@@ -5,6 +5,7 @@
 .include poly_resistor.spice
 .include reeline_peaking.spice
 .include reeline_core.spice
+.include reeline_return.spice
 
 * The replica loop closes here, from the replica's internal node to the OTA's sense input.
 .subckt reeline in out vdd vss
@@ -29,18 +30,25 @@ XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
-* gate termination (48 ohm) and VGB bypass (448 pF)
-* Both are sized for the eye at the slicer rather than the flattest S21. Below about 40 MHz the
-* bypass opens and the gate line's gain rises toward twice, which a 2^7-1 pattern at 8 Gb/s sees
-* as baseline wander, so the bypass is 4.4 times the 102 pF that the match needs. The termination
-* sits 30% above the value that flattens S21 at typical, which lifts the fast corner's low end,
-* where its 18% low poly made the gain climb through the band.
-* Large capacitors are arrayed with m. The kit's mult parameter only scales mismatch in ngspice.
-XRtg gate_end vgb_bypass poly_resistor w=10 l=9.9 contacts=29
-XCvgb vgb_bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=246
-* The VGB feed is about 470 ohm, so the gate line and the 1 nF input block of the bench charge
-* with a time constant near 0.7 us at power-up.
-XRvgb vgb vgb_bypass poly_resistor w=1 l=9.8 contacts=2
+* gate termination (38 ohm with its heads) and its return
+* Above a few tens of MHz the line ends in XRb and its 160 pF bypass. Below that the follower holds
+* the return at VGB through XRs (27 ohm), so the line keeps a termination near 50 ohm down to DC.
+* XRb is near sqrt(L / C) of the follower's output inductance and XCb, which keeps the two
+* branches from ringing, and low enough for S11 at 0.1 GHz at slow.
+XRb gate_end bypass poly_resistor w=10 l=5.8 contacts=29
+XCb bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=88
+XRs return gate_end poly_resistor w=10 l=3.5 contacts=29
+Xreturn sense_in return vgb vdd vss reeline_return
+
+* low-end feedback from OUT into the return
+* About a quarter of OUT, low-passed by XCsense and the follower's input, halves the gate line's
+* gain where the drain termination's coupling opens. The divider and XCsense are poly and MIM, as
+* the drain termination is, so the two corners move together. XCblock with the divider has its
+* corner near 150 kHz.
+XCblock out feed sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
+XRfeed feed sense_in poly_resistor w=1 l=650 contacts=2
+XRvgb vgb sense_in poly_resistor w=1 l=204.5 contacts=2
+XCsense sense_in vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * drain line, one centre-tapped coil at each cell, DC from OUT to the cells
 * Every tap has k = 0.16 and 2.48 nH end to end, which with 0.94 pF a node gives 51 ohm. The
@@ -57,10 +65,9 @@ XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
 
-* drain termination (54 ohm), AC-coupled by 102 pF
-* Drawn above the gate's because the short end half puts it straight onto the end tap, and 10%
-* above the flattest value for the fast corner's eye. More would cost S22 at 0.1 GHz at slow.
-XRtd drain_end back_end poly_resistor w=10 l=11.2 contacts=29
+* drain termination (44 ohm with its heads), AC-coupled by 102 pF
+* More would cost S22 at 0.1 GHz at slow, where the poly and the heads are high.
+XRtd drain_end back_end poly_resistor w=10 l=7.0 contacts=29
 XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 
 * cell peaking

@@ -10,11 +10,11 @@ driving the cascode gates (VCAS).
 
 ```
           DC block 1 nF (bench)                          bias tee (bench): 10 uH to VDD, 1 nF, 50 ohm
- IN --||--+--T1--+--T2--+--T3--+--T4--+--Rtg 48--+-- 470 -- VGB
-                 |      |      |      |          |
-               cell1  cell2  cell3  cell4      448 pF
+ IN --||--+--T1--+--T2--+--T3--+--T4--+--+-- Rb 38 -- 160 pF
+                 |      |      |      |  |
+               cell1  cell2  cell3  cell4  +-- Rs 27 -- follower <-- VGB, and OUT through 25 pF, low-passed
                  |      |      |      |
- Rtd 54 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
+ Rtd 44 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
 
  Tk:      a centre-tapped coil, its tap on cell k's node and its halves coupled, with a MIM pad
           gate line: 0.92 + 1.30 nH (k = 0) at the end cells, 1.30 + 1.30 nH (k = 0.08) inside
@@ -25,8 +25,16 @@ driving the cascode gates (VCAS).
 ```
 
 The lines' coupled halves take the gain peak at their cut-off out of the band, and the end cells'
-short outer halves and smaller pads hold the match up to the cut-off. The terminations and the
-gate bypass are drawn for the eye that the slicer sees rather than for the flattest S21.
+short outer halves and smaller pads hold the match up to the cut-off.
+
+The gain stays flat from 1 MHz up, so long patterns see the same gain as short ones. The gate
+line ends in Rb and its bypass in the band, and below a few tens of MHz in Rs and a unity-gain
+follower (`reeline_return`) that holds the return at VGB. The follower is biased from VGB and
+draws about 0.25 mA. Below about 20 MHz the drain termination's 102 pF coupling opens and the
+drain's gain rises toward twice its value in the band. The follower's input therefore takes a
+quarter of OUT through a DC block, low-passed near the drain coupling's own corner, and lowers
+the gate line's gain by the same factor. Every resistor and capacitor of that network is poly
+or MIM, like the drain termination, so its corner follows the drain's over the corners.
 
 The coils are lumped models with a Q of 10 at 4 GHz outside the core. Coil loss is modelled, not
 extracted. Every other resistor and capacitor is a kit device. The core (the four cells and the
@@ -244,7 +252,7 @@ core (`make plots`).
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: `coil` (with `centre_tapped_coil`, the lines' coupled coils), `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking` and the top `reeline` |
+| `netlist/` | one subcircuit a file: `coil` (with `centre_tapped_coil`, the lines' coupled coils), `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `poly_resistor` (a kit poly resistor with its contact heads), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking`, `reeline_return` (the gate termination's return follower) and the top `reeline` |
 | `layout/` | the Magic scripts of the cell row, the bias and the core, the finger merge of the extracted core, and the picture script |
 | `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, the model bench's cell and passives decks, the transistors' PRBS deck with its generated source (`prbs.sp`, `prbs_source.spice` from `prbs_source.tcl`), and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`, `records.toml`) |
 | `meas/` | Tcl that turns the benches' wrdata files into figures, and the table of `make` |
@@ -263,6 +271,7 @@ core (`make plots`).
 | p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points, each M2's peak Vds and Vdg past the 1 dB point and at the top step, the input power at which they reach 1.95 V |
 | power | transient from a 10 us supply ramp | supply power, bias current, each cell's current from its drain coils, VGB, VCAS |
 | function | transient from a 10 us supply ramp, then a -30 dBm tone at 25 us | tone gain |
-| stability | transient from power-up, then 2 fC into each cascode source, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT and every d, xb and cg, and each xb and cg node's decay time constant and Q from 0.2 to 2 ns after the kick into its own cell |
+| stability | transient from power-up, then 2 fC into each cascode source and into the return follower's gain node and output, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT, every d, xb and cg, and the follower's output and input, and each xb and cg node's decay time constant and Q from 0.2 to 2 ns after the kick into its own cell |
 | startup | 10 us supply ramp | time until the mean cell current stays within 5%, peak cell current over its final value |
 | replica | whole amplifier, loop broken between xr and sense outside the core, then a 10 mV step of the target in a closed-loop copy | phase margin, crossover, overshoot, VCAS, least Vds - Vdsat over the bias transistors |
+| lowend | AC from 100 kHz to 2 GHz between a 10 uF block and a 10 mH, 10 uF bias tee | largest \|S21\| from 1 to 100 MHz over its 100 MHz value (`lift_db`) and its frequency, S21 at 1 and 100 MHz |
