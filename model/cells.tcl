@@ -3,12 +3,12 @@
 namespace eval cells {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Cells with their peaking, gate resistance and VGB load, copied into the cell bench
+    # Cells with their peaking and gate resistance, copied into the cell bench
     variable wiring {
         Xpeak1 Xpeak2 Xpeak3 Xpeak4
         XRgate1 XRgate2 XRgate3 XRgate4
         XRcascode1 XRcascode2 XRcascode3 XRcascode4
-        Xcore XRvgb XCvgb
+        Xcore
     }
 
     # Instances of the top that belong to the cells, and every other one is a line element
@@ -230,19 +230,12 @@ proc cells::follower_lines {elements lines name path} {
     join $deck \n
 }
 
-# Wrap the cells' lines in a subcircuit, the VGB load split from the bias by a probe
+# Wrap the cells' lines in a subcircuit, with a probe port beside the bias at VGB
 proc cells::wiring_lines {elements path} {
     variable wiring
     set lines [list ".subckt reeline_cells g1 d1 g2 d2 g3 d3 g4 d4 vgb vgb_load vdd vss xr sense"]
     foreach name $wiring {
         lassign [parts [element $elements $name $path]] instance nodes model parameters
-        if {$name eq "XRvgb"} {
-            set index [lsearch -exact $nodes vgb]
-            if {$index < 0} {
-                error "$path: XRvgb does not reach vgb ([join $nodes])"
-            }
-            lset nodes $index vgb_load
-        }
         lappend lines [join [list $instance {*}$nodes $model {*}$parameters]]
     }
     lappend lines ".ends reeline_cells"

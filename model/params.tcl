@@ -31,14 +31,20 @@ namespace eval params {
     # Kind codes of the line table, and the values that each kind carries
     variable kinds {resistor {1 r} capacitor {2 c} coil {3 {l r}} coupled {4 {l1 l2 m r1 r2}} follower {5 {g0 g1 a1 r l}}}
 
-    # Bounds that a follower's gain and output impedance fits must hold over its whole sweep
+    # Bounds that a follower's gain and output impedance fits must hold up to the fit's top
     variable follower_gain_bound {1.0 1.0}
     variable follower_impedance_bound 2.0
 
+    # Top of the follower's fit
+    # The follower's output holds R + sL within 2% up to about 20 MHz (1.6% at 20 MHz, 8.9% at
+    # 100 MHz at typical), and its open output peaks near 1 GHz. Above the top the gate bypass takes
+    # the return over, so the fit stops there and the element carries R + sL upward.
+    variable follower_top 20e6
+
     # Terminations that a testbench may change, by instance
     variable terminations {
-        GATE_TERM_ELEMENT XRtg
-        GATE_BYPASS_ELEMENT XCvgb
+        GATE_TERM_ELEMENT XRb
+        GATE_BYPASS_ELEMENT XCb
         DRAIN_TERM_ELEMENT XRtd
         DRAIN_BYPASS_ELEMENT XCtd
     }
@@ -490,6 +496,22 @@ proc params::follower {table name} {
     }]
     set impedances [wrdata::complex $table zout_out]
 
+    # Keep the band below the fit's top
+    variable follower_top
+    set band {}
+    foreach x $f {
+        if {$x <= $follower_top} {
+            lappend band [llength $band]
+        }
+    }
+    if {[llength $band] < 8} {
+        error "[dict get $table path]: $name is measured at [llength $band] points up to [expr {$follower_top / 1e6}] MHz, where 8 are needed"
+    }
+    set last [lindex $band end]
+    set f [lrange $f 0 $last]
+    set gains [lrange $gains 0 $last]
+    set impedances [lrange $impedances 0 $last]
+
     # Gain at first order, its x scaled as the cells' Gm
     set fit [fit_gm $f $gains 1]
     lassign $follower_gain_bound magnitude_bound phase_bound
@@ -608,6 +630,11 @@ proc params::drain_drops {lines values} {
     set edges {}
     foreach line $lines {
         set nodes [lassign $line name kind]
+
+        # Skip a follower, whose output reaches the lines through its own resistors only
+        if {$kind eq "follower"} {
+            continue
+        }
         set element [dict get $values $name]
         switch $kind {
             resistor {lappend edges [list {*}$nodes [dict get $element r]]}
@@ -809,7 +836,11 @@ proc params::extract {folder} {
     dict set values LINE_ROWS $rows
     dict set values LINE_NAMES $names
     foreach {key instance} $terminations {
-        dict set values $key [lsearch -exact -index 0 $rows $instance]
+        set index [lsearch -exact -index 0 $rows $instance]
+        if {$index < 0} {
+            error "the lines hold no $instance, the element behind $key"
+        }
+        dict set values $key $index
     }
     dict set report line_elements [llength $rows]
 

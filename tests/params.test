@@ -170,6 +170,17 @@ test params-1.12 {each drain's drop per ampere of each cell follows the halves' 
     }
 } -result {ok ok ok ok ok ok ok}
 
+test params-1.14 {a follower beside the drain line leaves its drops alone} -body {
+    set lines {{Xd1 coil d1 d2} {Xd2 coil d2 d3} {Xd3 coil d3 d4} {Xd4 coil d4 out}
+        {Xreturn follower sense return} {Xs resistor return vss}}
+    set values [dict create Xs {r 30.0}]
+    foreach name {Xd1 Xd2 Xd3 Xd4} {
+        dict set values $name {l 1e-9 r 2.0}
+    }
+    set drops [params::drain_drops $lines $values]
+    near [lindex $drops 0 0] 8.0 1e-9
+} -result ok
+
 test params-1.13 {a drain line with a DC path to ground fails} -body {
     set lines {{Xd1 coil d1 d2} {Xd2 coil d2 d3} {Xd3 coil d3 d4} {Xd4 coil d4 out} {Xleak resistor d2 vss}}
     set values [dict create Xleak {r 1e3}]
@@ -302,20 +313,20 @@ test params-5.1 {every passive of the top netlist sits between its probes and gr
     set lines [cells::line_elements $elements $path]
     lassign [cells::passive_lines $elements $lines $path] deck probes
     set coil [join [lrange [dict get $elements xdrain4] 5 end]]
-    set bypass [join [lrange [dict get $elements xcvgb] 3 end]]
+    set bypass [join [lrange [dict get $elements xcb] 3 end]]
     list [llength $lines] [llength [split $deck \n]] [llength $probes] \
-        [string equal [lsearch -inline -glob [split $deck \n] "XCvgb *"] "XCvgb xcvgb 0 $bypass"] \
+        [string equal [lsearch -inline -glob [split $deck \n] "XCb *"] "XCb xcb 0 $bypass"] \
         [string equal [lsearch -inline -glob [split $deck \n] "Xdrain4_2 *"] \
             "Xdrain4_2 xdrain4_2a 0 xdrain4_2b centre_tapped_coil $coil"] \
         [lsearch -inline -index 0 $lines Xdrain4]
-} -result {21 74 45 1 1 {Xdrain4 coupled drain_mid3 d4 out}}
+} -result {26 82 49 1 1 {Xdrain4 coupled drain_mid3 d4 out}}
 
-test params-5.2 {the cell wiring joins the core's continued line and splits the VGB load from the bias} -body {
+test params-5.2 {the cell wiring joins the core's continued line and leaves VGB to the bias} -body {
     set path [file join $root netlist reeline.spice]
     set lines [split [cells::wiring_lines [cells::instances $path reeline_body] $path] \n]
     list [llength $lines] [lsearch -inline -glob $lines "XRvgb *"] \
         [lrange [regexp -all -inline {\S+} [lsearch -inline -glob $lines "Xcore *"]] end-6 end]
-} -result {17 {XRvgb vgb_load vgb_bypass poly_resistor w=1 l=9.8 contacts=2} {vgb vcas xr sense vdd vss reeline_core}}
+} -result {15 {} {vgb vcas xr sense vdd vss reeline_core}}
 
 test params-5.3 {a continued instance line with a comment reads as one} -body {
     set path [file join $cases top_without_termination.spice]
@@ -357,7 +368,7 @@ test params-5.7 {a top netlist without the cells' parts fails} -body {
 # Top netlist with a follower driving the gate termination's return, its input held at VGB
 # through a resistor and fed from OUT through a capacitor
 proc top_with_follower {name input_part} {
-    set text [record::read_text [file join $::root netlist reeline.spice]]
+    set text [record::read_text [file join $::cases top_without_follower.spice]]
     set lines [join [list "Xreturn return_in vgb_bypass vgb vdd vss reeline_return" \
         "XRreturn return_in vgb poly_resistor w=1 l=40 contacts=2" \
         "XCreturn return_in out sky130_fd_pr__cap_mim_m3_1 w=10 l=10" $input_part] \n]
@@ -444,9 +455,15 @@ test params-6.8 {a follower's output capacitance becomes a capacitor row at its 
         [dict get $numbers vgb_bypass]
 } -result {{5 {22 15 0} {0.9 0.0 1e-10 20.0 1e-9}} {2 {15 0 0} 50e-15 {vgb_bypass to ground}} 15}
 
-test params-6.5 {a follower gain with a second pole in the sweep fails} -body {
-    params::follower [follower_table second 0.85 2e9 12e9 5e9 12.0 0.6e-9 0.0] Xreturn
+test params-6.5 {a follower gain with a second pole below the fit's top fails} -body {
+    params::follower [follower_table second 0.85 20e6 120e6 50e6 12.0 0.6e-9 0.0] Xreturn
 } -returnCodes error -match glob -result {Xreturn gain does not hold at first order*}
+
+test params-6.9 {a follower's peaking far above the fit's top is left out of its gain} -body {
+    set pi [expr {acos(-1.0)}]
+    set values [params::follower [follower_table peaking 0.85 20e6 120e6 30e9 12.0 0.6e-9 0.0] Xreturn]
+    list [near [dict get $values g0] 0.85 1e-2] [near [dict get $values a1] [expr {1.0 / (2 * $pi * 20e6)}] 1e-2]
+} -result {ok ok}
 
 test params-6.6 {a follower sweep without its output impedance fails} -body {
     set table [follower_table known 0.85 2e9 12e9 1e15 12.0 0.6e-9 0.0]

@@ -102,7 +102,7 @@ foreach {name kind nodes values} {
     Xgate4 coupled {gate_mid3 g4 gate_end} {1.24e-9 1.34e-9 0.4 3.4 3.6}
     XCg1 capacitor {g1 vss} 0.561e-12 XCg2 capacitor {g2 vss} 0.562e-12
     XCg3 capacitor {g3 vss} 0.563e-12 XCg4 capacitor {g4 vss} 0.564e-12
-    XRtg resistor {gate_end vgb_bypass} 35.0 XCvgb capacitor {vgb_bypass vss} 100e-12
+    XRb resistor {gate_end vgb_bypass} 35.0 XCb capacitor {vgb_bypass vss} 100e-12
     XRvgb resistor {vgb vgb_bypass} 500.0
     Xdrain1 coupled {drain_end d1 drain_mid1} {1.25e-9 1.35e-9 0.1 3.5 3.7}
     Xdrain2 coupled {drain_mid1 d2 drain_mid2} {1.26e-9 1.36e-9 0.1 3.6 3.8}
@@ -133,7 +133,7 @@ wrdata::write [file join $folder cells_bias.dat] vdd {1.8} \
     cell1_ma {7.21} cell2_ma {7.22} cell3_ma {7.23} cell4_ma {7.24} \
     vgb_v {0.876} vcas_v {1.275} passes {3} moved_mv {0.76}
 
-# Bias at VGB of 200 ohm beside XRvgb and XCvgb
+# Bias at VGB of 200 ohm beside XRvgb and XCb
 set voltages {}
 set loads {}
 foreach f $frequencies {
