@@ -7,8 +7,8 @@ Vtee tee 0 {vdd}
 
 * Coupling parts far below the band
 * The block's 10 uF against 100 ohm and the tee's 10 mH against 50 ohm put their corners near
-* 160 Hz and 800 Hz, over two decades under the lowest swept point, so that the chip alone sets
-* the low end.
+* 160 Hz and 800 Hz, three decades under the 1 MHz from which the lift is read, so that the chip
+* alone sets the low end. The sweep starts at 10 kHz for the datasheet's plot.
 Vport1 source1 0 dc 0 ac 1
 Rport1 source1 p1 50
 Cblock p1 in 10u
@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save p2
 echo "lowend: forward sweep"
-ac dec 50 100k 2g
+ac dec 50 10k 20g
 wrdata lowend.dat v(p2)
 .endc
 .end

@@ -523,17 +523,28 @@ proc params::follower {table name} {
     set g1 [expr {$b1 / $gm_omega}]
     set a1 [expr {[lindex [dict get $fit a] 0] / $gm_omega}]
 
-    # Output impedance as r + s l beside a capacitance c to ground
+    # Output impedance as r + s l, with a capacitance c beside it only where r + s l alone misses
+    # A capacitance fitted in the band would stand at the output far above it too.
+    set omegas [omegas $f]
+    lassign [output_fit $omegas $impedances 0.0] r l
+    set model [lmap w $omegas {list $r [expr {$w * $l}]}]
+    if {$r > 0.0 && $l >= 0.0
+            && [lindex [admittance_error $f $impedances $model] 0] <= $follower_impedance_bound} {
+        set candidates {}
+    } else {
+        set candidates [list 0.0]
+    }
+
     # For a given c, r and l are a straight fit to what is left beside it, so c alone is searched:
     # first over decades from none, then by golden section about the best
-    set omegas [omegas $f]
-    set candidates [list 0.0]
     for {set exponent -18.0} {$exponent <= -10.0} {set exponent [expr {$exponent + 0.25}]} {
         lappend candidates [expr {10.0 ** $exponent}]
     }
-    set errors [lmap c $candidates {lindex [output_fit $omegas $impedances $c] 2}]
-    set best [numeric::least $errors]
-    set c [lindex $candidates $best]
+    set c 0.0
+    if {[llength $candidates] > 0} {
+        set errors [lmap c $candidates {lindex [output_fit $omegas $impedances $c] 2}]
+        set c [lindex $candidates [numeric::least $errors]]
+    }
     if {$c > 0.0} {
         set low [expr {$c / 10.0 ** 0.25}]
         set high [expr {$c * 10.0 ** 0.25}]
