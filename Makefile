@@ -68,8 +68,9 @@ build/extracted/reeline_core_merged.spice: build/layout/reeline_core.gds layout/
 	@tclsh layout/merge_fingers.tcl build/extracted/reeline_core.spice $@
 
 # Pictures for the docs
-PLOTS := sparam noise p1db gm model
+PLOTS := sparam lowend noise p1db gm model
 sparam_corners := typical slow fast slow_cold
+lowend_corners := typical slow fast slow_cold
 noise_corners := typical slow fast slow_cold
 p1db_corners := typical slow fast slow_cold
 gm_corners := slow

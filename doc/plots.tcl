@@ -32,6 +32,16 @@ proc sparam {folder} {
     }
 }
 
+# S21 in dB against frequency in GHz from the low-end bench, the load seeing S21 / 2
+proc lowend {folder} {
+    set table [report::load [file join $folder lowend.dat]]
+    set f [wrdata::scale $table frequency]
+    set s21 [lmap v [wrdata::complex $table v(p2)] {cx::scale $v 2.0}]
+    lmap x $f y [twoport::levels $s21 S21 $f] {
+        list [expr {$x / 1e9}] $y
+    }
+}
+
 # Noise figure in dB against frequency in GHz
 proc noise {folder} {
     set table [report::load [file join $folder noise.dat] 1]
@@ -109,14 +119,14 @@ proc eye {folder} {
 }
 
 if {$argc < 4} {
-    puts stderr "usage: tclsh doc/plots.tcl sparam|noise|p1db|gm|model|eye RUNS OUTPUT CORNER ..."
+    puts stderr "usage: tclsh doc/plots.tcl sparam|lowend|noise|p1db|gm|model|eye RUNS OUTPUT CORNER ..."
     exit 1
 }
 set corners [lassign $argv kind runs output]
 set report::script plots
 
 if {[catch {
-    if {$kind ni {sparam noise p1db gm model eye}} {
+    if {$kind ni {sparam lowend noise p1db gm model eye}} {
         error "no plot of kind '$kind'"
     }
 

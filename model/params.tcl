@@ -528,17 +528,15 @@ proc params::follower {table name} {
     set omegas [omegas $f]
     lassign [output_fit $omegas $impedances 0.0] r l
     set model [lmap w $omegas {list $r [expr {$w * $l}]}]
-    if {$r > 0.0 && $l >= 0.0
-            && [lindex [admittance_error $f $impedances $model] 0] <= $follower_impedance_bound} {
-        set candidates {}
-    } else {
+    set candidates {}
+    if {$r <= 0.0 || $l < 0.0
+            || [lindex [admittance_error $f $impedances $model] 0] > $follower_impedance_bound} {
+        # For a given c, r and l are a straight fit to what is left beside it, so c alone is
+        # searched: first over decades from none, then by golden section about the best
         set candidates [list 0.0]
-    }
-
-    # For a given c, r and l are a straight fit to what is left beside it, so c alone is searched:
-    # first over decades from none, then by golden section about the best
-    for {set exponent -18.0} {$exponent <= -10.0} {set exponent [expr {$exponent + 0.25}]} {
-        lappend candidates [expr {10.0 ** $exponent}]
+        for {set exponent -18.0} {$exponent <= -10.0} {set exponent [expr {$exponent + 0.25}]} {
+            lappend candidates [expr {10.0 ** $exponent}]
+        }
     }
     set c 0.0
     if {[llength $candidates] > 0} {

@@ -434,8 +434,8 @@ test params-6.4 {a follower of known gain, pole, zero and output impedance reads
 } -result {ok ok ok ok ok 1}
 
 test params-6.7 {a follower's output capacitance reads back beside its resistance and inductance} -body {
-    set values [params::follower [follower_table loaded 0.85 2e9 12e9 1e15 60.0 0.3e-9 80e-15] Xreturn]
-    list [near [dict get $values r] 60.0 1e-3] [near [dict get $values l] 0.3e-9 1e-3] [near [dict get $values c] 80e-15 1e-3]
+    set values [params::follower [follower_table loaded 0.85 2e9 12e9 1e15 60.0 300e-9 20e-12] Xreturn]
+    list [near [dict get $values r] 60.0 1e-3] [near [dict get $values l] 300e-9 1e-3] [near [dict get $values c] 20e-12 1e-3]
 } -result {ok ok ok}
 
 test params-6.8 {a follower's output capacitance becomes a capacitor row at its output} -body {
