@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
 report::use numeric wrdata response record
+source [file join [file dirname [file dirname [file normalize [info script]]]] model cells.tcl]
 package require json
 
 if {$argc < 5} {
@@ -171,6 +172,29 @@ proc plain_pole {run} {
     response::pole $f [wrdata::complex $table gm_plain] 0.1e9 20e9 gm_plain
 }
 
+# Add up the drawn area of the MIM capacitors and poly resistor bodies of one subcircuit, by instance
+# A resistor's heads add about 1 um of length at each end, which is left out.
+proc passive_area {path subckt} {
+    set rows {}
+    dict for {key words} [cells::instances $path $subckt] {
+        lassign [cells::parts $words] instance nodes model parameters
+        set values [dict create m 1]
+        foreach parameter $parameters {
+            lassign [split $parameter =] name value
+            dict set values [string tolower $name] $value
+        }
+        if {[string match sky130_fd_pr__cap_mim_* $model]} {
+            set kind capacitor
+        } elseif {$model eq "poly_resistor"} {
+            set kind resistor
+        } else {
+            continue
+        }
+        lappend rows [list $instance $kind [expr {[dict get $values w] * [dict get $values l] * [dict get $values m]}]]
+    }
+    return $rows
+}
+
 # Read M2's peaks and the safe input power from one p1db run, or say that the rating was never reached
 proc stress_figures {folder} {
     set figures [record::figures [file join $folder post.log]]
@@ -292,9 +316,11 @@ if {[catch {
     foreach corner $corners {
         set sparam [record::figures [file join $signoff_run spec sparam $corner post.log]]
         set model [record::figures [file join $signoff_run spec model $corner command.log]]
+        set lowend [record::figures [file join $signoff_run spec lowend $corner post.log]]
         set cells [list $corner]
-        foreach {figures name digits} [list $sparam flat_db 2 $sparam peak_db 2 $sparam peak_ghz 2 \
-                $sparam gd_dev_ps 1 $model s21_error_band_db 2 $model eye_fraction 3 $model eye_jitter_ps 1] {
+        foreach {figures name digits} [list $lowend lift_db 2 $sparam flat_db 2 $sparam peak_db 2 \
+                $sparam peak_ghz 2 $sparam gd_dev_ps 1 $model s21_error_band_db 2 $model eye_fraction 3 \
+                $model eye_long_fraction 3 $model eye_jitter_ps 1] {
             if {![dict exists $figures $name]} {
                 error "$signoff_run: $name is missing at $corner"
             }
@@ -311,6 +337,20 @@ if {[catch {
         lappend stress_rows [list $corner 1.98 {*}[stress_figures \
             [file join $stress_run spec p1db ${corner}_vdd_1.98]]]
     }
+
+    # Passives' area, the top's own and four cells' peaking
+    set area_rows {}
+    set total 0.0
+    foreach {path subckt copies} {netlist/reeline.spice reeline_body 1 netlist/reeline_peaking.spice reeline_peaking 4} {
+        foreach row [passive_area $path $subckt] {
+            lassign $row instance kind area
+            set area [expr {$area * $copies}]
+            set total [expr {$total + $area}]
+            lappend area_rows [list "``$instance``[expr {$copies > 1 ? " (x$copies)" : ""}]" $kind \
+                [format %.0f $area]]
+        }
+    }
+    lappend area_rows [list total "" [format %.0f $total]]
 
     # Pending rows with their reasons
     set pending_rows {}
@@ -367,14 +407,16 @@ append text [part model [record::list_table {Corner Run {Model S21 at 1 GHz (dB)
     {Transistors' S21 at 1 GHz (dB)} {Difference (dB)} {Model OP1dB (dBm)} {Transistors' OP1dB (dBm)} \
     {ISAT over drain current} {Delay deviation 0.1-4 GHz (ps)} {Gm order}} $model_rows]]
 
-append text [part slicer [record::list_table {Corner {S21 spread 0.1-4 GHz (dB)} \
+append text [part slicer [record::list_table {Corner {Lift 1-100 MHz (dB)} {S21 spread 0.1-4 GHz (dB)} \
     {Peak over S21 at 1 GHz (dB)} {Peak at (GHz)} {Group delay deviation 0.5-4 GHz (ps)} \
-    {Model S21 error 0.1-5 GHz (dB)} {Eye height over outer swing (model)} {Eye jitter (ps, model)}} \
-    $slicer_rows]]
+    {Model S21 error 0.1-5 GHz (dB)} {PRBS7 eye (model)} {PRBS15 eye (model)} \
+    {PRBS7 eye jitter (ps, model)}} $slicer_rows]]
 
 append text [part stress [record::list_table {Corner {Supply (V)} {OP1dB (dBm)} \
     {Largest M2 Vds or Vdg at the 1 dB step (V)} {At the +6 dBm step (V)} {Safe input power (dBm)}} \
     $stress_rows]]
+
+append text [part area [record::list_table {Part Kind {Area (um2)}} $area_rows]]
 
 append text [part pending [record::list_table {Row Reason} $pending_rows]]
 

@@ -1165,3 +1165,90 @@ be about six times as wide to hold the difference under 5 mV. ``make layout`` fi
 in Magic's full DRC, and ``signoff run signoff/reeline_core.toml`` finds no error in the kit's
 KLayout deck, matches the schematic in LVS with the two vss pins and still catches the planted VGB
 via fault.
+
+The gain doubled twice below 20 MHz
+-----------------------------------
+
+With coupling parts large enough not to set the low end, S21 from 10 kHz to 1 MHz stood about 12 dB
+above its 1 GHz value at every corner (27.0 dB against 15.0 dB at typical). Below about 9 MHz the
+gate termination's 448 pF bypass, fed from VGB through 470 ohm, let the gate line end open, and its
+voltage doubled. Below about 15 MHz the drain termination's 100 pF coupling opened, and each cell's
+backward current reached the load as well. A 2^7-1 pattern at 8 Gb/s has no content under 63 MHz,
+so the eye row never saw this, while the model's 2^15-1 eye was 0.23 at typical and 0.14 at slow.
+
+The gate line now ends in a constant resistance from DC up. Rb (38 ohm with its heads) and its
+158 pF bypass hold the line in the band. Below a few tens of MHz Rs (27 ohm) and a unity-gain
+follower (``netlist/reeline_return.spice``) hold the return at VGB. The follower's output looks
+like 29 ohm + 210 nH at typical, and Rb is drawn near sqrt(L / C) of that inductance and the
+bypass, so the two branches hand over without ringing. Its tail and output sink take their gates
+from VGB, so it is biased from the constant-gm core and draws 0.25 mA. Its offset at the
+amplifier's operating point is 0.16 to 0.57 mV over the corners, which moves the cell current by
+under 0.6%.
+
+The drain side's doubling is cancelled by feedback. The follower's input takes about a quarter of
+OUT through a 25 pF block and a 31.5 kohm to 10 kohm divider to VGB, so where the drain coupling
+opens the return follows the output and the gate line's gain falls by the factor that the drain's
+rises. The divider, its MIM and the drain termination are all poly and MIM, so their corners move
+together. The drain termination is redrawn to 44 ohm with its heads, which holds S22 at 0.1 GHz at
+slow. The outer loop, from OUT back to the return, crosses unity at 3.6 to 22.9 MHz with 115 to
+157 degrees of margin (a loop-gain injection at the DC block on a scratch copy, extracted core).
+The low-end bench then reads a lift of 0.003 dB at typical, 0.44 dB at slow, 0.36 dB at fast and
+0.25 dB at slow_cold (``signoff sim signoff/reeline.toml lowend``, extracted core).
+
+These attempts fell short on the way, each run on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Figure
+     - Cause and fix
+   * - Follower with a 5 um by 0.35 um pfet output
+     - 36 ohm and 170 nH at typical
+     - The output device gave only 0.47 mS. It is now 10 um wide, with longer loads.
+   * - Follower with a pfet input pair and an nfet output
+     - tail at 1.603 V of 1.62 V at slow_cold
+     - VGB sits too high for a pfet pair at the low supply. The pair is lvt nfet.
+   * - Rb 45 ohm, Rs 32 ohm, 80 pF bypass, the drain termination at 64 ohm
+     - lift 0.37, 0.24 and 1.04 dB (typical, slow, fast), match -7.83 dB at slow
+     - S22 at 0.1 GHz read 109 ohm at slow. The drain termination is now 44 ohm.
+   * - Rb 31 ohm
+     - match -9.80 dB at fast (S11, 1.53 GHz), lift 2.0 to 3.7 dB
+     - Rb well below sqrt(L / C) leaves the two branches underdamped.
+   * - Rb 38 ohm with an 80 pF bypass
+     - lift 1.5 to 2.7 dB
+     - The feedback was too weak and its corner too low.
+   * - 160 pF bypass, feedback re-tuned, the first wide follower
+     - lift 0.06, 0.63, 1.18 and 0.09 dB
+     - At fast the follower's 125 to 260 nH with the bypass put a pole near 30 MHz in the outer
+       loop, which peaked near 50 MHz and dipped 1.8 dB at 300 MHz. The follower was redrawn for
+       65 to 142 nH and the network re-tuned.
+   * - Kicks into the follower's input in the stability bench
+     - 1.85 to 2.73 mVpp at the drains 5 to 10 ns later
+     - A kick into the input is a 10 mV step through the whole amplifier, which the window reads
+       as ring though nothing rings. The bench kicks the follower's gain node and output and reads
+       the ring at its output and input.
+   * - Long-channel tail and sink for less noise
+     - noise figure 5.27 dB at typical
+     - The slower follower let more of its noise through. Reverted.
+
+The low end costs noise figure. At 1 GHz the follower is 16 to 20% of the output noise and Rb about
+30%, and the lower terminations give 0.7 dB less gain, so the noise figure is 5.82 dB at slow
+against 4.72 dB before (``noise`` on the extracted core). A smaller bypass was not tried below
+88 units, because with 66 units the dip near 300 MHz grew from -0.29 to -0.75 dB.
+
+The power bench splits the follower's current from the bias branches. The follower's tail and
+sink carry all of its supply current, because its gates draw none, so the bench reads their drain
+currents and prints them as ``return_ma``, and ``bias_ma`` is the supply's current less that. The
+follower is a driver of the gate line's return, not a bias branch, and its 0.25 mA counts in the
+supply power.
+
+The model stands for the follower as a gain and an output impedance measured at the corner
+(``bench/follower.sp``). Its open output peaks near 1 GHz (1.6 times, with a negative real part
+from 0.3 to 1 GHz), while in the amplifier the return's 20 mS of passives swamp its output
+admittance there. The fit therefore stops at 20 MHz, where R + sL holds within 1.6% at typical
+(8.9% at 100 MHz). A first fit searched a capacitance beside R + sL as well and found 3.2 pF
+within the band, which then stood at the return at 1 GHz and put the model's S21 1.57 dB off the
+transistors' at 0.86 GHz. The fit now places a capacitance only where R + sL alone misses its 2%,
+and the difference is 0.23 dB at 0.24 GHz at typical (model bench, extracted core).

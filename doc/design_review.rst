@@ -265,3 +265,88 @@ core unless a row says otherwise. No limit of the specification was eased by any
        the first cut, to 1.29 ohm.
      - ``gm`` at every corner (``bw_ratio``, the stretch row gm_bandwidth), ``sparam`` (``k_min``) and
        ``stability`` at every corner.
+
+Review of the eye at the slicer
+-------------------------------
+
+The design with its lines drawn for the eye (centre-tapped coupled coils, 48 and 54 ohm
+terminations, a 448 pF gate bypass, the peaking re-tuned on the extracted core) was re-run at its
+corners and at seven further crossings, with PRBS7 transients on the transistors and FFT eyes of
+the transistors' AC response for longer patterns. Each case below was reproduced in simulation
+before it was recorded. The figures in the fixes come from the extracted core. No limit of the
+specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-20
+     - The eye held for PRBS7 only. With coupling parts large enough not to set the low end, S21
+       from 10 kHz to 1 MHz stood at 27.0, 25.8, 28.0 and 26.5 dB (typical, slow, fast,
+       slow_cold) against 15.0 to 15.8 dB at 1 GHz. Below about 9 MHz the gate bypass opened and
+       the gate line's voltage doubled, and below about 15 MHz the drain termination's 100 pF
+       coupling opened and the backward currents reached the load. PRBS15 eyes were 0.20 to 0.25
+       of the outer swing, and PRBS20 eyes 0.02 to 0.05.
+     - serious
+     - The gate line ends in Rb and its bypass in the band and, below a few tens of MHz, in Rs and
+       a unity-gain follower that holds the return at VGB. The follower's input takes about a
+       quarter of OUT through a DC block, low-passed by poly and MIM like the drain coupling, so
+       the gate line's gain halves where the drain's doubles. The design notes give the network
+       and its attempts, and the datasheet the response from 10 kHz and the eye by pattern.
+     - ``lowend`` at every corner (``lift_db`` and ``s21_1m_db``, the project's row low_end),
+       ``model`` at every corner (``eye_long_fraction``, the project's row eye_long), and the held
+       step of ``make records`` on the transistors and the model at typical and slow.
+   * - DR-21
+     - The gate bypass was 246 units of 30 um by 30 um MIM, 0.22 mm2, 6.6 times the drawn core,
+       chosen for the PRBS7 eye.
+     - moderate
+     - With the follower holding the return, the bypass only has to take the return over above a
+       few tens of MHz. It is 88 units (158 pF). With 66 units the response dipped 0.75 dB near
+       300 MHz. No MOS capacitance is needed. The datasheet gives the passives' area.
+     - ``lowend`` and ``sparam`` at every corner, and the area in the datasheet.
+   * - DR-22
+     - The resistors had no contact heads. The kit's res_generic_po is rsh x l / w alone, and
+       each licon to poly is a separate resistance (rcp1: 145 ohm typical, 214 ohm at res high,
+       61 ohm at res low, per contact). With the heads the terminations gained 10 to 15 ohm, Rp
+       26 to 39 ohm and Rg 5 to 7 ohm, the match at slow read -9.07 dB against -10 dB, and the
+       peaked cell's Gm bandwidth fell to 1.32 at slow.
+     - serious
+     - Every poly resistor outside the core is written through ``poly_resistor``, the kit's
+       resistor between two heads of rcp1 over the contacts that the kit's generator draws
+       across each end. The terminations, Rp, Rg and Rf are redrawn with their heads. Inside the
+       core, Rb and Rcp keep their drawn form for LVS, and the design notes compute what their
+       heads would do to the cell current (up to 3% less).
+     - ``sparam``, ``gm`` and ``stability`` at every corner, the 20 mismatch samples at slow.
+   * - DR-23
+     - The eye measure could not read a closed eye. It sorted each sample by its received level
+       against the threshold, not by the bit that was sent, so its height was never negative and
+       was blind to a flipped bit.
+     - moderate
+     - The record is aligned to the sent sequence by correlation, and the height is the least
+       sent one less the highest sent zero, negative when the eye is closed. Each caller names the
+       path's polarity.
+     - The eye tests, with a known closed eye, a swapped pair and both polarities, and ``model``
+       at every corner.
+   * - DR-24
+     - The hottest, highest-current crossing (ff, 1.98 V, 85 C, res and cap low) was not run. The
+       cells drew 43.4 mA and the bias branches 1.386 mA against 1.5 mA, and the current-density
+       table's worst cuts rose to about 0.44 mA against 0.48 mA.
+     - moderate
+     - The crossing is in the crossings record, with the power bench over 20 mismatch samples
+       there. The bias branches draw 1.314 to 1.461 mA over the samples. The current-density table
+       is redone at that crossing's currents, with one more riser wherever a cut passed 0.4 mA.
+     - ``make crossings`` (``doc/crossings.rst``), and the table in the design notes.
+   * - DR-25
+     - The core's ground bus had no resistance in any run. Tapped at one end, it put the cells'
+       sources 4.5 to 33.1 mV above the tap at the hottest crossing, so the cells' currents would
+       differ by more than 20% while the power bench showed them equal.
+     - moderate
+     - The bus is tapped at both ends, and the sources then differ by 3.8 mV (4.0 mV in the
+       worst sample). The design notes give the hand calculation from the drawn geometry.
+     - The calculation in the design notes, and ``signoff run signoff/reeline_core.toml`` for DRC
+       and LVS of the redrawn core.

@@ -36,10 +36,10 @@ namespace eval params {
     variable follower_impedance_bound 2.0
 
     # Top of the follower's fit
-    # The follower's output holds R + sL within 2% up to about 20 MHz (1.6% at 20 MHz, 8.9% at
-    # 100 MHz at typical), and its open output peaks near 1 GHz. Above the top the gate bypass takes
-    # the return over, so the fit stops there and the element carries R + sL upward.
-    variable follower_top 20e6
+    # The follower's output holds R + sL within 2% up to about 15 MHz at every corner (1.6% at
+    # slow, 2.8% at 20 MHz there), and its open output peaks near 1 GHz. Above the top the gate
+    # bypass takes the return over, so the fit stops there and the element carries R + sL upward.
+    variable follower_top 15e6
 
     # Terminations that a testbench may change, by instance
     variable terminations {
@@ -481,7 +481,7 @@ proc params::passives {table lines} {
 }
 
 # Fit a follower's open-circuit gain as (g0 + g1 s) / (1 + a1 s) and its output impedance as
-# r + s l beside a capacitance c from its bench's sweep
+# r + s l from its bench's sweep
 proc params::follower {table name} {
     variable gm_omega
     variable follower_gain_bound
@@ -523,75 +523,30 @@ proc params::follower {table name} {
     set g1 [expr {$b1 / $gm_omega}]
     set a1 [expr {[lindex [dict get $fit a] 0] / $gm_omega}]
 
-    # Output impedance as r + s l, with a capacitance c beside it only where r + s l alone misses
-    # A capacitance fitted in the band would stand at the output far above it too.
+    # Output impedance as r + s l
+    # A capacitance fitted beside it in the band would stand at the return far above the band, where
+    # the real follower is nearly open, so none is fitted.
     set omegas [omegas $f]
-    lassign [output_fit $omegas $impedances 0.0] r l
+    lassign [output_fit $omegas $impedances] r l
     set model [lmap w $omegas {list $r [expr {$w * $l}]}]
-    set candidates {}
-    if {$r <= 0.0 || $l < 0.0
-            || [lindex [admittance_error $f $impedances $model] 0] > $follower_impedance_bound} {
-        # For a given c, r and l are a straight fit to what is left beside it, so c alone is
-        # searched: first over decades from none, then by golden section about the best
-        set candidates [list 0.0]
-        for {set exponent -18.0} {$exponent <= -10.0} {set exponent [expr {$exponent + 0.25}]} {
-            lappend candidates [expr {10.0 ** $exponent}]
-        }
-    }
-    set c 0.0
-    if {[llength $candidates] > 0} {
-        set errors [lmap c $candidates {lindex [output_fit $omegas $impedances $c] 2}]
-        set c [lindex $candidates [numeric::least $errors]]
-    }
-    if {$c > 0.0} {
-        set low [expr {$c / 10.0 ** 0.25}]
-        set high [expr {$c * 10.0 ** 0.25}]
-        set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
-        for {set i 0} {$i < 60} {incr i} {
-            set left [expr {$high - $golden * ($high - $low)}]
-            set right [expr {$low + $golden * ($high - $low)}]
-            if {[lindex [output_fit $omegas $impedances $left] 2] <= [lindex [output_fit $omegas $impedances $right] 2]} {
-                set high $right
-            } else {
-                set low $left
-            }
-        }
-        set c [expr {($low + $high) / 2.0}]
-        if {[lindex [output_fit $omegas $impedances $c] 2] > [lindex $errors 0]} {
-            set c 0.0
-        }
-    }
-    lassign [output_fit $omegas $impedances $c] r l
-    set model [lmap w $omegas {
-        cx::div {1.0 0.0} [cx::add [cx::div {1.0 0.0} [list $r [expr {$w * $l}]]] [list 0.0 [expr {$w * $c}]]]
-    }]
     lassign [admittance_error $f $impedances $model] impedance_error impedance_at
     if {$r <= 0.0 || $l < 0.0 || $impedance_error > $follower_impedance_bound} {
-        error [format "%s output impedance fits as %g ohm and %g H beside %g F, %.3f%% off at %.4g Hz, where %g%% is allowed" \
-            $name $r $l $c $impedance_error $impedance_at $follower_impedance_bound]
+        error [format "%s output impedance fits as %g ohm and %g H, %.3f%% off at %.4g Hz, where %g%% is allowed" \
+            $name $r $l $impedance_error $impedance_at $follower_impedance_bound]
     }
-    note [format "%s gain %.5g, pole %.4g GHz, zero %s, worst %.3f%% and %.3f deg; output %.4g ohm and %.4g nH beside %.4g fF, worst %.3f%% at %.4g MHz" \
+    note [format "%s gain %.5g, pole %.4g GHz, zero %s, worst %.3f%% and %.3f deg; output %.4g ohm and %.4g nH, worst %.3f%% at %.4g MHz" \
         $name $g0 [expr {1.0 / (2.0 * acos(-1.0) * $a1 * 1e9)}] \
         [expr {$g1 == 0.0 ? "none" : [format "%.4g GHz" [expr {$g0 / (2.0 * acos(-1.0) * $g1 * 1e9)}]]}] \
-        [dict get $fit magnitude] [dict get $fit phase] $r [expr {$l * 1e9}] [expr {$c * 1e15}] $impedance_error \
+        [dict get $fit magnitude] [dict get $fit phase] $r [expr {$l * 1e9}] $impedance_error \
         [expr {$impedance_at / 1e6}]]
-    dict create g0 $g0 g1 $g1 a1 $a1 r $r l $l c $c
+    dict create g0 $g0 g1 $g1 a1 $a1 r $r l $l
 }
 
-# Fit r + s l to an impedance less a capacitance c beside it, giving r, l and the RMS relative error
-proc params::output_fit {omegas impedances c} {
-    set series [lmap z $impedances w $omegas {
-        cx::div {1.0 0.0} [cx::sub [cx::div {1.0 0.0} $z] [list 0.0 [expr {$w * $c}]]]
-    }]
+# Fit r + s l to an impedance, weighted by its size
+proc params::output_fit {omegas impedances} {
     set terms [lmap w $omegas {list {1.0 0.0} [list 0.0 $w]}]
-    set weights [lmap z $series {expr {1.0 / [cx::abs $z]}}]
-    lassign [least_squares {*}[real_rows $terms $series $weights]] r l
-    set sum 0.0
-    foreach w $omegas z $impedances {
-        set model [cx::div {1.0 0.0} [cx::add [cx::div {1.0 0.0} [list $r [expr {$w * $l}]]] [list 0.0 [expr {$w * $c}]]]]
-        set sum [expr {$sum + ([cx::abs [cx::sub $model $z]] / [cx::abs $z]) ** 2}]
-    }
-    list $r $l [expr {sqrt($sum / [llength $omegas])}]
+    set weights [lmap z $impedances {expr {1.0 / [cx::abs $z]}}]
+    least_squares {*}[real_rows $terms $impedances $weights]
 }
 
 # Read a centre-tapped coil's halves and coupling from its two drives
@@ -744,14 +699,6 @@ proc params::line_table {lines values bias_r} {
         set element [dict get $values $name]
         lappend rows [list $name $code [lrange [concat $numbers_of 0 0] 0 2] \
             [lmap field $fields {dict get $element $field}] [join $nodes]]
-    }
-    # A follower's output capacitance is a capacitor of its own
-    foreach line $lines {
-        lassign $line name kind input output
-        if {$kind eq "follower" && [dict get $values $name c] > 0.0} {
-            lappend rows [list "$name output" 2 [list [dict get $numbers $output] 0 0] [list [dict get $values $name c]] \
-                "$output to ground"]
-        }
     }
     lappend rows [list "bias" 1 [list [dict get $numbers $bias_node] 0 0] [list $bias_r] "$bias_node to ground"]
     set names [lsort -integer -stride 2 -index 1 [dict filter $numbers script {node number} {expr {$number >= $first_free_node}}]]

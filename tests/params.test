@@ -427,18 +427,17 @@ proc follower_table {name g0 pole zero second r l c} {
 
 test params-6.4 {a follower of known gain, pole, zero and output impedance reads back within 0.1%} -body {
     set pi [expr {acos(-1.0)}]
-    set values [params::follower [follower_table known 0.85 2e9 12e9 1e15 12.0 0.6e-9 0.0] Xreturn]
-    list [near [dict get $values g0] 0.85 1e-3] [near [dict get $values a1] [expr {1.0 / (2 * $pi * 2e9)}] 1e-3] \
-        [near [dict get $values g1] [expr {0.85 / (2 * $pi * 12e9)}] 1e-3] [near [dict get $values r] 12.0 1e-3] \
-        [near [dict get $values l] 0.6e-9 1e-3] [expr {[dict get $values c] < 1e-18}]
-} -result {ok ok ok ok ok 1}
+    set values [params::follower [follower_table known 0.85 20e6 120e6 1e15 12.0 200e-9 0.0] Xreturn]
+    list [near [dict get $values g0] 0.85 1e-3] [near [dict get $values a1] [expr {1.0 / (2 * $pi * 20e6)}] 1e-3] \
+        [near [dict get $values g1] [expr {0.85 / (2 * $pi * 120e6)}] 1e-3] [near [dict get $values r] 12.0 1e-3] \
+        [near [dict get $values l] 200e-9 1e-3] [dict exists $values c]
+} -result {ok ok ok ok ok 0}
 
-test params-6.7 {a follower's output capacitance reads back beside its resistance and inductance} -body {
-    set values [params::follower [follower_table loaded 0.85 2e9 12e9 1e15 60.0 300e-9 20e-12] Xreturn]
-    list [near [dict get $values r] 60.0 1e-3] [near [dict get $values l] 300e-9 1e-3] [near [dict get $values c] 20e-12 1e-3]
-} -result {ok ok ok}
+test params-6.7 {a follower output that R + sL misses by more than 2% fails} -body {
+    params::follower [follower_table loaded 0.85 20e6 120e6 1e15 60.0 300e-9 20e-12] Xreturn
+} -returnCodes error -match glob -result {Xreturn output impedance fits as * where 2% is allowed}
 
-test params-6.8 {a follower's output capacitance becomes a capacitor row at its output} -body {
+test params-6.8 {a follower becomes one row of the line table, from its input to its output} -body {
     set path [top_with_follower follower "XCshunt return_in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
     set lines [cells::line_elements [cells::instances $path reeline_body] $path]
     set values [dict create]
@@ -446,17 +445,15 @@ test params-6.8 {a follower's output capacitance becomes a capacitor row at its 
         lassign $line name kind
         dict set values $name [dict get {
             resistor {r 50.0} capacitor {c 1e-12} coupled {l1 1e-9 l2 1e-9 m 0.1e-9 r1 1.0 r2 1.0}
-            follower {g0 0.9 g1 0.0 a1 1e-10 r 20.0 l 1e-9 c 50e-15}
+            follower {g0 0.9 g1 0.0 a1 1e-10 r 20.0 l 1e-9}
         } $kind]
     }
     lassign [params::line_table $lines $values 200.0] count rows
-    set numbers [dict create {*}[lindex [params::line_table $lines $values 200.0] 2]]
-    list [lrange [lsearch -inline -index 0 $rows Xreturn] 1 3] [lrange [lsearch -inline -index 0 $rows "Xreturn output"] 1 4] \
-        [dict get $numbers vgb_bypass]
-} -result {{5 {22 15 0} {0.9 0.0 1e-10 20.0 1e-9}} {2 {15 0 0} 50e-15 {vgb_bypass to ground}} 15}
+    list [lrange [lsearch -inline -index 0 $rows Xreturn] 1 3] [llength [lsearch -all -index 0 $rows "Xreturn*"]]
+} -result {{5 {22 15 0} {0.9 0.0 1e-10 20.0 1e-9}} 1}
 
 test params-6.5 {a follower gain with a second pole below the fit's top fails} -body {
-    params::follower [follower_table second 0.85 20e6 120e6 50e6 12.0 0.6e-9 0.0] Xreturn
+    params::follower [follower_table second 0.85 5e6 120e6 12e6 12.0 0.6e-9 0.0] Xreturn
 } -returnCodes error -match glob -result {Xreturn gain does not hold at first order*}
 
 test params-6.9 {a follower's peaking far above the fit's top is left out of its gain} -body {
