@@ -30,21 +30,23 @@ XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
-* gate termination (38 ohm with its heads) and its return
+* gate termination (40 ohm with its heads) and its return
 * Above a few tens of MHz the line ends in XRb and its 160 pF bypass. Below that the follower holds
-* the return at VGB through XRs (27 ohm), so the line keeps a termination near 50 ohm down to DC.
+* the return at VGB through XRs (26 ohm), so the line keeps a termination near 50 ohm down to DC.
 * XRb is near sqrt(L / C) of the follower's output inductance and XCb, which keeps the two
-* branches from ringing, and low enough for S11 at 0.1 GHz at slow.
-XRb gate_end bypass poly_resistor w=10 l=5.8 contacts=29
+* branches from ringing, and low enough for S11 at 0.1 GHz at slow. The terminations are 30 um
+* wide, because their heads vary 3.5 times between res low and res high and 87 contacts keep them
+* to 3 ohm, which holds the fast corner's terminations up and its gain flat.
+XRb gate_end bypass poly_resistor w=30 l=23.02 contacts=87
 XCb bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=88
-XRs return gate_end poly_resistor w=10 l=3.5 contacts=29
+XRs return gate_end poly_resistor w=30 l=14.1 contacts=87
 Xreturn sense_in return vgb vdd vss reeline_return
 
 * low-end feedback from OUT into the return
-* About a quarter of OUT, low-passed by XCsense and the follower's input, halves the gate line's
-* gain where the drain termination's coupling opens. The divider and XCsense are poly and MIM, as
-* the drain termination is, so the two corners move together. XCblock with the divider has its
-* corner near 150 kHz.
+* About a quarter of OUT reaches the follower's input, and the return's handover to XCb low-passes
+* it near the drain termination's corner, so the gate line's gain halves where the drain's doubles.
+* The divider, XRb and XCb are poly and MIM, as the drain termination is, so the corners move
+* together. XCblock with the divider has its corner near 150 kHz.
 XCblock out feed sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
 XRfeed feed sense_in poly_resistor w=1 l=650 contacts=2
 XRvgb vgb sense_in poly_resistor w=1 l=204.5 contacts=2
@@ -65,9 +67,9 @@ XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
 
-* drain termination (44 ohm with its heads), AC-coupled by 102 pF
+* drain termination (46 ohm with its heads), AC-coupled by 102 pF
 * More would cost S22 at 0.1 GHz at slow, where the poly and the heads are high.
-XRtd drain_end back_end poly_resistor w=10 l=7.0 contacts=29
+XRtd drain_end back_end poly_resistor w=30 l=26.62 contacts=87
 XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 
 * cell peaking
