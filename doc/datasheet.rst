@@ -15,25 +15,30 @@ Block diagram
 .. code-block:: none
 
              you: DC block                                         you: bias tee to VDD, 50 ohm load
-   IN --||--+--T1--+--T2--+--T3--+--T4--+--Rtg 48--+-- 470 -- VGB
-                   |      |      |      |          |
-                 cell1  cell2  cell3  cell4      448 pF
-                   |      |      |      |
-   Rtd 54 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
+   IN --||--+--T1--+--T2--+--T3--+--T4--+--+-- Rb 40 -- 158 pF
+                   |      |      |      |  |
+                 cell1  cell2  cell3  cell4  +-- Rs 26 -- follower <-- VGB, and a quarter of OUT
+                   |      |      |      |                             through 25 pF
+   Rtd 46 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
 
    Tk:      one centre-tapped coil a cell, its tap on the cell's gate or drain node, its halves
             coupled (gate line 0.92 + 1.30 nH at the end taps and 1.30 + 1.30 nH with k = 0.08
             inside; drain line 0.35 + 1.07 nH at the end taps and 1.07 + 1.07 nH inside, all at
             k = 0.16), with a MIM pad at each tap
    cell k:  M1 (250 um / 0.15 um) gate on the gate line, M2 drain on the drain line,
-            Lp (70 pH, 80 ohm across) from M1 drain to M2 source,
-            Lg (20 pH, 1 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
+            Lp (70 pH, 108 ohm across) from M1 drain to M2 source,
+            Lg (20 pH, 1.8 ohm in series) from M2 gate to a 3.4 pF bypass, fed from VCAS through 1 k
 
    bias:    constant-gm core and start-up -> vbp mirrors -> replica (M1r, M2r) -> VGB
             OTA: replica internal node against VDD/5 -> VCAS
+   return:  unity-gain follower, biased from VGB, holding the gate termination's return at VGB
+            from DC to a few tens of MHz
 
-The drawn core holds the four cells and the bias. The coils, the line pads, the terminations and the
-bypass capacitors are placed outside it in the top netlist. The drawn gates' resistance (about
+The drawn core holds the four cells and the bias. The coils, the line pads, the terminations, the
+bypass capacitors and the return's follower are placed outside it in the top netlist. The follower
+is simulated from its schematic and is not drawn yet. Every poly resistor outside the core carries
+its contact heads, the kit's contact resistance over the contacts that the kit's generator draws
+at each end. The drawn gates' resistance (about
 3.9 ohm for each M1 and M2) is carried by a kit resistor before each gate, because the kit's models
 have none.
 
@@ -126,6 +131,39 @@ low end, and S21 falls about 3.7 dB from 0.1 to 4 GHz. The middle panel gives th
 which the terminations' couplings pull down below about 0.5 GHz and which rises at the lines'
 cut-off near 6.5 GHz. The match is worst at 0.1 GHz at the slow corner (S22, -10.9 dB), where the
 hot coils' resistance adds to the terminations.
+
+Low-frequency response
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: reeline_lowend.png
+
+   S21 from 10 kHz to 20 GHz at the four corners, on the extracted core, between a 10 uF DC block
+   and a 10 mH and 10 uF bias tee that set no low end of their own, from
+   ``signoff sim signoff/reeline.toml lowend --corner CORNER --samples 0``, one run for each corner
+   (``make plots``).
+
+The gain holds flat from 10 kHz up, so a long run of equal bits sees the same gain as the band.
+Below a few tens of MHz the drain termination's 100 pF coupling opens and the drain's gain rises
+toward twice its band value, and the follower that drives the gate termination's return lowers
+the gate line's gain by the same factor, because it takes about a quarter of OUT through a DC
+block. The low-end bench prints the largest S21 from 1 to 100 MHz over its value at 100 MHz
+(``lift_db``), which the project holds at 1 dB at every corner, and S21 at 1 MHz. Both are in the
+table under What the slicer sees.
+
+Coupling parts
+~~~~~~~~~~~~~~
+
+You must add a DC block at IN, because the gate line sits at VGB, and a bias tee at OUT, because
+the cells' current enters there. Together with your source and load, these two set the low end of
+the whole link, since the chip alone is flat. Keep their corners well below the lowest line of
+your data: a pattern of 2^N - 1 bits at rate B has its lowest line at B / (2^N - 1), 63 MHz for
+PRBS7 and 244 kHz for PRBS15 at 8 Gb/s, and scrambled data reaches lower still. A block C against
+the 100 ohm of source and line sets a corner of 1 / (2 pi x 100 ohm x C), and a choke L against
+the 50 ohm load one of 50 ohm / (2 pi L). The benches' 1 nF and 10 uH give 1.6 MHz and 0.8 MHz,
+which suit a PRBS7 pattern only. For PRBS15 at 8 Gb/s keep both corners a decade below its lowest
+line, for example with 100 nF and 100 uH (16 kHz and 80 kHz). These sizes follow from that rule
+and were not simulated with a long pattern. A larger block also takes longer to charge at power-up, because the follower charges it
+to VGB through the gate line.
 
 Noise
 ~~~~~

@@ -875,10 +875,10 @@ The gate termination's return is to be driven by a follower, and the model holds
 of its own. Its bench was run on a stand-in source follower drawn outside the project (two
 nfet_01v8, the current set from VGB, the input held at VGB through about 150 ohm and coupled to
 OUT). Its output impedance read 67 ohm at 0.1 MHz, rose to 70 ohm near 1 GHz and fell to
-63 - j22 ohm at 10 GHz. R + sL did not hold it within 2%, so the fit now places a capacitance
-beside R + sL, which the package carries as a capacitor of its own at the follower's output. The
-stand-in still misses by 3.3%, with a negative L, and the fit refuses it. A real follower with its
-input source impedance near its own 1/gm has to be checked on its own bench when it is drawn.
+63 - j22 ohm at 10 GHz. R + sL did not hold it within 2% over 0.1 MHz to 10 GHz, and a
+capacitance placed beside R + sL still missed by 3.3% with a negative L, so the fit refused it.
+The follower that was built is fitted up to 15 MHz only, as the note on the gain's low end
+describes.
 
 The contact heads cost the peaking its bandwidth
 ------------------------------------------------
@@ -1176,8 +1176,8 @@ voltage doubled. Below about 15 MHz the drain termination's 100 pF coupling open
 backward current reached the load as well. A 2^7-1 pattern at 8 Gb/s has no content under 63 MHz,
 so the eye row never saw this, while the model's 2^15-1 eye was 0.23 at typical and 0.14 at slow.
 
-The gate line now ends in a constant resistance from DC up. Rb (38 ohm with its heads) and its
-158 pF bypass hold the line in the band. Below a few tens of MHz Rs (27 ohm) and a unity-gain
+The gate line now ends in a constant resistance from DC up. Rb (40 ohm with its heads) and its
+158 pF bypass hold the line in the band. Below a few tens of MHz Rs (26 ohm) and a unity-gain
 follower (``netlist/reeline_return.spice``) hold the return at VGB. The follower's output looks
 like 29 ohm + 210 nH at typical, and Rb is drawn near sqrt(L / C) of that inductance and the
 bypass, so the two branches hand over without ringing. Its tail and output sink take their gates
@@ -1189,7 +1189,7 @@ The drain side's doubling is cancelled by feedback. The follower's input takes a
 OUT through a 25 pF block and a 31.5 kohm to 10 kohm divider to VGB, so where the drain coupling
 opens the return follows the output and the gate line's gain falls by the factor that the drain's
 rises. The divider, its MIM and the drain termination are all poly and MIM, so their corners move
-together. The drain termination is redrawn to 44 ohm with its heads, which holds S22 at 0.1 GHz at
+together. The drain termination is redrawn to 46 ohm with its heads, which holds S22 at 0.1 GHz at
 slow. The outer loop, from OUT back to the return, crosses unity at 3.6 to 22.9 MHz with 115 to
 157 degrees of margin (a loop-gain injection at the DC block on a scratch copy, extracted core).
 The low-end bench then reads a lift of 0.003 dB at typical, 0.44 dB at slow, 0.36 dB at fast and
@@ -1233,6 +1233,16 @@ These attempts fell short on the way, each run on the extracted core:
      - noise figure 5.27 dB at typical
      - The slower follower let more of its noise through. Reverted.
 
+The terminations were first drawn 10 um wide with 29 contacts a head, and their heads then swung
+from 4 ohm at res low to 15 ohm at res high. To hold S22 at 0.1 GHz at slow, the fast corner's
+terminations fell to 28 and 33 ohm, S21 rose 3.3 dB from 0.3 to 2.3 GHz there, and the model's
+PRBS7 eye at fast read 0.45 against the project's 0.5 (``signoff run signoff/reeline.toml``,
+extracted core). Rb, Rs and the drain termination are now 30 um wide with 87 contacts a head,
+drawn to the same values at slow, so their heads swing by 3 ohm instead of 10. The fast corner's
+terminations rise to 33 and 38 ohm, its spread falls from 3.34 to 2.11 dB and its eye rises to
+0.53, while the match at slow moves from -10.85 to -10.70 dB (``sparam`` and ``model`` at each
+corner on the extracted core).
+
 The low end costs noise figure. At 1 GHz the follower is 16 to 20% of the output noise and Rb about
 30%, and the lower terminations give 0.7 dB less gain, so the noise figure is 5.82 dB at slow
 against 4.72 dB before (``noise`` on the extracted core). A smaller bypass was not tried below
@@ -1247,8 +1257,10 @@ supply power.
 The model stands for the follower as a gain and an output impedance measured at the corner
 (``bench/follower.sp``). Its open output peaks near 1 GHz (1.6 times, with a negative real part
 from 0.3 to 1 GHz), while in the amplifier the return's 20 mS of passives swamp its output
-admittance there. The fit therefore stops at 20 MHz, where R + sL holds within 1.6% at typical
-(8.9% at 100 MHz). A first fit searched a capacitance beside R + sL as well and found 3.2 pF
-within the band, which then stood at the return at 1 GHz and put the model's S21 1.57 dB off the
-transistors' at 0.86 GHz. The fit now places a capacitance only where R + sL alone misses its 2%,
-and the difference is 0.23 dB at 0.24 GHz at typical (model bench, extracted core).
+admittance there. The fit therefore stops at 15 MHz, where R + sL holds within 1.6% at every
+corner (at 20 MHz it misses by 2.8% at slow, at 100 MHz by 8.9% at typical). A first fit ran to
+20 MHz and placed a capacitance beside R + sL wherever that alone missed its 2%. At slow and
+slow_cold it found 3.8 and 4.1 pF, which then stood at the return at 1 GHz, where the real
+follower is nearly open, and put the model's S21 1.5 to 1.6 dB under the transistors' at 1 GHz,
+against the specification's 0.5 dB (``signoff run signoff/reeline.toml``, extracted core). The
+output is now R + sL alone, and a follower that it does not hold fails the model bench.

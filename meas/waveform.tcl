@@ -219,12 +219,24 @@ proc waveform::decay {ts xs lo hi what} {
         }
         set previous $extreme
     }
+    # Keep the swings from the largest on, until one falls below 2% of it
+    # A small wiggle ahead of the ring, left by the kick through another path, is skipped.
     set largest 0.0
+    set start 0
+    set index 0
     foreach swing $swings {
-        set largest [expr {max($largest, [lindex $swing 1])}]
+        if {[lindex $swing 1] > $largest} {
+            set largest [lindex $swing 1]
+            set start $index
+        }
+        incr index
+    }
+    if {$start > 0 && [llength $swings] - $start < 3} {
+        error [format "%s grows or holds between %g and %g s (its largest swing is %d of %d)" $what $lo $hi \
+            [expr {$start + 1}] [llength $swings]]
     }
     set kept {}
-    foreach swing $swings {
+    foreach swing [lrange $swings $start end] {
         if {[lindex $swing 1] < 0.02 * $largest} {
             break
         }
@@ -260,7 +272,7 @@ proc waveform::decay {ts xs lo hi what} {
     set tau [expr {-1.0 / $slope}]
 
     # Take the frequency from the spacing of the extremes that the fit used
-    set first [lindex $extremes 0 0]
+    set first [lindex $extremes $start 0]
     set last [lindex $kept end 2]
     set frequency [expr {0.5 * $n / ($last - $first)}]
     list $tau $frequency [expr {acos(-1.0) * $frequency * $tau}]

@@ -27,4 +27,11 @@ XMo out drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16 $ short, so its Vsg meets the long loads' within 0.5 mV
 XMs out vgb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 uA at typical
+
+* estimated wire loads, about 40 um of met1 at each inner node and 60 um at the input
+* Remove these once the follower is drawn, because its extraction carries its own.
+XWtail tail vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XWmirror mirror vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XWdrive drive vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XWin in vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 .ends reeline_return

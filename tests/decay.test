@@ -79,6 +79,28 @@ test decay-1.3 {a node name inside the amplifier gives a short figure name} -bod
     list [dict exists $figures tau_cg3_ps] [near [dict get $figures q_cg3] [expr {acos(-1) * 6 * 0.4}] 0.03]
 } -result {1 ok}
 
+test decay-1.4 {a small wiggle ahead of the ring is skipped, and the ring reads its time constant} -body {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {8e-9 + $i * 1e-12}]
+        set after [expr {$t - 10e-9}]
+        set v 1.2
+        if {$after >= 0 && $after < 0.5e-9} {
+            set v [expr {$v + 2e-5 * sin(2 * $pi * 30e9 * $after)}]
+        } elseif {$after >= 0.5e-9} {
+            set v [expr {$v + 1e-3 * exp(-($after - 0.5e-9) / 400e-12) * sin(2 * $pi * 6e9 * ($after - 0.5e-9))}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    set path [file join $scratch wiggle.dat]
+    wrdata::write $path time $times v(cg4) $values
+    set figures [decay $path v(cg4) 10e-9]
+    list [near [dict get $figures tau_cg4_ps] 400 0.03] [near [dict get $figures decay_ghz] 6 0.02]
+} -result {ok ok}
+
 # Slowest node in both orders
 
 test decay-2.1 {the slower ring at the second node is picked} -body {
