@@ -228,18 +228,26 @@ startup: | build extract
 
 # A crossing may miss a row that the specification holds at one corner only, or one of the design's
 # own rows, so a miss does not stop the target. The generator fails on a run that left no table.
-crossings: | build extract
-	@for corner in $(CROSSINGS); do \
-	  echo "crossing $$corner"; \
-	  signoff sim bench/crossings.toml $(BENCHES) model --corner $$corner --samples 0 -j $(JOBS) \
-	    --out build/crossings/$$corner > build/crossings-$$corner.log 2>&1 \
-	    || echo "crossing $$corner: a row missed or failed, see build/crossings-$$corner.log"; \
-	done
+crossings: $(CROSSINGS:%=build/crossings-%.stamp) build/crossings-power-samples.stamp
+	tclsh doc/crossings.tcl build/crossings doc/crossings.rst $(CROSSINGS)
+
+# One crossing, every bench and the model bench, so that make -j runs crossings side by side
+# A crossing runs again when the design or a bench changes.
+CROSSING_INPUTS := $(PLOT_INPUTS) $(MODEL_SOURCES) $(wildcard bench/*.sp) bench/crossings.toml
+
+build/crossings-%.stamp: $(CROSSING_INPUTS) | build extract
+	@echo "crossing $*"
+	@signoff sim bench/crossings.toml $(BENCHES) model --corner $* --samples 0 -j $(JOBS) \
+	  --out build/crossings/$* > build/crossings-$*.log 2>&1 \
+	  || echo "crossing $*: a row missed or failed, see build/crossings-$*.log"
+	@touch $@
+
+build/crossings-power-samples.stamp: $(CROSSING_INPUTS) | build extract
 	@echo "crossing $(HOTTEST): power over 20 mismatch samples"
 	@signoff sim bench/crossings.toml power --corner $(HOTTEST) --samples 20 -j $(JOBS) \
 	  --out build/crossings/power_samples > build/crossings-power-samples.log 2>&1 \
 	  || { $(call measured,build/crossings-power-samples.log); }
-	tclsh doc/crossings.tcl build/crossings doc/crossings.rst $(CROSSINGS)
+	@touch $@
 
 clean:
 	rm -rf build

@@ -43,12 +43,12 @@ XRs return gate_end poly_resistor w=30 l=14.1 contacts=87
 Xreturn sense_in return vgb vdd vss reeline_return
 
 * low-end feedback from OUT into the return
-* About a quarter of OUT reaches the follower's input, and the return's handover to XCb low-passes
+* About a fifth of OUT reaches the follower's input, and the return's handover to XCb low-passes
 * it near the drain termination's corner, so the gate line's gain halves where the drain's doubles.
 * The divider, XRb and XCb are poly and MIM, as the drain termination is, so the corners move
 * together. XCblock with the divider has its corner near 150 kHz.
 XCblock out feed sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
-XRfeed feed sense_in poly_resistor w=1 l=650 contacts=2
+XRfeed feed sense_in poly_resistor w=1 l=780 contacts=2
 XRvgb vgb sense_in poly_resistor w=1 l=204.5 contacts=2
 XCsense sense_in vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 

@@ -53,15 +53,18 @@ test lowend-1.1 {a shelf falling from 1 MHz gives its lift at 1 MHz} -body {
     set lift [expr {[shelf_db 10.0 5.0 1.0] - [shelf_db 10.0 5.0 100.0]}]
     list [near [dict get $figures lift_db] $lift 0.01] [near [dict get $figures lift_mhz] 1.0 1e-6] \
         [near [dict get $figures s21_1m_db] [shelf_db 10.0 5.0 1.0] 0.01] \
-        [near [dict get $figures s21_100m_db] [shelf_db 10.0 5.0 100.0] 0.01]
-} -result {ok ok ok ok}
+        [near [dict get $figures s21_100m_db] [shelf_db 10.0 5.0 100.0] 0.01] \
+        [near [dict get $figures sag_db] 0.0 1e-9]
+} -result {ok ok ok ok ok}
 
 puts "lowend tests: rising shelf"
-test lowend-1.2 {the same shelf turned round has no lift, its largest value at 100 MHz} -body {
+test lowend-1.2 {the same shelf turned round has no lift and sags to its 1 MHz value} -body {
     set figures [lowend [write_sweep rising {shelf 5.0 10.0}]]
+    set sag [expr {[shelf_db 5.0 10.0 100.0] - [shelf_db 5.0 10.0 1.0]}]
     list [near [dict get $figures lift_db] 0.0 1e-9] [near [dict get $figures lift_mhz] 100.0 1e-6] \
-        [near [dict get $figures s21_1m_db] [shelf_db 5.0 10.0 1.0] 0.01]
-} -result {ok ok ok}
+        [near [dict get $figures s21_1m_db] [shelf_db 5.0 10.0 1.0] 0.01] \
+        [near [dict get $figures sag_db] $sag 0.01] [near [dict get $figures sag_mhz] 1.0 1e-6]
+} -result {ok ok ok ok ok}
 
 puts "lowend tests: inputs that must fail"
 test lowend-2.1 {a missing sweep fails} -body {

@@ -10,11 +10,11 @@ driving the cascode gates (VCAS).
 
 ```
           DC block 1 nF (bench)                          bias tee (bench): 10 uH to VDD, 1 nF, 50 ohm
- IN --||--+--T1--+--T2--+--T3--+--T4--+--+-- Rb 38 -- 160 pF
+ IN --||--+--T1--+--T2--+--T3--+--T4--+--+-- Rb 40 -- 158 pF
                  |      |      |      |  |
-               cell1  cell2  cell3  cell4  +-- Rs 27 -- follower <-- VGB, and OUT through 25 pF, low-passed
+               cell1  cell2  cell3  cell4  +-- Rs 26 -- follower <-- VGB, and OUT through 25 pF, low-passed
                  |      |      |      |
- Rtd 44 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
+ Rtd 46 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
 
  Tk:      a centre-tapped coil, its tap on cell k's node and its halves coupled, with a MIM pad
           gate line: 0.92 + 1.30 nH (k = 0) at the end cells, 1.30 + 1.30 nH (k = 0.08) inside
@@ -37,8 +37,13 @@ the gate line's gain by the same factor. Every resistor and capacitor of that ne
 or MIM, like the drain termination, so its corner follows the drain's over the corners.
 
 The coils are lumped models with a Q of 10 at 4 GHz outside the core. Coil loss is modelled, not
-extracted. Every other resistor and capacitor is a kit device. The core (the four cells and the
-bias) is drawn in Magic and simulated from its extracted capacitance between the lumped lines.
+extracted. Every other resistor and capacitor is a kit device, and every poly resistor outside the
+core carries its contact heads (`netlist/poly_resistor.spice`): the kit's contact resistance of
+the corner over the contacts that the kit's generator draws at each end. The core (the four cells
+and the bias) is drawn in Magic and simulated from its extracted capacitance between the lumped
+lines. Inside it, Rb and Rcp keep their drawn form for LVS, and the design notes compute what their
+heads would do to the cell current. The return follower is not drawn yet and is simulated from
+its schematic with estimated wire loads.
 
 ## Results
 
@@ -181,7 +186,8 @@ iverilog -g2012 model/params/reeline_params_slow.sv model/reeline_model.sv your_
 The time loop runs at a fixed step of 1 ps. Each package carries its network's step as
 straight-line statements, which `model/params.tcl` writes through `model/step.tcl`, and the model
 takes them when its own network matches the one they were written for. A step then costs about
-20 us of Icarus time. Any other network, such as one that a testbench adds with the `add_` tasks,
+0.1 ms of Icarus time on the machine of the sign-off run (the 2^7-1 PRBS of 47,625 steps takes
+4.8 s there). Any other network, such as one that a testbench adds with the `add_` tasks,
 is stepped by loops over the same lists at about 0.25 ms a step, and an instance built from the
 package's lines prints a note when that happens. If you edit a package by hand, run
 `tclsh model/step.tcl PACKAGE` to rewrite its step. Every element is
@@ -217,10 +223,11 @@ kit's poly resistors and MIM capacitors). An instance of `reeline_return` is a f
 the corner with VGB from the cell bench, twice, each copy's input held by the kit passives that
 reach it in the top netlist: the open-circuit gain from `in` to `out`, and the output impedance,
 from 0.1 MHz to 10 GHz. `model/params.tcl` fits the gain as (G0 + G1 s) / (1 + A1 s) within 1% and
-1 degree, and the output impedance as R + sL beside a capacitance within 2%, and refuses a
-follower that does not hold. The model stamps the follower as its output impedance beside a current
-of its gain over that impedance times its input voltage, and steps it by the trapezoidal rule like
-every other element. Today's netlist has no follower. `bench/passives.sp` measures each element at the corner at 1 GHz, a
+1 degree, and the output impedance as R + sL within 2%, both up to 15 MHz, and refuses a follower
+that does not hold. Above that the gate bypass holds the return, while the follower's open output
+peaks near 1 GHz, so the fit stops there. The model stamps the follower as its output impedance
+beside a current of its gain over that impedance times its input voltage, and steps it by the
+trapezoidal rule like every other element. `bench/passives.sp` measures each element at the corner at 1 GHz, a
 centre-tapped coil twice with its tap grounded, once driven from each end, which gives L1, L2, M,
 R1 and R2. `bench/cells.sp` biases the four cells as in the amplifier (each drain below VDD by the
 drain line's DC drop) and measures each cell's Y-parameters at its gate-line and drain-line nodes.
@@ -269,7 +276,7 @@ core (`make plots`).
 | `make datasheet` | runs every bench on the schematic and p1db at 1.98 V on the extracted core, and writes the datasheet's tables from them and from the last `make signoff` |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
-| `make crossings` | runs every bench and the model bench at the seven crossings, and the power bench over 20 mismatch samples at the hottest, and writes `doc/crossings.rst` (`JOBS=3` runs in parallel) |
+| `make crossings` | runs every bench and the model bench at the seven crossings, and the power bench over 20 mismatch samples at the hottest, and writes `doc/crossings.rst` (`make -j 4 crossings` runs four crossings side by side, and `JOBS=3` the benches within each) |
 | `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, holds a step through both at typical and slow, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` |
 
 ## Files
@@ -293,9 +300,9 @@ core (`make plots`).
 | gm | AC on the core alone, one cell driven through 50 ohm, peaked and plain | Gm at 4 GHz over 100 MHz, Gm edges and their ratio, least Re(Yin) to 20 GHz |
 | noise | .noise from 0.1 to 6 GHz, source resistor and load noiseless | noise figure at 1 GHz, with the 50 ohm source's noise at 290 K added |
 | p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points, each M2's peak Vds and Vdg past the 1 dB point and at the top step, the input power at which they reach 1.95 V |
-| power | transient from a 10 us supply ramp | supply power, bias current, each cell's current from its drain coils, VGB, VCAS |
+| power | transient from a 10 us supply ramp | supply power, the bias branches' current (`bias_ma`), the return follower's current from its tail and sink (`return_ma`), each cell's current from its drain coils, VGB, VCAS |
 | function | transient from a 10 us supply ramp, then a -30 dBm tone at 25 us | tone gain |
 | stability | transient from power-up, then 2 fC into each cascode source and into the return follower's gain node and output, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT, every d, xb and cg, and the follower's output and input, and each xb and cg node's decay time constant and Q from 0.2 to 2 ns after the kick into its own cell |
 | startup | 10 us supply ramp | time until the mean cell current stays within 5%, peak cell current over its final value |
 | replica | whole amplifier, loop broken between xr and sense outside the core, then a 10 mV step of the target in a closed-loop copy | phase margin, crossover, overshoot, VCAS, least Vds - Vdsat over the bias transistors |
-| lowend | AC from 100 kHz to 2 GHz between a 10 uF block and a 10 mH, 10 uF bias tee | largest \|S21\| from 1 to 100 MHz over its 100 MHz value (`lift_db`) and its frequency, S21 at 1 and 100 MHz |
+| lowend | AC from 10 kHz to 20 GHz between a 10 uF block and a 10 mH, 10 uF bias tee | largest \|S21\| from 1 to 100 MHz over its 100 MHz value (`lift_db`) and its frequency, S21 at 1 and 100 MHz |
