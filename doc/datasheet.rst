@@ -281,12 +281,14 @@ What the slicer sees
 --------------------
 
 Reeline drives the slicer, so what matters is the eye of a pattern at its output, more than any
-one figure of S21. The lines and their terminations are drawn for that eye. The table gives, at
-each corner of the sign-off run, the spread of S21 from 0.1 to 4 GHz, its largest value from 0.1
-to 20 GHz over its value at 1 GHz, the group delay's largest deviation from its mean over 0.5 to
-4 GHz (all three from the transistors' sparam bench), and from the model bench the model's largest
-S21 difference from the transistors over 0.1 to 5 GHz and the eye of a 2^7-1 PRBS at 8 Gb/s and
-100 mVpp, read after one pattern with the input held at the pattern's mean before it starts.
+one figure of S21. The table gives, at each corner of the sign-off run, the low end's largest
+rise from 1 to 100 MHz over its 100 MHz value (the low-end bench), the spread of S21 from 0.1 to
+4 GHz, its largest value from 0.1 to 20 GHz over its value at 1 GHz, the group delay's largest
+deviation from its mean over 0.5 to 4 GHz (all from the transistors' sparam bench), and from the
+model bench the model's largest S21 difference from the transistors over 0.1 to 5 GHz and the
+eyes of a 2^7-1 and a 2^15-1 PRBS at 8 Gb/s and 100 mVpp. Each eye is read against the sent bits
+after the input is held at the pattern's mean, the short pattern after its first repeat and the
+long one over one whole pattern, and a closed eye would read negative.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin slicer
@@ -298,21 +300,7 @@ S21 difference from the transistors over 0.1 to 5 GHz and the eye of a 2^7-1 PRB
    bits, from the model bench's run in
    ``signoff sim signoff/reeline.toml model --corner CORNER --samples 0`` (``make plots``).
 
-The eye opens to 0.54 to 0.62 of the outer swing, with 9 to 25 ps of deterministic jitter. The
-transistors agree: the same pattern through the whole amplifier on the extracted core, in
-`Model records <records.rst>`_ (``make records``), opens to 0.62, 0.57 and 0.54 at typical, slow
-and fast. Two things limit it. Below about 40 MHz both termination capacitors open and the gain
-rises to 19 to 22 dB at 10 MHz, which a long pattern sees as baseline wander, and the gain
-tilts across the band with the corner (see Frequency response). The project holds the eye at 0.5
-of the outer swing at every corner, and holds the spread at 2 dB and the peak at 1 dB. The spread
-and the peak miss at slow and slow_cold, because the terminations are drawn for the eye at the fast
-corner, and both stand in the open items with their analysis.
-
-The group delay over 0.5 to 4 GHz holds within 18 to 36 ps of its mean. Below 0.5 GHz the drain
-termination's 100 pF coupling, which the specification sets, pulls it toward zero, so the model's
-delay over 0.1 to 4 GHz deviates by 86 to 291 ps from its mean against the stretch row's 10 ps.
-With that coupling made 1 uF in the model the deviation would fall to 17 to 51 ps (Model records).
-A receiver that needs a flatter low end needs its own offset and baseline control after Reeline.
+@SLICER@
 
 Peaking
 -------
@@ -384,12 +372,12 @@ whole coil keeps a Q of 10 at 4 GHz end to end.
      - 1.1 and 2.9 ohm
      - the line from OUT, or to the termination, and on to the next pad
    * - Lp, each cell
-     - 70 pH, 80 ohm across
+     - 70 pH, 108 ohm across
      - 0.18 ohm
      - the whole loop from M1's drain to M2's source: the routes inside the core to the xa and xb pins
        (estimated at 22 and 11 pH) and the strap between the pins
    * - Lg, each cell
-     - 20 pH, 1 ohm in series
+     - 20 pH, 1.8 ohm in series
      - 0.05 ohm
      - the loop from M2's gate through the cg pin to the 3.4 pF bypass, of which the route inside the
        core is estimated at 0.9 pH
@@ -399,20 +387,34 @@ under about 37 pH (about 60 um of 9 um metal), and the run from each cg pin to i
 about 19 pH. Above about 30 pH on Lg, the peaked Gm rises more than 1 dB at the fast corner. The design notes give the estimate behind each route
 (Peaking loops as drawn).
 
+Area
+----
+
+The drawn core is 1020.9 um by 32.7 um. The passives outside it, MIM capacitors and poly resistor
+bodies as the top netlist and the peaking network size them, take the areas below (``make
+datasheet``, read from ``netlist/reeline.spice`` and ``netlist/reeline_peaking.spice``). The coils
+and the routes between the blocks come on top. The gate bypass is 88 units of 30 um by 30 um,
+against 246 before the return was driven, because the follower holds the return below a few tens
+of MHz and the bypass only has to take over above that. No MOS capacitance is needed.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin area
+   :end-before: .. end area
+
 Start-up, mismatch and crossings
 --------------------------------
 
 Three more records are made outside CI on the extracted core, each written by its generator.
 
-`Start-up <startup.rst>`_ (``make startup``). The bias settles within 5% by 15.79 us from the start
-of a 10 us supply ramp at slow_cold, the slowest of the corners and crossings, against 20 us. The
-448 pF gate bypass charges from VGB on the way, and the start at slow_cold is 1.8 us longer than
-with the 102 pF bypass of the earlier lines (13.96 us). The cell current
-never passes its final value after a 10 us ramp. From a 100 ns ramp it settles within 8 us, and a
-1 ms ramp is slow enough for the bias to follow the supply.
+`Start-up <startup.rst>`_ (``make startup``). The bias settles within 5% by 14.93 us from the start
+of a 10 us supply ramp at slow_cold, the slowest of the corners and crossings, against 20 us, and
+within 7.1 us from a 100 ns ramp. A 1 ms ramp is slow enough for the bias to follow the supply.
+On the way the cell current peaks at up to 2.2 times its final value (ff, 1.98 V, -40 C with
+passives high), which appeared with the return follower and stands open, so size your supply for
+about twice the cells' current while it starts.
 
 `Bias mismatch <mismatch.rst>`_ (``make mismatch``). Over 100 mismatch samples at the slow corner the
-total cell current has a sigma of 4.2% of its mean, and the worst S21 at 1 GHz is 13.21 dB. The
+total cell current has a sigma of 4.2% of its mean, and the worst S21 at 1 GHz is 12.83 dB. The
 current sets your output compression, so allow for that spread.
 
 `Crossings <crossings.rst>`_ (``make crossings``). Every bench and the model bench were run once at

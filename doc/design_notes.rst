@@ -102,9 +102,9 @@ now spends 140 uA in one 5 um finger at the cells' density and raises I x Rb to 
 1:32 ratio. The pair keeps L = 0.15 um and the cell's finger, so its gm still tracks the cells, and
 the cell current moves over the corners much as before (20.2 mA at slow_cold and 34.7 mA at fast,
 against 20.2 and 33.7 mA in the first cut, from ``sparam`` in ``signoff run`` on the schematic).
-Rb grew to 440 um2, the replica to four fingers and the vbp mirrors to 56 um. ``make mismatch`` now
-gives a sigma of 4.2% of the mean and a worst S21 of 11.98 dB on the extracted core
-(``doc/mismatch.rst``).
+Rb grew to 440 um2, the replica to four fingers and the vbp mirrors to 56 um. ``make mismatch`` then
+gave a sigma of 4.2% of the mean and a worst S21 of 11.98 dB on the extracted core, and with
+today's lines it gives 4.2% and 12.83 dB (``doc/mismatch.rst``).
 
 The price is bias current. The bias branches draw 0.96 mA at typical, 1.09 mA at fast and 1.31 mA at
 ff, 1.62 V, 85 C with passives low (``make crossings``, on the extracted core), against 1.5 mA.
@@ -174,9 +174,10 @@ path because the 102 pF bypass grounds the termination. With the final OTA, xr f
 supply through the sense gate to about 0.8 V before the replica conducted, so the OTA drove VCAS down
 for the first microsecond after the core started, and the cells overshot to 1.30 times their final
 current. XMs4 now lifts VCAS and XMs5 holds xr at ground while the start-up node is high. The start
-at slow_cold takes 13.96 us with no overshoot on the extracted core (``startup`` in ``signoff run
-signoff/reeline.toml``), and ``doc/startup.rst`` gives every corner, every crossing and the 100 ns
-and 1 ms ramps.
+at slow_cold then took 13.96 us with no overshoot on the extracted core (``startup`` in ``signoff
+run signoff/reeline.toml``). With the return follower it takes 14.93 us, and the cell current
+peaks at up to 2.24 times its final value, and ``doc/startup.rst`` gives every corner, every
+crossing and the 100 ns and 1 ms ramps.
 
 The OTA's cascode load had no room at ff, 1.62 V, 85 C
 ------------------------------------------------------

@@ -110,7 +110,8 @@ limit of the specification was eased by any fix.
      - XMn1 is one 5 um finger at the cells' density against 32 fingers of XMn2, which raises I x Rb to
        about 0.19 V. Rb is 4 um by 110 um, the vbp mirrors are 56 um wide, the replica has four fingers
        and the pair's cascodes are wide lvt devices 0.5 um long. The sigma is now 4.2% of the mean and
-       the worst S21 is 11.98 dB. The matched groups are listed in the design notes.
+       the worst S21 is 12.83 dB (``make mismatch`` on the extracted core, with today's lines). The
+       matched groups are listed in the design notes.
      - ``make mismatch`` (``doc/mismatch.rst``), with a sigma-over-mean row of at most 0.05 in
        ``bench/mismatch.toml``. The 20-sample S21 row in CI.
    * - DR-9
@@ -123,9 +124,11 @@ limit of the specification was eased by any fix.
      - The OTA's tail is 40 uA, so VCAS slews at up to 0.9 V/us. Until the core runs, XMs4 lifts VCAS
        and XMs5 holds xr at ground, so VCAS rises with the core and VGB never runs ahead of it. The VGB
        feed is about 470 ohm, because with 1 kohm the gate line and the 1 nF block alone held the
-       slow_cold start at 16.8 us on the schematic. Start-up takes 13.96 us at slow_cold, at most
-       13.96 us at every corner and crossing, and the cell current peaks at most 1.056 times its
-       final value.
+       slow_cold start at 16.8 us on the schematic. Start-up then took 13.96 us at slow_cold, and
+       the cell current peaked at most 1.056 times its final value. With today's lines and the
+       return follower it takes at most 14.93 us at every corner and crossing, but the current
+       peaks at up to 2.24 times its final value (``make startup``), which stands open in
+       ``signoff/pending``.
      - ``startup`` at every corner, which prints ``settle_us`` and ``peak_ratio``. ``make startup``
        at every crossing and with ramps of 100 ns and 1 ms (``doc/startup.rst``).
    * - DR-10
