@@ -17,7 +17,7 @@ Block diagram
              you: DC block                                         you: bias tee to VDD, 50 ohm load
    IN --||--+--T1--+--T2--+--T3--+--T4--+--+-- Rb 40 -- 158 pF
                    |      |      |      |  |
-                 cell1  cell2  cell3  cell4  +-- Rs 26 -- follower <-- VGB, and a quarter of OUT
+                 cell1  cell2  cell3  cell4  +-- Rs 26 -- follower <-- VGB, and a fifth of OUT
                    |      |      |      |                             through 25 pF
    Rtd 46 + 102 pF-+--T1--+--T2--+--T3--+--T4--+-- OUT
 
@@ -142,13 +142,16 @@ Low-frequency response
    ``signoff sim signoff/reeline.toml lowend --corner CORNER --samples 0``, one run for each corner
    (``make plots``).
 
-The gain holds flat from 10 kHz up, so a long run of equal bits sees the same gain as the band.
-Below a few tens of MHz the drain termination's 100 pF coupling opens and the drain's gain rises
-toward twice its band value, and the follower that drives the gate termination's return lowers
-the gate line's gain by the same factor, because it takes about a quarter of OUT through a DC
-block. The low-end bench prints the largest S21 from 1 to 100 MHz over its value at 100 MHz
-(``lift_db``), which the project holds at 1 dB at every corner, and S21 at 1 MHz. Both are in the
-table under What the slicer sees.
+From 1 MHz to the band the gain stays within 0.6 dB above and 0.7 dB below its 100 MHz value at
+every corner, so a run of equal bits up to a microsecond long sees the gain of the band. Below a
+few tens of MHz the drain termination's 100 pF coupling opens and the drain's gain rises toward
+twice its band value, and the follower that drives the gate termination's return lowers the gate
+line's gain by the same factor, because it takes about a fifth of OUT through a 25 pF DC block.
+Below about 300 kHz that block opens in turn, and S21 rises again, by 2.3 to 3.7 dB at 100 kHz
+and 6.5 to 7.3 dB at 10 kHz, so patterns with content below a few hundred kHz still see a shelf.
+The low-end bench prints the largest S21 from 1 to 100 MHz over its value at 100 MHz
+(``lift_db``), which the project holds at 1 dB at every corner, the largest dip below it
+(``sag_db``) and S21 at 1 MHz.
 
 Coupling parts
 ~~~~~~~~~~~~~~

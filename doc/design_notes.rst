@@ -1186,15 +1186,20 @@ from VGB, so it is biased from the constant-gm core and draws 0.25 mA. Its offse
 amplifier's operating point is 0.16 to 0.57 mV over the corners, which moves the cell current by
 under 0.6%.
 
-The drain side's doubling is cancelled by feedback. The follower's input takes about a quarter of
-OUT through a 25 pF block and a 31.5 kohm to 10 kohm divider to VGB, so where the drain coupling
+The drain side's doubling is cancelled by feedback. The follower's input takes about a fifth of
+OUT through a 25 pF block and a 38 kohm to 10 kohm divider to VGB, so where the drain coupling
 opens the return follows the output and the gate line's gain falls by the factor that the drain's
 rises. The divider, its MIM and the drain termination are all poly and MIM, so their corners move
 together. The drain termination is redrawn to 46 ohm with its heads, which holds S22 at 0.1 GHz at
 slow. The outer loop, from OUT back to the return, crosses unity at 3.6 to 22.9 MHz with 115 to
 157 degrees of margin (a loop-gain injection at the DC block on a scratch copy, extracted core).
-The low-end bench then reads a lift of 0.003 dB at typical, 0.44 dB at slow, 0.36 dB at fast and
-0.25 dB at slow_cold (``signoff sim signoff/reeline.toml lowend``, extracted core).
+With the terminations drawn 30 um wide (below) the feedback took too much, and S21 at 1 MHz sat
+0.67 dB (typical) to 1.33 dB (fast) under its 100 MHz value, a sag that lift_db does not see. The
+divider now takes a fifth of OUT (XRfeed 780 um long instead of 650 um), and the low-end bench
+reads a lift of 0.06, 0.59, 0 and 0.32 dB and a sag of 0.33, 0.43, 0.69 and 0.47 dB at typical,
+slow, fast and slow_cold (``signoff run signoff/reeline.toml``, extracted core). Below about
+300 kHz the feedback's own 25 pF block opens, and S21 rises by 6.5 to 7.3 dB at 10 kHz, which
+stands open in ``signoff/pending``.
 
 These attempts fell short on the way, each run on the extracted core:
 

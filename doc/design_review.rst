@@ -298,7 +298,7 @@ specification was eased by any fix.
      - serious
      - The gate line ends in Rb and its bypass in the band and, below a few tens of MHz, in Rs and
        a unity-gain follower that holds the return at VGB. The follower's input takes about a
-       quarter of OUT through a DC block, low-passed by poly and MIM like the drain coupling, so
+       fifth of OUT through a DC block, low-passed by poly and MIM like the drain coupling, so
        the gate line's gain halves where the drain's doubles. The design notes give the network
        and its attempts, and the datasheet the response from 10 kHz and the eye by pattern.
      - ``lowend`` at every corner (``lift_db`` and ``s21_1m_db``, the project's row low_end),

@@ -32,7 +32,7 @@ line ends in Rb and its bypass in the band, and below a few tens of MHz in Rs an
 follower (`reeline_return`) that holds the return at VGB. The follower is biased from VGB and
 draws about 0.25 mA. Below about 20 MHz the drain termination's 102 pF coupling opens and the
 drain's gain rises toward twice its value in the band. The follower's input therefore takes a
-quarter of OUT through a DC block, low-passed near the drain coupling's own corner, and lowers
+fifth of OUT through a DC block, low-passed near the drain coupling's own corner, and lowers
 the gate line's gain by the same factor. Every resistor and capacitor of that network is poly
 or MIM, like the drain termination, so its corner follows the drain's over the corners.
 
