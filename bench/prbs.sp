@@ -12,6 +12,9 @@ Xsource src prbs_source
 Xports src p1 in out p2 tee test_ports
 Xdut in out vdd 0 reeline
 
+* Gear integration, because the trapezoidal rule lost its step at 20 ns at the slow corner
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -174,12 +174,12 @@ of them on $netlist, outside CI, with ``make crossings``. Each column comes from
 
 .. code-block:: none
 
-   signoff sim bench/crossings.toml sparam gm noise p1db power function stability startup replica model --corner CORNER --samples 0
+   signoff sim bench/crossings.toml sparam gm noise p1db power function stability startup replica lowend model --corner CORNER --samples 0
 
 with CORNER the column's name. A figure that misses its limit is marked. A row that the
 specification holds at named corners only is printed for information, and its limit does not
 apply at a crossing. The mismatch row is left out, because it stands at the slow corner only. The
-flatness, peaking and eye rows are the design's own, held in ``signoff/reeline.toml``, and the bias
+flatness, peaking, eye, long-pattern eye and low-end rows are the design's own, held in ``signoff/reeline.toml``, and the bias
 headroom row is the design's own, held in ``bench/crossings.toml``.
 
 "

@@ -124,13 +124,13 @@ Frequency response
    (``make plots``). S11 is drawn solid and S22 dashed.
 
 The coupled halves of the line coils take the gain peak at the lines' cut-off out of the band, so
-in the same runs S21 falls from the band edge without rising first. What is left is a tilt across the band that
-follows the corner. At the fast corner the low poly and the cold coils leave the terminations low,
-and S21 rises about 1 dB toward 2 GHz. At the slow corner the high poly and the hot coils lift the
-low end, and S21 falls about 3.7 dB from 0.1 to 4 GHz. The middle panel gives the group delay,
-which the terminations' couplings pull down below about 0.5 GHz and which rises at the lines'
-cut-off near 6.5 GHz. The match is worst at 0.1 GHz at the slow corner (S22, -10.9 dB), where the
-hot coils' resistance adds to the terminations.
+in the same runs S21 falls from the band edge without rising first. What is left is a tilt across
+the band that follows the corner. At the fast corner the low poly and the cold coils leave the
+terminations low, and S21 rises 1.4 dB above its 1 GHz value near 2.2 GHz. At the slow corner the
+high poly and the hot coils lift the low end, and S21 falls about 3.2 dB from 0.1 to 4 GHz. The
+middle panel gives the group delay, which rises at the lines' cut-off near 6.5 GHz. The match is
+worst at 0.11 GHz at the slow corner (S22, -10.80 dB), where the contact heads and the hot coils'
+resistance add to the terminations.
 
 Low-frequency response
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -149,6 +149,10 @@ twice its band value, and the follower that drives the gate termination's return
 line's gain by the same factor, because it takes about a fifth of OUT through a 25 pF DC block.
 Below about 300 kHz that block opens in turn, and S21 rises again, by 2.3 to 3.7 dB at 100 kHz
 and 6.5 to 7.3 dB at 10 kHz, so patterns with content below a few hundred kHz still see a shelf.
+The flat response holds at small signal only. The return follower's output sinks at most about
+150 uA, so a step of more than a few mV at the input drives it to its limit, and the transistors'
+10 mV step held for 2 us grows to 2.3 times its first value within 100 ns (`Model records
+<records.rst>`_).
 The low-end bench prints the largest S21 from 1 to 100 MHz over its value at 100 MHz
 (``lift_db``), which the project holds at 1 dB at every corner, the largest dip below it
 (``sag_db``) and S21 at 1 MHz.
@@ -179,9 +183,12 @@ Noise
    is noiseless, and the measurement adds the source's own 4 k 290 K x 50 ohm. The 50 ohm load is
    noiseless.
 
-The specification holds the noise figure at 1 GHz. In the same runs it stays below 6 dB from 0.1
-to 5.7 GHz at every corner, and reaches 5.7 to 6.0 dB at 0.1 GHz, where the gate termination's
-bypass no longer grounds its noise.
+The specification holds the noise figure at 1 GHz, where it reads 4.17 to 5.68 dB over the
+corners in the sign-off run, 5.68 dB at slow. The return follower's output devices and the lower
+terminations that the contact heads forced cost about 1 dB against the earlier lines. At two
+crossings of the specification's ranges, ff at 85 C with passives low at 1.62 and 1.98 V, it
+reads 6.32 and 6.29 dB (``make crossings``), over the specification's 6 dB. That stands open
+with its analysis in the design notes.
 
 Compression
 ~~~~~~~~~~~
@@ -210,9 +217,9 @@ datasheet``), both on the extracted core.
    :start-after: .. begin stress
    :end-before: .. end stress
 
-Keep the available input power below the least safe figure of the table, -8.4 dBm, which is set by
-the fast corner at 1.98 V. There M2's Vds reaches 2.00 V at the step past the 1 dB point and falls
-again to 1.90 V at +6 dBm as the cells compress. At 1.62 V no corner reaches the range within the
+Keep the available input power below the least safe figure of the table, -8.2 dBm, which is set by
+the fast corner at 1.98 V. There M2's Vds reaches 1.98 V at the step past the 1 dB point and falls
+again to 1.91 V at +6 dBm as the cells compress. At 1.62 V no corner reaches the range within the
 steps, and at 1.98 V only the fast corner does.
 
 Real-number model
@@ -231,8 +238,11 @@ the package of the corner you want:
    iverilog -g2012 model/params/reeline_params_slow.sv model/reeline_model.sv your_testbench.sv
 
 The model holds the gate and drain lines element by element as the top netlist draws them, between
-their real ends (the ports, Rtg with its 448 pF bypass and the VGB feed, Rtd with its 102 pF), with
-each coil's series resistance at the corner's temperature. A centre-tapped coil is stamped as the
+their real ends (the ports, Rb with its 158 pF bypass, Rs and the return follower with the divider
+that feeds it from OUT and VGB, Rtd with its 102 pF), with each coil's series resistance at the
+corner's temperature. The follower is a gain from its input to its output behind R + sL, both
+fitted up to 15 MHz from a bench of the follower alone at the corner (``bench/follower.sp``);
+above that the gate bypass holds the return. A centre-tapped coil is stamped as the
 exact admittance of its two coupled halves. Each cell is the pi model of its Y-parameters: an
 input shunt, an output shunt, the bridge through Cgd and a Gm(f) that drives the drain line. Each
 cell's drain current passes a soft limit, ISAT tanh(i / ISAT). A sample that is not a number is
@@ -256,10 +266,10 @@ loop with the same results. ``make records`` copies each corner's package into `
    :start-after: .. begin model
    :end-before: .. end model
 
-The model's S21 at 1 GHz is within 0.014 dB of the transistors' at every corner, against the 0.5 dB
-that the specification allows. Its output 1 dB point reads 0.27 to 0.86 dB below the transistors',
-because a symmetric tanh compresses more softly than the cells do. The soft limit is fitted at
-1 GHz, and the model holds no drain headroom, so a long run of equal bits, which sees the drain
+The model's S21 at 1 GHz is within 0.141 dB of the transistors' at every corner, against the 0.5 dB
+that the specification allows. Its output 1 dB point reads within 0.22 dB of the transistors',
+because the soft limit is fitted to their compression at each corner. That fit is made at 1 GHz,
+and the model holds no drain headroom, so a long run of equal bits, which sees the drain
 line's 50 ohm as the terminations' coupling opens, can swing further in the model than on silicon.
 The model has no noise. Two of its cell fits are loose over 0.1 to 8 GHz. The bridge s Cgd (3.2 to
 5.1 fF in the packages of model/params) leaves out the real part of the cell's reverse admittance
@@ -276,17 +286,17 @@ in the table above includes both.
    (``make plots``). Both come from the same run: the transistors' S21 from the sparam deck and the
    model's from its frequency solve.
 
-In the same runs, the model stays within 0.10 dB of the transistors below 4 GHz. The sign-off run's
-model bench prints the largest difference from 0.1 to 5 GHz, 0.09 to 0.21 dB over the corners
-(``s21_error_band_db``). Near the lines' cut-off it is up to 0.42 dB off (slow_cold, 6.0 GHz).
+The sign-off run's model bench prints the largest difference from 0.1 to 5 GHz, 0.14 to 0.45 dB
+over the corners (``s21_error_band_db``), the largest at fast, where the return follower's handover
+to the gate bypass near 0.1 GHz is least damped.
 
 What the slicer sees
 --------------------
 
 Reeline drives the slicer, so what matters is the eye of a pattern at its output, more than any
 one figure of S21. The table gives, at each corner of the sign-off run, the low end's largest
-rise from 1 to 100 MHz over its 100 MHz value (the low-end bench), the spread of S21 from 0.1 to
-4 GHz, its largest value from 0.1 to 20 GHz over its value at 1 GHz, the group delay's largest
+rise and largest dip from 1 to 100 MHz against its 100 MHz value (the low-end bench), the spread
+of S21 from 0.1 to 4 GHz, its largest value from 0.1 to 20 GHz over its value at 1 GHz, the group delay's largest
 deviation from its mean over 0.5 to 4 GHz (all from the transistors' sparam bench), and from the
 model bench the model's largest S21 difference from the transistors over 0.1 to 5 GHz and the
 eyes of a 2^7-1 and a 2^15-1 PRBS at 8 Gb/s and 100 mVpp. Each eye is read against the sent bits
@@ -303,7 +313,23 @@ long one over one whole pattern, and a closed eye would read negative.
    bits, from the model bench's run in
    ``signoff sim signoff/reeline.toml model --corner CORNER --samples 0`` (``make plots``).
 
-@SLICER@
+The short pattern's eye opens to 0.54 to 0.67 of the outer swing with 7 to 15 ps of deterministic
+jitter, and the long pattern's to 0.53 to 0.64, with 45 to 58 ps, because a long pattern also
+carries the low end's remaining 0.6 dB of lift and 0.7 dB of sag and the shelf below 300 kHz. The
+project holds both eyes at 0.5 of the outer swing at every corner. The transistors agree: the short
+pattern through the whole amplifier on the extracted core, in `Model records <records.rst>`_
+(``make records``), opens to 0.62, 0.59 and 0.48 at typical, slow and fast, against the model's
+0.67, 0.62 and 0.54. The gap comes from the return follower, whose output can sink only about
+150 uA, so at 100 mVpp it cannot hold the gate line's return against the pattern's low-frequency
+content, and the drain side's doubling partly returns. The model is linear and does not show it,
+so read the model's eyes as small-signal figures. This stands open. The spread and the peak of S21
+miss the project's 2 dB and 1 dB at slow and fast, because the terminations, with their contact
+heads, are drawn for the match at slow, and both stand in the open items with their analysis.
+
+The model's group delay over 0.1 to 4 GHz deviates by 45 to 120 ps from its mean against the
+stretch row's 10 ps. The return follower's feedback cancels the drain coupling's phase as well as
+its gain, so the delay no longer turns toward zero below 0.5 GHz, and what is left is the
+terminations' tilt and the lines' rise toward their cut-off (Model records).
 
 Peaking
 -------
@@ -421,13 +447,13 @@ total cell current has a sigma of 4.2% of its mean, and the worst S21 at 1 GHz i
 current sets your output compression, so allow for that spread.
 
 `Crossings <crossings.rst>`_ (``make crossings``). Every bench and the model bench were run once at
-the six crossings of the specification's ranges that the corners leave out. Every row of the
-specification is met at every crossing. The thinnest are the match, -11.07 dB at ff, 1.98 V, 85 C
-with passives high, and the noise figure, 5.14 dB at ff, 1.62 V, 85 C with passives low, where the
-supply power is 66.8 mW against a limit that the specification holds at typical only. The bias
-branches draw at most 1.31 mA there. The model's eye is 0.54 to 0.68 of the outer swing. The
-spread and the peak of S21 miss the project's own limits at the crossings with passives high, as at
-slow and slow_cold.
+the seven crossings of the specification's ranges that the corners leave out. Every row of the
+specification but the noise figure is met at every crossing. The noise figure reads 6.32 dB at
+ff, 1.62 V, 85 C and 6.29 dB at ff, 1.98 V, 85 C, both with passives low, over the
+specification's 6 dB, and stands open. The thinnest match is -11.10 dB at ff, 1.98 V, 85 C with
+passives high. Over 20 mismatch samples at ff, 1.98 V, 85 C with passives low, the hottest and
+highest-current crossing, the bias branches draw 1.299 to 1.432 mA against 1.5 mA. The model's
+PRBS7 eye is 0.54 to 0.66 and its PRBS15 eye 0.495 to 0.62 of the outer swing there.
 
 Open items
 ----------

@@ -318,7 +318,7 @@ if {[catch {
         set model [record::figures [file join $signoff_run spec model $corner command.log]]
         set lowend [record::figures [file join $signoff_run spec lowend $corner post.log]]
         set cells [list $corner]
-        foreach {figures name digits} [list $lowend lift_db 2 $sparam flat_db 2 $sparam peak_db 2 \
+        foreach {figures name digits} [list $lowend lift_db 2 $lowend sag_db 2 $sparam flat_db 2 $sparam peak_db 2 \
                 $sparam peak_ghz 2 $sparam gd_dev_ps 1 $model s21_error_band_db 2 $model eye_fraction 3 \
                 $model eye_long_fraction 3 $model eye_jitter_ps 1] {
             if {![dict exists $figures $name]} {
@@ -407,7 +407,7 @@ append text [part model [record::list_table {Corner Run {Model S21 at 1 GHz (dB)
     {Transistors' S21 at 1 GHz (dB)} {Difference (dB)} {Model OP1dB (dBm)} {Transistors' OP1dB (dBm)} \
     {ISAT over drain current} {Delay deviation 0.1-4 GHz (ps)} {Gm order}} $model_rows]]
 
-append text [part slicer [record::list_table {Corner {Lift 1-100 MHz (dB)} {S21 spread 0.1-4 GHz (dB)} \
+append text [part slicer [record::list_table {Corner {Lift 1-100 MHz (dB)} {Sag 1-100 MHz (dB)} {S21 spread 0.1-4 GHz (dB)} \
     {Peak over S21 at 1 GHz (dB)} {Peak at (GHz)} {Group delay deviation 0.5-4 GHz (ps)} \
     {Model S21 error 0.1-5 GHz (dB)} {PRBS7 eye (model)} {PRBS15 eye (model)} \
     {PRBS7 eye jitter (ps, model)}} $slicer_rows]]

@@ -797,9 +797,13 @@ The stretch row holds the model's group delay within 10 ps of its mean from 0.1 
      - Attempt 4 above
      - 400 / 255 / 562 / 337
      - ``signoff sim signoff/reeline.toml model`` at each corner
-   * - 3 (kept)
+   * - 3
      - Attempt 5 above
      - 180 / 86 / 291 / 134
+     - the sign-off run of that cut
+   * - 4 (kept)
+     - The same lines with the low end flattened by the return follower, terminations with heads
+     - 69 / 120 / 45 / 106
      - the sign-off run
 
 Over 0.5 to 4 GHz the transistors' delay now holds within 18 to 36 ps of its mean (``gd_dev_ps``
@@ -808,8 +812,16 @@ delay. Below 0.5 GHz the drain termination's 100 pF coupling turns the delay tow
 own. At typical, with the gate bypass made 1 uF in the model the delay at 0.1 GHz is still -1 ps
 against a mean near 194 ps, and with the coupling made 1 uF as well the delay stays between 189 and
 219 ps over the band, where the rest is the lines' rise toward their cut-off. The records give the
-same split at every corner. The coupling is the specification's, so the row stays pending with
+same split at every corner. The coupling is the specification's, so the row stayed pending with
 its best figure, 291 ps at fast.
+
+The fourth attempt is the low end of the return follower. Its feedback cancels the drain
+coupling's phase as well as its gain, so the coupling no longer pulls the delay toward zero below
+0.5 GHz, and the deviation falls to 45 to 120 ps. The transistors' delay over 0.5 to 4 GHz holds
+within 20 to 57 ps of its mean (``gd_dev_ps``). What is left over 0.1 to 4 GHz is the tilt that
+the terminations give below 0.5 GHz and the lines' rise toward their cut-off, which the records'
+section on gain and group delay separates by making the couplings 1 uF in the model. The row stays
+pending with its best figure, 120 ps at slow (45 ps at fast).
 
 The netlist-driven model ran twenty times slower
 ------------------------------------------------
@@ -1270,3 +1282,42 @@ slow_cold it found 3.8 and 4.1 pF, which then stood at the return at 1 GHz, wher
 follower is nearly open, and put the model's S21 1.5 to 1.6 dB under the transistors' at 1 GHz,
 against the specification's 0.5 dB (``signoff run signoff/reeline.toml``, extracted core). The
 output is now R + sL alone, and a follower that it does not hold fails the model bench.
+
+Three costs of the follower stand open
+--------------------------------------
+
+The most serious is the follower's swing. Its output stage is class A, and it can sink no more than
+its sink's bias of about 150 uA. Holding the return against the low-frequency content of a
+100 mVpp pattern takes about 0.7 mA into Rs, the gate line and the 50 ohm source. The records'
+held step shows it (``make records``, extracted core): after a 10 mV step the transistors' output
+grows from -56 mV at 1 ns to -128 mV at 100 ns at typical, the follower's input falls by 25 mV and
+its output rises by 5 mV with the gate line instead of following it, so the drain side's doubling
+comes back. The model is linear and holds -57 mV over the same time, and the low-end bench is a
+small-signal AC run, so neither sees it. The transistors' PRBS7 eye at fast is 0.48 against the
+model's 0.54. A sink biased for the signal's current, or a class AB output, is the fix, and none
+has been tried.
+
+The start-up record (``make startup``, extracted core) shows the cell current peaking at up to
+2.24 times its final value after a 10 us ramp (ff, 1.98 V, -40 C, passives high) and 1.98 times
+after a 100 ns ramp at fast, where it peaked at 1.06 times before the follower drove the return.
+Every start still settles within 14.93 us against 20 us. The follower pulls its output up through
+its pfet but down only through its sink of about 150 uA, which has to discharge the gate line and
+the bench's 1 nF input block, and that asymmetry is the suspected cause. No fix has been tried.
+
+The crossings record (``make crossings``) shows the noise figure at 6.32 dB at ff, 1.62 V, 85 C
+and 6.29 dB at ff, 1.98 V, 85 C, both with passives low, against the specification's 6 dB, where
+the thinnest crossing read 5.85 dB before. The follower's output devices put a noise current of
+about 18% of the gate termination's into the gate line at 1 GHz, because their current has no path
+but XRs, and the terminations are lower than before. A 10 pF capacitor from the follower's output
+to ground was tried to shunt that current: it made XRs a second gate termination at 1 GHz (about
+15 ohm together), and the match fell to -6.7 dB at fast (``signoff sim bench/crossings.toml noise
+lowend sparam`` on a scratch copy), so it was dropped. Both stand in ``signoff/pending``.
+
+The transistors' PRBS lost its step at slow
+-------------------------------------------
+
+With the return follower in the netlist, the PRBS transient of the records stopped at 20.4 ns at
+the slow corner with ngspice's "timestep too small" on the supply's branch, while typical ran. The
+deck (``bench/prbs.sp``) now integrates by Gear's method at every corner, and the slow corner's
+eye then reads 0.587 of the outer swing (``signoff sim bench/records.toml prbs --corner slow``,
+extracted core).

@@ -238,7 +238,7 @@ core unless a row says otherwise. No limit of the specification was eased by any
        the top step, and the input power at which the largest of them reaches 1.95 V. The datasheet
        gives that power at each corner at 1.62 and 1.98 V against the range of the SkyWater SKY130
        PDK documentation, Device Details, 1.8V NMOS FET. With the lines drawn for the eye, only the
-       fast corner at 1.98 V reaches it, at -8.4 dBm available.
+       fast corner at 1.98 V reaches it, at -8.2 dBm available (``make datasheet``).
      - ``p1db`` at every corner at 1.62 V, and at 1.98 V in ``make datasheet``.
    * - DR-18
      - The signal handed to the slicer. S21 over 0.1 to 4 GHz spanned 1.9 dB at typical and 4.8 dB at
@@ -341,7 +341,7 @@ specification was eased by any fix.
        table's worst cuts rose to about 0.44 mA against 0.48 mA.
      - moderate
      - The crossing is in the crossings record, with the power bench over 20 mismatch samples
-       there. The bias branches draw 1.314 to 1.461 mA over the samples. The current-density table
+       there. The bias branches draw 1.299 to 1.432 mA over the samples. The current-density table
        is redone at that crossing's currents, with one more riser wherever a cut passed 0.4 mA.
      - ``make crossings`` (``doc/crossings.rst``), and the table in the design notes.
    * - DR-25

@@ -183,14 +183,16 @@ mean up to 4 GHz.
     {Edge (GHz)} {Delay 0.1-4 GHz (ps)} {Deviation (ps)} {Floor (GHz)} {Delay above floor (ps)}} $lines]
 
 To show what sets the delay, the model is also solved at each corner with the gate termination's
-102 pF bypass made 1 uF, and then with the drain termination's 102 pF coupling made 1 uF as well
+158 pF bypass made 1 uF, and then with the drain termination's 102 pF coupling made 1 uF as well
 (model/reeline_delay_tb.sv). Each cell gives the least and greatest delay over 0.1 to 4 GHz and, in
 parentheses, the largest deviation from its mean, all in ps.
 
 [record::list_table {Corner {As fitted} {Gate bypass 1 uF} {Gate bypass and drain coupling 1 uF}} $causes]
 
-The drain termination's coupling, which the specification sets at 100 pF, holds the low end down on
-its own. With both made 1 uF, what is left is the lines' own rise toward their cut-off.
+The return follower's feedback is drawn for the 102 pF coupling, so with the couplings made 1 uF
+it takes away gain that the coupling no longer adds, and the deviation grows instead of falling.
+The couplings alone therefore no longer separate what the lines set, and the fitted figures, with
+the low end flattened, are the ones that count.
 
 Eyes at 8 Gb/s
 --------------
@@ -231,8 +233,10 @@ Step held 2 us
 --------------
 
 The incident wave steps from -5 to +5 mV through the 50 ohm source, with the same raised-cosine
-edge of 30 ps, and is held for 2 us. The step is small, because the gain rises toward 25 at the low
-end and a larger output step would take the drains out of their headroom. The model starts at the
+edge of 30 ps, and is held for 2 us. The step is small to keep the drains in their headroom. Even
+so, the return follower's output reaches its sink's limit of about 150 uA on the transistors, so
+their output grows while the linear model's holds, until the feedback's own 25 pF block opens
+near a microsecond. The model starts at the
 lower level held for ever (model/reeline_hold_tb.sv). The transistors' deck (bench/hold.sp) runs
 the whole amplifier on $hold_netlist with coupling parts of 100 uF and 100 mH,
 which droop by under 0.1% over the 2 us, so that the amplifier alone sets the low end. Each entry is the output's change

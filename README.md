@@ -51,63 +51,66 @@ The extracted columns come from `signoff run signoff/reeline.toml`, the run that
 extracted core with each device's fingers merged (see the design notes). The worst column gives the
 least favourable corner of typical, slow, fast and slow_cold. The schematic column comes from
 `signoff sim signoff/reeline.toml` with every bench at the same four corners, `--schematic` and no
-mismatch samples, on the core's schematic without wiring (`make datasheet`). The limits above the
-line are the specification's, and those below it are the project's own, held in
-`signoff/reeline.toml`.
+mismatch samples, on the core's schematic without wiring (`make datasheet`). The last five rows are
+the project's own, held in `signoff/reeline.toml`, and every other limit is the specification's.
 
 | Figure | Limit | Schematic, worst | Extracted, typical | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| S21 at 1 GHz | at least 8 dB | 14.00 dB, slow | 14.97 dB | 13.72 dB, slow | sparam |
-| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB | | | 13.21 dB, sample 6 | sparam |
-| Upper -3 dB edge | at least 4 GHz | 5.90 GHz, slow | 6.14 GHz | 5.61 GHz, slow | sparam |
-| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -10.85 dB, slow | -13.78 dB | -10.88 dB, slow | sparam |
-| Least Rollett k, 0.1 to 20 GHz | above 1 | 4.59, fast | 6.21 | 3.80, fast | sparam |
-| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow | | 0.983, slow | gm |
-| Peaked over plain Gm bandwidth (stretch) | at least 1.5 | edges beyond the sweep | 1.71 | 1.14, fast, missed | gm |
-| Noise figure at 1 GHz | at most 6 dB | 4.93 dB, slow | 4.24 dB | 4.95 dB, slow | noise |
-| Output 1 dB compression at 1.62 V | at least -3 dBm | 5.37 dBm, slow | 6.41 dBm | 5.19 dBm, slow | p1db |
-| Supply power | at most 63 mW at typical | 54.1 mW | 54.1 mW | | power |
+| S21 at 1 GHz | at least 8 dB | 13.50 dB, slow | 14.40 dB | 13.26 dB, slow | sparam |
+| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB |  |  | 12.99 dB, sample 8 | sparam |
+| Upper -3 dB edge | at least 4 GHz | 6.01 GHz, slow | 6.23 GHz | 5.75 GHz, slow | sparam |
+| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -10.77 dB, slow | -14.01 dB | -10.80 dB, slow | sparam |
+| Least Rollett k, 0.1 to 20 GHz | above 1 | 3.12, fast | 3.58 | 3.15, fast | sparam |
+| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow |  | 0.983, slow | gm |
+| Peaked over plain Gm bandwidth (stretch) | at least 1.5 |  | 1.72 | 1.13, fast, missed | gm |
+| Noise figure at 1 GHz | at most 6 dB | 5.68 dB, slow | 5.10 dB | 5.68 dB, slow | noise |
+| Output 1 dB compression at 1.62 V | at least -3 dBm | 4.74 dBm, slow | 5.61 dBm | 4.58 dBm, slow | p1db |
+| Supply power | at most 63 mW at typical | 54.7 mW, typical | 54.7 mW |  | power |
 | Bias branches | at most 1.5 mA | 1.09 mA, fast | 0.96 mA | 1.09 mA, fast | power |
-| 1 GHz tone gain from power-up | at least 8 dB | 14.00 dB, slow | 14.97 dB | 13.72 dB, slow | function |
-| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.0015 mVpp, fast | 0.0012 mVpp | 0.0015 mVpp, fast | stability |
-| Start-up from a 10 us ramp | settled by 20 us | 15.70 us, slow_cold | 12.19 us | 15.79 us, slow_cold | startup |
-| Replica loop phase margin | at least 45 deg | 87.8 deg, fast | 89.0 deg | 87.3 deg, fast | replica |
-| Model S21 at 1 GHz against the transistors | at most 0.5 dB | 0.011 dB, fast | 0.010 dB | 0.014 dB, slow | model |
-| Group delay deviation, 0.1 to 4 GHz, from the model (stretch) | at most 10 ps | 296 ps, fast, missed | 180 ps, missed | 291 ps, fast, missed | model |
-| S21 spread, 0.1 to 4 GHz | at most 2 dB | 3.36 dB, slow, missed | 1.58 dB | 3.69 dB, slow, missed | sparam |
-| S21 peak over its 1 GHz value, 0.1 to 20 GHz | at most 1 dB | 1.63 dB, slow, missed | 0.78 dB | 1.89 dB, slow, missed | sparam |
-| Eye height over outer swing, PRBS7 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.52, fast | 0.62 | 0.54, fast | model |
+| 1 GHz tone gain from power-up | at least 8 dB | 13.49 dB, slow | 14.39 dB | 13.25 dB, slow | function |
+| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.329 mVpp, fast | 0.208 mVpp | 0.330 mVpp, fast | stability |
+| Start-up from a 10 us ramp | settled by 20 us | 14.79 us, slow_cold | 12.73 us | 14.93 us, slow_cold | startup |
+| Replica loop phase margin | at least 45 deg | 89.8 deg, fast | 89.7 deg | 89.5 deg, fast | replica |
+| Model S21 at 1 GHz against the transistors | at most 0.5 dB | 0.145 dB, fast | 0.093 dB | 0.141 dB, fast | model |
+| Group delay deviation, 0.1 to 4 GHz, from the model (stretch) | at most 10 ps | 113 ps, slow, missed | 69 ps, missed | 120 ps, slow, missed | model |
+| S21 spread, 0.1 to 4 GHz | at most 2 dB | 2.89 dB, slow, missed | 1.12 dB | 3.22 dB, slow, missed | sparam |
+| S21 peak over its 1 GHz value, 0.1 to 20 GHz | at most 1 dB | 1.65 dB, fast, missed | 0.67 dB | 1.78 dB, slow, missed | sparam |
+| Eye height over outer swing, PRBS7 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.50, fast | 0.67 | 0.54, fast | model |
+| Eye height over outer swing, PRBS15 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.49, fast, missed | 0.64 | 0.53, fast | model |
+| Lift of S21 from 1 to 100 MHz over its 100 MHz value | at most 1 dB | 0.58 dB, slow | 0.06 dB | 0.59 dB, slow | lowend |
 
-In the same run the power bench gives 7.24 to 7.30 mA for each cell at the typical corner, with VGB
-at 0.876 V and VCAS at 1.275 V. The group delay of the transistors holds within 18 to 36 ps of its
-mean over 0.5 to 4 GHz (`gd_dev_ps`), the model's eye has 9 to 25 ps of deterministic jitter, and
-the model stays within 0.09 to 0.21 dB of the transistors' S21 from 0.1 to 5 GHz
-(`s21_error_band_db`). The slowest decay after a kick is the lines' mode near their cut-off,
-450 ps at 6.73 GHz (Q 9.5) at slow_cold, against 1.04 ns before the lines were coupled. Each M2's
-peak Vds and Vdg stays below the 1.8 V device's 1.95 V at every step at 1.62 V, and at 1.98 V the
-fast corner reaches it at -8.4 dBm available (`make datasheet`). The core's own configuration,
-`signoff run signoff/reeline_core.toml`, finds no DRC error in the kit's KLayout deck or in Magic's
-full rules, matches the schematic in LVS, and gives 0.988 for the peaked cell's Gm at 4 GHz over
-100 MHz at slow on Magic's own extracted netlist. Every row that is not met is listed in
-`signoff/pending`: the spread and the peak miss at slow and slow_cold because the terminations
-are drawn for the eye at the fast corner (see the design notes). The long-pattern eye
-(`eye_long`, a 2^15-1 PRBS through the model, at least 0.5) opens to 0.227 at typical and 0.142
-at slow (`signoff sim signoff/reeline.toml model` on the extracted core), because the gain rises
-about 9 dB below 10 MHz, and stands in `signoff/pending` until the gate termination's return is
-driven.
+In the same run the power bench gives 7.27 to 7.33 mA for each cell at the typical corner, with VGB
+at 0.876 V and VCAS at 1.275 V, the bias branches 0.96 mA and the return follower 0.25 mA. The
+low end stays within 0.59 dB above and 0.69 dB below its 100 MHz value from 1 to 100 MHz at every
+corner (`lift_db`, `sag_db`). The group delay of the transistors holds within 20 to 57 ps of its
+mean over 0.5 to 4 GHz (`gd_dev_ps`), the model's PRBS7 eye has 7 to 15 ps of deterministic
+jitter, and the model stays within 0.14 to 0.45 dB of the transistors' S21 from 0.1 to 5 GHz
+(`s21_error_band_db`). The slowest decay after a kick is 287 ps at 6.36 GHz (Q 5.7) at fast. The
+core's own configuration, `signoff run signoff/reeline_core.toml`, finds no DRC error in the kit's
+KLayout deck or in Magic's full rules, matches the schematic in LVS, and gives 0.989 for the
+peaked cell's Gm at 4 GHz over 100 MHz at slow on Magic's own extracted netlist. Every row that is
+not met, and every part not built, is listed in `signoff/pending`: the spread and the peak miss
+at slow and fast because the terminations, with their contact heads, are drawn for the match at
+slow, the gain rises again below about 300 kHz, the cell current peaks at start-up, and the
+follower is not drawn yet (see the design notes).
 
 Four records are made outside CI on the extracted core, each written into `doc/` by its
 generator. Over 100 mismatch samples at slow the total cell current has a sigma of 4.2% of its
-mean and the worst S21 is 13.21 dB (`doc/mismatch.rst`). Start-up takes at most 15.79 us from a
-10 us ramp at every corner and crossing (`doc/startup.rst`). Every specification row is met at the
-six crossings, and the model's eye opens to 0.54 of the outer swing or more there
-(`doc/crossings.rst`). `make records` (`doc/records.rst`) sweeps the model's S21
-and group delay from 10 MHz to 20 GHz, runs the 8 Gb/s PRBS through the model at every corner, and
-runs the same pattern through the whole amplifier on the extracted core at typical, slow and fast,
-whose eyes open to 0.62, 0.57 and 0.54 of the outer swing against the model's 0.62, 0.56 and 0.54.
-It also holds a 10 mV step for 2 us through the model and through the extracted amplifier at
-typical and slow (`bench/hold.sp`, with coupling parts of 100 uF and 100 mH), which checks the
-model's low end against the transistors.
+mean and the worst S21 is 12.83 dB (`doc/mismatch.rst`). Start-up takes at most 14.93 us from a
+10 us ramp at every corner and crossing, but the cell current peaks at up to 2.24 times its final
+value on the way (`doc/startup.rst`). Every specification row but the noise figure is met at the
+seven crossings: the noise figure reads 6.32 and 6.29 dB at ff, 85 C with passives low at 1.62 and
+1.98 V. The bias branches draw 1.299 to 1.432 mA over 20 mismatch samples at the hottest crossing
+(`doc/crossings.rst`). `make records` (`doc/records.rst`) sweeps the model's S21 and group delay
+from 10 MHz to 20 GHz, runs the 8 Gb/s PRBS through the model at every corner, and runs the same
+pattern through the whole amplifier on the extracted core at typical, slow and fast, whose eyes
+open to 0.62, 0.59 and 0.48 of the outer swing against the model's 0.67, 0.62 and 0.54. It also
+holds a 10 mV step for 2 us through the model and through the extracted amplifier at typical and
+slow (`bench/hold.sp`, with coupling parts of 100 uF and 100 mH). There the transistors' output
+grows to 2.3 times its first value within 100 ns while the model's holds, because the return
+follower's class A output can sink only about 150 uA and cannot hold the return against the step.
+The low end is therefore flat at small signal only, and that stands open in `signoff/pending`
+with the start-up peak and the noise figure at the hot crossings.
 The datasheet is `doc/datasheet.rst`.
 
 ## Layout
@@ -251,11 +254,10 @@ reads negative. The bench prints these figures:
 | `eye_fraction`, `eye_jitter_ps` | the model's 2^7-1 eye height over its outer swing, and its crossing spread, after the first of three patterns |
 | `eye_long_fraction`, `eye_long_jitter_ps` | the same for the 2^15-1 pattern, over one whole pattern |
 
-The bench took about 53 s a corner in the sign-off run before the long pattern was added, of which
-the transistors' p1db deck takes about 17 s, each of the two runs of the model's testbench about
-10 s and the model's PRBS 1.5 s. The long pattern is 4.1 million steps: in `signoff sim` at typical
-it took 398 s of Icarus and 49 s to read, and the bench 10.5 minutes, on a machine where the short
-PRBS took 4.8 s.
+The long pattern is 4.1 million steps and sets the bench's time. In the sign-off run, with every
+bench sharing the machine's cores, the 2^15-1 PRBS took 480 s of Icarus at typical, the
+transistors' p1db deck 137 s and the 2^7-1 PRBS 11 s, so the model bench takes about 12 minutes a
+corner there and sets the length of CI.
 
 The model's eye at typical and fast below comes from the PRBS of the model bench on the extracted
 core (`make plots`).
@@ -272,7 +274,7 @@ core (`make plots`).
 | `make extract` | extracts the core with `signoff extract` and merges each device's fingers for the whole amplifier's benches |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make check` | runs `make test`, `make layout` and `make signoff`, which is the test command of CI |
-| `make plots` | draws the layout pictures from the GDS, and runs sparam, noise, p1db, gm and the model bench on the extracted core for the datasheet's plots (gnuplot), the model's eye at typical and fast among them |
+| `make plots` | draws the layout pictures from the GDS, and runs sparam, lowend, noise, p1db, gm and the model bench on the extracted core for the datasheet's plots (gnuplot), the model's eye at typical and fast among them |
 | `make datasheet` | runs every bench on the schematic and p1db at 1.98 V on the extracted core, and writes the datasheet's tables from them and from the last `make signoff` |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
