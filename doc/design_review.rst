@@ -300,7 +300,10 @@ specification was eased by any fix.
        a unity-gain follower that holds the return at VGB. The follower's input takes about a
        fifth of OUT through a DC block, low-passed by poly and MIM like the drain coupling, so
        the gate line's gain halves where the drain's doubles. The design notes give the network
-       and its attempts, and the datasheet the response from 10 kHz and the eye by pattern.
+       and its attempts, and the datasheet the response from 10 kHz and the eye by pattern. This
+       holds at small signal: the follower's class A output sinks only about 150 uA, which the
+       transistors' held step exceeds, and a shelf remains below 300 kHz. Both stand open in
+       ``signoff/pending``.
      - ``lowend`` at every corner (``lift_db`` and ``s21_1m_db``, the project's row low_end),
        ``model`` at every corner (``eye_long_fraction``, the project's row eye_long), and the held
        step of ``make records`` on the transistors and the model at typical and slow.
@@ -353,3 +356,8 @@ specification was eased by any fix.
        worst sample). The design notes give the hand calculation from the drawn geometry.
      - The calculation in the design notes, and ``signoff run signoff/reeline_core.toml`` for DRC
        and LVS of the redrawn core.
+
+Figures in this review, the design notes, the datasheet and the records that no longer matched
+their runs were re-read from today's: the worst mismatch S21 (12.83 dB, ``make mismatch``), the
+start-up time (14.93 us at most, ``make startup``) and the records' gate bypass (158 pF,
+``make records``), all on the extracted core.
