@@ -82,9 +82,9 @@ conditions are read from the sign-off run's decks:
 The benches stand for your parts around the amplifier. The input DC block is 1 nF, and the output
 bias tee is 10 uH to VDD with 1 nF to a 50 ohm load, which stands for the slicer. Both add under 2
 ohm at 0.1 GHz. A 100 pF block would add about 16 ohm and cost the match at 0.1 GHz most of its
-margin at the slow and fast corners, so use 1 nF or more. Because VGB feeds the gate line through
-about 470 ohm, your input block charges from it at power-up, and a much larger block will slow
-the start.
+margin at the slow and fast corners, so use 1 nF or more, and see Coupling parts for long
+patterns. The return follower charges your input block to VGB through the gate line at power-up,
+so a much larger block will slow the start.
 
 The bias point at each corner, from the power bench in the sign-off run on the extracted core, is:
 
@@ -92,7 +92,10 @@ The bias point at each corner, from the power bench in the sign-off run on the e
    :start-after: .. begin bias
    :end-before: .. end bias
 
-The cell current comes through OUT and is counted in the supply power.
+The cell current comes through OUT and is counted in the supply power. The bias branches and
+the return follower both draw from VDD. The power bench prints them apart, the follower's
+0.17 to 0.27 mA from its tail and sink (``return_ma``), and the bias row holds the bias branches
+alone.
 
 Performance
 -----------
