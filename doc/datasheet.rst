@@ -59,7 +59,7 @@ Pins
      - RF output, 50 ohm. The cells' DC current enters here from VDD through your bias tee.
    * - VDD
      - supply
-     - 1.62 to 1.98 V, for the bias and the replica
+     - 1.62 to 1.98 V, for the bias, the replica and the return follower
    * - VSS
      - ground
      - the cells' ground bus and the bias
@@ -365,8 +365,8 @@ The edges are where the magnitude of Gm falls to 1/sqrt(2) of its 100 MHz value.
 
 An edge beyond the bench's 50 GHz sweep is not measured, and neither is the ratio then.
 The stretch row asks for 1.5 times the plain cascode's Gm bandwidth. With Lp, Lg and their damping
-re-tuned on the extracted core it is met at typical, slow and slow_cold (1.70 to 1.81) and missed
-at fast (1.14), where the plain cascode's own edge lies at 41 GHz and any further peaking lifts the
+re-tuned on the extracted core, and Rp and Rg redrawn with their contact heads, it is met at
+typical, slow and slow_cold (1.67 to 1.80) and missed at fast (1.13), where the plain cascode's own edge lies at 41 GHz and any further peaking lifts the
 peaked Gm more than 1 dB above its 100 MHz value. The design notes give the four attempts.
 
 Coils
