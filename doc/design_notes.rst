@@ -884,7 +884,7 @@ at the same corners).
 The stand-in follower's output impedance is not R + sL
 -------------------------------------------------------
 
-The gate termination's return is to be driven by a follower, and the model holds one as an element
+Before the gate termination's return was driven by a follower, the model was given one as an element
 of its own. Its bench was run on a stand-in source follower drawn outside the project (two
 nfet_01v8, the current set from VGB, the input held at VGB through about 150 ohm and coupled to
 OUT). Its output impedance read 67 ohm at 0.1 MHz, rose to 70 ohm near 1 GHz and fell to
