@@ -28,9 +28,8 @@ The lines' coupled halves take the gain peak at their cut-off out of the band, a
 short outer halves and smaller pads hold the match up to the cut-off.
 
 At small signal the gain stays flat from 1 MHz up, so long patterns see the same gain as short
-ones; at 100 mVpp the follower below reaches its current limit and the low end is not held (see
-Results). The gate
-line ends in Rb and its bypass in the band, and below a few tens of MHz in Rs and a unity-gain
+ones. At 100 mVpp the follower below reaches its current limit and the low end is not held (see
+Results). The gate line ends in Rb and its bypass in the band, and below a few tens of MHz in Rs and a unity-gain
 follower (`reeline_return`) that holds the return at VGB. The follower is biased from VGB and
 draws about 0.25 mA. Below about 20 MHz the drain termination's 102 pF coupling opens and the
 drain's gain rises toward twice its value in the band. The follower's input therefore takes a
