@@ -496,21 +496,20 @@ proc params::follower {table name} {
     }]
     set impedances [wrdata::complex $table zout_out]
 
-    # Keep the band below the fit's top
+    # Keep the band below the fit's top, the sweep rising
     variable follower_top
-    set band {}
+    set count 0
     foreach x $f {
         if {$x <= $follower_top} {
-            lappend band [llength $band]
+            incr count
         }
     }
-    if {[llength $band] < 8} {
-        error "[dict get $table path]: $name is measured at [llength $band] points up to [expr {$follower_top / 1e6}] MHz, where 8 are needed"
+    if {$count < 8} {
+        error "[dict get $table path]: $name is measured at $count points up to [expr {$follower_top / 1e6}] MHz, where 8 are needed"
     }
-    set last [lindex $band end]
-    set f [lrange $f 0 $last]
-    set gains [lrange $gains 0 $last]
-    set impedances [lrange $impedances 0 $last]
+    set f [lrange $f 0 $count-1]
+    set gains [lrange $gains 0 $count-1]
+    set impedances [lrange $impedances 0 $count-1]
 
     # Gain at first order, its x scaled as the cells' Gm
     set fit [fit_gm $f $gains 1]
@@ -595,7 +594,7 @@ proc params::drain_drops {lines values} {
     foreach line $lines {
         set nodes [lassign $line name kind]
 
-        # Skip a follower, whose output reaches the lines through its own resistors only
+        # Skip a follower, which carries none of the drain line's DC current
         if {$kind eq "follower"} {
             continue
         }
