@@ -1321,3 +1321,14 @@ the slow corner with ngspice's "timestep too small" on the supply's branch, whil
 deck (``bench/prbs.sp``) now integrates by Gear's method at every corner, and the slow corner's
 eye then reads 0.587 of the outer swing (``signoff sim bench/records.toml prbs --corner slow``,
 extracted core).
+
+A wiggle ahead of a ring voided the decay reading
+-------------------------------------------------
+
+With the terminations drawn 30 um wide, the stability bench's post stopped at typical: cg4 "shows
+0 swings above 2% of the largest", because a small wiggle came before the kicked ring and the
+decay fit kept swings from the first one only until one fell under 2% of the largest. The fit now
+starts at the largest swing, refuses a ring whose largest swing is among its last three as
+growing, and takes the frequency from the extremes that it used. cg4 then decays in 207 ps (Q 3.8)
+at typical (``meas/decay.tcl`` on the sign-off run's record, extracted core), and a test with a
+wiggle ahead of a known ring reads its time constant and frequency.
