@@ -30,6 +30,10 @@ namespace eval cells {
         sky130_fd_pr__cap_mim_m3_* capacitor
         sky130_fd_pr__cap_mim_m4_* capacitor
     }
+
+    # Subcircuits of the top whose elements the model reads one by one, each from the file that
+    # the sign-off header includes for the variant
+    variable opened {reeline_drain}
 }
 
 proc cells::note {text} {
@@ -91,6 +95,97 @@ proc cells::instances {path subckt} {
     }
     if {$inside} {
         error "$path: $subckt has no .ends"
+    }
+    return $elements
+}
+
+# Read a subcircuit's ports
+proc cells::ports {path subckt} {
+    foreach line [split [record::read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $subckt]} {
+            return [lmap word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                string tolower $word
+            }]
+        }
+    }
+    error "$path: no subcircuit $subckt"
+}
+
+# Find the file among a header's includes that holds a subcircuit
+proc cells::defining {header subckt} {
+    set found {}
+    foreach line [split [record::read_text $header] \n] {
+        if {![regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            continue
+        }
+        if {![file isfile $path]} {
+            continue
+        }
+        if {[regexp -nocase -line "^\\s*\\.subckt\\s+$subckt\\s" [record::read_text $path]]} {
+            lappend found $path
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$header: [llength $found] included files hold the subcircuit $subckt, where one is expected"
+    }
+    lindex $found 0
+}
+
+# Read reeline_body with each opened subcircuit's instance replaced by that subcircuit's
+# elements, given the file of each as a dict from subcircuit to path
+# Their ports take the instance's nodes and their own nodes keep their names, which must not be
+# the top's.
+proc cells::body {top files} {
+    variable opened
+    set elements [instances $top reeline_body]
+    set top_nodes {}
+    dict for {key words} $elements {
+        lappend top_nodes {*}[lmap node [lindex [parts $words] 1] {string tolower $node}]
+    }
+    foreach subckt $opened {
+        set users [dict keys [dict filter $elements script {key words} {
+            string equal -nocase [lindex [parts $words] 2] $subckt
+        }]]
+        if {[llength $users] != 1} {
+            error "$top: reeline_body has [llength $users] instances of $subckt, where one is expected"
+        }
+        if {![dict exists $files $subckt]} {
+            error "no file is given for the subcircuit $subckt"
+        }
+        set path [dict get $files $subckt]
+        set user [lindex $users 0]
+        lassign [parts [dict get $elements $user]] instance nodes
+        set ports [ports $path $subckt]
+        if {[llength $ports] != [llength $nodes]} {
+            error "$top: $instance joins [llength $nodes] nodes, where $subckt in $path has [llength $ports] ports"
+        }
+        set map [dict create]
+        foreach port $ports node $nodes {
+            dict set map $port [string tolower $node]
+        }
+        dict unset elements $user
+        dict for {key words} [instances $path $subckt] {
+            if {[dict exists $elements $key]} {
+                error "$path: [lindex $words 0] of $subckt is also an instance of reeline_body"
+            }
+            lassign [parts $words] name inner model parameters
+            set mapped {}
+            foreach node $inner {
+                set node [string tolower $node]
+                if {[dict exists $map $node]} {
+                    lappend mapped [dict get $map $node]
+                } elseif {$node in $top_nodes} {
+                    error "$path: the node $node of $subckt is also a node of reeline_body"
+                } else {
+                    lappend mapped $node
+                }
+            }
+            dict set elements $key [list $name {*}$mapped $model {*}$parameters]
+        }
     }
     return $elements
 }
@@ -299,7 +394,13 @@ proc cells::main {} {
     set corner [environment SIGNOFF_CORNER]
     set temperature [environment SIGNOFF_TEMP]
     set top [file join $root netlist reeline.spice]
-    set elements [instances $top reeline_body]
+    variable opened
+    set files [dict create]
+    foreach subckt $opened {
+        dict set files $subckt [defining $header $subckt]
+        note "$subckt from [dict get $files $subckt]"
+    }
+    set elements [body $top $files]
 
     # Start ngspice as signoff does, on one thread
     write [file join $folder .spiceinit] \

@@ -1,4 +1,6 @@
 * Reeline distributed amplifier
+* The drain line is a subcircuit of its own, reeline_drain, one file a variant: include
+* reeline_drain_uniform.spice or reeline_drain_taper.spice beside this file.
 
 .include coil.spice
 .include gate_resistance.spice
@@ -42,35 +44,16 @@ XCb bypass vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=88
 XRs return gate_end poly_resistor w=30 l=14.1 contacts=87
 Xreturn sense_in return vgb vdd vss reeline_return
 
-* low-end feedback from OUT into the return
-* About a fifth of OUT reaches the follower's input, and the return's handover to XCb low-passes
-* it near the drain termination's corner, so the gate line's gain halves where the drain's doubles.
-* The divider, XRb and XCb are poly and MIM, as the drain termination is, so the corners move
-* together. XCblock with the divider has its corner near 150 kHz.
-XCblock out feed sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
-XRfeed feed sense_in poly_resistor w=1 l=780 contacts=2
+* low-end feedback into the return
+* The drain line's file feeds a share of OUT through its own series resistor into sense_in, sized
+* to its far-end termination's shelf. XRvgb holds sense_in at VGB and forms the divider's lower leg.
 XRvgb vgb sense_in poly_resistor w=1 l=204.5 contacts=2
 XCsense sense_in vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* drain line, one centre-tapped coil at each cell, DC from OUT to the cells
-* Every tap has k = 0.16 and 2.48 nH end to end, which with 0.94 pF a node gives 51 ohm. The
-* coupling takes the gain peak at the cut-off out of the band, as an m-derived section does.
-* The outer halves at both ends are cut to 0.35 nH to match the ends up to 4 GHz.
-Xdrain1 drain_end d1 drain_mid1 centre_tapped_coil l1=0.35n l2=1.07n k=0.16
-Xdrain2 drain_mid1 d2 drain_mid2 centre_tapped_coil l1=1.07n l2=1.07n k=0.16
-Xdrain3 drain_mid2 d3 drain_mid3 centre_tapped_coil l1=1.07n l2=1.07n k=0.16
-Xdrain4 drain_mid3 d4 out centre_tapped_coil l1=1.07n l2=0.35n k=0.16
-
-* drain pads, 0.76 pF inside and 0.57 pF at the end taps, beside 0.18 pF of cell and wiring
-XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
-XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
-XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
-XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
-
-* drain termination (46 ohm with its heads), AC-coupled by 102 pF
-* More would cost S22 at 0.1 GHz at slow, where the poly and the heads are high.
-XRtd drain_end back_end poly_resistor w=30 l=26.62 contacts=87
-XCtd back_end vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+* drain line with its pads, far-end termination and low-end feed
+* Its subcircuit comes from the variant's own file, netlist/reeline_drain_VARIANT.spice, which the
+* sign-off configuration includes beside this one.
+Xdrain out d1 d2 d3 d4 sense_in vss reeline_drain
 
 * cell peaking
 Xpeak1 xa1 xb1 cascode_feed1 vcas vss reeline_peaking

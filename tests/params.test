@@ -307,9 +307,12 @@ test params-4.4 {steps whose input power falls fail} -body {
 
 # Netlist reading of the runner
 
+# The uniform drain line, which the model reads element by element in place of Xdrain
+set drain_files [dict create reeline_drain [file join $root netlist reeline_drain_uniform.spice]]
+
 test params-5.1 {every passive of the top netlist sits between its probes and ground, sizes untouched} -body {
     set path [file join $root netlist reeline.spice]
-    set elements [cells::instances $path reeline_body]
+    set elements [cells::body $path $::drain_files]
     set lines [cells::line_elements $elements $path]
     lassign [cells::passive_lines $elements $lines $path] deck probes
     set coil [join [lrange [dict get $elements xdrain4] 5 end]]
@@ -323,7 +326,7 @@ test params-5.1 {every passive of the top netlist sits between its probes and gr
 
 test params-5.2 {the cell wiring joins the core's continued line and leaves VGB to the bias} -body {
     set path [file join $root netlist reeline.spice]
-    set lines [split [cells::wiring_lines [cells::instances $path reeline_body] $path] \n]
+    set lines [split [cells::wiring_lines [cells::body $path $::drain_files] $path] \n]
     list [llength $lines] [lsearch -inline -glob $lines "XRvgb *"] \
         [lrange [regexp -all -inline {\S+} [lsearch -inline -glob $lines "Xcore *"]] end-6 end]
 } -result {15 {} {vgb vcas xr sense vdd vss reeline_core}}
@@ -345,23 +348,48 @@ proc top_with {name line} {
 
 test params-5.4 {an end capacitor added to the netlist becomes a line element} -body {
     set path [top_with end_capacitor "XCend gate_end vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10"]
-    lsearch -inline -index 0 [cells::line_elements [cells::instances $path reeline_body] $path] XCend
+    lsearch -inline -index 0 [cells::line_elements [cells::body $path $::drain_files] $path] XCend
 } -result {XCend capacitor gate_end vss}
 
 test params-5.5 {a line element of a subcircuit the model does not know fails} -body {
     set path [top_with unknown "Xshunt gate_end vss series_lc l=1n c=1p"]
-    cells::line_elements [cells::instances $path reeline_body] $path
+    cells::line_elements [cells::body $path $::drain_files] $path
 } -returnCodes error -match glob -result {*unknown.spice: Xshunt is a series_lc, which the model does not know as a line element}
 
 test params-5.6 {a primitive element in the lines fails} -body {
     set path [top_with primitive "Cend gate_end vss 1p"]
-    cells::line_elements [cells::instances $path reeline_body] $path
+    cells::line_elements [cells::body $path $::drain_files] $path
 } -returnCodes error -match glob -result {*primitive.spice: Cend is a primitive element, which the model does not know (use a coil or a kit device)}
 
 test params-5.7 {a top netlist without the cells' parts fails} -body {
     set path [file join $cases top_without_termination.spice]
     cells::line_elements [cells::instances $path reeline_body] $path
 } -returnCodes error -match glob -result {*top_without_termination.spice: no instance Xpeak1 in reeline_body}
+
+test params-5.8 {a drain line's node that is also a node of the top fails} -body {
+    set text [record::read_text [file join $::root netlist reeline_drain_uniform.spice]]
+    set path [file join $::scratch drain_clash.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {drain_mid2 gate_mid2} $text]
+    close $channel
+    cells::body [file join $root netlist reeline.spice] [dict create reeline_drain $path]
+} -returnCodes error -match glob -result {*drain_clash.spice: the node gate_mid2 of reeline_drain is also a node of reeline_body}
+
+test params-5.9 {the drain line's file is the one among the header's includes that holds it} -body {
+    set path [file join $::scratch header.spice]
+    set channel [open $path w]
+    puts $channel "* corner\n.include [file join $root netlist coil.spice]\n.include \"[dict get $::drain_files reeline_drain]\""
+    close $channel
+    string equal [cells::defining $path reeline_drain] [dict get $::drain_files reeline_drain]
+} -result 1
+
+test params-5.10 {a header that includes no drain line fails} -body {
+    set path [file join $::scratch header_without.spice]
+    set channel [open $path w]
+    puts $channel "* corner\n.include [file join $root netlist coil.spice]"
+    close $channel
+    cells::defining $path reeline_drain
+} -returnCodes error -match glob -result {*header_without.spice: 0 included files hold the subcircuit reeline_drain, where one is expected}
 
 # Followers
 
