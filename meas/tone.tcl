@@ -4,12 +4,8 @@ namespace eval tone {
     variable z0 50.0
 }
 
-# Take one DFT bin over the whole periods that fit in [t0, t1]
-#
-# The trapezoid rule runs on the products of the samples with the bin's cosine and sine. It integrates
-# the tone's own term exactly on any grid, so nonuniform transient steps need no resampling.
-proc tone::phasor {ts xs frequency t0 t1 what} {
-    set pi [expr {acos(-1.0)}]
+# End of the whole periods of the tone that fit in [t0, t1]
+proc tone::window_end {frequency t0 t1 what} {
     if {$frequency <= 0.0} {
         error "tone frequency must be positive"
     }
@@ -17,7 +13,16 @@ proc tone::phasor {ts xs frequency t0 t1 what} {
     if {$periods < 1} {
         error [format "%s window %g to %g s holds no whole period at %g Hz" $what $t0 $t1 $frequency]
     }
-    set end [expr {$t0 + $periods / $frequency}]
+    expr {$t0 + $periods / $frequency}
+}
+
+# Take one DFT bin over the whole periods that fit in [t0, t1]
+#
+# The trapezoid rule runs on the products of the samples with the bin's cosine and sine. It integrates
+# the tone's own term exactly on any grid, so nonuniform transient steps need no resampling.
+proc tone::phasor {ts xs frequency t0 t1 what} {
+    set pi [expr {acos(-1.0)}]
+    set end [window_end $frequency $t0 $t1 $what]
     lassign [numeric::segment $ts $xs $t0 $end $what] times values
 
     set omega [expr {2.0 * $pi * $frequency}]
@@ -54,6 +59,34 @@ proc tone::amplitudes {table frequency t0 t1} {
         error [format "%s: v(src) carries no tone at %g Hz" $name $frequency]
     }
     list $source $output
+}
+
+# Average a record over the same whole periods as the tone
+proc tone::mean {ts xs frequency t0 t1 what} {
+    set end [window_end $frequency $t0 $t1 $what]
+    lassign [numeric::segment $ts $xs $t0 $end $what] times values
+    expr {[numeric::trapezoid $times $values] / ($end - $t0)}
+}
+
+# Supply power of one transient file in W, from VDD and from the drain's feed into OUT
+# ngspice gives a source's current into its positive node, so VDD delivers -i(vdd), while
+# i(vdrain) is the ammeter's current into OUT. Each must deliver power.
+proc tone::supply_power {table frequency t0 t1} {
+    set ts [wrdata::scale $table time]
+    set name [file tail [dict get $table path]]
+    set total 0.0
+    foreach {supply voltage current sign} {VDD v(vdd) i(vdd) -1.0 drain v(tee) i(vdrain) 1.0} {
+        set products [lmap v [wrdata::real $table $voltage] i [wrdata::real $table $current] {
+            expr {$sign * $v * $i}
+        }]
+        set power [mean $ts $products $frequency $t0 $t1 "$name $current"]
+        if {!($power > 0.0)} {
+            error [format "%s: the %s supply delivers no power (%g W from %s and %s)" \
+                $name $supply $power $voltage $current]
+        }
+        set total [expr {$total + $power}]
+    }
+    return $total
 }
 
 # Compute the gain from the open-circuit source to the load, which equals |S21| for a linear circuit
@@ -104,6 +137,19 @@ proc tone::steps {list frequency t0 t1} {
         incr step
     }
     list $inputs $outputs
+}
+
+# Read the supply power of each step file named in a list, in W
+proc tone::supplies {list frequency t0 t1} {
+    set powers {}
+    set step 0
+    foreach name [step_files $list] {
+        set power [supply_power [wrdata::load $name] $frequency $t0 $t1]
+        report::note [format "step %d supply %.2f mW" $step [expr {$power * 1e3}]]
+        lappend powers $power
+        incr step
+    }
+    return $powers
 }
 
 # Find the 1 dB compression point from steps of rising input power

@@ -24,8 +24,16 @@ proc p1db {args} {
     dict get $run figures
 }
 
+# Supplies of the known steps: 1.5 V on both, VDD delivering 6 mA and the drain 20 mA plus 0.2 mA a dB
+# of level above -30 dB, each with a ripple that whole periods of the tone cancel
+set supply_v 1.5
+set vdd_a 6e-3
+proc drain_a {level} {
+    expr {20e-3 + 0.2e-3 * ($level + 30)}
+}
+
 # Write the transient of one step through y = a1 x - a3 x^3, where x is the available amplitude at the port
-proc write_step {path amplitude a1 a3 seed} {
+proc write_step {path amplitude a1 a3 seed {level 0}} {
     set pi [expr {acos(-1)}]
     expr {srand($seed)}
     set times {0.0}
@@ -35,9 +43,14 @@ proc write_step {path amplitude a1 a3 seed} {
         lappend times $t
     }
     set port [lmap t $times {expr {$amplitude * cos(2 * $pi * 1e9 * $t)}}]
+    set drain [drain_a $level]
     wrdata::write $path time $times \
         v(src) [lmap x $port {expr {2 * $x}}] \
-        v(p2) [lmap x $port {expr {$a1 * $x - $a3 * $x ** 3}}]
+        v(p2) [lmap x $port {expr {$a1 * $x - $a3 * $x ** 3}}] \
+        v(vdd) [lmap t $times {set ::supply_v}] \
+        i(vdd) [lmap t $times {expr {-$::vdd_a * (1 + 0.5 * sin(2 * $pi * 1e9 * $t))}}] \
+        v(tee) [lmap t $times {set ::supply_v}] \
+        i(vdrain) [lmap t $times {expr {$drain * (1 + 0.3 * cos(4 * $pi * 1e9 * $t))}}]
 }
 
 # Write steps in the given order of levels, in dB against a reference amplitude, and their list
@@ -47,7 +60,8 @@ proc write_steps {name reference levels a1 a3} {
     set step 0
     foreach level $levels {
         set file [format "%s/step_%02d.dat" $name $step]
-        write_step [file join $::scratch $file] [expr {$reference * 10 ** ($level / 20.0)}] $a1 $a3 $step
+        write_step [file join $::scratch $file] [expr {$reference * 10 ** ($level / 20.0)}] $a1 $a3 $step \
+            $level
         lappend names [file tail $file]
         incr step
     }
@@ -89,6 +103,51 @@ test p1db-1.2 {cubic with loss: the knee moves with a1 / a3} -body {
         [near [dict get $figures gain_ss_db] [expr {20 * log10(0.5)}] 0.005]
 } -result {ok ok ok}
 
+# Output power at the top step and efficiency at the 1 dB point
+
+# Output power in dBm of the fundamental of a1 x - a3 x^3 at port amplitude x
+proc cubic_dbm {x a1 a3} {
+    dbm [expr {$a1 * $x - 0.75 * $a3 * $x ** 3}]
+}
+
+# Power-added efficiency in percent at the 1 dB point of a cubic, whose level is ip1db over the reference
+proc cubic_pae {ip1db op1db reference} {
+    set level [expr {$ip1db - [dbm $reference]}]
+    set supply [expr {$::supply_v * ($::vdd_a + [drain_a $level])}]
+    expr {100.0 * (10 ** ($op1db / 10.0) - 10 ** ($ip1db / 10.0)) * 1e-3 / $supply}
+}
+
+test p1db-4.1 {top step's output power and the efficiency at the 1 dB point of a known cubic} -body {
+    set knee [expr {sqrt(0.145 * 3 / 20.0)}]
+    set ip1db [dbm $knee]
+    set op1db [expr {$ip1db + 20 * log10(3) - 1}]
+    set figures [p1db [write_steps efficiency 0.14748 [levels -30 3 1] 3 20] 1e9 1e-9 5.5e-9]
+    list [near [dict get $figures psat_dbm] [cubic_dbm [expr {0.14748 * 10 ** 0.15}] 3 20] 0.02] \
+        [near [dict get $figures supply_1db_mw] \
+            [expr {1e3 * $::supply_v * ($::vdd_a + [drain_a [expr {$ip1db - [dbm 0.14748]}]])}] 0.05] \
+        [near [dict get $figures pae_pct] [cubic_pae $ip1db $op1db 0.14748] 0.02] \
+        [format %.1f [dict get $figures pae_pct]]
+} -result {ok ok ok 2.8}
+
+test p1db-4.2 {the top step gives the saturated power even where a lower step gave more} -body {
+    set figures [p1db [write_steps overdriven 0.14748 [levels -30 7 1] 3 20] 1e9 1e-9 5e-9]
+    set peak [cubic_dbm [expr {sqrt(3 / 45.0)}] 3 20]
+    set top [cubic_dbm [expr {0.14748 * 10 ** 0.35}] 3 20]
+    list [near [dict get $figures psat_dbm] $top 0.02] [expr {$peak - $top > 1}]
+} -result {ok 1}
+
+test p1db-4.3 {a larger drain current lowers the efficiency in proportion} -body {
+    set list [write_steps heavier 0.14748 [levels -30 3 1] 3 20]
+    set light [dict get [p1db $list 1e9 1e-9 5e-9] pae_pct]
+    set ::vdd_a 46e-3
+    set list [write_steps heavier 0.14748 [levels -30 3 1] 3 20]
+    set ::vdd_a 6e-3
+    set heavy [dict get [p1db $list 1e9 1e-9 5e-9] pae_pct]
+    set knee [expr {sqrt(0.145 * 3 / 20.0)}]
+    set drain [drain_a [expr {[dbm $knee] - [dbm 0.14748]}]]
+    near [expr {$light / $heavy}] [expr {(46e-3 + $drain) / (6e-3 + $drain)}] 0.005
+} -result ok
+
 # Failures
 
 test p1db-2.1 {steps listed in falling power fail} -body {
@@ -117,6 +176,36 @@ test p1db-2.5 {a missing list fails} -body {
 test p1db-2.6 {a window outside the steps fails} -body {
     p1db [write_steps window 0.14748 [levels -30 3 1] 3 20] 1e9 4e-9 8e-9
 } -result {failed {p1db: step_00.dat v(src) window end 8e-09 is outside the data (0 to 6e-09)}}
+
+test p1db-2.7 {a step file without the drain's current fails} -body {
+    set list [write_steps no_drain 0.14748 [levels -30 3 1] 3 20]
+    set path [file join [file dirname $list] step_04.dat]
+    set table [wrdata::load $path]
+    wrdata::write $path time [wrdata::scale $table time] \
+        {*}[concat {*}[lmap name {v(src) v(p2) v(vdd) i(vdd) v(tee)} {list $name [wrdata::real $table $name]}]]
+    p1db $list 1e9 1e-9 5e-9
+} -match glob -result {failed {p1db: */step_04.dat: no vector 'i(vdrain)' (it holds v(src), v(p2), v(vdd), i(vdd), v(tee))}}
+
+test p1db-2.8 {a garbled current fails} -body {
+    set list [write_steps garbled 0.14748 [levels -30 3 1] 3 20]
+    set path [file join [file dirname $list] step_02.dat]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set row [lindex $lines 5]
+    lset lines 5 [string replace $row end-16 end " 2.5e-3mA"]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    p1db $list 1e9 1e-9 5e-9
+} -match glob -result {failed {p1db: */step_02.dat: line 6 holds '*mA', which is not a number}}
+
+test p1db-2.9 {VDD's current read with its sign swapped fails} -body {
+    set ::vdd_a -6e-3
+    set list [write_steps swapped 0.14748 [levels -30 3 1] 3 20]
+    set ::vdd_a 6e-3
+    p1db $list 1e9 1e-9 5e-9
+} -match glob -result {failed {p1db: step_00.dat: the VDD supply delivers no power (-0.0089* W from v(vdd) and i(vdd))}}
 
 # Peak voltages across M2
 

@@ -75,6 +75,21 @@ test tone-2.2 {gain is measured against half the open-circuit source} -body {
     near [tone::gain 0.2 0.3 x] [expr {20 * log10(3)}] 1e-12
 } -result ok
 
+# Mean over the tone's whole periods
+
+test tone-4.1 {the mean drops the tone and its harmonic over whole periods only} -body {
+    set times [uneven_grid 6e-9 20e-12 7]
+    set xs [tone_samples $times 0.5 40]
+    list [near [tone::mean $times $xs 1e9 1e-9 5.6e-9 x] 0.2 2e-4] \
+        [expr {abs([numeric::trapezoid {*}[numeric::segment $times $xs 1e-9 5.6e-9 x]] / 4.6e-9 - 0.2) > 0.01}]
+} -result {ok 1}
+
+test tone-4.2 {a window shorter than a period fails} -body {
+    set times [uneven_grid 6e-9 20e-12 7]
+    catch {tone::mean $times [tone_samples $times 0.5 0] 1e9 1e-9 1.8e-9 "i(vdd)"} message
+    set message
+} -result {i(vdd) window 1e-09 to 1.8e-09 s holds no whole period at 1e+09 Hz}
+
 # Compression from steps
 
 test tone-3.1 {1 dB point interpolated between steps} -body {
