@@ -302,10 +302,20 @@ core (`make plots`).
 | sparam | DC, then two AC sweeps from 0.1 to 20 GHz, one a driven port | S21 at 1 GHz, -3 dB edge, worst match with its frequency and port, port impedances at 0.1 GHz, least k and mu, group delay, spread of S21 over 0.1 to 4 GHz (`flat_db`), its peak over its 1 GHz value (`peak_db`), the delay's deviation over 0.5 to 4 GHz (`gd_dev_ps`) |
 | gm | AC on the core alone, one cell driven through 50 ohm, peaked and plain | Gm at 4 GHz over 100 MHz, Gm edges and their ratio, least Re(Yin) to 20 GHz |
 | noise | .noise from 0.1 to 6 GHz, source resistor and load noiseless | noise figure at 1 GHz, with the 50 ohm source's noise at 290 K added |
-| p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points, each M2's peak Vds and Vdg past the 1 dB point and at the top step, the input power at which they reach 1.95 V |
+| p1db | 13 transients from -24 to +6 dBm available at 1 GHz | output and input 1 dB points, output power at the top step (`psat_dbm`), supply power (`supply_1db_mw`) and power-added efficiency (`pae_pct`) at the 1 dB point, each M2's peak Vds and Vdg past the 1 dB point and at the top step, the input power at which they reach 1.95 V |
 | power | transient from a 10 us supply ramp | supply power, the bias branches' current (`bias_ma`), the return follower's current from its tail and sink (`return_ma`), each cell's current from its drain coils, VGB, VCAS |
 | function | transient from a 10 us supply ramp, then a -30 dBm tone at 25 us | tone gain |
 | stability | transient from power-up, then 2 fC into each cascode source and into the return follower's gain node and output, 20 ns apart | largest peak-to-peak 5 to 10 ns after each kick at OUT, every d, xb and cg, and the follower's output and input, and each xb and cg node's decay time constant and Q from 0.2 to 2 ns after the kick into its own cell |
 | startup | 10 us supply ramp | time until the mean cell current stays within 5%, peak cell current over its final value |
 | replica | whole amplifier, loop broken between xr and sense outside the core, then a 10 mV step of the target in a closed-loop copy | phase margin, crossover, overshoot, VCAS, least Vds - Vdsat over the bias transistors |
 | lowend | AC from 10 kHz to 20 GHz between a 10 uF block and a 10 mH, 10 uF bias tee | largest \|S21\| from 1 to 100 MHz over its 100 MHz value (`lift_db`) and its frequency, S21 at 1 and 100 MHz |
+
+The p1db bench's power-added efficiency is 100 (Pout - Pin) / Pdc at the output 1 dB point. Pin
+is the power available from the 50 ohm source, not the power that enters IN, so the efficiency
+reads low by the input's small mismatch. Pdc is the power of VDD and of the drain's feed, each
+averaged over the same whole periods as the tone and interpolated to the 1 dB point as the output
+power is. The drain's current is read between the bias tee and OUT, because the tee's 10 uH holds
+its operating-point current through each 20 ns step, and the rise of the drain's mean current under
+drive comes through the tee's 1 nF instead. At slow and 1.62 V on the extracted core, the p1db
+bench gives 4.58 dBm at the 1 dB point, 9.66 dBm at the +6 dBm step, 43.6 mW of supply power and
+6.2% power-added efficiency (`signoff sim signoff/reeline.toml p1db --corner slow --at vdd=1.62`).
