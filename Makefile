@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot_low_supply fast_hot_high_supply slow_passives_lo
 HOTTEST := fast_hot_high_supply
 RAMPS := slow_cold_ramp_100ns fast_ramp_100ns slow_cold_ramp_1ms fast_ramp_1ms
 JOBS ?= 3
-MODEL_PARAMS ?= model/params/reeline_params_typical.sv
+MODEL_PARAMS ?= model/params/reeline_uniform_params_typical.sv
 
 comma := ,
 empty :=

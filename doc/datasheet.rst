@@ -238,7 +238,7 @@ the package of the corner you want:
 
 .. code-block:: none
 
-   iverilog -g2012 model/params/reeline_params_slow.sv model/reeline_model.sv your_testbench.sv
+   iverilog -g2012 model/params/reeline_uniform_params_slow.sv model/reeline_model.sv your_testbench.sv
 
 The model holds the gate and drain lines element by element as the top netlist draws them, between
 their real ends (the ports, Rb with its 158 pF bypass, Rs and the return follower with the divider
