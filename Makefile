@@ -10,7 +10,19 @@ CROSSINGS := slow_cold fast_hot_low_supply fast_hot_high_supply slow_passives_lo
 HOTTEST := fast_hot_high_supply
 RAMPS := slow_cold_ramp_100ns fast_ramp_100ns slow_cold_ramp_1ms fast_ramp_1ms
 JOBS ?= 3
-MODEL_PARAMS ?= model/params/reeline_uniform_params_typical.sv
+
+# Drain line variant, each a file netlist/reeline_drain_VARIANT.spice
+# The uniform's build folders and pictures keep their plain names, and another variant's carry its
+# name, so that both can stand side by side.
+VARIANT ?= uniform
+VARIANTS := uniform taper
+variant_tag = $(if $(filter uniform,$(1)),,_$(1))
+tag := $(call variant_tag,$(VARIANT))
+plot_dir = build/plots$(call variant_tag,$(1))
+PLOT_DIR := $(call plot_dir,$(VARIANT))
+RECORD_DIR := build/records$(tag)
+CROSSING_DIR := build/crossings$(tag)
+MODEL_PARAMS ?= model/params/reeline_$(VARIANT)_params_typical.sv
 
 comma := ,
 empty :=
@@ -27,12 +39,13 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 all: sim
 
 sim: $(addprefix sim-,$(BENCHES))
-	@tclsh meas/table.tcl $(CORNER) $(BENCHES)
+	@tclsh meas/table.tcl reeline-$(VARIANT) $(CORNER) $(BENCHES)
 
 $(addprefix sim-,$(BENCHES)): sim-%:
-	@echo "bench $* at $(CORNER)"
-	@signoff sim $(CONFIG) $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { $(call measured,build/sim-$*.log); }
-	@cat build/sim-$*.log
+	@echo "bench $* at $(CORNER), $(VARIANT) drain line"
+	@signoff sim $(CONFIG) $* -D variant=$(VARIANT) --corner $(CORNER) > build/sim$(tag)-$*.log 2>&1 \
+	  || { $(call measured,build/sim$(tag)-$*.log); }
+	@cat build/sim$(tag)-$*.log
 
 $(addprefix sim-,$(BENCHES)): | build extract
 
@@ -77,9 +90,9 @@ gm_corners := slow
 model_corners := typical slow fast slow_cold
 PLOT_INPUTS := $(CONFIG) signoff/reeline.limits.toml build/extracted/reeline_core_merged.spice \
 	$(wildcard netlist/*.spice) bench/fixture.spice
-plot_runs = $(foreach corner,$(2),build/plots/$(1)-$(corner)/spec/values.csv)
+plot_runs = $(foreach corner,$(2),$(PLOT_DIR)/$(1)-$(corner)/spec/values.csv)
 
-plots: doc/reeline_core.png doc/reeline_cells.png $(PLOTS:%=doc/reeline_%.png) doc/reeline_eye.png
+plots: doc/reeline_core.png doc/reeline_cells.png $(PLOTS:%=doc/reeline$(tag)_%.png) doc/reeline$(tag)_eye.png
 
 # Install Debian's gnuplot-nox when no gnuplot is on the path
 gnuplot: | build
@@ -95,37 +108,43 @@ gnuplot: | build
 measured = grep -q '^row ' $(1) && ! grep -q '^row [^,]*, not measured' $(1) || { cat $(1); \
 	echo "a row of $(1) was not measured"; exit 1; }
 
-# One bench at one corner on the extracted core, named BENCH-CORNER
-build/plots/%/spec/values.csv: bench/$$(firstword $$(subst -, ,$$*)).sp $(PLOT_INPUTS)
-	@mkdir -p build/plots
-	@echo "plots: $(firstword $(subst -, ,$*)) at $(lastword $(subst -, ,$*))"
-	@signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) --samples 0 \
-	  --out build/plots/$* > build/plots/$*.log 2>&1 || { $(call measured,build/plots/$*.log); }
-
-# The model bench at one corner, named model-CORNER
 MODEL_SOURCES := model/bench.tcl model/cells.tcl model/params.tcl model/step.tcl model/reeline_model.sv \
 	model/reeline_model_tb.sv model/reeline_prbs_tb.sv model/reeline_step_writer.sv bench/cells.sp \
 	bench/passives.sp bench/follower.sp bench/sparam.sp bench/p1db.sp meas/agreement.tcl meas/eye.tcl
 
-build/plots/model-%/spec/values.csv: $(MODEL_SOURCES) $(PLOT_INPUTS)
-	@mkdir -p build/plots
-	@echo "plots: model at $*"
-	@signoff sim $(CONFIG) model --corner $* --samples 0 --out build/plots/model-$* \
-	  > build/plots/model-$*.log 2>&1 || { $(call measured,build/plots/model-$*.log); }
+# One bench at one corner on the extracted core, named BENCH-CORNER, and the model bench, named
+# model-CORNER, in each variant's folder
+# The rules are written once a variant, so that a picture can draw runs of both variants.
+define plot_rules
+$(call plot_dir,$(1))/%/spec/values.csv: bench/$$$$(firstword $$$$(subst -, ,$$$$*)).sp $(PLOT_INPUTS)
+	@mkdir -p $(call plot_dir,$(1))
+	@echo "plots: $$(firstword $$(subst -, ,$$*)) at $$(lastword $$(subst -, ,$$*)), $(1) drain line"
+	@signoff sim $(CONFIG) $$(firstword $$(subst -, ,$$*)) -D variant=$(1) --corner $$(lastword $$(subst -, ,$$*)) \
+	  --samples 0 --out $(call plot_dir,$(1))/$$* > $(call plot_dir,$(1))/$$*.log 2>&1 \
+	  || { $$(call measured,$(call plot_dir,$(1))/$$*.log); }
+
+$(call plot_dir,$(1))/model-%/spec/values.csv: $(MODEL_SOURCES) $(PLOT_INPUTS)
+	@mkdir -p $(call plot_dir,$(1))
+	@echo "plots: model at $$*, $(1) drain line"
+	@signoff sim $(CONFIG) model -D variant=$(1) --corner $$* --samples 0 --out $(call plot_dir,$(1))/model-$$* \
+	  > $(call plot_dir,$(1))/model-$$*.log 2>&1 || { $$(call measured,$(call plot_dir,$(1))/model-$$*.log); }
+endef
+
+$(foreach name,$(sort $(VARIANTS) $(VARIANT)),$(eval $(call plot_rules,$(name))))
 
 # Each plot's runs, then its data and its picture
-$(PLOTS:%=doc/reeline_%.png): doc/reeline_%.png: $$(call plot_runs,$$*,$$($$*_corners)) doc/plots.tcl \
+$(PLOTS:%=doc/reeline$(tag)_%.png): doc/reeline$(tag)_%.png: $$(call plot_runs,$$*,$$($$*_corners)) doc/plots.tcl \
 		doc/$$*.gp | gnuplot
-	@tclsh doc/plots.tcl $* build/plots build/plots/$*.dat $($*_corners)
-	@gnuplot -e "data='build/plots/$*.dat'; corners='$($*_corners)'; output='$@'" doc/$*.gp
+	@tclsh doc/plots.tcl $* $(PLOT_DIR) $(PLOT_DIR)/$*.dat $($*_corners)
+	@gnuplot -e "data='$(PLOT_DIR)/$*.dat'; corners='$($*_corners)'; output='$@'" doc/$*.gp
 	@echo "plots: wrote $@"
 
 # The model's eye, from the PRBS of the model bench
 eye_corners := typical fast
 
-doc/reeline_eye.png: $(eye_corners:%=build/plots/model-%/spec/values.csv) doc/plots.tcl doc/eye.gp | gnuplot
-	@tclsh doc/plots.tcl eye build/plots build/plots/eye.dat $(eye_corners)
-	@gnuplot -e "data='build/plots/eye.dat'; corners='$(eye_corners)'; output='$@'" doc/eye.gp
+doc/reeline$(tag)_eye.png: $(eye_corners:%=$(PLOT_DIR)/model-%/spec/values.csv) doc/plots.tcl doc/eye.gp | gnuplot
+	@tclsh doc/plots.tcl eye $(PLOT_DIR) $(PLOT_DIR)/eye.dat $(eye_corners)
+	@gnuplot -e "data='$(PLOT_DIR)/eye.dat'; corners='$(eye_corners)'; output='$@'" doc/eye.gp
 	@echo "plots: wrote $@"
 
 doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py
@@ -136,27 +155,52 @@ doc/reeline_cells.png: build/layout/reeline_core.gds layout/render.py
 	@klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 -rd height=220 -rd x1=-2 -rd x2=203 \
 	  -rd properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/render.py
 
-# Sign-off of every configuration
-signoff: layout extract
-	@for config in $(CONFIGS); do \
+# Sign-off of every configuration, and of every variant of the amplifier's
+# The variants run side by side, four cores each, and each one's log is printed when it ends. A run
+# whose last verdict is not PASS or OPEN, or that printed none, fails the target once every run has
+# ended.
+verdict = grep -E '^SIGNOFF ' $(1) | tail -n 1 | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+signoff: layout extract | build
+	@pids=""; \
+	for variant in $(VARIANTS); do \
+	  echo "signoff run $(CONFIG) -D variant=$$variant, log in build/signoff-reeline-$$variant.log"; \
+	  { signoff run $(CONFIG) -D variant=$$variant -j 4 > build/signoff-reeline-$$variant.log 2>&1; \
+	    status=$$?; \
+	    echo "signoff run $(CONFIG) -D variant=$$variant ended with exit status $$status:"; \
+	    cat build/signoff-reeline-$$variant.log; \
+	    test $$status -eq 0 && $(call verdict,build/signoff-reeline-$$variant.log); } & \
+	  pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
+	  status=$$?; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  test $$status -eq 0 && $(call verdict,build/signoff-$$(basename $$config .toml).log) || failed=1; \
+	done; \
+	test $$failed -eq 0 || { echo "signoff: a run failed or gave no verdict"; exit 1; }
 
 check: test signoff
 
 # Datasheet figures, from the last sign-off run and every bench on the schematic
 # A row that misses on the schematic does not stop the target, because the datasheet prints it.
+SIGNOFF_RUN := build/signoff/reeline-$(VARIANT)
+
 datasheet: | build extract
-	@test -f build/signoff/reeline/report.json || { echo "datasheet: no sign-off run in build/signoff/reeline, run make signoff first"; exit 1; }
-	@echo "datasheet: every bench on the schematic"
-	@signoff sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j $(JOBS) --out build/schematic \
-	  > build/schematic.log 2>&1 || echo "datasheet: a row missed or failed on the schematic, see build/schematic.log"
+	@test -f $(SIGNOFF_RUN)/report.json || { echo "datasheet: no sign-off run in $(SIGNOFF_RUN), run make signoff first"; exit 1; }
+	@echo "datasheet: every bench on the schematic, $(VARIANT) drain line"
+	@signoff sim $(CONFIG) $(BENCHES) model -D variant=$(VARIANT) --schematic --samples 0 -j $(JOBS) \
+	  --out build/schematic$(tag) > build/schematic$(tag).log 2>&1 \
+	  || echo "datasheet: a row missed or failed on the schematic, see build/schematic$(tag).log"
 	@echo "datasheet: p1db at 1.98 V on the extracted core"
-	@signoff sim $(CONFIG) p1db --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 --samples 0 -j $(JOBS) \
-	  --out build/stress > build/stress.log 2>&1 || { cat build/stress.log; exit 1; }
-	tclsh doc/datasheet.tcl build/signoff/reeline build/schematic build/stress doc/datasheet_figures.rst \
-	  $(BENCHES) model
+	@signoff sim $(CONFIG) p1db -D variant=$(VARIANT) --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 \
+	  --samples 0 -j $(JOBS) --out build/stress$(tag) > build/stress$(tag).log 2>&1 \
+	  || { cat build/stress$(tag).log; exit 1; }
+	tclsh doc/datasheet.tcl $(VARIANT) $(SIGNOFF_RUN) build/schematic$(tag) build/stress$(tag) \
+	  doc/datasheet_figures$(tag).rst $(BENCHES) model
 
 # Records outside CI, each written into doc/ by its generator
 RECORD_CORNERS := typical slow fast slow_cold
@@ -165,88 +209,91 @@ HOLD_CORNERS := typical slow
 SWINGS := 100 250
 
 # PRBS through the extracted amplifier at one corner, named prbs-CORNER
-build/records/prbs-%/spec/values.csv: bench/prbs.sp bench/prbs_source.spice bench/records.toml $(PLOT_INPUTS)
-	@mkdir -p build/records
-	@echo "records: transistor PRBS at $*"
-	@signoff sim bench/records.toml prbs --corner $* --samples 0 --out build/records/prbs-$* \
-	  > build/records/prbs-$*.log 2>&1 || { cat build/records/prbs-$*.log; exit 1; }
+$(RECORD_DIR)/prbs-%/spec/values.csv: bench/prbs.sp bench/prbs_source.spice bench/records.toml $(PLOT_INPUTS)
+	@mkdir -p $(RECORD_DIR)
+	@echo "records: transistor PRBS at $*, $(VARIANT) drain line"
+	@signoff sim bench/records.toml prbs -D variant=$(VARIANT) --corner $* --samples 0 --out $(RECORD_DIR)/prbs-$* \
+	  > $(RECORD_DIR)/prbs-$*.log 2>&1 || { cat $(RECORD_DIR)/prbs-$*.log; exit 1; }
 
 # Step held 2 us through the extracted amplifier at one corner, named hold-CORNER
-build/records/hold-%/spec/values.csv: bench/hold.sp meas/hold.tcl bench/records.toml $(PLOT_INPUTS)
-	@mkdir -p build/records
-	@echo "records: transistor step held at $*"
-	@signoff sim bench/records.toml hold --corner $* --samples 0 --out build/records/hold-$* \
-	  > build/records/hold-$*.log 2>&1 || { cat build/records/hold-$*.log; exit 1; }
+$(RECORD_DIR)/hold-%/spec/values.csv: bench/hold.sp meas/hold.tcl bench/records.toml $(PLOT_INPUTS)
+	@mkdir -p $(RECORD_DIR)
+	@echo "records: transistor step held at $*, $(VARIANT) drain line"
+	@signoff sim bench/records.toml hold -D variant=$(VARIANT) --corner $* --samples 0 --out $(RECORD_DIR)/hold-$* \
+	  > $(RECORD_DIR)/hold-$*.log 2>&1 || { cat $(RECORD_DIR)/hold-$*.log; exit 1; }
 
 # Dense sweeps and PRBS eyes from the model, the transistors' eyes beside them, and each corner's
 # parameter package for the chip's simulations
-records: $(RECORD_CORNERS:%=build/plots/model-%/spec/values.csv) \
-		$(PRBS_CORNERS:%=build/records/prbs-%/spec/values.csv) \
-		$(HOLD_CORNERS:%=build/records/hold-%/spec/values.csv) model/reeline_prbs_tb.sv \
+records: $(RECORD_CORNERS:%=$(PLOT_DIR)/model-%/spec/values.csv) \
+		$(PRBS_CORNERS:%=$(RECORD_DIR)/prbs-%/spec/values.csv) \
+		$(HOLD_CORNERS:%=$(RECORD_DIR)/hold-%/spec/values.csv) model/reeline_prbs_tb.sv \
 		model/reeline_delay_tb.sv model/reeline_hold_tb.sv doc/records.tcl
-	@mkdir -p build/records model/params
+	@mkdir -p $(RECORD_DIR) model/params
 	@for corner in $(RECORD_CORNERS); do \
-	  package=$$(echo build/plots/model-$$corner/spec/model/*/reeline_params.sv); \
+	  package=$$(echo $(PLOT_DIR)/model-$$corner/spec/model/*/reeline_params.sv); \
 	  test -f "$$package" || { echo "records: no parameter package for $$corner"; exit 1; }; \
-	  iverilog -g2012 -o build/records/prbs-$$corner.vvp $$package model/reeline_model.sv \
+	  iverilog -g2012 -o $(RECORD_DIR)/prbs-$$corner.vvp $$package model/reeline_model.sv \
 	    model/reeline_prbs_tb.sv || exit 1; \
 	  for swing in $(SWINGS); do \
 	    echo "records: model PRBS at $$corner, $$swing mVpp"; \
-	    vvp -n build/records/prbs-$$corner.vvp +swing_mv=$$swing +patterns=3 \
-	      +record=build/records/prbs-$$corner-$$swing.dat > build/records/prbs-$$corner-$$swing.log 2>&1 \
-	      || { cat build/records/prbs-$$corner-$$swing.log; exit 1; }; \
+	    vvp -n $(RECORD_DIR)/prbs-$$corner.vvp +swing_mv=$$swing +patterns=3 \
+	      +record=$(RECORD_DIR)/prbs-$$corner-$$swing.dat > $(RECORD_DIR)/prbs-$$corner-$$swing.log 2>&1 \
+	      || { cat $(RECORD_DIR)/prbs-$$corner-$$swing.log; exit 1; }; \
 	  done; \
-	  iverilog -g2012 -o build/records/delay-$$corner.vvp $$package model/reeline_model.sv \
+	  iverilog -g2012 -o $(RECORD_DIR)/delay-$$corner.vvp $$package model/reeline_model.sv \
 	    model/reeline_delay_tb.sv || exit 1; \
-	  vvp -n build/records/delay-$$corner.vvp +record=build/records/delay-$$corner.txt \
-	    > build/records/delay-$$corner.log 2>&1 || { cat build/records/delay-$$corner.log; exit 1; }; \
-	  sed '1a // Copied into model/params by make records' $$package > model/params/reeline_params_$$corner.sv; \
+	  vvp -n $(RECORD_DIR)/delay-$$corner.vvp +record=$(RECORD_DIR)/delay-$$corner.txt \
+	    > $(RECORD_DIR)/delay-$$corner.log 2>&1 || { cat $(RECORD_DIR)/delay-$$corner.log; exit 1; }; \
+	  sed '1a // Copied into model/params by make records' $$package \
+	    > model/params/reeline_$(VARIANT)_params_$$corner.sv; \
 	done
 	@for corner in $(HOLD_CORNERS); do \
-	  package=$$(echo build/plots/model-$$corner/spec/model/*/reeline_params.sv); \
+	  package=$$(echo $(PLOT_DIR)/model-$$corner/spec/model/*/reeline_params.sv); \
 	  echo "records: model step held at $$corner"; \
-	  iverilog -g2012 -o build/records/hold-model-$$corner.vvp $$package model/reeline_model.sv \
+	  iverilog -g2012 -o $(RECORD_DIR)/hold-model-$$corner.vvp $$package model/reeline_model.sv \
 	    model/reeline_hold_tb.sv || exit 1; \
-	  vvp -n build/records/hold-model-$$corner.vvp +record=build/records/hold-model-$$corner.dat \
-	    > build/records/hold-model-$$corner.log 2>&1 || { cat build/records/hold-model-$$corner.log; exit 1; }; \
+	  vvp -n $(RECORD_DIR)/hold-model-$$corner.vvp +record=$(RECORD_DIR)/hold-model-$$corner.dat \
+	    > $(RECORD_DIR)/hold-model-$$corner.log 2>&1 || { cat $(RECORD_DIR)/hold-model-$$corner.log; exit 1; }; \
 	done
-	tclsh doc/records.tcl build/plots build/records doc/records.rst $(RECORD_CORNERS) -- $(PRBS_CORNERS) \
-	  -- $(HOLD_CORNERS)
+	tclsh doc/records.tcl $(VARIANT) $(PLOT_DIR) $(RECORD_DIR) doc/records$(tag).rst $(RECORD_CORNERS) \
+	  -- $(PRBS_CORNERS) -- $(HOLD_CORNERS)
 
 mismatch: | build extract
-	signoff sim bench/mismatch.toml sparam --corner slow --samples 100 --out build/mismatch \
-	  > build/mismatch.log 2>&1 || { $(call measured,build/mismatch.log); }
-	@tail -n 3 build/mismatch.log
-	tclsh doc/mismatch.tcl build/mismatch doc/mismatch.rst
+	signoff sim bench/mismatch.toml sparam -D variant=$(VARIANT) --corner slow --samples 100 --out build/mismatch$(tag) \
+	  > build/mismatch$(tag).log 2>&1 || { $(call measured,build/mismatch$(tag).log); }
+	@tail -n 3 build/mismatch$(tag).log
+	tclsh doc/mismatch.tcl $(VARIANT) build/mismatch$(tag) doc/mismatch$(tag).rst
 
 startup: | build extract
-	signoff sim bench/startup.toml startup --corner $(call commas,typical slow fast $(CROSSINGS)) \
-	  -j $(JOBS) --out build/startup/supply_10us > build/startup-10us.log 2>&1 || { cat build/startup-10us.log; exit 1; }
-	signoff sim bench/startup.toml startup_ramp --corner $(call commas,$(RAMPS)) \
-	  -j $(JOBS) --out build/startup/ramps > build/startup-ramps.log 2>&1 || { cat build/startup-ramps.log; exit 1; }
-	tclsh doc/startup.tcl build/startup doc/startup.rst
+	signoff sim bench/startup.toml startup -D variant=$(VARIANT) --corner $(call commas,typical slow fast $(CROSSINGS)) \
+	  -j $(JOBS) --out build/startup$(tag)/supply_10us > build/startup$(tag)-10us.log 2>&1 \
+	  || { cat build/startup$(tag)-10us.log; exit 1; }
+	signoff sim bench/startup.toml startup_ramp -D variant=$(VARIANT) --corner $(call commas,$(RAMPS)) \
+	  -j $(JOBS) --out build/startup$(tag)/ramps > build/startup$(tag)-ramps.log 2>&1 \
+	  || { cat build/startup$(tag)-ramps.log; exit 1; }
+	tclsh doc/startup.tcl $(VARIANT) build/startup$(tag) doc/startup$(tag).rst
 
 # A crossing may miss a row that the specification holds at one corner only, or one of the design's
 # own rows, so a miss does not stop the target. The generator fails on a run that left no table.
-crossings: $(CROSSINGS:%=build/crossings-%.stamp) build/crossings-power-samples.stamp
-	tclsh doc/crossings.tcl build/crossings doc/crossings.rst $(CROSSINGS)
+crossings: $(CROSSINGS:%=$(CROSSING_DIR)-%.stamp) $(CROSSING_DIR)-power-samples.stamp
+	tclsh doc/crossings.tcl $(VARIANT) $(CROSSING_DIR) doc/crossings$(tag).rst $(CROSSINGS)
 
 # One crossing, every bench and the model bench, so that make -j runs crossings side by side
 # A crossing runs again when the design or a bench changes.
 CROSSING_INPUTS := $(PLOT_INPUTS) $(MODEL_SOURCES) $(wildcard bench/*.sp) bench/crossings.toml
 
-build/crossings-%.stamp: $(CROSSING_INPUTS) | build extract
-	@echo "crossing $*"
-	@signoff sim bench/crossings.toml $(BENCHES) model --corner $* --samples 0 -j $(JOBS) \
-	  --out build/crossings/$* > build/crossings-$*.log 2>&1 \
-	  || echo "crossing $*: a row missed or failed, see build/crossings-$*.log"
+$(CROSSING_DIR)-%.stamp: $(CROSSING_INPUTS) | build extract
+	@echo "crossing $*, $(VARIANT) drain line"
+	@signoff sim bench/crossings.toml $(BENCHES) model -D variant=$(VARIANT) --corner $* --samples 0 -j $(JOBS) \
+	  --out $(CROSSING_DIR)/$* > $(CROSSING_DIR)-$*.log 2>&1 \
+	  || echo "crossing $*: a row missed or failed, see $(CROSSING_DIR)-$*.log"
 	@touch $@
 
-build/crossings-power-samples.stamp: $(CROSSING_INPUTS) | build extract
-	@echo "crossing $(HOTTEST): power over 20 mismatch samples"
-	@signoff sim bench/crossings.toml power --corner $(HOTTEST) --samples 20 -j $(JOBS) \
-	  --out build/crossings/power_samples > build/crossings-power-samples.log 2>&1 \
-	  || { $(call measured,build/crossings-power-samples.log); }
+$(CROSSING_DIR)-power-samples.stamp: $(CROSSING_INPUTS) | build extract
+	@echo "crossing $(HOTTEST): power over 20 mismatch samples, $(VARIANT) drain line"
+	@signoff sim bench/crossings.toml power -D variant=$(VARIANT) --corner $(HOTTEST) --samples 20 -j $(JOBS) \
+	  --out $(CROSSING_DIR)/power_samples > $(CROSSING_DIR)-power-samples.log 2>&1 \
+	  || { $(call measured,$(CROSSING_DIR)-power-samples.log); }
 	@touch $@
 
 clean:

@@ -3,11 +3,11 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
 report::use numeric wrdata record
 
-if {$argc < 3} {
-    puts stderr "usage: tclsh doc/crossings.tcl RUN_FOLDER OUTPUT CORNER ..."
+if {$argc < 4} {
+    puts stderr "usage: tclsh doc/crossings.tcl VARIANT RUN_FOLDER OUTPUT CORNER ..."
     exit 1
 }
-set corners [lassign $argv folder output]
+set corners [lassign $argv variant folder output]
 set limits signoff/reeline.limits.toml
 
 # Pair each row of table.md with its name in values.csv, which lists the rows with a value in the same order
@@ -174,7 +174,7 @@ of them on $netlist, outside CI, with ``make crossings``. Each column comes from
 
 .. code-block:: none
 
-   signoff sim bench/crossings.toml sparam gm noise p1db power function stability startup replica lowend model --corner CORNER --samples 0
+   signoff sim bench/crossings.toml sparam gm noise p1db power function stability startup replica lowend model -D variant=$variant --corner CORNER --samples 0
 
 with CORNER the column's name. A figure that misses its limit is marked. A row that the
 specification holds at named corners only is printed for information, and its limit does not

@@ -424,7 +424,8 @@ Area
 
 The drawn core is 1020.9 um by 32.7 um. The passives outside it, MIM capacitors and poly resistor
 bodies as the top netlist and the peaking network size them, take the areas below (``make
-datasheet``, read from ``netlist/reeline.spice`` and ``netlist/reeline_peaking.spice``). The coils
+datasheet``, read from ``netlist/reeline.spice``, the variant's drain line in
+``netlist/reeline_drain_uniform.spice`` and ``netlist/reeline_peaking.spice``). The coils
 and the routes between the blocks come on top. The gate bypass is 88 units of 30 um by 30 um,
 against 246 before the return was driven, because the follower holds the return below a few tens
 of MHz and the bypass only has to take over above that. No MOS capacitance is needed.

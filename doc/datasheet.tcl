@@ -5,15 +5,15 @@ report::use numeric wrdata response record
 source [file join [file dirname [file dirname [file normalize [info script]]]] model cells.tcl]
 package require json
 
-if {$argc < 5} {
-    puts stderr "usage: tclsh doc/datasheet.tcl SIGNOFF_RUN SCHEMATIC_RUN STRESS_RUN OUTPUT BENCH ..."
+if {$argc < 6} {
+    puts stderr "usage: tclsh doc/datasheet.tcl VARIANT SIGNOFF_RUN SCHEMATIC_RUN STRESS_RUN OUTPUT BENCH ..."
     exit 1
 }
-set benches [lassign $argv signoff_run schematic_run stress_run output]
+set benches [lassign $argv variant signoff_run schematic_run stress_run output]
 set limits signoff/reeline.limits.toml
 set pending signoff/pending
 set config signoff/reeline.toml
-set schematic_command "signoff sim $config [join $benches] --schematic --samples 0"
+set schematic_command "signoff sim $config [join $benches] -D variant=$variant --schematic --samples 0"
 
 # Read a run's judged rows, each table row paired with its name in the limits file
 # A row's about text names it where that is unique, and rows that share one are taken in the
@@ -338,10 +338,11 @@ if {[catch {
             [file join $stress_run spec p1db ${corner}_vdd_1.98]]]
     }
 
-    # Passives' area, the top's own and four cells' peaking
+    # Passives' area, the top's own, the variant's drain line and four cells' peaking
     set area_rows {}
     set total 0.0
-    foreach {path subckt copies} {netlist/reeline.spice reeline_body 1 netlist/reeline_peaking.spice reeline_peaking 4} {
+    foreach {path subckt copies} [list netlist/reeline.spice reeline_body 1 \
+            netlist/reeline_drain_$variant.spice reeline_drain 1 netlist/reeline_peaking.spice reeline_peaking 4] {
         foreach row [passive_area $path $subckt] {
             lassign $row instance kind area
             set area [expr {$area * $copies}]
@@ -374,7 +375,7 @@ proc part {name text} {
 }
 
 set text [part runs [record::list_table {Run Command {Netlist of the core} Verdict} [list \
-    [list "sign-off run" "``signoff run $config`` (``make signoff``), whole, in ``$signoff_run``" \
+    [list "sign-off run" "``signoff run $config -D variant=$variant`` (``make signoff``), whole, in ``$signoff_run``" \
         [dict get $extracted netlist] "SIGNOFF $verdict"] \
     [list "schematic run" "``$schematic_command`` (``make datasheet``), in ``$schematic_run``" \
         [dict get $schematic netlist] "not judged as a whole"]]]]

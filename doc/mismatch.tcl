@@ -3,12 +3,12 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
 report::use numeric wrdata record
 
-if {$argc != 2} {
-    puts stderr "usage: tclsh doc/mismatch.tcl RUN_FOLDER OUTPUT"
+if {$argc != 3} {
+    puts stderr "usage: tclsh doc/mismatch.tcl VARIANT RUN_FOLDER OUTPUT"
     exit 1
 }
-lassign $argv folder output
-set command "signoff sim bench/mismatch.toml sparam --corner slow --samples 100"
+lassign $argv variant folder output
+set command "signoff sim bench/mismatch.toml sparam -D variant=$variant --corner slow --samples 100"
 
 if {[catch {
     # Read the judged rows

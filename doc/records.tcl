@@ -3,11 +3,11 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
 report::use numeric wrdata response eye record
 
-if {$argc < 4} {
-    puts stderr "usage: tclsh doc/records.tcl MODEL_RUNS PRBS_FOLDER OUTPUT CORNER ?CORNER ...? ?-- PRBS_CORNER ...? ?-- HOLD_CORNER ...?"
+if {$argc < 5} {
+    puts stderr "usage: tclsh doc/records.tcl VARIANT MODEL_RUNS PRBS_FOLDER OUTPUT CORNER ?CORNER ...? ?-- PRBS_CORNER ...? ?-- HOLD_CORNER ...?"
     exit 1
 }
-set corners [lassign $argv runs prbs output]
+set corners [lassign $argv variant runs prbs output]
 set groups [list {}]
 foreach word $corners {
     if {$word eq "--"} {
@@ -164,10 +164,10 @@ model bench on $netlist. They are too long for the sign-off run, so ``make recor
 
 .. code-block:: none
 
-   signoff sim signoff/reeline.toml model --corner CORNER --samples 0 --out build/plots/model-CORNER
-   vvp build/records/prbs-CORNER.vvp +swing_mv=SWING +patterns=3 +record=build/records/prbs-CORNER-SWING.dat
-   vvp build/records/delay-CORNER.vvp +record=build/records/delay-CORNER.txt
-   tclsh doc/records.tcl $runs $prbs doc/records.rst [join $corners]
+   signoff sim signoff/reeline.toml model -D variant=$variant --corner CORNER --samples 0 --out $runs/model-CORNER
+   vvp $prbs/prbs-CORNER.vvp +swing_mv=SWING +patterns=3 +record=$prbs/prbs-CORNER-SWING.dat
+   vvp $prbs/delay-CORNER.vvp +record=$prbs/delay-CORNER.txt
+   tclsh doc/records.tcl $variant $runs $prbs $output [join $corners]
 
 The corners are [join $conditions {, }].
 
@@ -221,7 +221,7 @@ Each run takes about 15 s of ngspice on one thread:
 
 .. code-block:: none
 
-   signoff sim bench/records.toml prbs --corner CORNER --samples 0 --out build/records/prbs-CORNER
+   signoff sim bench/records.toml prbs -D variant=$variant --corner CORNER --samples 0 --out $prbs/prbs-CORNER
 
 [record::list_table {Corner {Model outer (mVpp)} {Transistors outer (mVpp)} {Model eye fraction} \
     {Transistors eye fraction} {Model jitter (ps pp)} {Transistors jitter (ps pp)}} $compared]
@@ -245,8 +245,8 @@ The transistor run takes about a minute of ngspice and the model about 3.5 minut
 
 .. code-block:: none
 
-   signoff sim bench/records.toml hold --corner CORNER --samples 0 --out build/records/hold-CORNER
-   vvp build/records/hold-model-CORNER.vvp +record=build/records/hold-model-CORNER.dat
+   signoff sim bench/records.toml hold -D variant=$variant --corner CORNER --samples 0 --out $prbs/hold-CORNER
+   vvp $prbs/hold-model-CORNER.vvp +record=$prbs/hold-model-CORNER.dat
 
 [record::list_table $hold_header $hold_rows]
 

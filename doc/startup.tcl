@@ -3,11 +3,11 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas report.tcl]
 report::use numeric wrdata record
 
-if {$argc != 2} {
-    puts stderr "usage: tclsh doc/startup.tcl RUN_FOLDER OUTPUT"
+if {$argc != 3} {
+    puts stderr "usage: tclsh doc/startup.tcl VARIANT RUN_FOLDER OUTPUT"
     exit 1
 }
-lassign $argv folder output
+lassign $argv variant folder output
 set order {typical slow fast slow_cold fast_hot_low_supply slow_passives_low_cold slow_passives_low_hot
     fast_passives_high_cold fast_passives_high_hot slow_cold_ramp_100ns fast_ramp_100ns
     slow_cold_ramp_1ms fast_ramp_1ms}
@@ -52,7 +52,7 @@ if {[catch {
             }
             lappend rows [list $corner [record::corner $path] $ramp \
                 [format %.2f [dict get $figures settle_us]] [format %.3f [dict get $figures peak_ratio]] \
-                "``signoff sim bench/startup.toml $bench --corner $corner``"]
+                "``signoff sim bench/startup.toml $bench -D variant=$variant --corner $corner``"]
             puts "startup: $bench at $corner read"
         }
     }

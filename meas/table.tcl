@@ -1,10 +1,10 @@
 # Figures of the last bench runs
 
-if {$argc < 2} {
-    puts stderr "usage: tclsh meas/table.tcl CORNER BENCH ..."
+if {$argc < 3} {
+    puts stderr "usage: tclsh meas/table.tcl RUN CORNER BENCH ..."
     exit 1
 }
-set benches [lassign $argv corner]
+set benches [lassign $argv run corner]
 set header ""
 set rows {}
 
@@ -33,7 +33,7 @@ proc netlist {folder bench corner} {
 
 # Gather each bench's table, one header for all
 foreach bench $benches {
-    set folder [file join build signoff reeline.sim.$bench]
+    set folder [file join build signoff $run.sim.$bench]
     set path [file join $folder spec table.md]
     if {![file readable $path]} {
         puts stderr "table: no table from bench $bench ($path)"

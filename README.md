@@ -211,7 +211,8 @@ vanishes at small signal. A sample that is not a number raises an `$error`, is c
 | `restart_at(level)` | sets every state as if the input had been held at `level` for ever |
 
 `make test` compiles the testbench `model/reeline_model_tb.sv` into `build/model/` with the package
-named by `MODEL_PARAMS`, which is `model/params/reeline_uniform_params_typical.sv` unless you give another.
+named by `MODEL_PARAMS`. That is the typical package of the drain line in `VARIANT`,
+`model/params/reeline_uniform_params_typical.sv` unless you give another variant or package.
 The testbench prints `s21_model_db`, `gd_ripple_ps` and `op1db_model_dbm`. Two plusargs write S21
 from 10 MHz to 20 GHz and the compression steps:
 
@@ -274,14 +275,23 @@ core (`make plots`).
 | `make test` | runs the tests of the measurement code, then the model's testbench with the parameter package in `MODEL_PARAMS` |
 | `make layout` | draws the core and writes `build/layout/reeline_core.gds` |
 | `make extract` | extracts the core with `signoff extract` and merges each device's fingers for the whole amplifier's benches |
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make signoff` | runs `signoff run` on every configuration in `signoff/`, the amplifier's with `-D variant=uniform` and `-D variant=taper` side by side on four cores each, and fails if any run ends in FAIL or ERROR |
 | `make check` | runs `make test`, `make layout` and `make signoff`, which is the test command of CI |
 | `make plots` | draws the layout pictures from the GDS, and runs sparam, lowend, noise, p1db, gm and the model bench on the extracted core for the datasheet's plots (gnuplot), the model's eye at typical and fast among them |
 | `make datasheet` | runs every bench on the schematic and p1db at 1.98 V on the extracted core, and writes the datasheet's tables from them and from the last `make signoff` |
 | `make mismatch` | runs 100 mismatch samples of sparam at slow and writes `doc/mismatch.rst` |
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
 | `make crossings` | runs every bench and the model bench at the seven crossings, and the power bench over 20 mismatch samples at the hottest, and writes `doc/crossings.rst` (`make -j 4 crossings` runs four crossings side by side, and `JOBS=3` the benches within each) |
-| `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, holds a step through both at typical and slow, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` |
+| `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, holds a step through both at typical and slow, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` as `reeline_VARIANT_params_CORNER.sv` |
+
+Every target that runs a bench takes the drain line variant in `VARIANT` (`uniform` unless you give
+`VARIANT=taper`) and passes it to signoff as `-D variant=VARIANT`. The uniform line's runs keep the
+folders named above (`build/plots`, `build/records`, `build/crossings`, `build/schematic`,
+`build/stress`, `build/mismatch`, `build/startup`), and its pictures and records keep their names in
+`doc/`. Another variant's folders, pictures and records carry its name after an underscore
+(`build/plots_taper`, `doc/reeline_taper_sparam.png`, `doc/records_taper.rst`), so the two variants'
+runs stand side by side. `make datasheet` reads the sign-off run of its variant, in
+`build/signoff/reeline-VARIANT`.
 
 ## Files
 
