@@ -31,8 +31,8 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 
 .SECONDEXPANSION:
 
-.PHONY: all sim test model-test layout extract plots gnuplot signoff check datasheet clean mismatch startup \
-	crossings records \
+.PHONY: all sim test model-test layout extract plots p1db-variants gnuplot signoff check datasheet clean mismatch \
+	startup crossings records \
 	$(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
@@ -145,6 +145,19 @@ eye_corners := typical fast
 doc/reeline$(tag)_eye.png: $(eye_corners:%=$(PLOT_DIR)/model-%/spec/values.csv) doc/plots.tcl doc/eye.gp | gnuplot
 	@tclsh doc/plots.tcl eye $(PLOT_DIR) $(PLOT_DIR)/eye.dat $(eye_corners)
 	@gnuplot -e "data='$(PLOT_DIR)/eye.dat'; corners='$(eye_corners)'; output='$@'" doc/eye.gp
+	@echo "plots: wrote $@"
+
+# Compression of every variant at slow, 1.62 V, from each variant's p1db run
+# A variant whose run fails stops the target, so the picture never shows fewer curves than variants.
+p1db-variants: doc/reeline_p1db_variants.png
+
+doc/reeline_p1db_variants.png: $(foreach name,$(VARIANTS),$(call plot_dir,$(name))/p1db-slow/spec/values.csv) \
+		doc/plots.tcl doc/p1db_variants.gp | gnuplot
+	@for pair in $(foreach name,$(VARIANTS),$(name):$(call plot_dir,$(name))); do \
+	  tclsh doc/plots.tcl p1db $${pair#*:} build/plots/p1db_variant_$${pair%%:*}.dat slow || exit 1; \
+	done
+	@gnuplot -e "data='$(foreach name,$(VARIANTS),build/plots/p1db_variant_$(name).dat)'; \
+	  variants='$(VARIANTS)'; output='$@'" doc/p1db_variants.gp
 	@echo "plots: wrote $@"
 
 doc/reeline_core.png: build/layout/reeline_core.gds layout/render.py

@@ -283,6 +283,7 @@ core (`make plots`).
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
 | `make crossings` | runs every bench and the model bench at the seven crossings, and the power bench over 20 mismatch samples at the hottest, and writes `doc/crossings.rst` (`make -j 4 crossings` runs four crossings side by side, and `JOBS=3` the benches within each) |
 | `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, holds a step through both at typical and slow, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` as `reeline_VARIANT_params_CORNER.sv` |
+| `make p1db-variants` | runs p1db at slow, 1.62 V, on each drain line variant and draws their compression in `doc/reeline_p1db_variants.png` |
 
 Every target that runs a bench takes the drain line variant in `VARIANT` (`uniform` unless you give
 `VARIANT=taper`) and passes it to signoff as `-D variant=VARIANT`. The uniform line's runs keep the
