@@ -204,6 +204,43 @@ Compression
    typical and fast are drawn at 1.62 V too. Each circle marks the output 1 dB compression point
    that the p1db bench reads from its 13 steps.
 
+The p1db bench also prints the output power at its top step, +6 dBm available (``psat_dbm``), and
+the power-added efficiency at the 1 dB point (``pae_pct``). The efficiency takes the input power
+as the power available from the 50 ohm source, so it reads low by the input's small mismatch. Its
+supply power is that of VDD and of the drain's feed at the 1 dB point, with the drain's current read
+where the bias tee meets OUT. These figures come from
+``signoff sim signoff/reeline.toml p1db --corner CORNER --samples 0`` at 1.62 V on the extracted
+core, with the uniform drain line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB (dBm)
+     - Output at +6 dBm in (dBm)
+     - Supply power at the 1 dB point (mW)
+     - Power-added efficiency (%)
+   * - typical
+     - 5.61
+     - 10.38
+     - 49.2
+     - 7.0
+   * - slow
+     - 4.58
+     - 9.66
+     - 43.6
+     - 6.2
+   * - fast
+     - 6.37
+     - 10.95
+     - 54.9
+     - 7.5
+   * - slow_cold
+     - 5.41
+     - 9.68
+     - 38.3
+     - 8.6
+
 Safe input power
 ~~~~~~~~~~~~~~~~
 

@@ -328,6 +328,5 @@ reads low by the input's small mismatch. Pdc is the power of VDD and of the drai
 averaged over the same whole periods as the tone and interpolated to the 1 dB point as the output
 power is. The drain's current is read between the bias tee and OUT, because the tee's 10 uH holds
 its operating-point current through each 20 ns step, and the rise of the drain's mean current under
-drive comes through the tee's 1 nF instead. At slow and 1.62 V on the extracted core, the p1db
-bench gives 4.58 dBm at the 1 dB point, 9.66 dBm at the +6 dBm step, 43.6 mW of supply power and
-6.2% power-added efficiency (`signoff sim signoff/reeline.toml p1db --corner slow --at vdd=1.62`).
+drive comes through the tee's 1 nF instead. Read through the tee's own source, the supply power at
+the 1 dB point would come out 1.6 mW low at slow. The datasheet lists the figures at each corner.
