@@ -31,8 +31,8 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 
 .SECONDEXPANSION:
 
-.PHONY: all sim test model-test layout extract plots p1db-variants gnuplot signoff check datasheet clean mismatch \
-	startup crossings records \
+.PHONY: all sim test model-test layout extract plots p1db-variants gnuplot signoff check datasheet variants clean \
+	mismatch startup crossings records \
 	$(addprefix sim-,$(BENCHES))
 
 # Run every bench at one corner, then list the figures
@@ -214,6 +214,19 @@ datasheet: | build extract
 	  || { cat build/stress$(tag).log; exit 1; }
 	tclsh doc/datasheet.tcl $(VARIANT) $(SIGNOFF_RUN) build/schematic$(tag) build/stress$(tag) \
 	  doc/datasheet_figures$(tag).rst $(BENCHES) model
+
+# Both variants side by side, from each one's sign-off run and its p1db at 1.98 V
+variants: | build extract
+	@for variant in $(VARIANTS); do \
+	  test -f build/signoff/reeline-$$variant/report.json || { \
+	    echo "variants: no sign-off run in build/signoff/reeline-$$variant, run make signoff first"; exit 1; }; \
+	  echo "variants: p1db at 1.98 V on the extracted core, $$variant drain line"; \
+	  out=build/stress; test $$variant = uniform || out=build/stress_$$variant; \
+	  signoff sim $(CONFIG) p1db -D variant=$$variant --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 \
+	    --samples 0 -j $(JOBS) --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+	done
+	tclsh doc/variants.tcl build/signoff/reeline-uniform build/signoff/reeline-taper build/stress \
+	  build/stress_taper doc/variants_figures.rst
 
 # Records outside CI, each written into doc/ by its generator
 RECORD_CORNERS := typical slow fast slow_cold
