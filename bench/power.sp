@@ -15,7 +15,7 @@ Xdut in out vdd 0 reeline
 set wr_singlescale
 set wr_vecnames
 save vdd i(vdd) i(vtee) v(xdut.xbody.vgb) v(xdut.xbody.vcas)
-+ i(l.xdut.xbody.xdrain1.l2) i(l.xdut.xbody.xdrain2.l2) i(l.xdut.xbody.xdrain3.l2) i(l.xdut.xbody.xdrain4.l2)
++ i(l.xdut.xbody.xdrain.xdrain1.l2) i(l.xdut.xbody.xdrain.xdrain2.l2) i(l.xdut.xbody.xdrain.xdrain3.l2) i(l.xdut.xbody.xdrain.xdrain4.l2)
 + @m.xdut.xbody.xreturn.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbody.xreturn.xms.msky130_fd_pr__nfet_01v8[id]
 tran 10n 30u 0 20n
 
@@ -36,10 +36,10 @@ let bias_ma = -1000 * bias_a - return_ma
 
 * Split the drain-line current between the cells
 * Each drain coil carries the sum of the cells to its left, flowing toward them.
-meas tran line1_a avg i(l.xdut.xbody.xdrain1.l2) from=25u to=30u
-meas tran line2_a avg i(l.xdut.xbody.xdrain2.l2) from=25u to=30u
-meas tran line3_a avg i(l.xdut.xbody.xdrain3.l2) from=25u to=30u
-meas tran line4_a avg i(l.xdut.xbody.xdrain4.l2) from=25u to=30u
+meas tran line1_a avg i(l.xdut.xbody.xdrain.xdrain1.l2) from=25u to=30u
+meas tran line2_a avg i(l.xdut.xbody.xdrain.xdrain2.l2) from=25u to=30u
+meas tran line3_a avg i(l.xdut.xbody.xdrain.xdrain3.l2) from=25u to=30u
+meas tran line4_a avg i(l.xdut.xbody.xdrain.xdrain4.l2) from=25u to=30u
 let cell1_ma = -1000 * line1_a
 let cell2_ma = 1000 * (line1_a - line2_a)
 let cell3_ma = 1000 * (line2_a - line3_a)

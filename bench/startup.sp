@@ -14,11 +14,11 @@ Xdut in out vdd 0 reeline
 .control
 set wr_singlescale
 set wr_vecnames
-save i(l.xdut.xbody.xdrain4.l2)
+save i(l.xdut.xbody.xdrain.xdrain4.l2)
 tran 10n 40u 0 20n
 
 * Take the mean cell current from the drain coil at OUT, which carries all four
-let i_cell = -i(l.xdut.xbody.xdrain4.l2) / 4
+let i_cell = -i(l.xdut.xbody.xdrain.xdrain4.l2) / 4
 wrdata startup.dat i_cell
 .endc
 .end

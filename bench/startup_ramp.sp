@@ -19,11 +19,11 @@ Xdut in out vdd 0 reeline
 set wr_singlescale
 set wr_vecnames
 echo "startup_ramp: supply ramp of $&ramp s"
-save i(l.xdut.xbody.xdrain4.l2)
+save i(l.xdut.xbody.xdrain.xdrain4.l2)
 tran 10n $&stop 0 20n
 
 * Take the mean cell current from the drain coil at OUT, which carries all four
-let i_cell = -i(l.xdut.xbody.xdrain4.l2) / 4
+let i_cell = -i(l.xdut.xbody.xdrain.xdrain4.l2) / 4
 wrdata startup.dat i_cell
 .endc
 .end
