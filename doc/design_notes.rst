@@ -1332,3 +1332,182 @@ starts at the largest swing, refuses a ring whose largest swing is among its las
 growing, and takes the frequency from the extremes that it used. cg4 then decays in 207 ps (Q 3.8)
 at typical (``meas/decay.tcl`` on the sign-off run's record, extracted core), and a test with a
 wiggle ahead of a known ring reads its time constant and frequency.
+
+The tapered drain line
+----------------------
+
+The variant ``taper`` (``netlist/reeline_drain_taper.spice``, run with ``-D variant=taper``)
+replaces the uniform drain line to raise the output 1 dB point at 1.62 V. The thesis's tapered
+structure (Ultra-Wideband Power and Low Noise Distributed Amplifiers with Area Reduction Methods,
+section 2.3.4 Tapered Structures) lowers each section's impedance as Z0 / k toward the output, so
+that no cell's current is lost in the far-end termination. Two things limit that here. The match
+row holds S22 at 0.1 GHz, where the line is electrically short and the port sees the far-end
+termination with the coils' resistance in series, so that sum must stay between about 26 and
+96 ohm, far below the 200 ohm of a Z0 N / k taper. The coils' loss is held flat down to DC, so
+every added nanohenry between OUT and a cell costs that cell's drain about 3 mV a milliampere at
+85 C.
+
+The cells compress at a fixed input power. On the uniform line and on every searched line below
+the input 1 dB point stayed within -7.7 to -7.5 dBm at slow, so the output 1 dB point follows S21
+at 1 GHz one for one, and the taper must raise the gain at 1 GHz without raising the termination
+at 0.1 GHz. The line as
+built does this by a raised far end. Its sections and pads were found by a search over the
+coils' halves, the pads and the termination on a linear estimate of the two lines, held to S22 at
+slow and fast and to the -3 dB edge, and then checked by the benches.
+
+.. list-table:: Tapered drain line as built
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Reason
+   * - XRtd with XCtd
+     - 43 ohm with its heads (25 um by 30 um), 102 pF
+     - S22 at 0.1 GHz at slow, where the poly and the heads are high, reads -11.10 dB
+   * - Xdrain1, outer half
+     - 2.22 nH, a 78 ohm half-section on 0.81 pF
+     - raises the far end above the termination at 1 GHz, and carries no DC
+   * - Xdrain1 inner half to Xdrain3 outer half
+     - two sections of about 61 ohm (3.3 and 2.5 nH)
+     - the step from the raised far end to the port, within the match at fast
+   * - XCd1, XCd2
+     - 0.63 pF, 0.79 pF
+     - sized with the coils by the search, beside 0.18 pF of cell and wiring
+   * - Xdrain3 inner half, Xdrain4
+     - 0.21 nH, then 0.04 nH halves
+     - cells 3 and 4 sit on the port with no pad, which keeps the run from OUT to the far cells short
+   * - XCblock, XRfeed
+     - 25 pF, 38 kohm (780 um), as on the uniform line
+     - the lift from 1 to 100 MHz reads 0 to 0.06 dB at the four corners with the uniform line's feed
+
+The feed keeps the uniform line's divider. A longer XRfeed (820 um) moved the low end up by
+about 0.2 dB at every corner, which took the fast corner's dip at 3 MHz from 1.04 to 0.83 dB below its
+100 MHz value but raised the lift at slow from 0.06 to 0.24 dB (lowend bench at the four corners,
+scratch variant, extracted core), so the shorter one was kept for the low_end row.
+
+The far drains' DC drop at slow and 1.62 V is 0.18 V at cell 1 and 0.12 V at cell 2, against 0.31
+and 0.26 V on the uniform line, and cells 3 and 4 sit within 0.02 V of OUT (p1db bench at its
+first step, slow, extracted core).
+
+.. list-table:: Tapered line, extracted core, ``signoff sim signoff/reeline.toml BENCH -D variant=taper`` at each corner, no mismatch samples unless stated
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow_cold
+   * - S21 at 1 GHz (dB)
+     - 15.62
+     - 14.53
+     - 16.28
+     - 15.10
+   * - S21 at 1 GHz, 20 mismatch samples, least (dB)
+     -
+     - 14.29
+     -
+     -
+   * - Upper -3 dB edge (GHz)
+     - 6.19
+     - 5.64
+     - 6.72
+     - 5.98
+   * - Worse of S11 and S22, 0.1 to 4 GHz (dB)
+     - -12.88
+     - -11.06
+     - -12.07
+     - -11.57
+   * - Noise figure at 1 GHz (dB)
+     - 5.42
+     - 5.95
+     - 4.84
+     - 4.47
+   * - Output 1 dB point at 1.62 V (dBm)
+     - 6.78
+     - 5.82
+     - 7.49
+     - 6.41
+   * - Output 1 dB point at 1.98 V (dBm)
+     - 8.50
+     - 7.67
+     - 8.74
+     - 8.07
+   * - Lift of S21 from 1 to 100 MHz (dB)
+     - 0
+     - 0.06
+     - 0
+     - 0.01
+   * - Model S21 against the transistors at 1 GHz (dB)
+     - 0.113
+     - 0.105
+     - 0.172
+     - 0.096
+   * - Eye height over outer swing, PRBS7, from the model
+     - 0.71
+     - 0.71
+     - 0.45
+     - 0.74
+   * - Eye height over outer swing, PRBS15, from the model
+     - 0.68
+     - 0.68
+     - 0.43
+     - 0.70
+
+Every locked row holds at the four corners. The supply power is 54.9 mW at typical, start-up
+settles within 14.93 us at slow_cold, and the largest ring after a kick is 0.30 mVpp at fast
+(power and startup benches on a copy whose benches read the drain coils' currents inside
+``reeline_drain``, stability bench, extracted core).
+
+The output 1 dB point rises by 1.24 dB at slow, to 5.82 dBm, and by 1.00 to 1.17 dB at the other
+corners. The project's row of 7.6 dBm at every corner, 3 dB above the uniform line's worst corner,
+is missed at every corner. The noise figure at slow rises from 5.68 to 5.95 dB against 6 dB, and
+the fast corner's gain rises from 15.0 dB at 0.5 GHz to 17.9 dB at 2 GHz, because the raised far
+end returns more of each cell's backward current toward OUT as the line grows longer in phase.
+The model's eyes at fast then close to 0.45 and 0.43 of the outer swing against 0.5.
+
+M2's largest peak Vds at 1.98 V passes 1.95 V at typical (2.02 V at the step past the 1 dB point)
+and at fast (2.12 V), and the available input power at which it reaches 1.95 V falls to -9.53 dBm
+at typical and -11.22 dBm at fast, against -8.2 dBm at fast on the uniform line in the datasheet
+(p1db bench with ``--at vdd=1.98``, extracted core). At slow it reaches 1.97 V at the step past
+the 1 dB point and 1.95 V at -7.76 dBm, and at slow_cold it stays below. At 1.62 V the largest is
+1.85 V, at fast at the top step.
+
+The Z0 N / k taper broke the match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sections of 200, 100, 67 and 50 ohm from the far end at the uniform line's delay, with pads of 0.06
+to 0.79 pF and a 200 ohm termination, gave 16.65 dB of S21 and 6.84 dBm of output 1 dB point, but
+the match read -1.85 dB at 0.12 GHz and the least Rollett k 0.72 at 0.1 GHz (sparam and p1db
+benches at slow on a scratch variant, extracted core). Even so it fell short of 7.6 dBm, because
+the 9.7 nH far section left cell 1's drain at 1.14 V, and at -10 dBm in it swung down to 0.46 V
+with its cascode source at 0.45 V. The termination was therefore held to the match, and the far
+end was raised by a coil half that carries no DC.
+
+Removing the drain coils' loss gained 0.7 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To find how much of the uniform line's compression is the far drains' DC drop, the uniform line
+was run with its drain coils at a Q of 1000. Every drain then sat at 1.62 V and the output 1 dB
+point rose from 4.58 to 5.26 dBm at slow (p1db bench on a scratch variant, extracted core). The
+rest is the cells' own current, so a taper has to raise the gain at 1 GHz to gain output power,
+and a shorter DC path alone is worth less than 1 dB.
+
+A search held to slow alone failed the match at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first searched line held S22 at slow only. With the estimate's S22 within -12 dB it gave 14.43 dB and
+5.70 dBm at slow with a -3 dB edge of 4.88 GHz, and with S22 within -11 dB it gave 14.73 dB and
+6.00 dBm, with the match at -10.55 dB (sparam and p1db benches at slow on scratch variants,
+extracted core). That second line, with its termination shortened to 24 um for margin at slow,
+read -9.52 dB at 1.98 GHz at fast (sparam bench at the four corners, scratch variant, extracted
+core), because the fast corner's smaller pads raise every section's impedance. The search was held
+to S22 at fast as well, which gave the line as built at 5.82 dBm, 0.18 dB below the slow-only
+line.
+
+The output 1 dB point stays short of 7.6 dBm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1 GHz the four sections are only about 1.2 rad long, so no taper that keeps the far end near
+50 ohm at 0.1 GHz can send much more of the backward current to OUT. Reaching 7.6 dBm at slow
+would take about 3 dB more gain at 1 GHz from the same cells, which the Z0 N / k taper above
+reached only with a 200 ohm far end that broke the match. The row stays missed at every corner.
