@@ -1340,20 +1340,35 @@ The variant ``taper`` (``netlist/reeline_drain_taper.spice``, run with ``-D vari
 replaces the uniform drain line to raise the output 1 dB point at 1.62 V. The thesis's tapered
 structure (Ultra-Wideband Power and Low Noise Distributed Amplifiers with Area Reduction Methods,
 section 2.3.4 Tapered Structures) lowers each section's impedance as Z0 / k toward the output, so
-that no cell's current is lost in the far-end termination. Two things limit that here. The match
+that no cell's current is lost in the far-end termination. Three things limit that here. The match
 row holds S22 at 0.1 GHz, where the line is electrically short and the port sees the far-end
 termination with the coils' resistance in series, so that sum must stay between about 26 and
 96 ohm, far below the 200 ohm of a Z0 N / k taper. The coils' loss is held flat down to DC, so
 every added nanohenry between OUT and a cell costs that cell's drain about 3 mV a milliampere at
-85 C.
+85 C. The eye rows hold the gain's shape at fast, where a line that sends more of the backward
+current to OUT at 1 GHz than at 0.1 GHz tilts the gain upward and closes the eye.
 
 The cells compress at a fixed input power. On the uniform line and on every searched line below
 the input 1 dB point stayed within -7.7 to -7.5 dBm at slow, so the output 1 dB point follows S21
 at 1 GHz one for one, and the taper must raise the gain at 1 GHz without raising the termination
-at 0.1 GHz. The line as
-built does this by a raised far end. Its sections and pads were found by a search over the
-coils' halves, the pads and the termination on a linear estimate of the two lines, held to S22 at
-slow and fast and to the -3 dB edge, and then checked by the benches.
+at 0.1 GHz. Any such rise is a tilt between 0.1 and 1 GHz, and the eye at fast sets how much of it
+the line can take.
+
+The line as built raises its far end by a long outer half on Xdrain1 and shortens toward the port.
+Its sections and pads were found by a search over the coils' halves, the pads and the termination
+on a linear estimate of the two lines. The estimate's S21 was corrected at each frequency by its
+ratio to the sparam bench's S21 on a nearby line, and the search took the largest sum of S21 at
+1 GHz at slow and half of it at fast, held to S22 at slow and fast, to S21 at 4.2 GHz within 2 dB
+of its 1 GHz value at slow, to the uniform line's spread and peak at fast, and to an estimate of
+both eyes at fast. Each candidate was then checked by the sparam bench, and the chosen ones by the
+model bench at fast.
+
+The eye estimate passes each PRBS, with the model's 30 ps edges, through the sparam bench's S21 by
+FFT and reads its eye as the model bench does. It is not part of the project. Against the model
+bench at fast it read 0.452 and 0.414 (PRBS7 and PRBS15) on the previous line, where the model
+reads 0.448 and 0.427, 0.529 and 0.492 on the line 60% of the way to the uniform line (0.536 and
+0.521), and 0.559 and 0.516
+on the line as built (0.565 and 0.547). It therefore reads the long pattern 0.01 to 0.03 low.
 
 .. list-table:: Tapered drain line as built
    :header-rows: 1
@@ -1362,32 +1377,32 @@ slow and fast and to the -3 dB edge, and then checked by the benches.
      - Value
      - Reason
    * - XRtd with XCtd
-     - 43 ohm with its heads (25 um by 30 um), 102 pF
-     - S22 at 0.1 GHz at slow, where the poly and the heads are high, reads -11.10 dB
+     - 46 ohm with its heads (26.49 um by 30 um), 102 pF
+     - S22 at 0.1 GHz at slow, where the poly and the heads are high, reads -11.03 dB
    * - Xdrain1, outer half
-     - 2.22 nH, a 78 ohm half-section on 0.81 pF
+     - 1.18 nH, against 0.35 nH on the uniform line
      - raises the far end above the termination at 1 GHz, and carries no DC
-   * - Xdrain1 inner half to Xdrain3 outer half
-     - two sections of about 61 ohm (3.3 and 2.5 nH)
-     - the step from the raised far end to the port, within the match at fast
-   * - XCd1, XCd2
-     - 0.63 pF, 0.79 pF
+   * - Xdrain1 to Xdrain3
+     - 49, 44 and 51 ohm at cells 1 to 3 (1.95, 2.01 and 1.86 nH on 0.80, 1.05 and 0.72 pF)
+     - near 50 ohm, so little of the backward current is turned toward OUT and the gain tilts less at fast
+   * - Xdrain4
+     - 0.72 and 0.23 nH, 45 ohm at cell 4
+     - a short run from OUT to the cells, which lowers the far drains' DC drop
+   * - XCd1 to XCd4
+     - 0.62, 0.87, 0.54 and 0.28 pF
      - sized with the coils by the search, beside 0.18 pF of cell and wiring
-   * - Xdrain3 inner half, Xdrain4
-     - 0.21 nH, then 0.04 nH halves
-     - cells 3 and 4 sit on the port with no pad, which keeps the run from OUT to the far cells short
    * - XCblock, XRfeed
      - 25 pF, 38 kohm (780 um), as on the uniform line
-     - the lift from 1 to 100 MHz reads 0 to 0.06 dB at the four corners with the uniform line's feed
+     - the lift from 1 to 100 MHz reads 0 to 0.34 dB at the four corners with the uniform line's feed
 
-The feed keeps the uniform line's divider. A longer XRfeed (820 um) moved the low end up by
-about 0.2 dB at every corner, which took the fast corner's dip at 3 MHz from 1.04 to 0.83 dB below its
-100 MHz value but raised the lift at slow from 0.06 to 0.24 dB (lowend bench at the four corners,
-scratch variant, extracted core), so the shorter one was kept for the low_end row.
+A longer XRfeed (820 um) on the previous line moved the low end up by about 0.2 dB at every
+corner, which took the fast corner's dip at 3 MHz from 1.04 to 0.83 dB below its 100 MHz value but
+raised the lift at slow from 0.06 to 0.24 dB (lowend bench at the four corners, scratch variant,
+extracted core), so the uniform line's divider was kept.
 
-The far drains' DC drop at slow and 1.62 V is 0.18 V at cell 1 and 0.12 V at cell 2, against 0.31
-and 0.26 V on the uniform line, and cells 3 and 4 sit within 0.02 V of OUT (p1db bench at its
-first step, slow, extracted core).
+The far drains' DC drop at slow and 1.62 V is 0.25 V at cell 1, 0.20 V at cell 2, 0.12 V at cell 3
+and 0.02 V at cell 4, against 0.31 and 0.26 V at cells 1 and 2 on the uniform line (p1db bench at
+its first step, slow, extracted core).
 
 .. list-table:: Tapered line, extracted core, ``signoff sim signoff/reeline.toml BENCH -D variant=taper`` at each corner, no mismatch samples unless stated
    :header-rows: 1
@@ -1398,79 +1413,124 @@ first step, slow, extracted core).
      - fast
      - slow_cold
    * - S21 at 1 GHz (dB)
-     - 15.62
-     - 14.53
-     - 16.28
-     - 15.10
+     - 14.76
+     - 13.60
+     - 15.40
+     - 14.26
    * - S21 at 1 GHz, 20 mismatch samples, least (dB)
      -
-     - 14.29
+     - 13.33
      -
      -
    * - Upper -3 dB edge (GHz)
-     - 6.19
-     - 5.64
-     - 6.72
-     - 5.98
-   * - Worse of S11 and S22, 0.1 to 4 GHz (dB)
-     - -12.88
-     - -11.06
-     - -12.07
-     - -11.57
-   * - Noise figure at 1 GHz (dB)
-     - 5.42
      - 5.95
-     - 4.84
-     - 4.47
-   * - Output 1 dB point at 1.62 V (dBm)
-     - 6.78
-     - 5.82
-     - 7.49
+     - 5.39
      - 6.41
-   * - Output 1 dB point at 1.98 V (dBm)
-     - 8.50
-     - 7.67
-     - 8.74
-     - 8.07
+     - 5.97
+   * - Worse of S11 and S22, 0.1 to 4 GHz (dB)
+     - -13.95
+     - -11.03
+     - -13.28
+     - -12.81
+   * - S21 spread, 0.1 to 4 GHz (dB)
+     - 1.48
+     - 3.58
+     - 2.25
+     - 1.99
+   * - S21 peak over its 1 GHz value (dB)
+     - 0.59
+     - 1.71
+     - 1.34
+     - 1.02
+   * - Noise figure at 1 GHz (dB)
+     - 5.20
+     - 5.77
+     - 4.60
+     - 4.29
+   * - Output 1 dB point at 1.62 V (dBm)
+     - 5.95
+     - 4.92
+     - 6.70
+     - 5.65
    * - Lift of S21 from 1 to 100 MHz (dB)
      - 0
-     - 0.06
+     - 0.34
      - 0
-     - 0.01
+     - 0.15
    * - Model S21 against the transistors at 1 GHz (dB)
-     - 0.113
-     - 0.105
-     - 0.172
-     - 0.096
+     - 0.101
+     - 0.098
+     - 0.154
+     - 0.088
    * - Eye height over outer swing, PRBS7, from the model
-     - 0.71
-     - 0.71
-     - 0.45
-     - 0.74
+     - 0.775
+     - 0.688
+     - 0.565
+     - 0.740
    * - Eye height over outer swing, PRBS15, from the model
-     - 0.68
-     - 0.68
-     - 0.43
-     - 0.70
+     - 0.737
+     - 0.635
+     - 0.547
+     - 0.701
 
-Every locked row holds at the four corners. The supply power is 54.9 mW at typical, start-up
-settles within 14.93 us at slow_cold, and the largest ring after a kick is 0.30 mVpp at fast
-(power and startup benches on a copy whose benches read the drain coils' currents inside
-``reeline_drain``, stability bench, extracted core).
+Every locked row holds at the four corners. The supply power is 54.8 mW at typical, start-up
+settles within 14.93 us at slow_cold, and the largest ring after a kick is 0.32 mVpp at fast
+(power, startup and stability benches, extracted core).
 
-The output 1 dB point rises by 1.24 dB at slow, to 5.82 dBm, and by 1.00 to 1.17 dB at the other
-corners. The project's row of 7.6 dBm at every corner, 3 dB above the uniform line's worst corner,
-is missed at every corner. The noise figure at slow rises from 5.68 to 5.95 dB against 6 dB, and
-the fast corner's gain rises from 15.0 dB at 0.5 GHz to 17.9 dB at 2 GHz, because the raised far
-end returns more of each cell's backward current toward OUT as the line grows longer in phase.
-The model's eyes at fast then close to 0.45 and 0.43 of the outer swing against 0.5.
+The output 1 dB point rises by 0.34 dB at slow, to 4.92 dBm, and by 0.34 dB at typical, to
+5.95 dBm, against 1.24 and 1.17 dB on the previous line. At fast S21 at 1 GHz rises by 0.38 dB
+over the uniform line's 15.02 dB (sparam bench at fast, extracted core), so the output 1 dB point
+rises by about as much. The project's row of 7.6 dBm at every corner, 3 dB above the uniform
+line's worst corner, is missed at every corner. The noise figure at slow is 5.77 dB against 6 dB. At fast the gain rises from 14.51 dB at 0.5 GHz to 16.74 dB at 2 GHz,
+with a spread of 2.25 dB and a peak of 1.34 dB, against 2.20 and 1.37 dB on the uniform line, and
+the model's eyes at fast read 0.565 and 0.547, above the uniform line's 0.54 and 0.53 in the
+datasheet.
 
-M2's largest peak Vds at 1.98 V passes 1.95 V at typical (2.02 V at the step past the 1 dB point)
-and at fast (2.12 V), and the available input power at which it reaches 1.95 V falls to -9.53 dBm
-at typical and -11.22 dBm at fast, against -8.2 dBm at fast on the uniform line in the datasheet
-(p1db bench with ``--at vdd=1.98``, extracted core). At slow it reaches 1.97 V at the step past
-the 1 dB point and 1.95 V at -7.76 dBm, and at slow_cold it stays below. At 1.62 V the largest is
-1.85 V, at fast at the top step.
+M2's largest peak Vds at 1.98 V and fast is 2.02 V at cell 4 at the 1 dB point and 1.90 V at
+the top step, and the available input power at which it reaches 1.95 V is -9.28 dBm, against
+-11.22 dBm on the previous line and -8.2 dBm on the uniform line in the datasheet (p1db bench with
+``--at vdd=1.98`` at fast, extracted core). The output 1 dB point there is 7.96 dBm. At typical
+it stays below, at 1.94 V at the 1 dB point of 7.71 dBm (the same bench at typical), and slow and
+slow_cold were not rerun at 1.98 V. At 1.62 V the largest is 1.70 V, at fast at the 1 dB point.
+
+The previous line closed the eye at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tapered line was searched for the output 1 dB point alone. It fell from a 78 ohm
+half-section at the far end (coil halves of 2.22 and 0.87 nH on 0.63 pF) through two 61 ohm
+sections (2.06 and 0.58 nH on 0.79 pF, then 1.67 and 0.21 nH) to the port, where cells 3 and 4 sat
+together on 0.04 nH halves with no pad, and ended in 43 ohm. It held every locked row and raised
+the output 1 dB point to 5.82 dBm at slow and 7.49 dBm at fast, 1.00 to 1.24 dB above the uniform
+line, with cell 1's DC drop at 0.18 V. At fast, though, its gain rose from 15.0 dB at 0.5 GHz to
+17.9 dB at 2 GHz, with a spread of 2.92 dB and a peak of 1.61 dB (sparam bench at fast), because
+the raised far end returns more of each cell's backward current toward OUT as the line grows
+longer in phase. The model's eyes at fast closed to 0.448 (PRBS7) and 0.427 (PRBS15) against 0.5
+(model bench at fast, extracted core), so it was replaced.
+
+A line between the previous one and the uniform line kept less margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every size was moved 60% of the way from the previous line to the uniform one (coil halves of 1.10
+and 0.99, 1.47 and 0.87, 1.31 and 0.73, 0.66 and 0.23 nH, pads of 0.58, 0.76, 0.44 and 0.33 pF,
+and 45 ohm). It gave 15.56 dB at fast and 13.82 dB at slow, with a spread of 2.56 dB and a peak
+of 1.52 dB at fast and the match at -10.85 dB at slow (sparam bench at fast and slow, scratch
+variant, extracted core). The model's eyes at fast read 0.536 and 0.521 (model bench at fast,
+scratch variant, extracted core), which holds both rows with no more margin than the uniform line,
+for about 0.2 dB more output power than the line as built, judged from S21 at 1 GHz (its p1db bench
+was not run). The line 40% of the way gave 15.82 dB at fast with a spread of 2.69 dB, and its eye
+estimate of 0.516 and 0.475 kept it from the model bench. The line as built was chosen over the
+60% line for its eye margin at fast, which costs about 0.2 dB of output power.
+
+A search held to the short pattern's eye lost the -3 dB edge at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first search held only the PRBS7 eye estimate at fast, and the estimate's correction came
+from the previous line. It kept the previous line's 2.23 nH far half and gave 16.11 dB at fast and
+14.36 dB at slow, with a spread of 2.28 dB and a peak of 1.29 dB at fast, but the -3 dB edge fell
+to 3.89 GHz at slow (sparam bench at fast and slow, scratch variant, extracted core). Its gain
+rolled off above 2 GHz at slow instead of tilting at fast, and its PRBS15 eye estimate at fast was
+0.452. The search was therefore held to S21 at 4.2 GHz at slow and to both eyes, with its
+correction taken from the 60% line, which gave the line as built.
 
 The Z0 N / k taper broke the match
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1501,7 +1561,7 @@ The first searched line held S22 at slow only. With the estimate's S22 within -1
 extracted core). That second line, with its termination shortened to 24 um for margin at slow,
 read -9.52 dB at 1.98 GHz at fast (sparam bench at the four corners, scratch variant, extracted
 core), because the fast corner's smaller pads raise every section's impedance. The search was held
-to S22 at fast as well, which gave the line as built at 5.82 dBm, 0.18 dB below the slow-only
+to S22 at fast as well, which gave the previous line at 5.82 dBm, 0.18 dB below the slow-only
 line.
 
 The output 1 dB point stays short of 7.6 dBm
@@ -1510,4 +1570,5 @@ The output 1 dB point stays short of 7.6 dBm
 At 1 GHz the four sections are only about 1.2 rad long, so no taper that keeps the far end near
 50 ohm at 0.1 GHz can send much more of the backward current to OUT. Reaching 7.6 dBm at slow
 would take about 3 dB more gain at 1 GHz from the same cells, which the Z0 N / k taper above
-reached only with a 200 ohm far end that broke the match. The row stays missed at every corner.
+reached only with a 200 ohm far end that broke the match. The eye rows at fast hold the taper
+closer still, to about 0.35 dB above the uniform line. The row stays missed at every corner.
