@@ -216,6 +216,8 @@ datasheet: | build extract
 	  doc/datasheet_figures$(tag).rst $(BENCHES) model
 
 # Both variants side by side, from each one's sign-off run and its p1db at 1.98 V
+# The taper's own output power row misses at 1.98 V as at 1.62 V, so a missed row does not stop
+# the target, and a row not measured does.
 variants: | build extract
 	@for variant in $(VARIANTS); do \
 	  test -f build/signoff/reeline-$$variant/report.json || { \
@@ -223,7 +225,7 @@ variants: | build extract
 	  echo "variants: p1db at 1.98 V on the extracted core, $$variant drain line"; \
 	  out=build/stress; test $$variant = uniform || out=build/stress_$$variant; \
 	  signoff sim $(CONFIG) p1db -D variant=$$variant --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 \
-	    --samples 0 -j $(JOBS) --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+	    --samples 0 -j $(JOBS) --out $$out > $$out.log 2>&1 || { $(call measured,$$out.log); }; \
 	done
 	tclsh doc/variants.tcl build/signoff/reeline-uniform build/signoff/reeline-taper build/stress \
 	  build/stress_taper doc/variants_figures.rst

@@ -208,38 +208,8 @@ The p1db bench also prints the output power at its top step, +6 dBm available (`
 the power-added efficiency at the 1 dB point (``pae_pct``). The efficiency takes the input power
 as the power available from the 50 ohm source, so it reads low by the input's small mismatch. Its
 supply power is that of VDD and of the drain's feed at the 1 dB point, with the drain's current read
-where the bias tee meets OUT. These figures come from
-``signoff sim signoff/reeline.toml p1db --corner CORNER --samples 0`` at 1.62 V on the extracted
-core, with the uniform drain line.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - OP1dB (dBm)
-     - Output at +6 dBm in (dBm)
-     - Supply power at the 1 dB point (mW)
-     - Power-added efficiency (%)
-   * - typical
-     - 5.61
-     - 10.38
-     - 49.2
-     - 7.0
-   * - slow
-     - 4.58
-     - 9.66
-     - 43.6
-     - 6.2
-   * - fast
-     - 6.37
-     - 10.95
-     - 54.9
-     - 7.5
-   * - slow_cold
-     - 5.41
-     - 9.68
-     - 38.3
-     - 8.6
+where the bias tee meets OUT. Both figures are given for each drain line at every corner in
+Variants below.
 
 Safe input power
 ~~~~~~~~~~~~~~~~
@@ -495,6 +465,44 @@ specification's 6 dB, and stands open. The thinnest match is -11.10 dB at ff, 1.
 passives high. Over 20 mismatch samples at ff, 1.98 V, 85 C with passives low, the hottest and
 highest-current crossing, the bias branches draw 1.299 to 1.432 mA against 1.5 mA. The model's
 PRBS7 eye is 0.54 to 0.66 and its PRBS15 eye 0.495 to 0.62 of the outer swing there.
+
+Variants
+--------
+
+Reeline comes with two drain lines, each a subcircuit ``reeline_drain`` in a file of its own, on
+the same drawn core, gate line and return. The uniform line (``netlist/reeline_drain_uniform.spice``)
+is the one that the rest of this datasheet describes. The tapered line
+(``netlist/reeline_drain_taper.spice``) raises its far end with a long coil half that carries no
+DC and shortens the run from the last cells to OUT, so that more of each cell's current reaches OUT
+at 1 GHz. Include the file of the variant you want beside ``netlist/reeline.spice``, and sign off
+either with ``signoff run signoff/reeline.toml -D variant=uniform`` or ``-D variant=taper``
+(``make signoff`` runs both).
+
+The cells compress at a fixed input power, so the output 1 dB point follows S21 at 1 GHz. A
+steeper taper buys more gain at 1 GHz but needs a far-end termination above what the match allows
+at 0.1 GHz, and tilts the fast corner's gain upward from 0.5 to 2 GHz, which closes the eye there.
+The tapered line as built is held to the eye at fast and gains 0.24 to 0.34 dB of output 1 dB point
+over the uniform line, well short of the 3 dB that the project asks of it (``op1db_taper``, open). A line
+with 1.0 to 1.2 dB more than the uniform's closed the model's eye at fast to 0.45, and the design
+notes give it with every other line tried.
+
+.. include:: variants_figures.rst
+   :start-after: .. begin variants
+   :end-before: .. end variants
+
+.. figure:: reeline_p1db_variants.png
+
+   Output power against available input power at 1 GHz for both drain lines at slow and 1.62 V, on
+   the extracted core, from ``signoff sim signoff/reeline.toml p1db -D variant=VARIANT --corner slow
+   --samples 0`` (``make p1db-variants``). Each circle marks the output 1 dB point.
+
+The tapered line swings the last cells' drains further for the same input, so at the fast corner
+and 1.98 V M2's drain reaches 1.95 V at -9.3 dBm available, against -8.2 dBm on the uniform line.
+Hold your input below the figure of the line you use.
+
+The far-end termination keeps its 102 pF AC coupling on both lines. It has to stay near 46 ohm for
+the match at 0.1 GHz, so without the coupling it would carry the drain's DC, about 1.5 V over
+46 ohm, or some 30 mA.
 
 Open items
 ----------

@@ -127,9 +127,11 @@ if {[catch {
     }
     lappend rows $row
 
+    set names {uniform uniform taper tapered}
     set runs_text [join [lmap variant $variants {
-        format "The %s line's figures come from ``signoff run signoff/reeline.toml -D variant=%s`` in ``%s`` (SIGNOFF %s), and its 1.98 V rows from ``%s``, both on the extracted core." \
-            $variant $variant [dict get $runs $variant] [dict get $verdicts $variant] [dict get $stress $variant]
+        format "The %s line's figures come from ``signoff run signoff/reeline.toml -D variant=%s`` in ``%s`` (SIGNOFF %s), and its safe input power at 1.98 V from ``signoff sim signoff/reeline.toml p1db -D variant=%s --at vdd=1.98`` in ``%s``, both on the extracted core." \
+            [dict get $names $variant] $variant [dict get $runs $variant] [dict get $verdicts $variant] \
+            $variant [dict get $stress $variant]
     }] " "]
 } message]} {
     puts stderr "variants: $message"

@@ -37,6 +37,14 @@ fifth of OUT through a DC block, low-passed near the drain coupling's own corner
 the gate line's gain by the same factor. Every resistor and capacitor of that network is poly
 or MIM, like the drain termination, so its corner follows the drain's over the corners.
 
+The drain line, with its far-end termination and the feed to the follower, is a subcircuit of its
+own in one file a variant. The uniform line (`netlist/reeline_drain_uniform.spice`) is drawn
+above. The tapered line (`netlist/reeline_drain_taper.spice`) raises its far end and shortens the
+run to OUT for more output power. It holds every row the uniform line holds but gains only 0.24
+to 0.34 dB of output 1 dB point, because a steeper taper closes the eye at the fast corner (see
+Results). `signoff run signoff/reeline.toml -D variant=taper` signs it off, and the uniform line is
+the default.
+
 The coils are lumped models with a Q of 10 at 4 GHz outside the core. Coil loss is modelled, not
 extracted. Every other resistor and capacitor is a kit device, and every poly resistor outside the
 core carries its contact heads (`netlist/poly_resistor.spice`): the kit's contact resistance of
@@ -48,37 +56,40 @@ its schematic with estimated wire loads.
 
 ## Results
 
-The extracted columns come from `signoff run signoff/reeline.toml`, the run that CI makes, on the
+The extracted columns come from `signoff run signoff/reeline.toml` with the uniform drain line, the default, which CI runs on the
 extracted core with each device's fingers merged (see the design notes). The worst column gives the
 least favourable corner of typical, slow, fast and slow_cold. The schematic column comes from
 `signoff sim signoff/reeline.toml` with every bench at the same four corners, `--schematic` and no
-mismatch samples, on the core's schematic without wiring (`make datasheet`). The last five rows are
-the project's own, held in `signoff/reeline.toml`, and every other limit is the specification's.
+mismatch samples, on the core's schematic without wiring (`make datasheet`). The taper column
+comes from `signoff run signoff/reeline.toml -D variant=taper` on the extracted core. The last six
+rows are the project's own, held in `signoff/reeline.toml` and, for the tapered line's output
+power, `signoff/variant/taper.toml`, and every other limit is the specification's.
 
-| Figure | Limit | Schematic, worst | Extracted, typical | Extracted, worst | Bench |
-|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 8 dB | 13.50 dB, slow | 14.40 dB | 13.26 dB, slow | sparam |
-| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB |  |  | 12.99 dB, sample 8 | sparam |
-| Upper -3 dB edge | at least 4 GHz | 6.01 GHz, slow | 6.23 GHz | 5.75 GHz, slow | sparam |
-| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -10.77 dB, slow | -14.01 dB | -10.80 dB, slow | sparam |
-| Least Rollett k, 0.1 to 20 GHz | above 1 | 3.12, fast | 3.58 | 3.15, fast | sparam |
-| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow |  | 0.983, slow | gm |
-| Peaked over plain Gm bandwidth (stretch) | at least 1.5 |  | 1.72 | 1.13, fast, missed | gm |
-| Noise figure at 1 GHz | at most 6 dB | 5.68 dB, slow | 5.10 dB | 5.68 dB, slow | noise |
-| Output 1 dB compression at 1.62 V | at least -3 dBm | 4.74 dBm, slow | 5.61 dBm | 4.58 dBm, slow | p1db |
-| Supply power | at most 63 mW at typical | 54.7 mW, typical | 54.7 mW |  | power |
-| Bias branches | at most 1.5 mA | 1.09 mA, fast | 0.96 mA | 1.09 mA, fast | power |
-| 1 GHz tone gain from power-up | at least 8 dB | 13.49 dB, slow | 14.39 dB | 13.25 dB, slow | function |
-| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.329 mVpp, fast | 0.208 mVpp | 0.330 mVpp, fast | stability |
-| Start-up from a 10 us ramp | settled by 20 us | 14.79 us, slow_cold | 12.73 us | 14.93 us, slow_cold | startup |
-| Replica loop phase margin | at least 45 deg | 89.8 deg, fast | 89.7 deg | 89.5 deg, fast | replica |
-| Model S21 at 1 GHz against the transistors | at most 0.5 dB | 0.145 dB, fast | 0.093 dB | 0.141 dB, fast | model |
-| Group delay deviation, 0.1 to 4 GHz, from the model (stretch) | at most 10 ps | 113 ps, slow, missed | 69 ps, missed | 120 ps, slow, missed | model |
-| S21 spread, 0.1 to 4 GHz | at most 2 dB | 2.89 dB, slow, missed | 1.12 dB | 3.22 dB, slow, missed | sparam |
-| S21 peak over its 1 GHz value, 0.1 to 20 GHz | at most 1 dB | 1.65 dB, fast, missed | 0.67 dB | 1.78 dB, slow, missed | sparam |
-| Eye height over outer swing, PRBS7 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.50, fast | 0.67 | 0.54, fast | model |
-| Eye height over outer swing, PRBS15 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.49, fast, missed | 0.64 | 0.53, fast | model |
-| Lift of S21 from 1 to 100 MHz over its 100 MHz value | at most 1 dB | 0.58 dB, slow | 0.06 dB | 0.59 dB, slow | lowend |
+| Figure | Limit | Schematic, worst | Extracted, typical | Extracted, worst | Taper, extracted, worst | Bench |
+|---|---|---|---|---|---|---|
+| S21 at 1 GHz | at least 8 dB | 13.50 dB, slow | 14.40 dB | 13.26 dB, slow | 13.60 dB, slow | sparam |
+| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB |  |  | 12.99 dB, sample 8 | 13.33 dB, sample 8 | sparam |
+| Upper -3 dB edge | at least 4 GHz | 6.01 GHz, slow | 6.23 GHz | 5.75 GHz, slow | 5.39 GHz, slow | sparam |
+| Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -10.77 dB, slow | -14.01 dB | -10.80 dB, slow | -11.03 dB, slow | sparam |
+| Least Rollett k, 0.1 to 20 GHz | above 1 | 3.12, fast | 3.58 | 3.15, fast | 3.10, fast | sparam |
+| Peaked cell Gm at 4 GHz over 100 MHz | at least 0.9 at slow | 0.991, slow |  | 0.983, slow | 0.983, slow | gm |
+| Peaked over plain Gm bandwidth (stretch) | at least 1.5 |  | 1.72 | 1.13, fast, missed | 1.13, fast, missed | gm |
+| Noise figure at 1 GHz | at most 6 dB | 5.68 dB, slow | 5.10 dB | 5.68 dB, slow | 5.77 dB, slow | noise |
+| Output 1 dB compression at 1.62 V | at least -3 dBm | 4.74 dBm, slow | 5.61 dBm | 4.58 dBm, slow | 4.92 dBm, slow | p1db |
+| Supply power | at most 63 mW at typical | 54.7 mW, typical | 54.7 mW |  | 54.8 mW, typical | power |
+| Bias branches | at most 1.5 mA | 1.09 mA, fast | 0.96 mA | 1.09 mA, fast | 1.09 mA, fast | power |
+| 1 GHz tone gain from power-up | at least 8 dB | 13.49 dB, slow | 14.39 dB | 13.25 dB, slow | 13.60 dB, slow | function |
+| Ring 5 to 10 ns after a 2 fC kick | at most 1 mVpp | 0.329 mVpp, fast | 0.208 mVpp | 0.330 mVpp, fast | 0.317 mVpp, fast | stability |
+| Start-up from a 10 us ramp | settled by 20 us | 14.79 us, slow_cold | 12.73 us | 14.93 us, slow_cold | 14.93 us, slow_cold | startup |
+| Replica loop phase margin | at least 45 deg | 89.8 deg, fast | 89.7 deg | 89.5 deg, fast | 89.5 deg, fast | replica |
+| Model S21 at 1 GHz against the transistors | at most 0.5 dB | 0.145 dB, fast | 0.093 dB | 0.141 dB, fast | 0.154 dB, fast | model |
+| Group delay deviation, 0.1 to 4 GHz, from the model (stretch) | at most 10 ps | 113 ps, slow, missed | 69 ps, missed | 120 ps, slow, missed | 130 ps, slow, missed | model |
+| S21 spread, 0.1 to 4 GHz | at most 2 dB | 2.89 dB, slow, missed | 1.12 dB | 3.22 dB, slow, missed | 3.58 dB, slow, missed | sparam |
+| S21 peak over its 1 GHz value, 0.1 to 20 GHz | at most 1 dB | 1.65 dB, fast, missed | 0.67 dB | 1.78 dB, slow, missed | 1.71 dB, slow, missed | sparam |
+| Eye height over outer swing, PRBS7 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.50, fast | 0.67 | 0.54, fast | 0.565, fast | model |
+| Eye height over outer swing, PRBS15 at 8 Gb/s, 100 mVpp, from the model | at least 0.5 | 0.49, fast, missed | 0.64 | 0.53, fast | 0.547, fast | model |
+| Lift of S21 from 1 to 100 MHz over its 100 MHz value | at most 1 dB | 0.58 dB, slow | 0.06 dB | 0.59 dB, slow | 0.34 dB, slow | lowend |
+| Output 1 dB compression at 1.62 V, tapered line | at least 7.6 dBm |  |  |  | 4.92 dBm, slow, missed | p1db |
 
 In the same run the power bench gives 7.27 to 7.33 mA for each cell at the typical corner, with VGB
 at 0.876 V and VCAS at 1.275 V, the bias branches 0.96 mA and the return follower 0.25 mA. The
@@ -283,6 +294,7 @@ core (`make plots`).
 | `make startup` | runs start-up at every corner and crossing and from 100 ns and 1 ms ramps, and writes `doc/startup.rst` |
 | `make crossings` | runs every bench and the model bench at the seven crossings, and the power bench over 20 mismatch samples at the hottest, and writes `doc/crossings.rst` (`make -j 4 crossings` runs four crossings side by side, and `JOBS=3` the benches within each) |
 | `make records` | runs the model bench at every corner, sweeps the model, runs a PRBS through it and through the extracted amplifier (`bench/records.toml`) at typical, slow and fast, holds a step through both at typical and slow, writes `doc/records.rst` and copies each corner's parameter package into `model/params/` as `reeline_VARIANT_params_CORNER.sv` |
+| `make variants` | runs p1db at 1.98 V on each drain line variant and writes the datasheet's side-by-side table of both variants from their last `make signoff` runs (`doc/variants_figures.rst`) |
 | `make p1db-variants` | runs p1db at slow, 1.62 V, on each drain line variant and draws their compression in `doc/reeline_p1db_variants.png` |
 
 Every target that runs a bench takes the drain line variant in `VARIANT` (`uniform` unless you give
@@ -298,12 +310,12 @@ runs stand side by side. `make datasheet` reads the sign-off run of its variant,
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a file: `coil` (with `centre_tapped_coil`, the lines' coupled coils), `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `poly_resistor` (a kit poly resistor with its contact heads), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking`, `reeline_return` (the gate termination's return follower) and the top `reeline` |
+| `netlist/` | one subcircuit a file: `coil` (with `centre_tapped_coil`, the lines' coupled coils), `gate_resistance` (the drawn gates' resistance, which the kit's models leave out), `poly_resistor` (a kit poly resistor with its contact heads), `reeline_cell`, `reeline_bias`, `reeline_core` (the four cells and the bias, the drawn block), `reeline_peaking`, `reeline_return` (the gate termination's return follower) the drain line `reeline_drain` in one file a variant (`reeline_drain_uniform.spice`, `reeline_drain_taper.spice`), and the top `reeline` |
 | `layout/` | the Magic scripts of the cell row, the bias and the core, the finger merge of the extracted core, and the picture script |
 | `bench/` | one ngspice deck a bench, `fixture.spice` with the bench's DC block and bias tee, the model bench's cell and passives decks, the follower deck of the model bench (`follower.sp`), the transistors' PRBS deck with its generated source (`prbs.sp`, `prbs_source.spice` from `prbs_source.tcl`), the transistors' held step (`hold.sp`), and the configurations of the records outside CI (`mismatch.toml`, `startup.toml`, `crossings.toml`, `records.toml`) |
 | `meas/` | Tcl that turns the benches' wrdata files into figures, and the table of `make` |
 | `model/` | the real-number model `reeline_model.sv`, its testbench, the PRBS, delay and held-step testbenches of the records, the Tcl of the model bench and its parameter fits, the step writer (`step.tcl`, `reeline_step_writer.sv`), and one generated parameter package a corner in `params/` |
-| `signoff/` | `reeline.toml` (kind models, the whole amplifier) and `reeline_core.toml` (kind analog, the drawn core), each with the locked limits it includes, and `pending` |
+| `signoff/` | `reeline.toml` (kind models, the whole amplifier, one drain line variant a run, with each variant's own rows and faults in `variant/`) and `reeline_core.toml` (kind analog, the drawn core), each with the locked limits it includes, and `pending` |
 | `tests/` | tcltest cases for `meas/` and `model/`, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots and their scripts, the design review table, the design notes, and the generated records with their Tcl generators |
 
