@@ -56,9 +56,9 @@ its schematic with estimated wire loads.
 
 ## Results
 
-The extracted columns come from `signoff run signoff/reeline.toml` with the uniform drain line, the default, which CI runs on the
-extracted core with each device's fingers merged (see the design notes). The worst column gives the
-least favourable corner of typical, slow, fast and slow_cold. The schematic column comes from
+The extracted columns come from `signoff run signoff/reeline.toml` with the uniform drain line,
+the default, which CI runs on the extracted core with each device's fingers merged (see the design
+notes). The worst column gives the least favourable corner of typical, slow, fast and slow_cold. The schematic column comes from
 `signoff sim signoff/reeline.toml` with every bench at the same four corners, `--schematic` and no
 mismatch samples, on the core's schematic without wiring (`make datasheet`). The taper column
 comes from `signoff run signoff/reeline.toml -D variant=taper` on the extracted core. The last six
