@@ -1572,3 +1572,14 @@ At 1 GHz the four sections are only about 1.2 rad long, so no taper that keeps t
 would take about 3 dB more gain at 1 GHz from the same cells, which the Z0 N / k taper above
 reached only with a 200 ohm far end that broke the match. The eye rows at fast hold the taper
 closer still, to about 0.35 dB above the uniform line. The row stays missed at every corner.
+
+The power and start-up benches lost the drain coils' currents
+-------------------------------------------------------------
+
+When the drain line moved into its own subcircuit, ``reeline_drain``, the power bench and both
+start-up decks still read each drain coil's current as ``i(l.xdut.xbody.xdrainK.l2)``. The coils
+now sit one level deeper, so the power, bias_current and startup rows came out as not measured
+for both variants. The decks read ``i(l.xdut.xbody.xdrain.xdrainK.l2)`` now, and both drain
+line files keep the instance names Xdrain1 to Xdrain4 with the cell's tap between each coil's
+halves, so the same reading gives each cell's current on either line (power and startup benches
+at typical on the uniform line, extracted core: 54.7 mW and 12.73 us, as before the move).
