@@ -68,7 +68,7 @@ power, `signoff/variant/taper.toml`, and every other limit is the specification'
 | Figure | Limit | Schematic, worst | Extracted, typical | Extracted, worst | Taper, extracted, worst | Bench |
 |---|---|---|---|---|---|---|
 | S21 at 1 GHz | at least 8 dB | 13.50 dB, slow | 14.40 dB | 13.26 dB, slow | 13.60 dB, slow | sparam |
-| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB |  |  | 12.99 dB, sample 8 | 13.33 dB, sample 8 | sparam |
+| S21 at 1 GHz, 20 mismatch samples at slow | at least 8 dB |  |  | 12.98 dB, sample 8 | 13.33 dB, sample 8 | sparam |
 | Upper -3 dB edge | at least 4 GHz | 6.01 GHz, slow | 6.23 GHz | 5.75 GHz, slow | 5.39 GHz, slow | sparam |
 | Worse of S11 and S22, 0.1 to 4 GHz | at most -10 dB | -10.77 dB, slow | -14.01 dB | -10.80 dB, slow | -11.03 dB, slow | sparam |
 | Least Rollett k, 0.1 to 20 GHz | above 1 | 3.12, fast | 3.58 | 3.15, fast | 3.10, fast | sparam |
