@@ -270,7 +270,8 @@ and the model's own 1 dB point is printed beside the transistors'. Each package 
 time step of its network as straight-line statements, written by ``model/step.tcl``, which run
 about ten times faster in Icarus than the model's general loop. A package edited by hand needs
 ``tclsh model/step.tcl PACKAGE`` again, and without a matching step the model falls back to the
-loop with the same results. ``make records`` copies each corner's package into ``model/params/``.
+loop with the same results. ``make records`` copies each corner's package into ``model/params/``,
+one file a drain line variant and corner (``reeline_taper_params_slow.sv`` for the tapered line).
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin model
