@@ -22,6 +22,7 @@ plot_dir = build/plots$(call variant_tag,$(1))
 PLOT_DIR := $(call plot_dir,$(VARIANT))
 RECORD_DIR := build/records$(tag)
 CROSSING_DIR := build/crossings$(tag)
+stress_dir = build/stress$(call variant_tag,$(1))
 MODEL_PARAMS ?= model/params/reeline_$(VARIANT)_params_typical.sv
 
 comma := ,
@@ -202,39 +203,43 @@ check: test signoff
 # A row that misses on the schematic does not stop the target, because the datasheet prints it.
 SIGNOFF_RUN := build/signoff/reeline-$(VARIANT)
 
-datasheet: | build extract
+datasheet: $(call stress_dir,$(VARIANT))/spec/values.csv | build extract
 	@test -f $(SIGNOFF_RUN)/report.json || { echo "datasheet: no sign-off run in $(SIGNOFF_RUN), run make signoff first"; exit 1; }
 	@echo "datasheet: every bench on the schematic, $(VARIANT) drain line"
 	@signoff sim $(CONFIG) $(BENCHES) model -D variant=$(VARIANT) --schematic --samples 0 -j $(JOBS) \
 	  --out build/schematic$(tag) > build/schematic$(tag).log 2>&1 \
 	  || echo "datasheet: a row missed or failed on the schematic, see build/schematic$(tag).log"
-	@echo "datasheet: p1db at 1.98 V on the extracted core"
-	@signoff sim $(CONFIG) p1db -D variant=$(VARIANT) --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 \
-	  --samples 0 -j $(JOBS) --out build/stress$(tag) > build/stress$(tag).log 2>&1 \
-	  || { cat build/stress$(tag).log; exit 1; }
 	tclsh doc/datasheet.tcl $(VARIANT) $(SIGNOFF_RUN) build/schematic$(tag) build/stress$(tag) \
 	  doc/datasheet_figures$(tag).rst $(BENCHES) model
-
-# Both variants side by side, from each one's sign-off run and its p1db at 1.98 V
-# The taper's own output power row misses at 1.98 V as at 1.62 V, so a missed row does not stop
-# the target, and a row not measured does.
-variants: | build extract
-	@for variant in $(VARIANTS); do \
-	  test -f build/signoff/reeline-$$variant/report.json || { \
-	    echo "variants: no sign-off run in build/signoff/reeline-$$variant, run make signoff first"; exit 1; }; \
-	  echo "variants: p1db at 1.98 V on the extracted core, $$variant drain line"; \
-	  out=build/stress; test $$variant = uniform || out=build/stress_$$variant; \
-	  signoff sim $(CONFIG) p1db -D variant=$$variant --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 \
-	    --samples 0 -j $(JOBS) --out $$out > $$out.log 2>&1 || { $(call measured,$$out.log); }; \
-	done
-	tclsh doc/variants.tcl build/signoff/reeline-uniform build/signoff/reeline-taper build/stress \
-	  build/stress_taper doc/variants_figures.rst
 
 # Records outside CI, each written into doc/ by its generator
 RECORD_CORNERS := typical slow fast slow_cold
 PRBS_CORNERS := typical slow fast
 HOLD_CORNERS := typical slow
 SWINGS := 100 250
+
+# p1db at 1.98 V on the extracted core, one run a variant, for the safe input power
+# The taper's own output power row misses at 1.98 V as at 1.62 V, so a missed row does not stop
+# the run, and a row not measured does.
+define stress_rule
+$(call stress_dir,$(1))/spec/values.csv: bench/p1db.sp meas/p1db.tcl meas/tone.tcl meas/swing.tcl $(PLOT_INPUTS) \
+		| build extract
+	@echo "p1db at 1.98 V on the extracted core, $(1) drain line"
+	@signoff sim $(CONFIG) p1db -D variant=$(1) --corner $(call commas,$(RECORD_CORNERS)) --at vdd=1.98 \
+	  --samples 0 -j $(JOBS) --out $(call stress_dir,$(1)) > $(call stress_dir,$(1)).log 2>&1 \
+	  || { $$(call measured,$(call stress_dir,$(1)).log); }
+endef
+
+$(foreach name,$(sort $(VARIANTS) $(VARIANT)),$(eval $(call stress_rule,$(name))))
+
+# Both variants side by side, from each one's sign-off run and its p1db at 1.98 V
+variants: $(foreach name,$(VARIANTS),$(call stress_dir,$(name))/spec/values.csv) | build extract
+	@for variant in $(VARIANTS); do \
+	  test -f build/signoff/reeline-$$variant/report.json || { \
+	    echo "variants: no sign-off run in build/signoff/reeline-$$variant, run make signoff first"; exit 1; }; \
+	done
+	tclsh doc/variants.tcl build/signoff/reeline-uniform build/signoff/reeline-taper \
+	  $(call stress_dir,uniform) $(call stress_dir,taper) doc/variants_figures.rst
 
 # PRBS through the extracted amplifier at one corner, named prbs-CORNER
 $(RECORD_DIR)/prbs-%/spec/values.csv: bench/prbs.sp bench/prbs_source.spice bench/records.toml $(PLOT_INPUTS)

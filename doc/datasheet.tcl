@@ -203,14 +203,7 @@ proc stress_figures {folder} {
             error "$folder: the p1db bench printed no $name"
         }
     }
-    if {[dict exists $figures safe_pin_dbm]} {
-        set safe [format %.1f [dict get $figures safe_pin_dbm]]
-    } elseif {[regexp {stays within \S+ V up to the top step, (\S+) dBm in} \
-            [record::read_text [file join $folder post.log]] -> top]} {
-        set safe "above $top (top step)"
-    } else {
-        error "$folder: the p1db bench gave no safe input power and no note of why"
-    }
+    set safe [record::safe_input $folder]
     list [format %.2f [dict get $figures op1db_dbm]] [format %.3f [dict get $figures vds_vdg_1db_v]] \
         [format %.3f [dict get $figures vds_vdg_top_v]] $safe
 }

@@ -38,19 +38,6 @@ proc figure {figures name where} {
     dict get $figures $name
 }
 
-# Read the input power at which M2 first reaches its range, or the top step that it stays within
-proc safe_input {folder} {
-    set figures [record::figures [file join $folder post.log]]
-    if {[dict exists $figures safe_pin_dbm]} {
-        return [format %.1f [dict get $figures safe_pin_dbm]]
-    }
-    if {[regexp {stays within \S+ V up to the top step, (\S+) dBm in} \
-            [record::read_text [file join $folder post.log]] -> top]} {
-        return "above $top"
-    }
-    error "$folder: the p1db bench gave no safe input power and no note of why"
-}
-
 if {[catch {
     # Check that both runs are whole sign-off runs of their variant
     set runs [dict create uniform $uniform_run taper $taper_run]
@@ -89,8 +76,8 @@ if {[catch {
                 pae [format %.1f [figure $p1db pae_pct $where]] \
                 eye [format %.3f [figure $model eye_fraction $where]] \
                 eye_long [format %.3f [figure $model eye_long_fraction $where]] \
-                safe_low [safe_input [bench_folder $run p1db $corner _vdd_1.62]] \
-                safe_high [safe_input [bench_folder [dict get $stress $variant] p1db $corner _vdd_1.98]]]
+                safe_low [record::safe_input [bench_folder $run p1db $corner _vdd_1.62]] \
+                safe_high [record::safe_input [bench_folder [dict get $stress $variant] p1db $corner _vdd_1.98]]]
         }
         set power [bench_figures $run power typical]
         dict set table $variant power [format %.1f [figure $power power_mw "$run at typical"]]

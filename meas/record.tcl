@@ -139,6 +139,20 @@ proc record::figures {path} {
     return $figures
 }
 
+# Read the available input power at which M2 first reaches its range from a p1db run's post log,
+# or the top step that it stays within
+proc record::safe_input {folder} {
+    set path [file join $folder post.log]
+    set figures [figures $path]
+    if {[dict exists $figures safe_pin_dbm]} {
+        return [format %.1f [dict get $figures safe_pin_dbm]]
+    }
+    if {[regexp {stays within \S+ V up to the top step, (\S+) dBm in} [read_text $path] -> top]} {
+        return "above $top (top step)"
+    }
+    error "$folder: the p1db bench gave no safe input power and no note of why"
+}
+
 # Find the least and the greatest of label and value pairs, the first one on a tie
 proc record::extremes {pairs} {
     if {[llength $pairs] == 0} {
