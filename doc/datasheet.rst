@@ -483,9 +483,9 @@ The cells compress at a fixed input power, so the output 1 dB point follows S21 
 steeper taper buys more gain at 1 GHz but needs a far-end termination above what the match allows
 at 0.1 GHz, and tilts the fast corner's gain upward from 0.5 to 2 GHz, which closes the eye there.
 The tapered line as built is held to the eye at fast and gains 0.24 to 0.34 dB of output 1 dB point
-over the uniform line, well short of the 3 dB that the project asks of it (``op1db_taper``, open). A line
-with 1.0 to 1.2 dB more than the uniform's closed the model's eye at fast to 0.45, and the design
-notes give it with every other line tried.
+over the uniform line (table below, from both sign-off runs), well short of the 3 dB that the project asks of it (``op1db_taper``, open). A line
+with 1.0 to 1.2 dB more than the uniform's closed the model's eye at fast to 0.45 (model bench at
+fast, extracted core), and the design notes give it with every other line tried.
 
 .. include:: variants_figures.rst
    :start-after: .. begin variants
@@ -498,7 +498,8 @@ notes give it with every other line tried.
    --samples 0`` (``make p1db-variants``). Each circle marks the output 1 dB point.
 
 The tapered line swings the last cells' drains further for the same input, so at the fast corner
-and 1.98 V M2's drain reaches 1.95 V at -9.3 dBm available, against -8.2 dBm on the uniform line.
+and 1.98 V M2's drain reaches 1.95 V at -9.3 dBm available, against -8.2 dBm on the uniform line
+(the table's 1.98 V runs, extracted core).
 Hold your input below the figure of the line you use.
 
 The far-end termination keeps its 102 pF AC coupling on both lines. It has to stay near 46 ohm for

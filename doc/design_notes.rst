@@ -1583,3 +1583,14 @@ for both variants. The decks read ``i(l.xdut.xbody.xdrain.xdrainK.l2)`` now, and
 line files keep the instance names Xdrain1 to Xdrain4 with the cell's tap between each coil's
 halves, so the same reading gives each cell's current on either line (power and startup benches
 at typical on the uniform line, extracted core: 54.7 mW and 12.73 us, as before the move).
+
+The bias tee's current read low under drive
+-------------------------------------------
+
+The first reading of the supply power for the power-added efficiency took the drain's current at
+the bias tee's source. The tee's 10 uH holds its operating-point current through each 20 ns step
+of the p1db bench, so the rise of the drain's mean current under drive came through the tee's 1 nF
+instead. At slow and 1.62 V the tee's source stayed near 25.0 mA while the amplifier drew 26.5 mA
+at -6 dBm in, which would have put the supply power at the 1 dB point about 1.6 mW low (p1db bench
+on a scratch copy, extracted core). The bench now reads the drain's current through a 0 V source
+between the tee and OUT (``Vdrain``).

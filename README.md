@@ -41,8 +41,8 @@ The drain line, with its far-end termination and the feed to the follower, is a 
 own in one file a variant. The uniform line (`netlist/reeline_drain_uniform.spice`) is drawn
 above. The tapered line (`netlist/reeline_drain_taper.spice`) raises its far end and shortens the
 run to OUT for more output power. It holds every row the uniform line holds but gains only 0.24
-to 0.34 dB of output 1 dB point, because a steeper taper closes the eye at the fast corner (see
-Results). `signoff run signoff/reeline.toml -D variant=taper` signs it off, and the uniform line is
+to 0.34 dB of output 1 dB point (both lines' sign-off runs, extracted core), because a steeper
+taper closes the eye at the fast corner (see Results). `signoff run signoff/reeline.toml -D variant=taper` signs it off, and the uniform line is
 the default.
 
 The coils are lumped models with a Q of 10 at 4 GHz outside the core. Coil loss is modelled, not
