@@ -450,9 +450,10 @@ Three more records are made outside CI on the extracted core, each written by it
 `Start-up <startup.rst>`_ (``make startup``). The bias settles within 5% by 14.93 us from the start
 of a 10 us supply ramp at slow_cold, the slowest of the corners and crossings, against 20 us, and
 within 7.1 us from a 100 ns ramp. A 1 ms ramp is slow enough for the bias to follow the supply.
-On the way the cell current peaks at up to 2.2 times its final value (ff, 1.98 V, -40 C with
-passives high), which appeared with the return follower and stands open, so size your supply for
-about twice the cells' current while it starts.
+On the way the cell current peaks at up to 2.2 times its final value after a 10 us ramp (ff,
+1.98 V, -40 C with passives high), and higher after a 100 ns ramp at that condition. The peak
+appeared with the return follower and stands open, so size your supply for about twice the cells'
+current with a ramp of 10 us or slower, and for more with a faster one.
 
 `Bias mismatch <mismatch.rst>`_ (``make mismatch``). Over 100 mismatch samples at the slow corner the
 total cell current has a sigma of 4.2% of its mean, and the worst S21 at 1 GHz is 12.83 dB. The

@@ -176,8 +176,8 @@ for the first microsecond after the core started, and the cells overshot to 1.30
 current. XMs4 now lifts VCAS and XMs5 holds xr at ground while the start-up node is high. The start
 at slow_cold then took 13.96 us with no overshoot on the extracted core (``startup`` in ``signoff
 run signoff/reeline.toml``). With the return follower it takes 14.93 us, and the cell current
-peaks at up to 2.24 times its final value, and ``doc/startup.rst`` gives every corner, every
-crossing and the 100 ns and 1 ms ramps.
+peaks at up to 2.24 times its final value after a 10 us ramp, and ``doc/startup.rst`` gives every
+corner, every crossing and the 100 ns and 1 ms ramps.
 
 The OTA's cascode load had no room at ff, 1.62 V, 85 C
 ------------------------------------------------------
@@ -1299,7 +1299,8 @@ has been tried.
 
 The start-up record (``make startup``, extracted core) shows the cell current peaking at up to
 2.24 times its final value after a 10 us ramp (ff, 1.98 V, -40 C, passives high) and 1.98 times
-after a 100 ns ramp at fast, where it peaked at 1.06 times before the follower drove the return.
+after a 100 ns ramp at fast, where it peaked at 1.06 times before the follower drove the return. A
+100 ns ramp at ff, 1.98 V, -40 C with passives high, which the record does not run, peaks higher.
 Every start still settles within 14.93 us against 20 us. The follower pulls its output up through
 its pfet but down only through its sink of about 150 uA, which has to discharge the gate line and
 the bench's 1 nF input block, and that asymmetry is the suspected cause. No fix has been tried.

@@ -127,8 +127,9 @@ limit of the specification was eased by any fix.
        slow_cold start at 16.8 us on the schematic. Start-up then took 13.96 us at slow_cold, and
        the cell current peaked at most 1.056 times its final value. With today's lines and the
        return follower it takes at most 14.93 us at every corner and crossing, but the current
-       peaks at up to 2.24 times its final value (``make startup``), which stands open in
-       ``signoff/pending``.
+       peaks at up to 2.24 times its final value after a 10 us ramp at ff, 1.98 V, -40 C with
+       passives high (``make startup``), and a 100 ns ramp at that condition peaks higher. The peak
+       stands open in ``signoff/pending``.
      - ``startup`` at every corner, which prints ``settle_us`` and ``peak_ratio``. ``make startup``
        at every crossing and with ramps of 100 ns and 1 ms (``doc/startup.rst``).
    * - DR-10

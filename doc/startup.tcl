@@ -70,10 +70,11 @@ enough, and the node start stays high until then. While start is high, XMs4 lift
 VDD - Vth and XMs5 holds the replica node xr at ground, so the replica amplifier drives VCAS up as
 soon as the core runs, and VGB never runs ahead of VCAS. The OTA's 40 uA tail then slews VCAS at
 up to 0.9 V/us into its 45 pF. The gate line and the 1 nF input block of the bench charge from the
-return follower. The cell current peaks at up to 2.2 times its final value before it settles,
-where it never passed its final value before the follower drove the return. The follower pulls its
-output up through a pfet but down only through a sink of about 150 uA, which has to discharge the
-gate line and the 1 nF block. That asymmetry is the suspected cause, and the peak stands open in
+return follower. The cell current peaks at up to 2.2 times its final value after a 10 us ramp,
+and higher after a 100 ns ramp at ff, 1.98 V, -40 C with passives high, a case that the table does
+not list. It never passed its final value before the follower drove the return. The follower pulls
+its output up through a pfet but down only through a sink of about 150 uA, which has to discharge
+the gate line and the 1 nF block. That asymmetry is the suspected cause, and the peak stands open in
 signoff/pending.
 
 The table gives the time from the start of the supply ramp until the mean cell current stays within
