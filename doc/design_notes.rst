@@ -1523,7 +1523,7 @@ estimate of 0.516 and 0.475 kept it from the model bench. The line as built was 
 60% line for its eye margin at fast, which costs about 0.2 dB of output power.
 
 A search held to the short pattern's eye lost the -3 dB edge at slow
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first search held only the PRBS7 eye estimate at fast, and the estimate's correction came
 from the previous line. It kept the previous line's 2.23 nH far half and gave 16.11 dB at fast and
